@@ -1,0 +1,45 @@
+PYTHON = .venv/bin/python
+DESIGN ?= designs/fine_vga.toml
+TOOL = $(PYTHON) -m bohgainstepsizer.cli
+
+.PHONY: all netlist layout signoff test clean op-points
+
+all: signoff
+
+$(PYTHON): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q --upgrade pip
+	.venv/bin/pip install -q -e .
+	touch $@
+
+netlist: $(PYTHON)
+	$(TOOL) netlist $(DESIGN) -o build/netlist/fine_vga.spice
+
+layout: $(PYTHON)
+	$(TOOL) layout $(DESIGN) -o build/gds
+
+signoff: netlist layout
+	signoff run signoff/fine_vga.toml
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build
+
+OP_CORNERS = tt:27:1.8 ss:-40:1.62 ss:125:1.62 ff:-40:1.62 ff:125:1.62
+
+op-points:
+	@mkdir -p build/op_points
+	@for corner in $(OP_CORNERS); do \
+	    set -- $$(echo $$corner | tr : ' '); \
+	    folder=build/op_points/$$1_$$2; mkdir -p $$folder; \
+	    { echo "* op points at $$1, $$2 C, $$3 V"; \
+	      echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1"; \
+	      echo ".temp $$2"; echo ".param vdd=$$3"; \
+	      sed 1d doc/hand_sizing/op_points.sp; } > $$folder/run.sp; \
+	    printf 'set ngbehavior=hsa\nset num_threads=1\n' > $$folder/.spiceinit; \
+	    echo "ngspice -b run.sp" > $$folder/run.cmd; \
+	    (cd $$folder && ngspice -b run.sp > run.log 2>&1) || { echo "op-points: ngspice failed, see $$folder/run.log" >&2; exit 1; }; \
+	    echo "$$1 $$2 C $$3 V:" $$(grep -E '^[a-z_]+ += ' $$folder/run.log | sed 's/ *= */=/'); \
+	done

@@ -1,0 +1,87 @@
+Design review
+=============
+
+Each finding below was raised against the plan of the fine-gain VGA and its sizer. The table gives the failing case, its severity, the fix in the design and the test or run that covers it. A cover that belongs to a part not built yet is named as such, and that part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 28 24 18
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Monte Carlo with many block copies in one deck can't run
+     - serious
+     - Every kit device instance builds its model bins again, so twenty block copies in one deck took 5.2 GB and 200 would not fit in memory.
+     - Every Monte Carlo sample is one ngspice run of one block with its own fixed seed. The prediction samples are a committed record tied to the design.
+     - Not built yet: the Monte Carlo runner and its one-block deck test (``sizer:prediction``).
+   * - 2
+     - The W-for-sqrt(WL) law passes the prediction check
+     - serious
+     - With free short- and narrow-channel corrections the wrong law reproduces the grid within 10%, and it equals the right one for square units.
+     - The kit's geometry factor of ``nfet_01v8`` is fixed and only A_VT and A_beta are fitted. The prediction check holds the whole device grid to 1.5.
+     - Not built yet: the law-patch fault and the fitter test on the kit's law (``sizer:pelgrom``, ``sizer:law_patch``).
+   * - 3
+     - A 10% grid tolerance fails a correct fit on most seeds
+     - serious
+     - 200 samples give a 5% standard error, so a 10% band is two standard errors, and a correct fit missed a grid point on 62% of synthetic seeds.
+     - The tolerance is four standard errors (20% at 200 samples), and A_VT is held within 10% of the kit's coefficient.
+     - Not built yet: the fitter test at 20 fixed seeds and the raised-point copy (``sizer:pelgrom``).
+   * - 4
+     - Mc2 at half width crashes ngspice rather than failing the step row
+     - serious
+     - A half-width unit falls under the 0.42 um of the smallest ``nfet_01v8`` bin and ngspice stops with no valid model name.
+     - The fault gives Mc2 half its unit count in the schematic and the layout. The design file refuses any device under 0.42 um.
+     - The design loader test ``test_values_just_past_each_limit_fail``. The fault entry and the 0.42 um netlist test are not built yet (``faults:mc2_half_width``).
+   * - 5
+     - The worst-step check can't see a factor of 2 or a flipped sign
+     - serious
+     - A tool reporting half the 0.062 dB rounding error, or no Vds effect at all, stays inside a 0.05 dB band, and magnitudes hide a sign.
+     - All 105 signed deviations are compared with a direct sweep within 0.01 dB or 25%, and the worst must fall on the same corner and step.
+     - Not built yet: the worst-step check and its three bug patches (``sizer:worst_step``).
+   * - 6
+     - The headroom bench misreads devices with source and drain swapped
+     - serious
+     - Magic orders source and drain by geometry, so a swapped device reports a margin of -1093 mV and a swapped MB loses its match.
+     - Devices are matched by type, gate net and one diffusion on the expected net, in either order, and the margin is abs(vds) - vdsat.
+     - Not built yet: the headroom bench and its swapped, deleted and cut-strap netlists (``fine_vga:spec:headroom``).
+   * - 7
+     - Off branch units are counted by the bench but not by the tool
+     - serious
+     - An off unit's source floats to 0.66 V at ss, 125 C, leaving a 119 mV margin that a smaller switch pushes below 50 mV.
+     - The signal devices of a setting are MR, MB, M1, M2 and the asserted branch units, defined once for the tool and the bench.
+     - Not built yet: the headroom comparison at ss_low_hot (``sizer:equations``).
+   * - 8
+     - The device tables stop above every switch's operating point
+     - serious
+     - The switches run at 2 to 6 mV, and a line through the two lowest table points gives a drop of -39 to -45 mV.
+     - The VDS axis holds 0, 2, 5, 10, 20 and 50 mV, and a query outside the grid raises.
+     - The hand sizing's operating points give 5.60 mV at 6.7 uA, ss, -40 C (``make op-points``). The table test is not built yet (``sizer:tables``).
+   * - 9
+     - The yield margin is smaller than the error the prediction check accepts
+     - serious
+     - A tool 1.5 times optimistic on sigma gives a real yield of 0.87 while it predicts 0.99.
+     - The yield constraint uses 1.5 times the predicted sigma at each mismatch corner, against a budget of 0.06 dB on the worst step.
+     - The hand sizing's estimate of 0.053 dB (``doc/fine_vga.rst``). The optimiser test and the Monte Carlo run are not built yet (``sizer:optimiser``).
+   * - 10
+     - The CI time counts too few runs, each too short
+     - serious
+     - About 560 runs of 15.3 s gave 67 minutes on 2 cores.
+     - Switches are grouped so the block stays under 180 devices, and CI prints its ngspice run count and wall time. See finding 12 for the 2-core budget.
+     - ``.ci/run`` prints both. The count against the whole budget waits for the remaining benches (``fine_vga:spec:mismatch``).
+   * - 11
+     - ``n1`` names two different counts
+     - serious
+     - Read as one variable, the mirror count of 12 and the branch count of 4 give steps of 1.94, 5.11, 1.48, 1.49 and 1.66 dB.
+     - The mirror count is ``nm`` and the branch counts are ``n0`` to ``n5``.
+     - ``test_units_follow_the_design_file``, ``test_mirror_count_is_nm_not_n1``, ``test_ideal_gains`` and ``test_gains_from_the_rendered_netlist``.
+   * - 12
+     - The planned CI takes 65 minutes on 2 cores and asks for 4 cores
+     - serious
+     - The plan budgets 560 runs of 12 to 15 s, 56 to 70 minutes on 2 cores, and answers by asking for 4 cores, which the requirement does not allow.
+     - On this machine one gain run of the whole schematic block takes 0.8 s and one mismatch sample 1.0 s, of which loading the models takes 0.2 s, so 560 runs need about 10 core-minutes and loading only the two FET models would save little. CI is budgeted for 2 cores, with no 4-core condition, in ``doc/ci.rst``.
+     - The 2-core CI time of the whole flow waits for the 400-run mismatch row (``fine_vga:spec:mismatch``).

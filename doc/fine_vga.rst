@@ -1,0 +1,88 @@
+Fine-gain VGA
+=============
+
+The fine-gain VGA is a differential current-mode stage. Each half is an NMOS current mirror whose input side holds the diode M1 of ``nm`` unit devices in parallel with six switched shunt branches Mc0 to Mc5 of ``n0`` to ``n5`` units. The output device M2 holds ``nm`` units. A branch that is switched on takes its share of the input current, so the gain of setting s is ``nm / (nm + n0 + ... + n(s-1))``. A PMOS source MB biases each input node from the reference mirror MR. Every group of units has one source switch whose width is its unit count times the unit switch width, so every conducting unit sees the same switch drop.
+
+The block is described by ``designs/fine_vga.toml``, rendered into ``netlist/fine_vga.spice`` by ``make netlist`` and drawn by ``make layout``.
+
+Ports
+-----
+
+=============== ========= ==============================================================
+Pin             Direction Description
+=============== ========= ==============================================================
+``inp``, ``inn`` input     signal current into the two input nodes, no DC current
+``outp``, ``outn`` output  signal and bias current sunk from a low-impedance load
+``c0`` ... ``c5`` input    thermometer gain code, setting s asserts ``c0`` to ``c(s-1)``
+``iref``        input     reference current drawn out of the block, 10 uA nominal
+``vdd``, ``vss`` supply    1.62 V to 1.98 V
+=============== ========= ==============================================================
+
+Subcircuits
+-----------
+
+===================== ================================================== ======================================
+Subcircuit            Contents                                           Ports
+===================== ================================================== ======================================
+``fine_vga_mirror``   M1 and M2 of both halves and their four switches   ``gp gn outp outn vdd vss``
+``fine_vga_branches`` Mc0 to Mc5 of both halves and their switches       ``gp gn c0 c1 c2 c3 c4 c5 vss``
+``fine_vga_bias``     MR and the two MB sources                          ``gp gn iref vdd``
+``fine_vga``          the block                                          the port table above, in that order
+===================== ================================================== ======================================
+
+The switches of M1 and M2 have their gates on ``vdd``. The switch of branch k is driven by ``ck``.
+
+Hand sizing
+-----------
+
+The hand sizing starts from the budgets of the plan and is checked against the ngspice operating points below. They come from ``make op-points``, which runs ``doc/hand_sizing/op_points.sp`` on the kit's combined models at each listed corner (run on 2026-12-21 with ngspice 45).
+
+============== ========== =========== ======= ======== ============ ========== ========== =========== ===========
+Corner         VGS unit   Vdsat unit  gm/ID   Cgg unit VGS unit     gm/ID      VSG bias   Vdsat bias  switch drop
+               6.7 uA (V) (V)         (1/V)   (fF)     2.1 uA (V)   2.1 uA     10 uA (V)  (V)         6.7 uA (mV)
+============== ========== =========== ======= ======== ============ ========== ========== =========== ===========
+tt, 27 C, 1.8  0.829      0.215       7.93    5.37     0.715        12.8       1.257      0.248       5.48
+ss, -40 C      0.876      0.182       9.21    5.49     0.778        14.8       1.350      0.219       5.60
+ss, 125 C      0.831      0.273       6.33    5.24     0.692        10.6       1.154      0.291       9.32
+ff, -40 C      0.822      0.171       9.80    5.48     0.729        15.5       1.320      0.214       4.29
+ff, 125 C      0.774      0.259       6.77    5.21     0.643        11.1       1.123      0.286       6.94
+============== ========== =========== ======= ======== ============ ========== ========== =========== ===========
+
+The unit is an ``nfet_01v8`` of W/L 1/1 um, the bias unit a ``pfet_01v8`` of W/L 4/1 um and the switch unit an ``nfet_01v8`` of 1 um per unit at L = 0.15 um. Corners other than tt are at 1.62 V.
+
+Counts
+  ``nm`` = 12 and branch counts 3, 4, 5, 6, 8 and 10 give the cumulative counts 12, 15, 19, 24, 30 and 38, so the ideal gains are 12/12 to 12/38 and every ideal step lies within 0.062 dB of 2 dB.
+
+Unit current
+  MB is 8 bias units against the single unit of MR, so each half carries 8 x 10 uA = 80 uA. A unit then carries 80/12 = 6.7 uA at setting 0 and 80/38 = 2.1 uA at setting 5. At W/L 1/1 the unit sits at a gm/ID of 6.3 to 9.8 at setting 0 and 10.6 to 15.5 at setting 5.
+
+Threshold mismatch
+  The kit's threshold spread of a 1/1 ``nfet_01v8`` is 3.356 mV um times its geometry factor (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999) = 1.348, which gives 4.52 mV. Step s compares the current of branch s (n units) with the current of the N units that conduct before it, and M2 cancels. The relative spread of that ratio is gm/ID x sigma(VT) x sqrt(1/n + 1/N). With the largest gm/ID of the table (14.8 at ss, -40 C) the step sigma of one half is 0.075 dB at step 0 (n = 3, N = 12) and 0.049 dB at step 4. The differential gain is the mean of the halves, so the worst differential step sigma is 0.053 dB, within the plan's 0.06 dB. The current-factor term is left to the mismatch fit of the sizer.
+
+Switch
+  A unit switch of 1 um passes 6.7 uA for 4.3 mV to 9.3 mV. A group switch is its unit count times 1 um wide (12 um for M1 and M2, 3 um to 10 um for the branches), so every conducting unit sees the same drop.
+
+Headroom
+  M2 holds 0.9 V - 9.3 mV - 0.273 V = 0.62 V above its Vdsat at ss, 125 C. MB holds 1.62 V - 0.876 V - 0.219 V = 0.53 V at ss, -40 C, above the plan's 0.4 V. MR leaves the ``iref`` pin at 1.62 V - 1.350 V = 0.27 V at ss, -40 C, for the current source that feeds it.
+
+Bandwidth
+  At setting 0 the twelve M1 units give 12 x 6.7 uA x 7.93/V = 0.64 mS at tt. The 24 conducting gates on ``g`` hold about 24 x 5.4 fF = 0.13 pF, so the pole lies near 0.64 mS / (2 pi 0.13 pF) = 790 MHz before the off branches, the bias drain and wiring. The gain bench gives 557 MHz at tt.
+
+Supply and size
+  The supply current is 10 uA + 2 x 80 uA = 170 uA, and the block holds 120 units, 16 group switches (M1, M2 and six branches in each half; the plan's budget row counts 2 x 7) and 17 bias units, 153 devices against the plan's 180.
+
+Results
+-------
+
+The block has no layout yet, so its rows are held on the schematic. The figures below come from ``signoff run signoff/fine_vga.toml`` on the schematic netlist at all 21 corners of the limits file (2026-12-21, signoff 1.6c).
+
+============ ======================= ============= ======================= ===================
+Row          Limit                   Worst         Corner                  Range
+============ ======================= ============= ======================= ===================
+step         1.8 dB to 2.2 dB        1.888 dB      ff_low_cold, step 0     1.888 to 2.041 dB
+bandwidth    at least 150 MHz        446.7 MHz     ss_low_hot, setting 0   446.7 to 934.7 MHz
+supply       at most 0.6 mA          0.1708 mA     ff_high_hot             0.1674 to 0.1708 mA
+gain0        -0.5 dB to 0.5 dB       -0.133 dB     fs_low_hot              -0.133 to -0.062 dB
+============ ======================= ============= ======================= ===================
+
+The gain bench (``benches/gain.sp``) drives each input with half the differential AC current, holds each output through ``rload`` to ``vocm``, drives every control line through 1 kohm and draws 10 uA out of ``iref``. It prints ``step_db`` (five values), ``bw_mhz`` and ``idd_ma`` (six values each) and ``gain0_db``. One run covers the six settings at one corner.

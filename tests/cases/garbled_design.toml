@@ -1,0 +1,3 @@
+name = "fine_vga"
+[unit
+w = 1.0

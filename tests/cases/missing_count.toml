@@ -1,0 +1,23 @@
+name = "fine_vga"
+
+[unit]
+w = 1.0
+l = 1.0
+
+[counts]
+nm = 12
+n0 = 3
+n1 = 4
+n2 = 5
+n3 = 6
+n4 = 8
+
+[switch]
+unit_w = 1.0
+l = 0.15
+
+[bias]
+iref_ua = 10.0
+mb_units = 8
+w = 4.0
+l = 1.0

@@ -1,0 +1,36 @@
+# bohgainstepsizer
+
+bohgainstepsizer sizes the current-mode fine-gain VGA of a SKY130 receiver baseband for 2 dB step accuracy and mismatch yield at 1.62 V, writes its netlist and layout, and takes the block through sign-off.
+
+Each half of the differential stage is an NMOS current mirror. Its input side is a diode-connected device M1 of `nm` unit devices in parallel with six switched shunt branches of `n0` to `n5` units, and its output device M2 holds `nm` units. A thermometer code on `c0` to `c5` switches the branches in, so settings 0 to 5 give 0 dB to -10 dB in 2 dB steps. PMOS sources mirror a 10 uA reference into each input node. The design, its hand sizing and its results are in `doc/fine_vga.rst`, and the review findings in `doc/design_review.rst`.
+
+## Set-up and use
+
+On a fresh machine of the project's kind, two commands do all the set-up:
+
+| Command | Does |
+|---|---|
+| `make signoff` | builds the Python environment, renders the netlist, draws the layout and runs the sign-off of the fine VGA |
+| `make test` | builds the Python environment and runs the tests |
+
+`.ci/run` installs what it needs, runs `make test`, builds every netlist and layout from source, runs `signoff run signoff/fine_vga.toml` whole, prints `signoff/pending`, and ends with the ngspice run count and its wall time.
+
+| Target | Writes |
+|---|---|
+| `make netlist` | `build/netlist/fine_vga.spice`, equal to the committed `netlist/fine_vga.spice` |
+| `make layout` | `build/gds/fine_vga_mirror.gds` |
+| `make signoff` | `build/signoff/fine_vga/report.json` |
+| `make op-points` | the operating points of the hand sizing, under `build/op_points/` |
+| `make test` | the test report |
+
+`bohgainstepsizer layout designs/fine_vga.toml --bbox` prints the bounding box of each cell and writes no GDS.
+
+## Tools
+
+The project needs the sign-off command `signoff`, with ngspice 45, Magic, netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. Only a sign-off whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending` with its reason, and the block is not signed off.
+
+The Python package needs numpy, scipy, optuna, jinja2, gdstk, pytest and spicelib, all installed from PyPI by `make`.
+
+## Status
+
+The items still open are listed in `signoff/pending`. The fine VGA is sized by hand and held on its schematic at all 21 corners (`doc/fine_vga.rst`, from the sign-off run of 2026-12-21). The mirror cell is laid out; the branch array, the bias and the top cell are not yet.
