@@ -22,7 +22,7 @@ signoff: netlist layout
 	signoff run signoff/fine_vga.toml
 
 test: $(PYTHON)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --basetemp=build/pytest
 
 clean:
 	rm -rf build

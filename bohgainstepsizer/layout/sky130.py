@@ -1,0 +1,57 @@
+# sizes in nm; rule names as in the kit's decks
+GRID = 5
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_PIN = (69, 16)
+MET2_LABEL = (69, 5)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+
+# diff, tap and wells
+DIFF_SPACE = 270  # difftap.3
+NWELL_PDIFF_ENCLOSURE = 180  # difftap.8
+NWELL_NTAP_ENCLOSURE = 180  # difftap.10
+IMPLANT_ENCLOSURE = 125  # nsd.5a, psd.5a
+
+# poly
+GATE_EXTENSION = 130  # poly.8
+SOURCE_DRAIN_LENGTH = 250  # poly.7
+
+# licon
+LICON_SIZE = 170  # licon.1
+LICON_SPACE = 170  # licon.2
+LICON_DIFF_ENCLOSURE = 40  # licon.5a
+LICON_DIFF_END_ENCLOSURE = 60  # licon.5c
+LICON_TAP_ENCLOSURE = 120  # licon.7
+LICON_POLY_ENCLOSURE = 80  # licon.8a, also met on the other edges
+LICON_GATE_SPACE = 55  # licon.11
+POLY_LICON_DIFF_SPACE = 190  # licon.14
+POLY_LICON_PDIFF_SPACE = 235  # licon.9 + psdm.5a
+NPC_ENCLOSURE = 100  # licon.15
+NPC_GATE_SPACE = 90  # npc.4
+
+# li1 and mcon
+LI_SPACE = 170  # li.3
+LI_LICON_ENCLOSURE = 80  # li.5
+MCON_SIZE = 170  # ct.1
+MCON_SPACE = 190  # ct.2
+
+# met1, via and met2
+MET1_SPACE = 140  # m1.2
+MET1_AREA = 83000  # m1.6, in nm2
+MET1_MCON_END_ENCLOSURE = 60  # m1.5
+VIA_SIZE = 150  # via.1a
+VIA_SPACE = 170  # via.2
+VIA_ENCLOSURE = 55  # via.4a, m2.4
+VIA_END_ENCLOSURE = 85  # via.5a, m2.5
+MET2_SPACE = 140  # m2.2

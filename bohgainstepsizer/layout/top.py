@@ -1,0 +1,53 @@
+import os
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+from .. import design as design_module
+from . import mirror
+
+
+def library(design):
+    """A gdstk library of each signed-off cell: {top cell name: library}."""
+    cell, parts = mirror.build(design)
+    drawn = gdstk.Library(unit=1e-6, precision=1e-9)
+    drawn.add(cell, *parts)
+    return {cell.name: drawn}
+
+
+def bounding_box(cell):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return x1 - x0, y1 - y0
+
+
+def write(drawn, path):
+    """Write through a temporary file in the same folder, so that a failed run leaves the old GDS."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=path.name + ".", suffix=".tmp", dir=path.parent)
+    os.close(handle)
+    try:
+        drawn.write_gds(temporary)
+        mask = os.umask(0)
+        os.umask(mask)
+        os.chmod(temporary, 0o666 & ~mask)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+    return path
+
+
+def main(design_path, output_dir, bbox_only=False):
+    design = design_module.load(design_path)
+    cells = library(design)
+    if bbox_only:
+        print(f"{'cell':<20} {'width_um':>9} {'height_um':>9} {'area_um2':>9}")
+        for name, drawn in cells.items():
+            width, height = bounding_box(drawn[name])
+            print(f"{name:<20} {width:9.3f} {height:9.3f} {width * height:9.1f}")
+        return []
+    written = [write(drawn, Path(output_dir) / f"{name}.gds") for name, drawn in cells.items()]
+    for path in written:
+        print(path)
+    return written
