@@ -22,6 +22,7 @@ signoff: netlist layout
 	signoff run signoff/fine_vga.toml
 
 test: $(PYTHON)
+	mkdir -p build
 	$(PYTHON) -m pytest -q --basetemp=build/pytest
 
 clean:
