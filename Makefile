@@ -2,7 +2,7 @@ PYTHON = .venv/bin/python
 DESIGN ?= designs/fine_vga.toml
 TOOL = $(PYTHON) -m bohgainstepsizer.cli
 
-.PHONY: all netlist layout signoff test clean op-points
+.PHONY: all netlist layout signoff check-extracted test clean op-points
 
 all: signoff
 
@@ -20,6 +20,12 @@ layout: $(PYTHON)
 
 signoff: netlist layout
 	signoff run signoff/fine_vga.toml
+
+EXTRACTED = build/signoff/fine_vga/netlists
+LAID_OUT = fine_vga_mirror
+
+check-extracted: $(PYTHON)
+	@for cell in $(LAID_OUT); do $(TOOL) check-extracted $(DESIGN) $$cell $(EXTRACTED)/$$cell.spice || exit 1; done
 
 test: $(PYTHON)
 	mkdir -p build

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import design, netlist
+from . import design, extracted, netlist
 
 
 def main(argv=None):
@@ -14,6 +14,10 @@ def main(argv=None):
     layout.add_argument("design")
     layout.add_argument("-o", "--output", default="build/gds")
     layout.add_argument("--bbox", action="store_true", help="print each cell's bounding box and write no GDS")
+    units = commands.add_parser("check-extracted", help="check that an extracted netlist keeps every unit a separate device")
+    units.add_argument("design")
+    units.add_argument("cell", choices=extracted.CELLS)
+    units.add_argument("netlist")
     arguments = parser.parse_args(argv)
 
     try:
@@ -22,7 +26,13 @@ def main(argv=None):
         elif arguments.command == "layout":
             from .layout import top
             top.main(arguments.design, arguments.output, arguments.bbox)
-    except design.DesignError as error:
+        elif arguments.command == "check-extracted":
+            problems, count = extracted.check_file(arguments.netlist, design.load(arguments.design), arguments.cell)
+            for problem in problems:
+                print(f"{arguments.netlist}: {problem}")
+            print(f"{arguments.cell}: {count} devices, {'fails' if problems else 'every unit a separate device of the unit size'}")
+            return 1 if problems else 0
+    except (design.DesignError, extracted.ExtractedError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
     return 0
