@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such command|failed!", re.I)
-VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(.*?)\s*$", re.I)
+VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S*)", re.I)
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 
 

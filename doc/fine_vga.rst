@@ -74,7 +74,7 @@ Supply and size
 Results
 -------
 
-The block has no layout yet, so its rows are held on the schematic. The figures below come from ``signoff run signoff/fine_vga.toml`` on the schematic netlist at all 21 corners of the limits file (2026-12-21, signoff 1.6c).
+The block has no layout yet, so its rows are held on the schematic. The figures below come from ``signoff run signoff/fine_vga.toml`` on the schematic netlist (2026-12-21, signoff 1.6c), at the corners that the limits file gives each row: all 21 for step, bandwidth, supply and gain0, the ten mismatch corners for mismatch, and tt for thd and noise.
 
 ============ ======================= ============= ======================= ===================
 Row          Limit                   Worst         Corner                  Range
@@ -83,6 +83,24 @@ step         1.8 dB to 2.2 dB        1.888 dB      ff_low_cold, step 0     1.888
 bandwidth    at least 150 MHz        446.7 MHz     ss_low_hot, setting 0   446.7 to 934.7 MHz
 supply       at most 0.6 mA          0.1708 mA     ff_high_hot             0.1674 to 0.1708 mA
 gain0        -0.5 dB to 0.5 dB       -0.133 dB     fs_low_hot              -0.133 to -0.062 dB
+mismatch     at least 0.95           1.00          every mismatch corner   worst step error 0.155 dB
+thd          at most -40 dB          -89.4 dB      tt                      one run
+noise        no limit                12.8 pA/rtHz  tt                      one run
 ============ ======================= ============= ======================= ===================
+
+The mismatch row draws 40 samples at each of its ten corners, 400 runs in all, with the kit's mismatch models and the seeds that sign-off supplies.
+
+The benches are plain ngspice decks under ``benches/``.
+
+========= ======================================================================== ==========================================
+Bench     Stimulus                                                                 Prints
+========= ======================================================================== ==========================================
+``gain``  AC, half the differential current into each input, settings 0 to 5       ``step_db``, ``bw_mhz``, ``idd_ma``, ``gain0_db``
+``mc``    AC at 1 MHz, settings 0 to 5, one mismatch sample a run                  ``steps_held``, ``worst_step_err_db``
+``thd``   20 uA peak differential sine at 10 MHz, setting 0, five periods analysed ``thd_db`` from the first five harmonics
+``noise`` noise analysis at 10 MHz, setting 0                                      ``out_noise_pa``, differential output current
+========= ======================================================================== ==========================================
+
+The tests run each bench on an ideal stand-in of the block (``tests/cases/ideal_fine_vga.spice``) whose steps, pole, supply current, third-order term and output noise are known in closed form.
 
 The gain bench (``benches/gain.sp``) drives each input with half the differential AC current, holds each output through ``rload`` to ``vocm``, drives every control line through 1 kohm and draws 10 uA out of ``iref``. It prints ``step_db`` (five values), ``bw_mhz`` and ``idd_ma`` (six values each) and ``gain0_db``. One run covers the six settings at one corner.
