@@ -52,3 +52,66 @@ def subcircuits(text):
 
 def instance_parameters(line):
     return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def flatten(text, top, where):
+    """[(path, model, drain, gate, source, body, w, l)] of every kit FET under the subcircuit top.
+    Inner nets are named by their instance path joined with '_', as in the extracted netlist."""
+    circuits = {}
+    current = None
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            circuits[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0].lower() == "x":
+            circuits[current][1].append(line.lower())
+    if top not in circuits:
+        raise NetlistError(f"{where}: no subcircuit {top}")
+    found = []
+
+    def expand(name, nets, path, depth):
+        if depth > 10:
+            raise NetlistError(f"{where}: subcircuit {name} calls itself")
+        ports, body = circuits[name]
+        for line in body:
+            positional = [word for word in line.split() if "=" not in word]
+            instance, nodes, model = positional[0], positional[1:-1], positional[-1]
+            mapped = [nets.get(node, "_".join(path + [node])) for node in nodes]
+            if model in circuits:
+                inner_ports = circuits[model][0]
+                if len(inner_ports) != len(mapped):
+                    raise NetlistError(f"{where}: {instance} gives {len(mapped)} nodes to {model}, which has {len(inner_ports)}")
+                expand(model, dict(zip(inner_ports, mapped)), path + [instance], depth + 1)
+            elif model in (NFET, PFET):
+                if len(mapped) != 4:
+                    raise NetlistError(f"{where}: can't read the device line {line.strip()!r}")
+                parameters = instance_parameters(line)
+                try:
+                    w, l = float(parameters["w"]), float(parameters["l"])
+                except (KeyError, ValueError):
+                    raise NetlistError(f"{where}: {instance} has no readable w and l") from None
+                found.append((path + [instance], model, *mapped, w, l))
+            else:
+                raise NetlistError(f"{where}: {instance} calls {model}, which is neither a subcircuit here nor a kit FET")
+
+    expand(top, {port: port for port in circuits[top][0]}, [], 0)
+    return found

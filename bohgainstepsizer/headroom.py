@@ -1,0 +1,137 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import netlist, signals
+
+SCHEMATIC = Path("netlist/fine_vga.spice")
+DRIVE = Path("benches/gain.sp")
+SETTINGS = 6
+MARGIN = re.compile(r"^margin (\d) (\S+) (\S+)\s*$")
+
+
+class HeadroomError(Exception):
+    pass
+
+
+def match(schematic, extracted):
+    """{schematic path: extracted device} by type, gate net and the diffusion pair in either order,
+    then by one diffusion on an expected net for what is left."""
+    free = list(extracted)
+    found = {}
+    for exact in (True, False):
+        for device in schematic:
+            key = "/".join(device[0])
+            if key in found:
+                continue
+            model, gate, diffusions = device[1], device[3], {device[2], device[4]}
+            for candidate in free:
+                pair = {candidate[2], candidate[4]}
+                if candidate[1] == model and candidate[3] == gate and (pair == diffusions if exact else pair & diffusions):
+                    found[key] = candidate
+                    free.remove(candidate)
+                    break
+    missing = ["/".join(device[0]) for device in schematic if "/".join(device[0]) not in found]
+    if missing:
+        raise HeadroomError(f"no extracted device matches {', '.join(missing[:5])}" + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
+    return found
+
+
+def probe(device, quantity):
+    return f"@m.xdut.{'.'.join(device[0])}.m{device[1]}[{quantity}]"
+
+
+def deck(header, cells, drive, devices):
+    lines = [f"* headroom of the fine-gain VGA", f".include {header}", f".include {cells}", drive, ".control", "op",
+             "let level = v(vdd)", 'set high = "$&level"']
+    for setting in range(SETTINGS):
+        if setting:
+            lines.append(f"alter vc{setting - 1} dc = $high")
+        lines.append("op")
+        for name, device in devices:
+            if signals.excluded(name.split("/")[-1], setting) is None:
+                lines.append(f"let margin = abs({probe(device, 'vds')}) - {probe(device, 'vdsat')}")
+                lines.append(f'echo "margin {setting} {name} $&margin"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def drive_lines(path):
+    text = path.read_text()
+    body = text.split("\n", 1)[1] if "\n" in text else ""
+    if ".control" not in body:
+        raise HeadroomError(f"{path}: no .control section, so the drive can't be read")
+    drive = body.split(".control")[0]
+    if not re.search(r"(?mi)^xdut\s.*\sfine_vga\s*$", drive):
+        raise HeadroomError(f"{path}: no instance xdut of fine_vga")
+    return drive
+
+
+def margins(log, expected):
+    found = {}
+    for line in log.splitlines():
+        hit = MARGIN.match(line.strip())
+        if hit:
+            try:
+                found[(int(hit[1]), hit[2])] = float(hit[3]) * 1e3
+            except ValueError:
+                raise HeadroomError(f"ngspice gave no margin for {hit[2]} at setting {hit[1]}: {line.strip()!r}") from None
+    missing = [key for key in expected if key not in found]
+    if missing:
+        raise HeadroomError(f"ngspice printed no margin for {len(missing)} devices, the first {missing[0][1]} at setting {missing[0][0]}")
+    return found
+
+
+def run(header, cells, folder, schematic=SCHEMATIC, drive=DRIVE):
+    folder = Path(folder)
+    for path in (header, cells, schematic, drive):
+        if not Path(path).is_file():
+            raise HeadroomError(f"{path}: no such file")
+    try:
+        wanted = netlist.flatten(Path(schematic).read_text(), "fine_vga", str(schematic))
+        built = netlist.flatten(Path(cells).read_text(), "fine_vga", str(cells))
+    except netlist.NetlistError as error:
+        raise HeadroomError(str(error)) from None
+    signal = [device for device in wanted if any(signals.excluded(device[0][-1], setting) is None for setting in range(SETTINGS))]
+    matched = match(signal, built)
+    devices = [("/".join(device[0]), matched["/".join(device[0])]) for device in signal]
+    text = deck(Path(header).resolve(), Path(cells).resolve(), drive_lines(Path(drive)), devices)
+    (folder / "headroom.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "headroom.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"^\s*(error|fatal)\b", line, re.I)]
+    if done.returncode or errors:
+        raise HeadroomError(f"ngspice failed on {folder / 'headroom.sp'}: {(errors or ['exit code %d' % done.returncode])[0].strip()}")
+    expected = [(setting, name) for setting in range(SETTINGS) for name, _ in devices
+                if signals.excluded(name.split("/")[-1], setting) is None]
+    found = margins(log, expected)
+    rows = [(setting, name, matched[name][0], found[(setting, name)]) for setting, name in expected]
+    (folder / "headroom.csv").write_text("setting,schematic,extracted,margin_mv\n" +
+                                          "".join(f"{s},{n},{'/'.join(e)},{m:.3f}\n" for s, n, e, m in rows))
+    return rows
+
+
+def main():
+    try:
+        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+    except KeyError as error:
+        print(f"headroom: {error.args[0]} is not set; run this bench from signoff", file=sys.stderr)
+        return 2
+    try:
+        rows = run(header, cells, folder)
+    except HeadroomError as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        return 1
+    for setting, name, _, margin in rows:
+        print(f"sat_margin_mv = {margin:.3f}")
+    worst = min(rows, key=lambda row: row[3])
+    print(f"worst margin {worst[3]:.1f} mV: {worst[1]} at setting {worst[0]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
