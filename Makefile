@@ -2,7 +2,7 @@ PYTHON = .venv/bin/python
 DESIGN ?= designs/fine_vga.toml
 TOOL = $(PYTHON) -m bohgainstepsizer.cli
 
-.PHONY: all netlist layout signoff check-extracted test clean op-points
+.PHONY: all netlist layout check-layout signoff check-extracted test clean op-points
 
 all: signoff
 
@@ -17,6 +17,9 @@ netlist: $(PYTHON)
 
 layout: $(PYTHON)
 	$(TOOL) layout $(DESIGN) -o build/gds
+
+check-layout: layout
+	$(TOOL) check-layout $(DESIGN) build/gds/*.gds
 
 signoff: netlist layout
 	signoff run signoff/fine_vga.toml

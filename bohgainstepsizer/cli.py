@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import design, extracted, netlist
+from . import design, extracted, layoutcheck, netlist
 
 
 def main(argv=None):
@@ -18,6 +18,9 @@ def main(argv=None):
     units.add_argument("design")
     units.add_argument("cell", choices=extracted.CELLS)
     units.add_argument("netlist")
+    rings = commands.add_parser("check-layout", help="check guard rings and row dummies in GDS files")
+    rings.add_argument("design")
+    rings.add_argument("gds", nargs="+")
     arguments = parser.parse_args(argv)
 
     try:
@@ -32,7 +35,17 @@ def main(argv=None):
                 print(f"{arguments.netlist}: {problem}")
             print(f"{arguments.cell}: {count} devices, {'fails' if problems else 'every unit a separate device of the unit size'}")
             return 1 if problems else 0
-    except (design.DesignError, extracted.ExtractedError) as error:
+        elif arguments.command == "check-layout":
+            sizing = design.load(arguments.design)
+            failed = False
+            for path in arguments.gds:
+                problems, rows = layoutcheck.check(path, sizing)
+                for problem in problems:
+                    print(f"{path}: {problem}")
+                print(f"{path}: {len(rows)} rows of matched units, {'fails' if problems else 'rings closed and every row ends in dummies'}")
+                failed = failed or bool(problems)
+            return 1 if failed else 0
+    except (design.DesignError, extracted.ExtractedError, layoutcheck.LayoutCheckError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
     return 0
