@@ -99,6 +99,7 @@ def run(header, cells, folder, schematic=SCHEMATIC, drive=DRIVE):
     devices = [("/".join(device[0]), matched["/".join(device[0])]) for device in signal]
     text = deck(Path(header).resolve(), Path(cells).resolve(), drive_lines(Path(drive)), devices)
     (folder / "headroom.sp").write_text(text)
+    (folder / "headroom.cmd").write_text("ngspice -b headroom.sp\n")
     done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "headroom.log").write_text(log)
