@@ -48,13 +48,13 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - Magic orders source and drain by geometry, so a swapped device reports a margin of -1093 mV and a swapped MB loses its match.
      - Devices are matched by type, gate net and one diffusion on the expected net, in either order, and the margin is abs(vds) - vdsat.
-     - Not built yet: the headroom bench and its swapped, deleted and cut-strap netlists (``fine_vga:spec:headroom``).
+     - ``test_swapped_source_and_drain_give_the_same_margins``, ``test_a_deleted_device_fails`` and ``test_a_cut_drain_strap_reports_a_low_margin`` on the netlists in ``tests/cases``.
    * - 7
      - Off branch units are counted by the bench but not by the tool
      - serious
      - An off unit's source floats to 0.66 V at ss, 125 C, leaving a 119 mV margin that a smaller switch pushes below 50 mV.
      - The signal devices of a setting are MR, MB, M1, M2 and the asserted branch units, defined once for the tool and the bench.
-     - Not built yet: the headroom comparison at ss_low_hot (``sizer:equations``).
+     - The definition is ``bohgainstepsizer/signals.py``, tested by ``test_signal_devices_are_defined_once``. The comparison with the tool at ss_low_hot is not built yet (``sizer:equations``).
    * - 8
      - The device tables stop above every switch's operating point
      - serious

@@ -104,3 +104,33 @@ Bench     Stimulus                                                              
 The tests run each bench on an ideal stand-in of the block (``tests/cases/ideal_fine_vga.spice``) whose steps, pole, supply current, third-order term and output noise are known in closed form.
 
 The gain bench (``benches/gain.sp``) drives each input with half the differential AC current, holds each output through ``rload`` to ``vocm``, drives every control line through 1 kohm and draws 10 uA out of ``iref``. It prints ``step_db`` (five values), ``bw_mhz`` and ``idd_ma`` (six values each) and ``gain0_db``. One run covers the six settings at one corner.
+
+Verification
+------------
+
+Sign-off runs the kit's KLayout deck and Magic's full rules on every laid-out cell, extracts it with Magic, compares it with its subcircuit in netgen and runs the benches on the extracted netlist. The project adds three checks of its own.
+
+======================== ============================================================================================
+Check                    Fails where
+======================== ============================================================================================
+``make check-layout``    an NMOS diffusion lies in no closed P+ ring, a PMOS diffusion in no closed N-well ring, or
+                         a row of matched units ends in a device that is not a shorted dummy
+``make check-extracted`` a unit is merged with another or has another W or L, a unit or switch is missing, or the
+                         cell holds more than 180 devices
+headroom bench           a signal device of the schematic has no extracted match, or ngspice fails
+======================== ============================================================================================
+
+The layout check reads the GDS with KLayout's Python module, extracts the transistors with a small layer stack of its own (diffusion, poly, li1, met1 and met2 with their contacts) and groups the units of the unit size into rows. Its tests plant a gap in the P+ ring, a missing ring and a missing dummy at each end of a row in copies of the generated layout.
+
+The headroom bench (``bohgainstepsizer.headroom``) reads ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, flattens the schematic and the netlist under test, and matches every signal device of the schematic to a device of the same type and gate net. A device whose two diffusions equal the schematic's, in either order, is matched first, and a device with one diffusion on an expected net is matched after that. It runs the six settings in one ngspice process and prints ``sat_margin_mv`` = abs(vds) - vdsat for each signal device of each setting.
+
+================================= ===================================================================
+Devices                           Status in the headroom bench
+================================= ===================================================================
+MR, MB, M1, M2                    signal devices at every setting
+units of branch k                 signal devices at settings above k
+units of branch k, setting <= k   excluded, because they carry no current and their sources float
+group switches                    excluded, because they run in triode by design
+================================= ===================================================================
+
+The definition is kept in ``bohgainstepsizer/signals.py``, for the bench and the sizer alike.

@@ -19,7 +19,9 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 |---|---|
 | `make netlist` | `build/netlist/fine_vga.spice`, equal to the committed `netlist/fine_vga.spice` |
 | `make layout` | `build/gds/fine_vga_mirror.gds` |
+| `make check-layout` | the guard ring and dummy report of every GDS under `build/gds/` |
 | `make signoff` | `build/signoff/fine_vga/report.json` |
+| `make check-extracted` | the unit and device count report of each extracted cell, after `make signoff` |
 | `make op-points` | the operating points of the hand sizing, under `build/op_points/` |
 | `make test` | the test report |
 
@@ -29,7 +31,7 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 
 The project needs the sign-off command `signoff`, with ngspice 45, Magic, netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. Only a sign-off whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending` with its reason, and the block is not signed off.
 
-The Python package needs numpy, scipy, optuna, jinja2, gdstk, pytest and spicelib, all installed from PyPI by `make`.
+The Python package needs numpy, scipy, optuna, jinja2, gdstk, pytest, spicelib and klayout (for the layout check), all installed from PyPI by `make`.
 
 ## Status
 
