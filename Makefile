@@ -25,7 +25,7 @@ signoff: netlist layout
 	signoff run signoff/fine_vga.toml
 
 EXTRACTED = build/signoff/fine_vga/netlists
-LAID_OUT = fine_vga_mirror
+LAID_OUT = fine_vga fine_vga_mirror fine_vga_branches fine_vga_bias
 
 check-extracted: $(PYTHON)
 	@for cell in $(LAID_OUT); do $(TOOL) check-extracted $(DESIGN) $$cell $(EXTRACTED)/$$cell.spice || exit 1; done

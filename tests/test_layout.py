@@ -1,4 +1,5 @@
 import tomllib
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -14,29 +15,53 @@ def gate_regions(cell):
     return gdstk.boolean(poly, diff, "and")
 
 
-def test_mirror_gds_has_every_gate(root, tmp_path):
-    sizing = design.load(root / "designs/fine_vga.toml")
-    [path] = top.main(root / "designs/fine_vga.toml", tmp_path)
-    assert path == tmp_path / "fine_vga_mirror.gds"
-    library = gdstk.read_gds(path)
-    [cell] = library.top_level()
-    assert cell.name == "fine_vga_mirror"
-    units, dummies, switches = 4 * sizing.nm, 4, 4
-    assert len(gate_regions(cell)) == units + dummies + switches
+CELLS = ("fine_vga_mirror", "fine_vga_branches", "fine_vga_bias", "fine_vga")
 
 
-def test_mirror_is_on_the_grid(root):
-    cell = top.library(design.load(root / "designs/fine_vga.toml"))["fine_vga_mirror"]["fine_vga_mirror"]
+@pytest.fixture(scope="module")
+def sizing():
+    return design.load(Path(__file__).resolve().parents[1] / "designs/fine_vga.toml")
+
+
+@pytest.fixture(scope="module")
+def drawn(sizing):
+    return top.library(sizing)
+
+
+def gate_counts(sizing):
+    """Units, dummies and switches of each cell."""
+    mirror = 4 * sizing.nm + 4 + 4
+    branches = 2 * sum(sizing.branches) + 4 * 2 + 2 * len(sizing.branches)
+    bias = 1 + 2 * sizing.mb_units + 2
+    return {"fine_vga_mirror": mirror, "fine_vga_branches": branches, "fine_vga_bias": bias,
+            "fine_vga": mirror + branches + bias}
+
+
+def test_each_gds_has_its_top_cell_and_every_gate(root, sizing, tmp_path):
+    paths = top.main(root / "designs/fine_vga.toml", tmp_path)
+    assert paths == [tmp_path / f"{name}.gds" for name in CELLS]
+    for name, path in zip(CELLS, paths):
+        [cell] = gdstk.read_gds(path).top_level()
+        assert cell.name == name
+        assert len(gate_regions(cell)) == gate_counts(sizing)[name]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_cell_is_on_the_grid(drawn, name):
+    cell = drawn[name][name]
     values = [value * 1000 / sky130.GRID for polygon in cell.get_polygons() for value in polygon.points.flat]
     assert max(abs(value - round(value)) for value in values) < 1e-6
 
 
-def test_every_port_is_a_labelled_met2_pin(root):
-    sizing = design.load(root / "designs/fine_vga.toml")
-    ports = netlist.subcircuits(netlist.render(sizing, "x"))["fine_vga_mirror"][0]
-    cell = top.library(sizing)["fine_vga_mirror"]["fine_vga_mirror"]
-    labels = [label.text for label in cell.labels if (label.layer, label.texttype) == sky130.MET2_LABEL]
-    assert sorted(labels) == sorted(ports)
+@pytest.mark.parametrize("name", CELLS)
+def test_every_port_is_a_labelled_met2_pin(sizing, drawn, name):
+    ports = netlist.subcircuits(netlist.render(sizing, "x"))[name][0]
+    cell = drawn[name][name]
+    labels = [label for label in cell.labels if (label.layer, label.texttype) == sky130.MET2_LABEL]
+    assert sorted(label.text for label in labels) == sorted(ports)
+    for layer in (sky130.MET2, sky130.MET2_PIN):
+        shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+        assert all(any(shape.contain(label.origin) for shape in shapes) for label in labels)
 
 
 def test_mirror_needs_rows_of_four(root):
@@ -46,10 +71,23 @@ def test_mirror_needs_rows_of_four(root):
         top.library(design.parse(data, "designs/edited.toml"))
 
 
-def test_bbox_writes_no_file(root, tmp_path, capsys):
+def test_branch_rows_need_an_even_half(root):
+    data = tomllib.loads((root / "designs/fine_vga.toml").read_text())
+    data["counts"]["n0"] = 2
+    with pytest.raises(design.DesignError, match="edited.toml.*even number"):
+        top.library(design.parse(data, "designs/edited.toml"))
+
+
+def test_bbox_writes_no_file_and_gives_the_gds_size(root, tmp_path, capsys):
     assert cli.main(["layout", str(root / "designs/fine_vga.toml"), "-o", str(tmp_path / "gds"), "--bbox"]) == 0
     assert not (tmp_path / "gds").exists()
-    assert "fine_vga_mirror" in capsys.readouterr().out
+    rows = {words[0]: words[1:] for words in map(str.split, capsys.readouterr().out.splitlines()[1:])}
+    assert list(rows) == list(CELLS)
+    for path in top.main(root / "designs/fine_vga.toml", tmp_path):
+        [cell] = gdstk.read_gds(path).top_level()
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        width, height = map(float, rows[cell.name][:2])
+        assert (width, height) == pytest.approx((x1 - x0, y1 - y0), abs=5e-4)
 
 
 def test_garbled_design_names_the_file_and_keeps_the_gds(cases, tmp_path, capsys):

@@ -22,10 +22,12 @@ DIFF_SPACE = 270  # difftap.3
 NWELL_PDIFF_ENCLOSURE = 180  # difftap.8
 NWELL_NTAP_ENCLOSURE = 180  # difftap.10
 IMPLANT_ENCLOSURE = 125  # nsd.5a, psd.5a
+IMPLANT_SPACE = 380  # nsd.1, psd.1
 
 # poly
 GATE_EXTENSION = 130  # poly.8
 SOURCE_DRAIN_LENGTH = 250  # poly.7
+POLY_SPACE = 210  # poly.2
 
 # licon
 LICON_SIZE = 170  # licon.1
@@ -39,6 +41,7 @@ POLY_LICON_DIFF_SPACE = 190  # licon.14
 POLY_LICON_PDIFF_SPACE = 235  # licon.9 + psdm.5a
 NPC_ENCLOSURE = 100  # licon.15
 NPC_GATE_SPACE = 90  # npc.4
+NPC_SPACE = 270  # npc.2
 
 # li1 and mcon
 LI_SPACE = 170  # li.3

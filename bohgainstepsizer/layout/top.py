@@ -5,15 +5,26 @@ from pathlib import Path
 import gdstk
 
 from .. import design as design_module
-from . import mirror
+from . import bias, block, branches, mirror
 
 
 def library(design):
     """A gdstk library of each signed-off cell: {top cell name: library}."""
-    cell, parts = mirror.build(design)
+    cells, tops, parts = {}, {}, []
+    for module in (mirror, branches, bias):
+        cell, below = module.build(design)
+        cells[cell.name] = _library(cell, *below)
+        tops[module] = cell
+        parts += [cell, *below]
+    whole = block.build(tops[mirror], tops[branches], tops[bias])
+    cells[whole.name] = _library(whole, *parts)
+    return cells
+
+
+def _library(*cells):
     drawn = gdstk.Library(unit=1e-6, precision=1e-9)
-    drawn.add(cell, *parts)
-    return {cell.name: drawn}
+    drawn.add(*cells)
+    return drawn
 
 
 def bounding_box(cell):
