@@ -74,19 +74,45 @@ Supply and size
 Results
 -------
 
-The block has no layout yet, so its rows are held on the schematic. The figures below come from ``signoff run signoff/fine_vga.toml`` on the schematic netlist (2026-12-21, signoff 1.6c), at the corners that the limits file gives each row: all 21 for step, bandwidth, supply and gain0, the ten mismatch corners for mismatch, and tt for thd and noise.
+The figures below come from ``signoff run signoff/fine_vga.toml`` (2026-12-21, signoff 1.6c), which ended in SIGNOFF PASS. Each row was run on the netlist that Magic extracted from ``build/gds/fine_vga.gds``, with wiring capacitance, at the corners that the limits file gives it: all 21 for step, bandwidth, supply and gain0, ss_low_hot for headroom and all 21 for headroom_all, the ten mismatch corners with 40 samples each for mismatch, and tt for thd and noise. The schematic column comes from earlier runs of the same configuration on the schematic netlist, made on the same day before the block was laid out.
 
-============ ======================= ============= ======================= ===================
-Row          Limit                   Worst         Corner                  Range
-============ ======================= ============= ======================= ===================
-step         1.8 dB to 2.2 dB        1.888 dB      ff_low_cold, step 0     1.888 to 2.041 dB
-bandwidth    at least 150 MHz        446.7 MHz     ss_low_hot, setting 0   446.7 to 934.7 MHz
-supply       at most 0.6 mA          0.1708 mA     ff_high_hot             0.1674 to 0.1708 mA
-gain0        -0.5 dB to 0.5 dB       -0.133 dB     fs_low_hot              -0.133 to -0.062 dB
-mismatch     at least 0.95           1.00          every mismatch corner   worst step error 0.155 dB
-thd          at most -40 dB          -89.4 dB      tt                      one run
-noise        no limit                12.8 pA/rtHz  tt                      one run
-============ ======================= ============= ======================= ===================
+============ ======================= ================ ======================= ==============
+Row          Limit                   Extracted        Worst corner            Schematic
+============ ======================= ================ ======================= ==============
+step         1.8 dB to 2.2 dB        1.888 dB         ff_low_cold, step 0     1.888 dB
+bandwidth    at least 150 MHz        249.1 MHz        ss_low_hot, setting 0   446.7 MHz
+supply       at most 0.6 mA          0.1708 mA        ff_high_hot             0.1708 mA
+headroom     at least 50 mV          489.5 mV         ss_low_hot, MB          489.5 mV
+mismatch     at least 0.95           1.00             every mismatch corner   1.00
+area         at most 6000 um2        1999.2 um2       bounding box            not drawn
+headroom_all at least 50 mV          463.3 mV         sf_low_hot, Mc0 at 5    463.3 mV
+gain0        -0.5 dB to 0.5 dB       -0.133 dB        fs_low_hot              -0.133 dB
+thd          at most -40 dB          -84.5 dB         tt                      -89.4 dB
+noise        no limit                12.8 pA/rtHz     tt                      12.8 pA/rtHz
+============ ======================= ================ ======================= ==============
+
+The greatest step is 2.041 dB, also at ff_low_cold. In the 400 mismatch samples the worst step error was 0.157 dB after extraction and 0.155 dB on the schematic, against the band of 0.3 dB. The wiring of the layout, 458 fF on all nets together, lowers the bandwidth at setting 0 from 446.7 MHz to 249.1 MHz at ss_low_hot.
+
+Layout
+------
+
+``make layout`` draws four cells with the tool's own gdstk generators, and each is signed off as a cell of its own.
+
+===================== ============== ========== ================================================== =========
+Cell                  Size (um)      Area (um2) Contents                                           Devices
+===================== ============== ========== ================================================== =========
+``fine_vga_mirror``   54.57 x 14.46  789.1      two rows of 24 units in a common-centroid pattern  56
+``fine_vga_branches`` 51.03 x 14.35  732.0      four rows of 18 units, interleaved about the centre 92
+``fine_vga_bias``     37.03 x 6.67   246.8      one row of 17 PMOS units with MR at the centre     19
+``fine_vga``          55.18 x 36.23  1999.2     the three cells, stacked                            167
+===================== ============== ========== ================================================== =========
+
+Sizes and device counts are from ``bohgainstepsizer layout designs/fine_vga.toml --bbox`` and ``make check-extracted`` on the same run. The device counts include 14 shorted dummies, one at each end of every row. Every unit is its own diffusion island, every group switch is a single finger, and a P+ guard ring on ``vss`` surrounds each NMOS cell. The bias row sits in an N-well guard ring on ``vdd``.
+
+In the mirror, the rows read (A B C D D C B A) three times and (C D A B B A D C) three times, where A and B are M1 and M2 of the positive half and C and D those of the negative half, so every device has its centroid at the array centre. In the branch array the positive half fills the outer rows and the negative half the inner rows, mirrored left to right. Branches of a multiple of four units are exactly centred, and the odd branches 0 and 2 miss the centre by 0.17 and 0.1 unit pitch. The bias row reads a dummy, MB of both halves alternating, MR, the same mirrored, and a dummy. The branch array is placed at the bottom with ``c0`` to ``c5`` and ``vss`` on the bottom edge, the mirror above it and the bias at the top with ``iref`` on the top edge. Every pin is a labelled met2 shape in the top cell.
+
+Benches
+-------
 
 The mismatch row draws 40 samples at each of its ten corners, 400 runs in all, with the kit's mismatch models and the seeds that sign-off supplies.
 

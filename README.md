@@ -18,7 +18,7 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 | Target | Writes |
 |---|---|
 | `make netlist` | `build/netlist/fine_vga.spice`, equal to the committed `netlist/fine_vga.spice` |
-| `make layout` | `build/gds/fine_vga_mirror.gds` |
+| `make layout` | `build/gds/fine_vga.gds` and a GDS of each of its three cells |
 | `make check-layout` | the guard ring and dummy report of every GDS under `build/gds/` |
 | `make signoff` | `build/signoff/fine_vga/report.json` |
 | `make check-extracted` | the unit and device count report of each extracted cell, after `make signoff` |
@@ -35,4 +35,4 @@ The Python package needs numpy, scipy, optuna, jinja2, gdstk, pytest, spicelib a
 
 ## Status
 
-The items still open are listed in `signoff/pending`. The fine VGA is sized by hand and held on its schematic at all 21 corners (`doc/fine_vga.rst`, from the sign-off run of 2026-12-21). The mirror cell is laid out; the branch array, the bias and the top cell are not yet.
+The fine VGA is sized by hand, laid out and signed off after extraction at every corner of its limits file, with a last line of SIGNOFF PASS (`doc/fine_vga.rst`, from the sign-off run of 2026-12-21). The planted faults and the sizer are not built yet, so `signoff/pending` still holds their rows and no release is cut.
