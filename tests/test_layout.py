@@ -5,7 +5,7 @@ import gdstk
 import pytest
 
 from bohgainstepsizer import cli, design, netlist
-from bohgainstepsizer.layout import sky130, top
+from bohgainstepsizer.layout import branches, sky130, top
 
 
 def gate_regions(cell):
@@ -71,11 +71,17 @@ def test_mirror_needs_rows_of_four(root):
         top.library(design.parse(data, "designs/edited.toml"))
 
 
-def test_branch_rows_need_an_even_half(root):
+def test_an_odd_half_leaves_one_slot_empty(root, tmp_path):
     data = tomllib.loads((root / "designs/fine_vga.toml").read_text())
-    data["counts"]["n0"] = 2
-    with pytest.raises(design.DesignError, match="edited.toml.*even number"):
-        top.library(design.parse(data, "designs/edited.toml"))
+    data["counts"]["n2"] = 2
+    sizing = design.parse(data, "designs/edited.toml")
+    rows = branches.pattern(sizing)
+    assert [sum(row.count(None) for row_half, row in rows if row_half == half) for half in "pn"] == [1, 1]
+    for half in "pn":
+        numbers = [k for row_half, row in rows if row_half == half for k in row if k is not None]
+        assert sorted(numbers) == sorted(k for k, count in enumerate(sizing.branches) for _ in range(count))
+    cell = top.library(sizing)["fine_vga_branches"]["fine_vga_branches"]
+    assert len(gate_regions(cell)) == gate_counts(sizing)["fine_vga_branches"]
 
 
 def test_bbox_writes_no_file_and_gives_the_gds_size(root, tmp_path, capsys):

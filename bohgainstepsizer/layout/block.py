@@ -29,6 +29,16 @@ def pins(cell, origin, flipped=False):
     return found
 
 
+def names(cell, origin, prefix, flipped=False):
+    """The met1 labels of a placed cell's inner nets, under their flattened schematic names: [(name, x, y)] in nm."""
+    found = []
+    for label in cell.labels:
+        if (label.layer, label.texttype) == kit.MET1_LABEL:
+            x, y = (round(value * 1000) for value in label.origin)
+            found.append((prefix + label.text, x + origin[0], (-y if flipped else y) + origin[1]))
+    return found
+
+
 def build(mirror, branches, bias):
     """The block: the branch array turned over at the bottom, its control pins on the lower edge, the mirror
     above it and the bias on top.
@@ -94,4 +104,8 @@ def build(mirror, branches, bias):
         if net not in INPUTS:
             drawing.pin(net, *pin)
     drawing.pin("iref", *above["iref"])
+
+    # inner net names
+    for net, x, y in names(mirror, mirror_origin, "xmirror_") + names(branches, branch_origin, "xbranches_", True):
+        drawing.name(net, x, y)
     return cell

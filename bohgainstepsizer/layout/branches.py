@@ -1,6 +1,5 @@
 import gdstk
 
-from ..design import DesignError
 from . import rings
 from . import sky130 as kit
 from .device import STRAP, nfet, snap, spread, via_stack
@@ -16,13 +15,11 @@ def half_rows(counts, where):
 
     Columns are filled from the centre outward. A column holds one branch's quad (both rows, both sides of
     the centre) or two turned pairs (one row left of the centre, the other right of it); odd units share
-    a turned pair with another branch's odd unit, nearest the centre.
+    a turned pair with another branch's odd unit, nearest the centre. An odd total leaves one slot of that
+    pair empty (None).
     """
     total = sum(counts)
-    if total % 2:
-        raise DesignError(f"{where}: the branches have {total} units in each half; "
-                          "the branch array's rows need an even number")
-    length = total // 2
+    length = (total + 1) // 2
     first_left = (length - 1) // 2 - length % 2
     columns = [(first_left - c, length - 1 - first_left + c) for c in range(length // 2)]
     pairs = [((0, length // 2), (1, length // 2))] if length % 2 else []
@@ -31,7 +28,7 @@ def half_rows(counts, where):
     rows = [[None] * length for _ in range(2)]
 
     # odd units, then pairs, nearest the centre
-    singles = [k for k, count in enumerate(counts) if count % 2]
+    singles = [k for k, count in enumerate(counts) if count % 2] + [None] * (total % 2)
     turned = [k for k, count in enumerate(counts) if count % 4 >= 2]
     taken = 0
     for a, b in zip(singles[::2], singles[1::2]):
@@ -116,11 +113,13 @@ def build(design):
 
         for slot in range(slots):
             x = array_x + slot * pitch
+            k = None if slot in (0, slots - 1) else numbers[slot - 1]
+            if k is None and slot not in (0, slots - 1):
+                continue
             drawing.place(unit, x, origin, flipped)
             if slot in (0, slots - 1):
                 dummies.append((row, x, at))
                 continue
-            k = numbers[slot - 1]
             bus = buses[row][k]
             drawing.strap(x + unit.source, at(unit.strap[0]), bus - (-1 if flipped else 1) * STRAP_END)
             drawing.via(f"sc{k}{half}", x + unit.source, bus)
@@ -154,6 +153,7 @@ def build(design):
         chosen = [row for row, (row_half, _) in enumerate(rows) if row_half == half]
         lowest = min(buses[row][k] for row in chosen)
         drawing.strap(x + switch.drain, lowest - STRAP_END, y + switch.strap[1])
+        drawing.name(f"sc{k}{half}", x + switch.drain, (lowest + y + switch.strap[1]) // 2)
         for row in chosen:
             drawing.via(f"sc{k}{half}", x + switch.drain, buses[row][k])
 

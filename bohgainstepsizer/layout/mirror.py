@@ -48,6 +48,10 @@ class Drawing:
         via_stack(self.cell, x, y)
         self.vias.setdefault((net, y), []).append(x)
 
+    def name(self, net, x, y):
+        """A met1 label on an inner net, which keeps its name in the extracted netlist under a layout fault."""
+        self.cell.add(gdstk.Label(net, (x / 1000, y / 1000), layer=kit.MET1_LABEL[0], texttype=kit.MET1_LABEL[1]))
+
     def pin(self, net, x0, y0, x1, y1):
         self.rect(kit.MET2, x0, y0, x1, y1)
         self.rect(kit.MET2_PIN, x0, y0, x1, y1)
@@ -126,6 +130,7 @@ def build(design):
     for net, x in [*left_switches.items(), *right_switches.items()]:
         bottom = min(switch_y + switch.strap[0], lower[LOWER_BUSES[0]] - STRAP_END)
         drawing.strap(x + switch.drain, bottom, switch_y + switch.strap[1])
+        drawing.name(net, x + switch.drain, (bottom + switch_y + switch.strap[1]) // 2)
         for buses in (lower, upper):
             drawing.via(net, x + switch.drain, buses[net])
 
