@@ -36,7 +36,7 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - A half-width unit falls under the 0.42 um of the smallest ``nfet_01v8`` bin and ngspice stops with no valid model name.
      - The fault gives Mc2 half its unit count in the schematic and the layout. The design file refuses any device under 0.42 um.
-     - The design loader test ``test_values_just_past_each_limit_fail``. The fault entry and the 0.42 um netlist test are not built yet (``faults:mc2_half_width``).
+     - The ``mc2_half_width`` fault, caught by ``spec:step`` at 0.852 dB. ``test_no_patched_netlist_holds_a_narrow_nfet`` and the design loader test ``test_values_just_past_each_limit_fail``.
    * - 5
      - The worst-step check can't see a factor of 2 or a flipped sign
      - serious
@@ -85,3 +85,9 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - The plan budgets 560 runs of 12 to 15 s, 56 to 70 minutes on 2 cores, and answers by asking for 4 cores, which the requirement does not allow.
      - On this machine one gain run of the whole schematic block takes 0.8 s and one mismatch sample 1.0 s, of which loading the models takes 0.2 s, so 560 runs need about 10 core-minutes and loading only the two FET models would save little. CI is budgeted for 2 cores, with no 4-core condition, in ``doc/ci.rst``.
      - The 2-core CI time of the whole flow waits for the 400-run mismatch row (``fine_vga:spec:mismatch``).
+   * - 13
+     - The shorted-controls fault can't reach its row
+     - moderate
+     - With ``c4`` and ``c5`` joined in the layout, sign-off stops every run of the faulty copy with "the ports c4 and c5 are shorted", so ``spec:step`` gets no value and the fault counts as not caught.
+     - None in the design, because the fault is a true short of two ports and sign-off's extraction is not the project's to change. The item stays open as ``fine_vga:faults:controls_shorted`` with a reason that starts with 'tool:'.
+     - ``test_shorted_controls_fail_the_step_row_on_the_schematic`` stands in, with the gain bench on the schematic.
