@@ -2,7 +2,7 @@ PYTHON = .venv/bin/python
 DESIGN ?= designs/fine_vga.toml
 TOOL = $(PYTHON) -m bohgainstepsizer.cli
 
-.PHONY: all netlist layout check-layout signoff check-extracted test clean op-points
+.PHONY: all netlist layout check-layout signoff check-extracted test clean op-points tables
 
 all: signoff
 
@@ -29,6 +29,9 @@ LAID_OUT = fine_vga fine_vga_mirror fine_vga_branches fine_vga_bias
 
 check-extracted: $(PYTHON)
 	@for cell in $(LAID_OUT); do $(TOOL) check-extracted $(DESIGN) $$cell $(EXTRACTED)/$$cell.spice || exit 1; done
+
+tables: $(PYTHON)
+	$(TOOL) tables -o build/tables $(if $(PARALLEL),--parallel $(PARALLEL))
 
 test: $(PYTHON)
 	mkdir -p build

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import design, extracted, layoutcheck, netlist
+from . import design, extracted, layoutcheck, netlist, tables
 
 
 def main(argv=None):
@@ -21,6 +21,7 @@ def main(argv=None):
     rings = commands.add_parser("check-layout", help="check guard rings and row dummies in GDS files")
     rings.add_argument("design")
     rings.add_argument("gds", nargs="+")
+    tables.add_command(commands)
     arguments = parser.parse_args(argv)
 
     try:
@@ -45,6 +46,8 @@ def main(argv=None):
                 print(f"{path}: {len(rows)} rows of matched units, {'fails' if problems else 'rings closed and every row ends in dummies'}")
                 failed = failed or bool(problems)
             return 1 if failed else 0
+        elif arguments.command == "tables":
+            return tables.command(arguments)
     except (design.DesignError, extracted.ExtractedError, layoutcheck.LayoutCheckError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1

@@ -12,35 +12,32 @@ The times below were measured on 2026-12-21 on this machine (ngspice 45, kit mod
 Run                                              Time      Memory
 ================================================ ========= =========
 models of one corner, no device                  0.22 s    19 MB
-gain bench, schematic block of 153 devices, tt   0.80 s    78 MB
+gain bench, extracted block of 167 devices, tt   0.80 s    78 MB
 gain bench, one mismatch sample at tt_low_cold   0.92 s    78 MB
+device table deck, 12 geometries, own models     0.32 s    15 MB
 ================================================ ========= =========
 
-Loading the models takes a fraction of a run, so a deck that loads only the two FET models would save little. The plan's figure of 12 to 15 s a run (8 s of it on models) was not seen here.
+Loading the models takes a fraction of a run. The plan's figure of 12 to 15 s a run (8 s of it on models) was not seen here, so the plan's condition of 4 cores is dropped and CI is budgeted for 2. The table decks load only the FET models (``doc/tables.rst``); the sign-off benches load what sign-off gives them.
 
-Runs of the current CI
-----------------------
+Runs of CI
+----------
 
 ============================================ ============ ==========================================
 Part                                         ngspice runs Notes
 ============================================ ============ ==========================================
-tests (``make test``)                        2            the gain bench on the ideal stand-in
-gain bench, 21 corners                       21           schematic until the block is laid out
+tests (``make test``)                        22           benches on the stand-in, headroom cases,
+                                                          table checks, the shorted-controls case
+device tables (``make tables``)              30           5 processes, 3 temperatures, 2 devices
+gain bench, 21 corners                       21
+headroom bench, 21 corners                   21           one process for all six settings
+mismatch row, 10 corners x 40 samples        400
+thd and noise benches, tt                    2
+faults, each on its own row                  about 30     run in copies of the project
 ============================================ ============ ==========================================
 
-``.ci/run`` on a fresh clone, pinned to 2 cores with ``taskset``, reported 23 ngspice runs and 34 s of wall time, most of it the Python set-up (run on 2026-12-21).
+``.ci/run`` on a fresh clone, before the device tables were added, reported 482 ngspice runs, 132 s of wall time on 8 cores and 242 s when pinned to 2 cores with ``taskset`` (runs of 2026-12-21). The mismatch row took 163 s of the 2-core run. The plan budgeted about 560 runs. The device tables add 30 runs and about 9 s on 2 cores.
 
 Budget of the whole flow
 ------------------------
 
-====================================== ============ ================
-Part                                   ngspice runs Core time
-====================================== ============ ================
-gain bench, 21 corners                 21           about 20 s
-mismatch row, 10 corners x 40 samples  400          about 7 min
-headroom, thd and noise rows           about 45     about 1 min
-three faults, each with its row        about 70     about 2 min
-own checks (tables, fits, sweeps)      about 30     to be measured
-====================================== ============ ================
-
-At about 1 s a run the whole flow needs about 10 core-minutes of ngspice, about 5 minutes on 2 cores, plus DRC, LVS and extraction. The mismatch row is not built yet, so this budget is checked only once it is (``fine_vga:spec:mismatch`` on the pending list).
+The sizer's later steps will add the Pelgrom fit (24 decks of 200 instances, about 8 s each by the plan's figure of 45 s for 1200 instances), the worst-step sweep (21 runs) and the prediction check, which reads a committed record and runs no ngspice. By that estimate CI stays near 6 minutes on 2 cores, well inside the 60 minutes. The 500-sample Monte Carlo of ``make mc500`` runs outside CI.

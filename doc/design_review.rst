@@ -60,7 +60,7 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - The switches run at 2 to 6 mV, and a line through the two lowest table points gives a drop of -39 to -45 mV.
      - The VDS axis holds 0, 2, 5, 10, 20 and 50 mV, and a query outside the grid raises.
-     - The hand sizing's operating points give 5.60 mV at 6.7 uA, ss, -40 C (``make op-points``). The table test is not built yet (``sizer:tables``).
+     - ``test_the_switch_drop_matches_a_direct_operating_point`` (5.600 mV from the tables against 5.597 mV direct) and ``test_a_query_off_the_grid_raises``. The hand sizing's operating points give the same 5.60 mV (``make op-points``).
    * - 9
      - The yield margin is smaller than the error the prediction check accepts
      - serious

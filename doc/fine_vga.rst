@@ -42,7 +42,7 @@ Subcircuits
      - ``spec:step``
      - not caught, because sign-off refuses to extract a cell whose ports are shorted, so the row gets no value
 
-The last fault stays open on ``signoff/pending`` as a fault of the tool. In its place, ``tests/test_faults.py`` runs the gain bench on the schematic with ``c4`` and ``c5`` joined inside the block. The two 1 kohm drivers then fight at setting 5, and the last step leaves the 1.8 dB to 2.2 dB band while the first four stay in it. Every inner net that the headroom bench matches (the group source nets) carries a met1 label in the top cell under its flattened schematic name, such as ``xmirror_s2p``, so the extracted netlist of a faulty copy keeps those names.
+The extracted netlists of the first two faulty copies were read once with every row run on them (``signoff run signoff/fine_vga.toml --only spec`` in each copy, 2026-12-21). Every bench gave values on both: with Mc2 halved the mismatch row also fails, and with the drain straps cut ``gain0`` falls to -6.15 dB, while THD and noise stay measured. The last fault stays open on ``signoff/pending`` as a fault of the tool. In its place, ``tests/test_faults.py`` runs the gain bench on the schematic with ``c4`` and ``c5`` joined inside the block. The two 1 kohm drivers then fight at setting 5, and the last step leaves the 1.8 dB to 2.2 dB band while the first four stay in it. Every inner net that the headroom bench matches (the group source nets) carries a met1 label in the top cell under its flattened schematic name, such as ``xmirror_s2p``, so the extracted netlist of a faulty copy keeps those names.
 
 Crossing run
 ------------
