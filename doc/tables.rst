@@ -6,16 +6,16 @@ The sizer's first step looks devices up in its own gm/ID tables of ``sky130_fd_p
 Corners and axes
 ----------------
 
-============ ============================================================== ======
-Axis         Values                                                         Points
-============ ============================================================== ======
-process      tt, ss, ff, sf, fs (sections of the combined model library)    5
-temperature  -40, 27, 125 C                                                 3
-geometry     W of 0.5, 1 and 2 um, each with L of 0.15, 0.5, 1 and 2 um    12
-``vsb``      0, 0.2 V                                                       2
-``vds``      0, 2, 5, 10, 20, 50 mV, 0.1, 0.3, 0.6, 0.9, 1.2, 1.8 V         12
-``vgs``      0 to 1.98 V in 20 mV steps                                     100
-============ ============================================================== ======
+=========== =========================================================== ======
+Axis        Values                                                      Points
+=========== =========================================================== ======
+process     tt, ss, ff, sf, fs (sections of the combined model library) 5
+temperature -40, 27, 125 C                                              3
+geometry    W of 0.5, 1 and 2 um, each with L of 0.15, 0.5, 1 and 2 um  12
+``vsb``     0, 0.2 V                                                    2
+``vds``     0, 2, 5, 10, 20, 50 mV, 0.1, 0.3, 0.6, 0.9, 1.2, 1.8 V      12
+``vgs``     0 to 1.98 V in 20 mV steps                                  100
+=========== =========================================================== ======
 
 W and L are in um, as the kit's library sets ``scale`` to 1e-6. The voltages are those applied at the device's terminals; the kit's sub-circuit puts source and drain resistances inside, so the BSIM4 instance sees a little less.
 
