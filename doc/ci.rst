@@ -12,7 +12,7 @@ The times below were measured on 2026-12-21 on this machine (ngspice 45, kit mod
 Run                                              Time      Memory
 ================================================ ========= =========
 models of one corner, no device                  0.22 s    19 MB
-gain bench, schematic block of 153 devices, tt  0.80 s    78 MB
+gain bench, schematic block of 153 devices, tt   0.80 s    78 MB
 gain bench, one mismatch sample at tt_low_cold   0.92 s    78 MB
 device table deck, 12 geometries, own models     0.32 s    15 MB
 ================================================ ========= =========
