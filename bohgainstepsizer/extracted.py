@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .netlist import NFET, PFET
+from .netlist import NFET, PFET, joined_lines
 
 MAX_DEVICES = 180
 TOLERANCE = 1e-3
@@ -46,15 +46,9 @@ def expected(design, cell):
 
 
 def devices(text, where):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     found = []
     subcircuits = 0
-    for line in lines:
+    for line in joined_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
