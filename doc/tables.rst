@@ -65,7 +65,7 @@ Building
 
 Each deck holds the twelve geometries as separate instances on one gate, drain and body source, with the sources grounded. A single ``.dc`` sweeps the gate inside and a counting source ``vk`` from 0 to 23 outside; two B sources turn the count into the (VSB, VDS) pairs with ``pwl``, which gives exact values at the integer counts (an E source ``table`` smooths its corners and misses them by up to 60 mV). The deck saves the ten BSIM4 operating-point parameters and ``cgso``, ``cgdo``, ``cgbo`` and ``capbd`` of every instance as ``@m.xN.msky130_fd_pr__nfet_01v8[gm]`` and so on.
 
-The deck loads only what the device needs: the ``.param`` lines and parameter files of the process's section of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, ``models_global.spice`` and the device's own sub-circuit cut from ``continuous/models_fet.spice``, written to ``models.spice`` in the deck's folder. On this machine a deck then takes 0.32 s and 15 MB alone, against 2.2 to 3.1 s and 79 MB with the whole ``.lib`` section, and gives the same raw file to the last bit (``nfet_tt_27``, run by hand on 2026-12-21 with ``/usr/bin/time``).
+The deck loads only what the device needs: the ``.param`` lines and parameter files of the process's section of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, ``models_global.spice`` and the device's own sub-circuit cut from ``continuous/models_fet.spice``, written to ``models.spice`` in the deck's folder. On this machine a deck then takes 0.32 s and 15 MB alone, against 2.2 to 3.1 s and 79 MB with the whole ``.lib`` section, and gives the same raw file to the last bit (``nfet_tt_27``, run alone under ``/usr/bin/time`` on 2026-12-21).
 
 spicelib 1.6.4 runs the decks: a ``SimRunner`` with ``parallel_sims`` set to the parallel count and a subclass of its ``NGspiceSimulator`` that starts ngspice in the deck's folder, so that ngspice reads the ``.spiceinit`` there (``set ngbehavior=hsa``, ``set num_threads=1``), and that leaves the compatibility mode to it. spicelib's own time-outs are switched off. ``RawRead`` reads the raw files; the reader checks the swept gate, drain and body voltages against the axes and the point count, so a truncated or foreign raw file stops with its name.
 

@@ -36,4 +36,4 @@ The Python package needs numpy, scipy, optuna, jinja2, gdstk, pytest, spicelib a
 
 ## Status
 
-The fine VGA is sized by hand, laid out and signed off after extraction at every corner of its limits file, with a last line of SIGNOFF PASS (`doc/fine_vga.rst`, from the sign-off run of 2026-12-21). The planted faults and the sizer are not built yet, so `signoff/pending` still holds their rows and no release is cut.
+The fine VGA carries the hand sizing of `designs/fine_vga.toml`. It is laid out and meets every row of its limits file after extraction, at every corner that the file names (`doc/fine_vga.rst`, from the sign-off run of 2026-12-21). Sign-off ends in SIGNOFF OPEN, because one planted fault (`controls_shorted`) can't reach its row in the tool and stands on `signoff/pending` with a reason that starts with 'tool:'. The sizer's later steps are not built yet, so their rows stand there too, and no release is cut.
