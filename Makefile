@@ -2,7 +2,7 @@ PYTHON = .venv/bin/python
 DESIGN ?= designs/fine_vga.toml
 TOOL = $(PYTHON) -m bohgainstepsizer.cli
 
-.PHONY: all netlist layout check-layout signoff check-extracted test clean op-points tables
+.PHONY: all netlist layout check-layout signoff check-extracted test clean op-points tables pelgrom
 
 all: signoff
 
@@ -32,6 +32,9 @@ check-extracted: $(PYTHON)
 
 tables: $(PYTHON)
 	$(TOOL) tables -o build/tables $(if $(PARALLEL),--parallel $(PARALLEL))
+
+pelgrom: $(PYTHON)
+	$(TOOL) pelgrom -o build/pelgrom.json $(if $(PARALLEL),--parallel $(PARALLEL))
 
 test: $(PYTHON)
 	mkdir -p build

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import design, extracted, layoutcheck, netlist, tables
+from . import design, extracted, layoutcheck, netlist, pelgrom, tables
 
 
 def main(argv=None):
@@ -22,6 +22,7 @@ def main(argv=None):
     rings.add_argument("design")
     rings.add_argument("gds", nargs="+")
     tables.add_command(commands)
+    pelgrom.add_command(commands)
     arguments = parser.parse_args(argv)
 
     try:
@@ -48,6 +49,8 @@ def main(argv=None):
             return 1 if failed else 0
         elif arguments.command == "tables":
             return tables.command(arguments)
+        elif arguments.command == "pelgrom":
+            return pelgrom.command(arguments)
     except (design.DesignError, extracted.ExtractedError, layoutcheck.LayoutCheckError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1

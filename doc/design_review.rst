@@ -24,13 +24,13 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - With free short- and narrow-channel corrections the wrong law reproduces the grid within 10%, and it equals the right one for square units.
      - The kit's geometry factor of ``nfet_01v8`` is fixed and only A_VT and A_beta are fitted. The prediction check holds the whole device grid to 1.5.
-     - Not built yet: the law-patch fault and the fitter test on the kit's law (``sizer:pelgrom``, ``sizer:law_patch``).
+     - ``test_the_width_law_is_told_apart`` (the width law misses the grid by 4.5 times for ``nfet_01v8`` and 3.9 times for ``pfet_01v8``). The law-patch fault is not built yet (``sizer:law_patch``).
    * - 3
      - A 10% grid tolerance fails a correct fit on most seeds
      - serious
      - 200 samples give a 5% standard error, so a 10% band is two standard errors, and a correct fit missed a grid point on 62% of synthetic seeds.
      - The tolerance is four standard errors (20% at 200 samples), and A_VT is held within 10% of the kit's coefficient.
-     - Not built yet: the fitter test at 20 fixed seeds and the raised-point copy (``sizer:pelgrom``).
+     - ``test_the_kits_law_passes_at_20_seeds``, ``test_a_point_raised_half_again_fails`` and ``test_a_point_just_past_four_standard_errors_fails``; ``make pelgrom`` in CI gives A_VT 3.348 mV um for ``nfet_01v8`` (-0.2%) and 5.534 mV um for ``pfet_01v8`` (-5.5%).
    * - 4
      - Mc2 at half width crashes ngspice rather than failing the step row
      - serious
@@ -91,3 +91,9 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - With ``c4`` and ``c5`` joined in the layout, sign-off stops every run of the faulty copy with "the ports c4 and c5 are shorted", so ``spec:step`` gets no value and the fault counts as not caught.
      - None in the design, because the fault is a true short of two ports and sign-off's extraction is not the project's to change. The item stays open as ``fine_vga:faults:controls_shorted`` with a reason that starts with 'tool:'.
      - ``test_shorted_controls_fail_the_step_row_on_the_schematic`` stands in, with the gain bench on the schematic.
+   * - 14
+     - The kit draws no current-factor mismatch, so the current-factor law can't meet the grid rule
+     - moderate
+     - The kit's ``deltox`` and ``mulu0`` mismatch lines are commented out. The current spread at a fixed VGS follows each instance's threshold draw, and what a straight line leaves over is the curvature of the threshold's own effect, 0.0004% to 0.18%, which misses an A_beta/sqrt(WL) law by up to 19 standard errors.
+     - The current factor is the remainder about a line through each instance's own threshold shift. A_beta is fitted and reported (0.0013 and 0.0050 % um), the four-standard-error rule is applied to sigma(VT), and a check holds every current-factor term under 5% of the threshold's share of the current spread, so the step sigma can follow from the threshold shifts alone.
+     - ``test_a_current_factor_just_past_its_share_fails``; ``make pelgrom`` in CI (largest share 3.65%, nfet 0.5/0.15 um).

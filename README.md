@@ -18,6 +18,7 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 | Target | Writes |
 |---|---|
 | `make tables` | `build/tables/{nfet,pfet}_{process}_{temp}.npz`, the sizer's device tables (`doc/tables.rst`) |
+| `make pelgrom` | `build/pelgrom.json` and `build/pelgrom.txt`, the Pelgrom fit (`doc/pelgrom.rst`) |
 | `make netlist` | `build/netlist/fine_vga.spice`, equal to the committed `netlist/fine_vga.spice` |
 | `make layout` | `build/gds/fine_vga.gds` and a GDS of each of its three cells |
 | `make check-layout` | the guard ring and dummy report of every GDS under `build/gds/` |
