@@ -2,7 +2,7 @@ PYTHON = .venv/bin/python
 DESIGN ?= designs/fine_vga.toml
 TOOL = $(PYTHON) -m bohgainstepsizer.cli
 
-.PHONY: all netlist layout check-layout signoff check-extracted test clean op-points tables pelgrom
+.PHONY: all netlist layout check-layout signoff check-extracted test clean op-points tables pelgrom design-tables predict check-worst-step mc500
 
 all: signoff
 
@@ -35,6 +35,20 @@ tables: $(PYTHON)
 
 pelgrom: $(PYTHON)
 	$(TOOL) pelgrom -o build/pelgrom.json $(if $(PARALLEL),--parallel $(PARALLEL))
+
+design-tables: $(PYTHON)
+	$(TOOL) design-tables $(DESIGN) -o build/tables/design $(if $(PARALLEL),--parallel $(PARALLEL))
+
+predict: design-tables
+	$(TOOL) predict $(DESIGN)
+
+check-worst-step: design-tables
+	$(TOOL) check-worst-step $(DESIGN) $(if $(PARALLEL),--parallel $(PARALLEL))
+
+CORNER ?= tt_low_hot
+
+mc500: $(PYTHON)
+	$(TOOL) mc500 $(CORNER) $(if $(PARALLEL),--parallel $(PARALLEL))
 
 test: $(PYTHON)
 	mkdir -p build

@@ -42,23 +42,33 @@ foreach setting 0 1 2 3 4 5
   set gain$setting = "$&gain"
 end
 let worst = 0
-let error = abs($gain0 - $gain1 - 2)
+let step = $gain0 - $gain1
+echo "step_db = $&step"
+let error = abs(step - 2)
 if error > worst
   let worst = error
 end
-let error = abs($gain1 - $gain2 - 2)
+let step = $gain1 - $gain2
+echo "step_db = $&step"
+let error = abs(step - 2)
 if error > worst
   let worst = error
 end
-let error = abs($gain2 - $gain3 - 2)
+let step = $gain2 - $gain3
+echo "step_db = $&step"
+let error = abs(step - 2)
 if error > worst
   let worst = error
 end
-let error = abs($gain3 - $gain4 - 2)
+let step = $gain3 - $gain4
+echo "step_db = $&step"
+let error = abs(step - 2)
 if error > worst
   let worst = error
 end
-let error = abs($gain4 - $gain5 - 2)
+let step = $gain4 - $gain5
+echo "step_db = $&step"
+let error = abs(step - 2)
 if error > worst
   let worst = error
 end

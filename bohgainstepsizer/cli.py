@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import design, extracted, layoutcheck, netlist, pelgrom, tables
+from . import design, extracted, layoutcheck, montecarlo, netlist, pelgrom, predict, tables, worst_step
 
 
 def main(argv=None):
@@ -23,6 +23,9 @@ def main(argv=None):
     rings.add_argument("gds", nargs="+")
     tables.add_command(commands)
     pelgrom.add_command(commands)
+    predict.add_commands(commands)
+    worst_step.add_command(commands)
+    montecarlo.add_command(commands)
     arguments = parser.parse_args(argv)
 
     try:
@@ -51,7 +54,15 @@ def main(argv=None):
             return tables.command(arguments)
         elif arguments.command == "pelgrom":
             return pelgrom.command(arguments)
-    except (design.DesignError, extracted.ExtractedError, layoutcheck.LayoutCheckError) as error:
+        elif arguments.command == "predict":
+            return predict.command(arguments)
+        elif arguments.command == "design-tables":
+            return predict.design_command(arguments)
+        elif arguments.command == "check-worst-step":
+            return worst_step.command(arguments)
+        elif arguments.command == "mc500":
+            return montecarlo.mc500(arguments)
+    except (design.DesignError, extracted.ExtractedError, layoutcheck.LayoutCheckError, montecarlo.MonteCarloError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
     return 0

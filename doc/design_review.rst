@@ -42,7 +42,7 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - A tool reporting half the 0.062 dB rounding error, or no Vds effect at all, stays inside a 0.05 dB band, and magnitudes hide a sign.
      - All 105 signed deviations are compared with a direct sweep within 0.01 dB or 25%, and the worst must fall on the same corner and step.
-     - Not built yet: the worst-step check and its three bug patches (``sizer:worst_step``).
+     - ``make check-worst-step`` in CI (largest disagreement 0.0028 dB at ss_low_hot step 0, worst at ff_low_cold step 0 in both), ``test_each_deliberate_bug_fails_the_check`` with the three patches in ``tests/faults/``, and ``test_equal_worsts_go_to_the_first_corner_of_the_limits_file`` in both orders.
    * - 6
      - The headroom bench misreads devices with source and drain swapped
      - serious
@@ -54,7 +54,7 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - An off unit's source floats to 0.66 V at ss, 125 C, leaving a 119 mV margin that a smaller switch pushes below 50 mV.
      - The signal devices of a setting are MR, MB, M1, M2 and the asserted branch units, defined once for the tool and the bench.
-     - The definition is ``bohgainstepsizer/signals.py``, tested by ``test_signal_devices_are_defined_once``. The comparison with the tool at ss_low_hot is not built yet (``sizer:equations``).
+     - The definition is ``bohgainstepsizer/signals.py``, tested by ``test_signal_devices_are_defined_once``. ``test_headroom_against_the_headroom_bench`` holds all 522 margins within 10 mV at ss_low_hot, at the hand sizing (1.95 mV apart at most) and with a 0.14 um unit switch (2.52 mV).
    * - 8
      - The device tables stop above every switch's operating point
      - serious

@@ -21,6 +21,142 @@ Pin                Direction Description
 Subcircuits
 -----------
 
+===================== ================================================== ======================================
+Subcircuit            Contents                                           Ports
+===================== ================================================== ======================================
+``fine_vga_mirror``   M1 and M2 of both halves and their four switches   ``gp gn outp outn vdd vss``
+``fine_vga_branches`` Mc0 to Mc5 of both halves and their switches       ``gp gn c0 c1 c2 c3 c4 c5 vss``
+``fine_vga_bias``     MR and the two MB sources                          ``gp gn iref vdd``
+``fine_vga``          the block                                          the port table above, in that order
+===================== ================================================== ======================================
+
+The switches of M1 and M2 have their gates on ``vdd``. The switch of branch k is driven by ``ck``.
+
+Hand sizing
+-----------
+
+The hand sizing starts from the budgets of the plan and is checked against the ngspice operating points below. They come from ``make op-points``, which runs ``doc/hand_sizing/op_points.sp`` on the kit's combined models at each listed corner (run on 2026-12-21 with ngspice 45).
+
+============== ========== =========== ======= ======== ============ ========== ========== =========== ===========
+Corner         VGS unit   Vdsat unit  gm/ID   Cgg unit VGS unit     gm/ID      VSG bias   Vdsat bias  switch drop
+               6.7 uA (V) (V)         (1/V)   (fF)     2.1 uA (V)   2.1 uA     10 uA (V)  (V)         6.7 uA (mV)
+============== ========== =========== ======= ======== ============ ========== ========== =========== ===========
+tt, 27 C, 1.8  0.829      0.215       7.93    5.37     0.715        12.8       1.257      0.248       5.48
+ss, -40 C      0.876      0.182       9.21    5.49     0.778        14.8       1.350      0.219       5.60
+ss, 125 C      0.831      0.273       6.33    5.24     0.692        10.6       1.154      0.291       9.32
+ff, -40 C      0.822      0.171       9.80    5.48     0.729        15.5       1.320      0.214       4.29
+ff, 125 C      0.774      0.259       6.77    5.21     0.643        11.1       1.123      0.286       6.94
+============== ========== =========== ======= ======== ============ ========== ========== =========== ===========
+
+The unit is an ``nfet_01v8`` of W/L 1/1 um, the bias unit a ``pfet_01v8`` of W/L 4/1 um and the switch unit an ``nfet_01v8`` of 1 um per unit at L = 0.15 um. Corners other than tt are at 1.62 V.
+
+Counts
+  ``nm`` = 12 and branch counts 3, 4, 5, 6, 8 and 10 give the cumulative counts 12, 15, 19, 24, 30 and 38, so the ideal gains are 12/12 to 12/38 and every ideal step lies within 0.062 dB of 2 dB.
+
+Unit current
+  MB is 8 bias units against the single unit of MR, so each half carries 8 x 10 uA = 80 uA. A unit then carries 80/12 = 6.7 uA at setting 0 and 80/38 = 2.1 uA at setting 5. At W/L 1/1 the unit sits at a gm/ID of 6.3 to 9.8 at setting 0 and 10.6 to 15.5 at setting 5.
+
+Threshold mismatch
+  The kit's threshold spread of a 1/1 ``nfet_01v8`` is 3.356 mV um times its geometry factor (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999) = 1.348, which gives 4.52 mV. Step s compares the current of branch s (n units) with the current of the N units that conduct before it, and M2 cancels. The relative spread of that ratio is gm/ID x sigma(VT) x sqrt(1/n + 1/N). With the largest gm/ID of the table (14.8 at ss, -40 C) the step sigma of one half is 0.075 dB at step 0 (n = 3, N = 12) and 0.049 dB at step 4. The differential gain is the mean of the halves, so the worst differential step sigma is 0.053 dB, within the plan's 0.06 dB. The current-factor term is left to the mismatch fit of the sizer.
+
+Switch
+  A unit switch of 1 um passes 6.7 uA for 4.3 mV to 9.3 mV. A group switch is its unit count times 1 um wide (12 um for M1 and M2, 3 um to 10 um for the branches), so every conducting unit sees the same drop.
+
+Headroom
+  M2 holds 0.9 V - 9.3 mV - 0.273 V = 0.62 V above its Vdsat at ss, 125 C. MB holds 1.62 V - 0.876 V - 0.219 V = 0.53 V at ss, -40 C, above the plan's 0.4 V. MR leaves the ``iref`` pin at 1.62 V - 1.350 V = 0.27 V at ss, -40 C, for the current source that feeds it.
+
+Bandwidth
+  At setting 0 the twelve M1 units give 12 x 6.7 uA x 7.93/V = 0.64 mS at tt. The 24 conducting gates on ``g`` hold about 24 x 5.4 fF = 0.13 pF, so the pole lies near 0.64 mS / (2 pi 0.13 pF) = 790 MHz before the off branches, the bias drain and wiring. The gain bench gives 557 MHz at tt.
+
+Supply and size
+  The supply current is 10 uA + 2 x 80 uA = 170 uA, and the block holds 120 units, 16 group switches (M1, M2 and six branches in each half; the plan's budget row counts 2 x 7) and 17 bias units, 153 devices against the plan's 180.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/fine_vga.toml`` (2026-12-21, signoff 1.6c), which ended in SIGNOFF PASS. Each row was run on the netlist that Magic extracted from ``build/gds/fine_vga.gds``, with wiring capacitance, at the corners that the limits file gives it: all 21 for step, bandwidth, supply and gain0, ss_low_hot for headroom and all 21 for headroom_all, the ten mismatch corners with 40 samples each for mismatch, and tt for thd and noise. The schematic column comes from earlier runs of the same configuration on the schematic netlist, made on the same day before the block was laid out.
+
+============ ======================= ================ ======================= ==============
+Row          Limit                   Extracted        Worst corner            Schematic
+============ ======================= ================ ======================= ==============
+step         1.8 dB to 2.2 dB        1.888 dB         ff_low_cold, step 0     1.888 dB
+bandwidth    at least 150 MHz        249.1 MHz        ss_low_hot, setting 0   446.7 MHz
+supply       at most 0.6 mA          0.1708 mA        ff_high_hot             0.1708 mA
+headroom     at least 50 mV          489.5 mV         ss_low_hot, MB          489.5 mV
+mismatch     at least 0.95           1.00             every mismatch corner   1.00
+area         at most 6000 um2        1999.2 um2       bounding box            not drawn
+headroom_all at least 50 mV          463.3 mV         sf_low_hot, Mc0 at 5    463.3 mV
+gain0        -0.5 dB to 0.5 dB       -0.133 dB        fs_low_hot              -0.133 dB
+thd          at most -40 dB          -84.5 dB         tt                      -89.4 dB
+noise        no limit                12.8 pA/rtHz     tt                      12.8 pA/rtHz
+============ ======================= ================ ======================= ==============
+
+The greatest step is 2.041 dB, also at ff_low_cold. In the 400 mismatch samples the worst step error was 0.157 dB after extraction and 0.155 dB on the schematic, against the band of 0.3 dB. The wiring of the layout, 458 fF on all nets together, lowers the bandwidth at setting 0 from 446.7 MHz to 249.1 MHz at ss_low_hot.
+
+Layout
+------
+
+``make layout`` draws four cells with the tool's own gdstk generators, and each is signed off as a cell of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 10 40 8
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Contents
+     - Devices
+   * - ``fine_vga_mirror``
+     - 54.57 x 14.46
+     - 789.1
+     - two rows of 24 units in a common-centroid pattern
+     - 56
+   * - ``fine_vga_branches``
+     - 51.03 x 14.35
+     - 732.0
+     - four rows of 18 units, interleaved about the centre
+     - 92
+   * - ``fine_vga_bias``
+     - 37.03 x 6.67
+     - 246.8
+     - one row of 17 PMOS units with MR at the centre
+     - 19
+   * - ``fine_vga``
+     - 55.18 x 36.23
+     - 1999.2
+     - the three cells, stacked
+     - 167
+
+Sizes and device counts are from ``bohgainstepsizer layout designs/fine_vga.toml --bbox`` and ``make check-extracted`` on the same run. The device counts include 14 shorted dummies, one at each end of every row. Every unit is its own diffusion island, every group switch is a single finger, and a P+ guard ring on ``vss`` surrounds each NMOS cell. The bias row sits in an N-well guard ring on ``vdd``.
+
+In the mirror, the rows read (A B C D D C B A) three times and (C D A B B A D C) three times, where A and B are M1 and M2 of the positive half and C and D those of the negative half, so every device has its centroid at the array centre. In the branch array the positive half fills the outer rows and the negative half the inner rows, mirrored left to right. Branches of a multiple of four units are exactly centred, and the odd branches 0 and 2 miss the centre by 0.17 and 0.1 unit pitch. The bias row reads a dummy, MB of both halves alternating, MR, the same mirrored, and a dummy. The branch array is placed at the bottom with ``c0`` to ``c5`` and ``vss`` on the bottom edge, the mirror above it and the bias at the top with ``iref`` on the top edge. Every pin is a labelled met2 shape in the top cell.
+
+Benches
+-------
+
+The mismatch row draws 40 samples at each of its ten corners, 400 runs in all, with the kit's mismatch models and the seeds that sign-off supplies.
+
+The benches are plain ngspice decks under ``benches/``.
+
+========= ======================================================================== ==========================================
+Bench     Stimulus                                                                 Prints
+========= ======================================================================== ==========================================
+``gain``  AC, half the differential current into each input, settings 0 to 5       ``step_db``, ``bw_mhz``, ``idd_ma``, ``gain0_db``
+``mc``    AC at 1 MHz, settings 0 to 5, one mismatch sample a run                  ``steps_held``, ``worst_step_err_db``, ``step_db``
+``thd``   20 uA peak differential sine at 10 MHz, setting 0, five periods analysed ``thd_db`` from the first five harmonics
+``noise`` noise analysis at 10 MHz, setting 0                                      ``out_noise_pa``, differential output current
+========= ======================================================================== ==========================================
+
+The tests run each bench on an ideal stand-in of the block (``tests/cases/ideal_fine_vga.spice``) whose steps, pole, supply current, third-order term and output noise are known in closed form.
+
+The gain bench (``benches/gain.sp``) drives each input with half the differential AC current, holds each output through ``rload`` to ``vocm``, drives every control line through 1 kohm and draws 10 uA out of ``iref``. It prints ``step_db`` (five values), ``bw_mhz`` and ``idd_ma`` (six values each) and ``gain0_db``. One run covers the six settings at one corner.
+
+Faults
+------
+
+Three faults are planted by sign-off, each as a patch in ``tests/faults/`` applied to a copy of the project, which is then rebuilt and run on the one row that must catch it. The figures are from the sign-off run of 2026-12-21.
+
 .. list-table::
    :header-rows: 1
    :widths: 18 40 14 28

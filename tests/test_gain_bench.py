@@ -41,6 +41,7 @@ def test_mc_bench_at_each_side_of_the_band(root, cases, tmp_path, counts, held):
     worst = max(abs(step - 2) for step in ideal_steps(counts))
     assert found["worst_step_err_db"] == pytest.approx([worst], abs=1e-4)
     assert found["steps_held"] == [held]
+    assert found["step_db"] == pytest.approx(ideal_steps(counts), abs=1e-4)
 
 
 @pytest.mark.parametrize("counts", [[2.5, 4, 5, 6, 8, 10], [3, 4, 5, 6, 7, 10]])

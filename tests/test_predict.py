@@ -1,0 +1,329 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from bohgainstepsizer import cli, design, headroom, netlist, predict, spice, tables, worst_step
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+FAULTS = ("predict_half_deviation", "predict_double_gds", "predict_flipped_sign")
+BANDWIDTH = 0.15
+SUPPLY = 0.01
+HEADROOM_MV = 10.0
+CAPACITANCE = 0.2
+
+
+@pytest.fixture(scope="session")
+def limits(root):
+    return predict.load_limits(root / predict.LIMITS)
+
+
+@pytest.fixture(scope="session")
+def hand(root):
+    return design.load(root / "designs/fine_vga.toml")
+
+
+@pytest.fixture(scope="session")
+def small(root, tmp_path_factory):
+    """The hand sizing with the smallest switch: 0.14 um per unit, so Mc0's switch is 0.42 um."""
+    path = tmp_path_factory.mktemp("small") / "fine_vga.toml"
+    path.write_text((root / "designs/fine_vga.toml").read_text().replace("unit_w = 1.0", "unit_w = 0.14"))
+    sizing = design.load(path)
+    assert min(predict.switch_width(count, sizing.switch_unit_w) for _, count in sizing.groups()) == 0.42
+    return sizing
+
+
+@pytest.fixture(scope="session")
+def source(root, limits, hand, small, tmp_path_factory):
+    """Tables of every corner of the limits file: the built ones when they are all there, else
+    built here; the design tables of both sizings are always built here."""
+    pairs = sorted({(corner.process, int(corner.temp)) for corner in limits.corners})
+    built = root / predict.TABLES
+    main = built if all(tables.table_path(built, device, process, temp).is_file()
+                        for device in tables.DEVICES for process, temp in pairs) else tmp_path_factory.mktemp("tables")
+    extra = tmp_path_factory.mktemp("design_tables")
+    by_temperature = {}
+    for process, temp in pairs:
+        by_temperature.setdefault(temp, []).append(process)
+    for temp, processes in by_temperature.items():
+        if main != built:
+            tables.build(main, processes, [temp], parallel=2)
+        predict.build_design_tables([hand, small], extra, processes, [temp], parallel=2)
+    return predict.Source(main, extra)
+
+
+@pytest.fixture(scope="session")
+def prediction(hand, limits, source, cases):
+    return predict.predict(hand, limits, source, cases / "pelgrom_test.json")
+
+
+def order(limits):
+    return [corner.name for corner in limits.corners]
+
+
+def test_the_fast_look_up_equals_the_tables(source, limits):
+    table = source.main("nfet", limits.corner("ss_low_hot"))
+    curves = predict.Curves(table, 1.0, 1.0)
+    points = np.random.default_rng(7).uniform([0.3, 0.0, 0.0], [1.9, 1.7, 0.2], size=(20, 3))
+    for vgs, vds, vsb in points:
+        found = curves.at(("id", "gm", "cgg"), vgs, vds, vsb)
+        for quantity, value in found.items():
+            assert value == pytest.approx(table(quantity, 1.0, 1.0, vgs, vds, vsb), rel=1e-9, abs=1e-30)
+
+
+def test_the_report_names_every_row(prediction):
+    text = predict.report(prediction)
+    for row in ("step", "bandwidth", "supply", "headroom", "mismatch", "area"):
+        assert re.search(rf"^{row} .* (meets|fails)", text, re.M), row
+    assert "signed worst step: -0.1123 dB" in text and "ff_low_cold, step 0" in text
+    assert len(re.findall(r"^  \w+_(cold|hot) +[01]\.\d{5} ", text, re.M)) == 10
+
+
+def test_the_recorded_sweep_agrees_with_the_prediction(root, hand, limits, prediction):
+    swept = worst_step.read_record(root / worst_step.RECORD, hand, root / worst_step.SCHEMATIC, order(limits))
+    rows, mine, theirs, problems = worst_step.compare(predict.deviations(prediction), swept, order(limits))
+    assert len(rows) == 105 and not problems
+    assert mine[:2] == theirs[:2] == ("ff_low_cold", 0)
+
+
+def copy_tool(root, folder, fault=None):
+    for part in ("bohgainstepsizer", "designs", "netlist"):
+        shutil.copytree(root / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
+    (folder / "signoff").mkdir()
+    shutil.copy(root / predict.LIMITS, folder / predict.LIMITS)
+    if fault:
+        done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(root / "tests/faults" / f"{fault}.patch")],
+                              cwd=folder, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
+def run_check(folder, root, source):
+    return subprocess.run([sys.executable, "-m", "bohgainstepsizer.cli", "check-worst-step", "designs/fine_vga.toml",
+                           "--sweep", str(root / worst_step.RECORD), "--tables", str(source.main.folder),
+                           "--design-tables", str(source.design.folder)],
+                          cwd=folder, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(folder)})
+
+
+def test_the_unpatched_copy_passes(root, source, tmp_path):
+    done = run_check(copy_tool(root, tmp_path), root, source)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "worst-step check passes" in done.stdout
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_each_deliberate_bug_fails_the_check(root, source, tmp_path, fault):
+    assert (root / "tests/faults" / f"{fault}.patch").read_text().startswith("deliberate test bug")
+    done = run_check(copy_tool(root, tmp_path, fault), root, source)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "worst-step check fails" in done.stdout
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_equal_worsts_go_to_the_first_corner_of_the_limits_file(swapped):
+    names = ["tt", "ss_low_hot", "ff_low_cold"]
+    found = {"tt": [0.01, -0.05, 0, 0, 0], "ss_low_hot": [-0.1, 0, 0, 0, 0], "ff_low_cold": [0, 0, 0, 0, 0.1]}
+    if swapped:
+        found = dict(reversed(list(found.items())))
+    assert predict.worst(found, names) == ("ss_low_hot", 0, -0.1)
+    found["ff_low_cold"][4] = 0.1000001
+    assert predict.worst(found, names)[:2] == ("ss_low_hot", 0)
+    found["ff_low_cold"][4] = 0.10002
+    assert predict.worst(found, names)[:2] == ("ff_low_cold", 4)
+
+
+@pytest.mark.parametrize("worse", ["tt", "ss_low_hot"])
+def test_unequal_worsts_in_either_order(worse):
+    names = ["tt", "ss_low_hot"]
+    found = {name: [0.0] * 5 for name in names}
+    found[worse][2] = 0.08
+    found[next(name for name in names if name != worse)][3] = -0.07
+    assert predict.worst(found, names) == (worse, 2, 0.08)
+
+
+def sweep_of(deviations):
+    return {name: [predict.TARGET_DB + value for value in values] for name, values in deviations.items()}
+
+
+@pytest.mark.parametrize("swept, apart, held", [
+    (-0.1, 0.0249, True), (-0.1, 0.0251, False),
+    (0.004, 0.0099, True), (0.004, -0.0101, False),
+])
+def test_agreement_just_inside_and_past_each_limit(swept, apart, held):
+    names = ["tt"]
+    theirs = {"tt": [swept, 0.0, 0.0, 0.0, 0.0]}
+    mine = {"tt": [swept + apart, 0.0, 0.0, 0.0, 0.0]}
+    rows, _, _, problems = worst_step.compare(mine, sweep_of(theirs), names)
+    assert rows[0][5] is held and bool(problems) is not held
+
+
+def test_a_worst_on_another_step_fails(limits):
+    names = order(limits)
+    theirs = {name: [0.0] * 5 for name in names}
+    theirs["tt"][0], theirs["tt"][1] = -0.1, -0.098
+    mine = {name: list(values) for name, values in theirs.items()}
+    mine["tt"][0], mine["tt"][1] = -0.099, -0.1
+    _, _, _, problems = worst_step.compare(mine, sweep_of(theirs), names)
+    assert problems == ["the predicted worst is tt step 1 (-0.1000 dB), the swept worst tt step 0 (-0.1000 dB)"]
+
+
+def test_missing_and_garbled_sweep_output_fails(root, hand, limits, tmp_path):
+    good = "\n".join(f"gain_db = {-2.0 * s}" for s in range(6))
+    assert worst_step.steps_of(good, "run.log") == pytest.approx([2.0] * 5)
+    with pytest.raises(worst_step.WorstStepError, match="printed 5 gains"):
+        worst_step.steps_of(good.rsplit("\n", 1)[0], "run.log")
+    with pytest.raises(worst_step.WorstStepError, match="gain_db has no number"):
+        worst_step.steps_of(good.replace("-2.0", "nan(x)", 1), "run.log")
+    with pytest.raises(worst_step.WorstStepError, match="run.log: ngspice printed 0 gains"):
+        worst_step.steps_of("", "run.log")
+    record = (root / worst_step.RECORD).read_text()
+    names = order(limits)
+    cases = {"missing": None, "garbled": record.replace("\ntt,", "\ntt,x", 1), "short": record.rsplit("\n", 2)[0] + "\n",
+             "unstamped": "\n".join(line for line in record.splitlines() if "sha256" not in line) + "\n",
+             "stale": record.replace(worst_step.digest(root / "designs/fine_vga.toml"), "0" * 64)}
+    messages = {"missing": "cannot read", "garbled": "not a number", "short": "no row for fs_high_hot",
+                "unstamped": "no design hash", "stale": "stale"}
+    for name, text in cases.items():
+        path = tmp_path / f"{name}.csv"
+        if text is not None:
+            path.write_text(text)
+        with pytest.raises(worst_step.WorstStepError, match=messages[name]):
+            worst_step.read_record(path, hand, root / worst_step.SCHEMATIC, names)
+
+
+def test_a_changed_design_makes_the_record_stale(root, limits, tmp_path):
+    path = tmp_path / "fine_vga.toml"
+    path.write_text((root / "designs/fine_vga.toml").read_text() + "\n")
+    with pytest.raises(worst_step.WorstStepError, match="stale"):
+        worst_step.read_record(root / worst_step.RECORD, design.load(path), root / worst_step.SCHEMATIC, order(limits))
+
+
+@pytest.fixture(scope="module")
+def gain_bench(root, limits, tmp_path_factory):
+    corner = limits.corner("ss_low_hot")
+    body = (root / "benches/gain.sp").read_text().split("\n", 1)[1]
+    deck = (f"* gain bench at {corner.name}\n{spice.models(corner.process)}.temp {corner.temp:g}\n"
+            f".param vdd={corner.vdd:g} vocm={corner.vocm:g} rload={corner.rload:g}\n.include {root / worst_step.SCHEMATIC}\n{body}")
+    return spice.values(spice.run(deck, tmp_path_factory.mktemp("gain")))
+
+
+def test_bandwidth_against_the_gain_bench(hand, limits, source, gain_bench):
+    model = predict.Half(hand, limits.corner("ss_low_hot"), source, wiring=0.0)
+    predicted = [setting.bandwidth / 1e6 for setting in model.settings]
+    assert predicted == pytest.approx(gain_bench["bw_mhz"], rel=BANDWIDTH)
+
+
+def test_node_capacitance_against_an_ac_run(root, hand, limits, source, tmp_path):
+    """The capacitance on g at setting 0 from the imaginary part of the input admittance at 10 MHz."""
+    corner = limits.corner("ss_low_hot")
+    deck = (f"* input admittance at {corner.name}\n{spice.models(corner.process)}.temp {corner.temp:g}\n"
+            f".param vdd={corner.vdd:g} vocm={corner.vocm:g} rload={corner.rload:g}\n.include {root / worst_step.SCHEMATIC}\n"
+            f"{headroom.drive_lines(root / headroom.DRIVE)}\n.control\nop\nac lin 1 10meg 10meg\n"
+            "let node = imag(0.5 / v(inp)) / (2 * pi * 1e7)\nprint node\n.endc\n.end\n")
+    measured = spice.values(spice.run(deck, tmp_path))["node"][0]
+    model = predict.Half(hand, corner, source, wiring=0.0)
+    assert model.settings[0].capacitance == pytest.approx(measured, rel=CAPACITANCE)
+
+
+def test_supply_against_the_gain_bench(hand, limits, source, gain_bench):
+    model = predict.Half(hand, limits.corner("ss_low_hot"), source)
+    assert [setting.supply * 1e3 for setting in model.settings] == pytest.approx(gain_bench["idd_ma"], rel=SUPPLY)
+
+
+@pytest.mark.parametrize("sizing_name", ["hand", "small"])
+def test_headroom_against_the_headroom_bench(request, root, limits, source, tmp_path, sizing_name):
+    sizing = request.getfixturevalue(sizing_name)
+    corner = limits.corner("ss_low_hot")
+    cells = netlist.write(sizing.path, tmp_path / "fine_vga.spice")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* {corner.name}\n{spice.models(corner.process)}.temp {corner.temp:g}\n"
+                      f".param vdd={corner.vdd:g}\n.param vocm={corner.vocm:g}\n.param rload={corner.rload:g}\n")
+    measured = {(setting, name): margin for setting, name, _, margin in headroom.run(header, cells, tmp_path, cells, root / headroom.DRIVE)}
+    predicted = predict.predict(sizing, limits, source, corners=[corner.name], mismatch=False, layout=False).corners[corner.name].margins
+    assert predicted.keys() == measured.keys()
+    worst = max(measured, key=lambda key: abs(predicted[key] - measured[key]))
+    assert abs(predicted[worst] - measured[worst]) <= HEADROOM_MV, (worst, predicted[worst], measured[worst])
+
+
+def test_area_against_the_generator(root, prediction, capsys):
+    cli.main(["layout", str(root / "designs/fine_vga.toml"), "--bbox"])
+    line = next(line for line in capsys.readouterr().out.splitlines() if line.split()[0] == "fine_vga")
+    width, height = float(line.split()[1]), float(line.split()[2])
+    assert prediction.area_um2 == pytest.approx(width * height, abs=0.01)
+
+
+def test_step_sigma_against_the_hand_estimate(hand, limits, source, cases, tmp_path):
+    """With threshold mismatch of the units alone, step 0 of one half spreads by
+    gm/ID sigma(VT) sqrt(1/n + 1/N) times the branch's share n / (N + n)."""
+    fit = tmp_path / "vt_only.json"
+    fit.write_text((cases / "pelgrom_test.json").read_text().replace('"a_beta_pct_um": 0.45', '"a_beta_pct_um": 0.0')
+                   .replace('"a_vt_mv_um": 5.856', '"a_vt_mv_um": 1e-9'))
+    corner = limits.corner("ss_low_cold")
+    result = predict.predict(hand, limits, source, fit, corners=[corner.name], layout=False).corners[corner.name]
+    unit = result.settings[1].groups["m1"].unit
+    n, total = hand.branches[0], hand.nm
+    sigma_vt = 4.52e-3
+    half = predict.DB * unit["gm"] / unit["id"] * sigma_vt * math.sqrt(1 / n + 1 / total) * n / (total + n)
+    assert math.sqrt(result.covariance[0, 0]) == pytest.approx(half / math.sqrt(2), rel=0.1)
+    sigma = np.sqrt(np.diag(result.covariance))
+    correlation = result.covariance / np.outer(sigma, sigma)
+    assert np.allclose(correlation, correlation.T) and np.linalg.eigvalsh(result.covariance).min() > 0
+    assert np.abs(correlation - np.eye(5)).max() > 0.01
+
+
+@pytest.mark.parametrize("mean, held", [(2.299, 1.0), (2.301, 0.0), (1.701, 1.0), (1.699, 0.0)])
+def test_yield_just_inside_and_past_the_band(mean, held):
+    means = [2.0, 2.0, mean, 2.0, 2.0]
+    assert predict.step_yield(means, np.eye(5) * 1e-12) == held
+
+
+def test_yield_of_a_known_spread():
+    covariance = np.diag([0.1 ** 2, 1e-8, 1e-8, 1e-8, 1e-8])
+    found = predict.step_yield([2.0] * 5, covariance)
+    assert found == pytest.approx(math.erf(2 / math.sqrt(2)), abs=0.003)
+    assert predict.step_yield([2.0] * 5, covariance) == found
+
+
+def test_bad_inputs_fail_naming_the_file(root, cases, source, tmp_path, capsys):
+    tables_used = ["--tables", str(source.main.folder), "--design-tables", str(source.design.folder)]
+    arguments = tables_used + ["--pelgrom", str(cases / "pelgrom_test.json")]
+    design_file = str(root / "designs/fine_vga.toml")
+    limits_text = (root / predict.LIMITS).read_text()
+    off = tmp_path / "off.toml"
+    off.write_text(limits_text.replace("temp = 125", "temp = 85", 1))
+    nokit = tmp_path / "nokit.toml"
+    nokit.write_text(limits_text.replace('process = "tt"', 'process = "nokit"', 1))
+    cases_run = [
+        (["predict", str(tmp_path / "none.toml")] + arguments, "none.toml: cannot read the design file"),
+        (["predict", str(cases / "garbled_design.toml")] + arguments, "garbled_design.toml: not a valid TOML design file"),
+        (["predict", design_file, "--tables", str(tmp_path), "--design-tables", str(source.design.folder)],
+         f"{tmp_path}/nfet_tt_27.npz: no table there"),
+        (["predict", design_file, "--limits", str(off)] + arguments, "off.toml: corner tt_low_hot: 85 C is not a temperature of the tables"),
+        (["predict", design_file, "--limits", str(nokit)] + arguments, "nokit.toml: corner tt: process 'nokit' is not one of the tables'"),
+        (["predict", design_file] + tables_used + ["--pelgrom", str(tmp_path / "none.json")], "none.json: no Pelgrom fit"),
+        (["check-worst-step", design_file, "--sweep", str(tmp_path / "none.csv"), "--schematic", str(root / worst_step.SCHEMATIC)] + tables_used,
+         "none.csv: cannot read"),
+    ]
+    for argv, message in cases_run:
+        if argv[0] == "predict" and "--limits" not in argv:
+            argv = argv + ["--limits", str(root / predict.LIMITS)]
+        assert cli.main(argv) == 1, argv
+        assert message in capsys.readouterr().err, argv
+
+
+def test_a_unit_off_the_grid_and_a_missing_design_geometry_fail(root, hand, limits, source, tmp_path):
+    text = (root / "designs/fine_vga.toml").read_text()
+    off = tmp_path / "off_grid.toml"
+    off.write_text(text.replace("[unit]\nw = 1.0", "[unit]\nw = 1.5"))
+    with pytest.raises(predict.PredictError, match=r"off_grid.toml: unit: w/l = 1.5/1 um is off the tables' grid"):
+        predict.Half(design.load(off), limits.corner("tt"), source)
+    wide = tmp_path / "wide.toml"
+    wide.write_text(text.replace("unit_w = 1.0", "unit_w = 1.1"))
+    with pytest.raises(predict.PredictError, match=r"switch of m1: .* holds no nfet of w/l = 13.2/0.15 um"):
+        predict.Half(design.load(wide), limits.corner("tt"), source)

@@ -19,6 +19,10 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 |---|---|
 | `make tables` | `build/tables/{nfet,pfet}_{process}_{temp}.npz`, the sizer's device tables (`doc/tables.rst`) |
 | `make pelgrom` | `build/pelgrom.json` and `build/pelgrom.txt`, the Pelgrom fit (`doc/pelgrom.rst`) |
+| `make design-tables` | tables of the design's own switch and bias geometries, under `build/tables/design/` |
+| `make predict` | the sizer's prediction of every row for `designs/fine_vga.toml` (`doc/predict.rst`) |
+| `make check-worst-step` | the predicted step deviations against a direct sweep of the schematic at 21 corners |
+| `make mc500 CORNER=name` | 500 single-block Monte Carlo samples on the extracted netlist, with step histograms, under `build/mc500/` |
 | `make netlist` | `build/netlist/fine_vga.spice`, equal to the committed `netlist/fine_vga.spice` |
 | `make layout` | `build/gds/fine_vga.gds` and a GDS of each of its three cells |
 | `make check-layout` | the guard ring and dummy report of every GDS under `build/gds/` |
