@@ -2,7 +2,7 @@ PYTHON = .venv/bin/python
 DESIGN ?= designs/fine_vga.toml
 TOOL = $(PYTHON) -m bohgainstepsizer.cli
 
-.PHONY: all netlist layout check-layout signoff check-extracted test clean op-points tables pelgrom design-tables predict check-worst-step mc500
+.PHONY: all netlist layout check-layout signoff check-extracted test clean op-points tables pelgrom design-tables predict check-worst-step mc500 prediction-mc check-prediction size
 
 all: signoff
 
@@ -49,6 +49,17 @@ CORNER ?= tt_low_hot
 
 mc500: $(PYTHON)
 	$(TOOL) mc500 $(CORNER) $(if $(PARALLEL),--parallel $(PARALLEL))
+
+prediction-mc: $(PYTHON)
+	$(TOOL) prediction-mc $(DESIGN) $(if $(PARALLEL),--parallel $(PARALLEL))
+
+check-prediction: $(PYTHON)
+	$(TOOL) check-prediction $(DESIGN)
+
+SIZED ?= designs/fine_vga.toml
+
+size: $(PYTHON)
+	$(TOOL) size -o $(SIZED) $(if $(PARALLEL),--parallel $(PARALLEL))
 
 test: $(PYTHON)
 	mkdir -p build

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import design, extracted, layoutcheck, montecarlo, netlist, pelgrom, predict, tables, worst_step
+from . import design, extracted, layoutcheck, montecarlo, netlist, pelgrom, predict, prediction, size, tables, worst_step
 
 
 def main(argv=None):
@@ -26,6 +26,8 @@ def main(argv=None):
     predict.add_commands(commands)
     worst_step.add_command(commands)
     montecarlo.add_command(commands)
+    prediction.add_commands(commands)
+    size.add_command(commands)
     arguments = parser.parse_args(argv)
 
     try:
@@ -62,7 +64,14 @@ def main(argv=None):
             return worst_step.command(arguments)
         elif arguments.command == "mc500":
             return montecarlo.mc500(arguments)
-    except (design.DesignError, extracted.ExtractedError, layoutcheck.LayoutCheckError, montecarlo.MonteCarloError) as error:
+        elif arguments.command == "size":
+            return size.command(arguments)
+        elif arguments.command == "prediction-mc":
+            return prediction.record_command(arguments)
+        elif arguments.command == "check-prediction":
+            return prediction.check_command(arguments)
+    except (design.DesignError, extracted.ExtractedError, layoutcheck.LayoutCheckError, montecarlo.MonteCarloError,
+            prediction.PredictionError, predict.PredictError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
     return 0

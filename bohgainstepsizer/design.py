@@ -8,6 +8,14 @@ SETTINGS = 6
 MIN_NFET_W = 0.42
 MIN_PFET_W = 0.42
 MIN_L = 0.15
+KEYS = {
+    "unit": ("w", "l"),
+    "counts": ("nm",) + tuple(f"n{k}" for k in range(BRANCHES)),
+    "switch": ("unit_w", "l"),
+    "bias": ("iref_ua", "mb_units", "w", "l"),
+}
+# written by the sizer beside the design and not read back
+IGNORED = ("predicted",)
 
 
 class DesignError(Exception):
@@ -65,6 +73,9 @@ def _table(data, key, path):
     table = data.get(key)
     if not isinstance(table, dict):
         raise DesignError(f"{path}: missing table [{key}]")
+    unknown = sorted(set(table) - set(KEYS[key]))
+    if unknown:
+        raise DesignError(f"{path} [{key}]: unknown key {unknown[0]!r}")
     return table
 
 
@@ -82,6 +93,12 @@ def load(path):
 
 
 def parse(data, path="<design>"):
+    unknown = sorted(set(data) - {"name", *KEYS, *IGNORED})
+    if unknown:
+        raise DesignError(f"{path}: unknown key {unknown[0]!r}")
+    for key in IGNORED:
+        if key in data and not isinstance(data[key], dict):
+            raise DesignError(f"{path}: {key} is not a table")
     unit = _table(data, "unit", path)
     counts = _table(data, "counts", path)
     switch = _table(data, "switch", path)

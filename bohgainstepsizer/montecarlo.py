@@ -67,10 +67,13 @@ def sample(cell, entry, seed, folder, bench=BENCH):
 
 
 def run(cell, name, count, folder, parallel=None, first=FIRST_SEED):
-    """count samples at a corner, each its own ngspice run with its own fixed seed: [(seed, steps)]."""
+    """count samples at a corner of the limits file, each its own ngspice run with its own fixed seed: [(seed, steps)]."""
+    return run_entry(cell, corner(name), count, folder, parallel, first)
+
+
+def run_entry(cell, entry, count, folder, parallel=None, first=FIRST_SEED):
     if not Path(cell).is_file():
         raise MonteCarloError(f"{cell}: no netlist")
-    entry = corner(name)
     seeds = range(first, first + count)
     with concurrent.futures.ThreadPoolExecutor(parallel or os.cpu_count()) as pool:
         futures = [pool.submit(sample, cell, entry, seed, Path(folder) / f"seed_{seed}") for seed in seeds]

@@ -32,6 +32,7 @@ REFERENCE_HZ = 1e6
 HIGHEST_HZ = 1e11
 BISECTIONS = 60
 ITERATIONS = 50
+GM_STEP = 0.02
 DB = 20 / math.log(10)
 INPUTS = ("m1",) + tuple(f"mc{k}" for k in range(design_module.BRANCHES))
 
@@ -535,8 +536,11 @@ def variables(sizing, fit):
 
 
 def relative_gains(model, names, side):
-    """[setting, variable]: the relative change of the current gain I(M2) / I(MB) of one half for a
-    unit change of each variable, through the linearised DC point, with g moving."""
+    """[setting, variable]: the relative change of the small-signal current gain of one half, gm of M2
+    over the gm and gds of the conducting input units and gds of MB, for a unit change of each variable.
+    The variables move the DC point of g, and each unit's gm follows its own gate overdrive, so a
+    threshold shift changes gm by dgm/dVGS, less than the current's gm (about half of it in strong
+    inversion)."""
     index = {name: k for k, name in enumerate(names)}
     rows = np.zeros((SETTINGS, len(names)))
     for setting in model.settings:
@@ -549,6 +553,7 @@ def relative_gains(model, names, side):
             vector[index[(side, name, "beta")]] = group.unit["id"] * group.degeneration
             return vector
 
+        # dc point of g
         bias, reference = groups["mb"], groups["mr"]
         source = injection("mb")
         source[index[("", "mr", "vt")]] = bias.total("gm")
@@ -561,11 +566,30 @@ def relative_gains(model, names, side):
                 sink += injection(name)
                 admittance += (group.total("gm") + group.total("gds")) * group.degeneration
         moved = (source - sink) / admittance
-        into = source - bias.total("gds") * moved
+
+        # small-signal transconductances
+        def transconductance(name):
+            group, vector = groups[name], np.zeros(len(names))
+            slope = gm_slope(model.unit, group)
+            vector += group.count * slope * moved
+            vector[index[(side, name, "vt")]] -= slope
+            vector[index[(side, name, "beta")]] += group.unit["gm"]
+            return vector * group.degeneration
+
+        load = bias.total("gds") + sum((groups[name].total("gm") + groups[name].total("gds")) * groups[name].degeneration
+                                       for name in INPUTS if groups[name].conducting)
         output = groups["m2"]
-        out = injection("m2") + output.total("gm") * output.degeneration * moved
-        rows[setting.setting] = out / output.total("id") - into / bias.total("id")
+        numerator = transconductance("m2") / (output.total("gm") * output.degeneration)
+        denominator = sum(transconductance(name) for name in INPUTS if groups[name].conducting) / load
+        rows[setting.setting] = numerator - denominator
     return rows
+
+
+def gm_slope(device, group, step=GM_STEP):
+    """dgm/dVGS of one unit of a group at its own bias, by a central difference over the tables."""
+    up = device.at(group.vgs + step, group.vds, group.drop, ("gm",))["gm"]
+    down = device.at(group.vgs - step, group.vds, group.drop, ("gm",))["gm"]
+    return (up - down) / (2 * step)
 
 
 def step_covariance(model, sizing, fit):

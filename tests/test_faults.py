@@ -23,7 +23,7 @@ def patched(root, tmp_path, name):
 def test_every_fault_entry_has_its_patch(root):
     config = tomllib.loads((root / "signoff/fine_vga.toml").read_text())
     entries = {entry["name"]: entry for entry in config["fault"]}
-    assert sorted(entries) == sorted(PATCHES)
+    assert sorted(entries) == sorted(PATCHES + ("law_patch",))
     for name, entry in entries.items():
         assert entry["patch"] == f"tests/faults/{name}.patch"
         assert "deliberate test bug" in (root / entry["patch"]).read_text().split("\n")[0]

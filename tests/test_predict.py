@@ -260,16 +260,17 @@ def test_area_against_the_generator(root, prediction, capsys):
 
 def test_step_sigma_against_the_hand_estimate(hand, limits, source, cases, tmp_path):
     """With threshold mismatch of the units alone, step 0 of one half spreads by
-    gm/ID sigma(VT) sqrt(1/n + 1/N) times the branch's share n / (N + n)."""
+    (dgm/dVGS) / gm sigma(VT) sqrt(1/n + 1/N) times the branch's share n / (N + n): the steps are
+    small-signal gains, whose units' gm moves with the threshold by dgm/dVGS."""
     fit = tmp_path / "vt_only.json"
     fit.write_text((cases / "pelgrom_test.json").read_text().replace('"a_beta_pct_um": 0.45', '"a_beta_pct_um": 0.0')
                    .replace('"a_vt_mv_um": 5.856', '"a_vt_mv_um": 1e-9'))
     corner = limits.corner("ss_low_cold")
     result = predict.predict(hand, limits, source, fit, corners=[corner.name], layout=False).corners[corner.name]
-    unit = result.settings[1].groups["m1"].unit
+    group = result.settings[1].groups["m1"]
     n, total = hand.branches[0], hand.nm
     sigma_vt = 4.52e-3
-    half = predict.DB * unit["gm"] / unit["id"] * sigma_vt * math.sqrt(1 / n + 1 / total) * n / (total + n)
+    half = predict.DB * predict.gm_slope(result.model.unit, group) / group.unit["gm"] * sigma_vt * math.sqrt(1 / n + 1 / total) * n / (total + n)
     assert math.sqrt(result.covariance[0, 0]) == pytest.approx(half / math.sqrt(2), rel=0.1)
     sigma = np.sqrt(np.diag(result.covariance))
     correlation = result.covariance / np.outer(sigma, sigma)
