@@ -18,13 +18,13 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - Every kit device instance builds its model bins again, so twenty block copies in one deck took 5.2 GB and 200 would not fit in memory.
      - Every Monte Carlo sample is one ngspice run of one block with its own fixed seed. The prediction samples are a committed record tied to the design.
-     - Not built yet: the Monte Carlo runner and its one-block deck test (``sizer:prediction``).
+     - ``bohgainstepsizer/montecarlo.py`` runs one block per ngspice run; ``test_a_generated_deck_holds_one_block`` and ``test_a_deck_with_two_blocks_fails``. The record's design hash is checked by ``make check-prediction`` in CI and by ``test_a_stale_missing_or_garbled_record_fails``.
    * - 2
      - The W-for-sqrt(WL) law passes the prediction check
      - serious
      - With free short- and narrow-channel corrections the wrong law reproduces the grid within 10%, and it equals the right one for square units.
      - The kit's geometry factor of ``nfet_01v8`` is fixed and only A_VT and A_beta are fitted. The prediction check holds the whole device grid to 1.5.
-     - ``test_the_width_law_is_told_apart`` (the width law misses the grid by 4.5 times for ``nfet_01v8`` and 3.9 times for ``pfet_01v8``). The law-patch fault is not built yet (``sizer:law_patch``).
+     - ``test_the_width_law_is_told_apart`` (the width law misses the grid by 4.5 times for ``nfet_01v8`` and 3.9 times for ``pfet_01v8``). The ``law_patch`` fault makes ``make check-prediction`` print ``prediction check failed``, with 14 of the 24 grid points outside 1.5 (0.58 to 4.2 times).
    * - 3
      - A 10% grid tolerance fails a correct fit on most seeds
      - serious
@@ -97,3 +97,9 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - The kit's ``deltox`` and ``mulu0`` mismatch lines are commented out. The current spread at a fixed VGS follows each instance's threshold draw, and what a straight line leaves over is the curvature of the threshold's own effect, 0.0004% to 0.18%, which misses an A_beta/sqrt(WL) law by up to 19 standard errors.
      - The current factor is the remainder about a line through each instance's own threshold shift. A_beta is fitted and reported (0.0013 and 0.0050 % um), the four-standard-error rule is applied to sigma(VT), and a check holds every current-factor term under 5% of the threshold's share of the current spread, so the step sigma can follow from the threshold shifts alone.
      - ``test_a_current_factor_just_past_its_share_fails``; ``make pelgrom`` in CI (largest share 3.65%, nfet 0.5/0.15 um).
+   * - 15
+     - The step sigma carried through the DC current ratio is about twice the Monte Carlo spread
+     - serious
+     - With the threshold shifts carried into I(M2)/I(MB), the predicted step sigmas were 1.6 to 2.5 times those of 60 ngspice samples at tt, 1.62 V and 27 C, so the prediction check failed at 11 of 15 steps. The steps are small-signal gains, and in moderate inversion a threshold shift moves a unit's gm by dgm/dVGS, about half of what it moves the current.
+     - The shifts are carried into each unit's gm through dgm/dVGS from the tables, with the DC point of g moving as before.
+     - ``make check-prediction`` (ratios 0.94 to 1.36 at the three sizings) and ``test_step_sigma_against_the_hand_estimate``.

@@ -57,7 +57,7 @@ Unit current
   MB is 8 bias units against the single unit of MR, so each half carries 8 x 10 uA = 80 uA. A unit then carries 80/12 = 6.7 uA at setting 0 and 80/38 = 2.1 uA at setting 5. At W/L 1/1 the unit sits at a gm/ID of 6.3 to 9.8 at setting 0 and 10.6 to 15.5 at setting 5.
 
 Threshold mismatch
-  The kit's threshold spread of a 1/1 ``nfet_01v8`` is 3.356 mV um times its geometry factor (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999) = 1.348, which gives 4.52 mV. Step s compares the current of branch s (n units) with the current of the N units that conduct before it, and M2 cancels. The relative spread of that ratio is gm/ID x sigma(VT) x sqrt(1/n + 1/N). With the largest gm/ID of the table (14.8 at ss, -40 C) the step sigma of one half is 0.075 dB at step 0 (n = 3, N = 12) and 0.049 dB at step 4. The differential gain is the mean of the halves, so the worst differential step sigma is 0.053 dB, within the plan's 0.06 dB. The current-factor term is left to the mismatch fit of the sizer.
+  The kit's threshold spread of a 1/1 ``nfet_01v8`` is 3.356 mV um times its geometry factor (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999) = 1.348, which gives 4.52 mV. Step s compares the current of branch s (n units) with the current of the N units that conduct before it, and M2 cancels. The relative spread of that ratio is gm/ID x sigma(VT) x sqrt(1/n + 1/N). With the largest gm/ID of the table (14.8 at ss, -40 C) the step sigma of one half is 0.075 dB at step 0 (n = 3, N = 12) and 0.049 dB at step 4. The differential gain is the mean of the halves, so the worst differential step sigma is 0.053 dB, within the plan's 0.06 dB. The current-factor term is left to the mismatch fit of the sizer. This estimate takes the shift into the current through gm/ID, which is pessimistic for the small-signal steps: a threshold shift moves a unit's gm by dgm/dVGS, less than gm/ID in moderate inversion, and the sizer's prediction and 60 Monte Carlo samples both give about 0.015 dB at tt, 1.62 V and 27 C (``doc/predict.rst``).
 
 Switch
   A unit switch of 1 um passes 6.7 uA for 4.3 mV to 9.3 mV. A group switch is its unit count times 1 um wide (12 um for M1 and M2, 3 um to 10 um for the branches), so every conducting unit sees the same drop.

@@ -69,11 +69,18 @@ The margin of a device is abs(vds) - vdsat at its DC point, as the headroom benc
 Step sigma and yield
 --------------------
 
-Each unit's threshold shift and current-factor shift are independent normal variables with the sigmas of ``pelgrom.sigma_vt`` and ``pelgrom.sigma_beta`` at the unit's own geometry (1/1 um for the nfet units, 4/1 um for MR and the MB units). Each group's variables are the sums over its n units, so their variance is n times a unit's. At a fixed v(g), a group's current moves by D (-gm dVT + I dbeta) per unit. MR's shifts move the common VSG by dVT(MR) - (I/gm)(MR) dbeta(MR), and MB by gm(MB) times that. The node g moves by the difference of the MB and input changes over the sum of (gm + gds) D and gds(MB), which changes M2 by gm(M2) D(M2) dv(g) and MB by -gds(MB) dv(g). The gain of a setting is I(M2) / I(MB), so its relative change is linear in every variable. The differential gain is the mean of the halves, MR being shared, and the covariance of the five steps is A S A^T, with A the step sensitivities and S the diagonal of variances.
+Each unit's threshold shift and current-factor shift are independent normal variables with the sigmas of ``pelgrom.sigma_vt`` and ``pelgrom.sigma_beta`` at the unit's own geometry (1/1 um for the nfet units, 4/1 um for MR and the MB units). Each group's variables are the sums over its n units, so their variance is n times a unit's. At a fixed v(g), a group's current moves by D (-gm dVT + I dbeta) per unit. MR's shifts move the common VSG by dVT(MR) - (I/gm)(MR) dbeta(MR), and MB by gm(MB) times that. The node g moves by the difference of the MB and input changes over the sum of (gm + gds) D and gds(MB).
+
+The steps are small-signal gains, so the shifts are carried into gm rather than into the DC currents. A unit's gm moves by g' (dv(g) - dVT) + gm dbeta, with g' = dgm/dVGS at its own bias (a central difference of 20 mV over the tables), and the gain of a setting is gm(M2) D(M2) over the sum of (gm + gds) D of the conducting input units and gds(MB). Its relative change is linear in every variable. The differential gain is the mean of the halves, MR being shared, and the covariance of the five steps is A S A^T, with A the step sensitivities and S the diagonal of variances.
 
 At each of the ten corners of the mismatch row, 100,000 samples of the five steps are drawn from the normal distribution with that corner's predicted steps as means and 1.5 times every sigma (numpy's ``default_rng`` with seed 20261221, the same draws at every corner). The yield is the share of samples with every step within 2 +/- 0.3 dB.
 
-The model uses the DC current ratio. The ``mc`` bench measures the small-signal gain at 1 MHz, whose spread in moderate inversion can differ from the DC ratio's. The prediction check against ngspice Monte Carlo (``sizer:prediction``, not built) will measure the difference.
+A first form of the model carried the shifts into the DC current ratio I(M2)/I(MB). Its step sigmas came out 1.6 to 2.5 times those of 60 ngspice Monte Carlo samples at tt, 1.62 V and 27 C, because in moderate and strong inversion a threshold shift moves gm by g'/gm, less than the current's gm/ID (half of it for a square law). The small-signal form lies within 0.94 to 1.36 times the samples at all three sizings of the prediction check below (``make check-prediction``, 2026-12-21, hand sizing).
+
+Prediction check
+----------------
+
+``make prediction-mc`` records 60 single-block Monte Carlo samples of the schematic each of the design and of copies with the unit area halved and doubled (unit W of 0.5 and 2 um at L = 1 um for the hand sizing), at tt, 1.62 V and 27 C, in ``tests/cases/prediction_mc.csv``. Each sample is its own ngspice run of one block with its own fixed seed (5001 to 5060), run in parallel by ``bohgainstepsizer/montecarlo.py``; the record carries a SHA-256 hash of the design file, the netlist template and the ``mc`` bench, so a stale record fails. ``make check-prediction`` refits the Pelgrom law to the grid points of ``build/pelgrom.json`` with the law as ``pelgrom.py`` states it, holds every grid point within 1/1.5 to 1.5 of the refitted law, and holds every predicted step sigma of the three sizings within 1/1.5 to 1.5 of the recorded one. It prints ``prediction check passed`` or ``prediction check failed``. The planted law-patch fault (W for sqrt(WL) in ``pelgrom.sigma_vt``) fails the grid at 14 of the 24 points, by 0.58 to 4.2 times.
 
 Geometries off the grid
 -----------------------
@@ -111,7 +118,7 @@ headroom_all at least 50 mV     463.4 mV, sf_low_hot, Mc0 at setting 5    463.3 
 gain0        -0.5 dB to 0.5 dB  -0.1313 dB, fs_low_hot                    -0.133 dB, fs_low_hot
 ============ ================== ========================================= ======================================
 
-The predicted signed worst step is -0.1123 dB at ff_low_cold, step 0. The predicted step sigmas are 0.023 dB to 0.036 dB, the largest at ff_low_cold.
+The predicted signed worst step is -0.1123 dB at ff_low_cold, step 0. The predicted step sigmas of the small-signal model are 0.012 dB to 0.024 dB, the largest at ff_low_cold.
 
 Worst-step check
 ----------------
@@ -154,7 +161,7 @@ sizing                                     (MB at setting 5), least 491.0
 headroom, ss_low_hot, 522 margins, switch  worst apart by 2.52 mV           headroom bench, least 421.0 mV   10 mV
 of 0.14 um per unit (0.42 um for Mc0)      (MB at setting 5), least 422.9
 area                                       1999.2 um2                       ``layout --bbox``, 1999.2 um2    0.01 um2
-step sigma of one step, ss_low_cold,       within 10% of the hand estimate  gm/ID sigma(VT) sqrt(1/n + 1/N)  10%
+step sigma of one step, ss_low_cold,       within 10% of the hand estimate  g'/gm sigma(VT) sqrt(1/n + 1/N)  10%
 threshold shifts of the units alone                                         n / (N + n), over sqrt(2)
 ========================================== ================================ ================================ ===========
 
