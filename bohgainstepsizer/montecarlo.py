@@ -37,12 +37,14 @@ def mismatch_corners(limits=LIMITS):
     return row["corners"]
 
 
-def deck(cell, entry, seed, bench=BENCH):
-    """One sample: the kit's mismatch models, one seed and one copy of the block."""
+def deck(cell, entry, seed, bench=BENCH, mismatch_factor=1):
+    """One sample: the kit's mismatch models, one seed and one copy of the block. A mismatch factor
+    other than 1 overrides the kit's own after the models, scaling every mismatch sigma."""
     text = Path(bench).read_text()
     body = text.split("\n", 1)[1] if "\n" in text else ""
     parameters = " ".join(f"{key}={value}" for key, value in entry.get("params", {}).items())
-    return (f"* mismatch sample {seed} at {entry['name']}\n{spice.models(entry['process'] + '_mm')}"
+    factor = f".param mismatch_factor={mismatch_factor:g}\n" if mismatch_factor != 1 else ""
+    return (f"* mismatch sample {seed} at {entry['name']}\n{spice.models(entry['process'] + '_mm')}{factor}"
             f".option seed={seed}\n.temp {entry['temp']}\n.param vdd={entry['vdd']} {parameters}\n"
             f".include {Path(cell).resolve()}\n{body}")
 
@@ -52,8 +54,8 @@ def blocks(text):
     return len(re.findall(r"(?mi)^x\S*\s.*\sfine_vga\s*$", text))
 
 
-def sample(cell, entry, seed, folder, bench=BENCH):
-    text = deck(cell, entry, seed, bench)
+def sample(cell, entry, seed, folder, bench=BENCH, mismatch_factor=1):
+    text = deck(cell, entry, seed, bench, mismatch_factor)
     if blocks(text) != 1:
         raise MonteCarloError(f"a deck must hold one block, and the sample of seed {seed} holds {blocks(text)}")
     try:
@@ -66,17 +68,17 @@ def sample(cell, entry, seed, folder, bench=BENCH):
     return steps
 
 
-def run(cell, name, count, folder, parallel=None, first=FIRST_SEED):
+def run(cell, name, count, folder, parallel=None, first=FIRST_SEED, mismatch_factor=1):
     """count samples at a corner of the limits file, each its own ngspice run with its own fixed seed: [(seed, steps)]."""
-    return run_entry(cell, corner(name), count, folder, parallel, first)
+    return run_entry(cell, corner(name), count, folder, parallel, first, mismatch_factor)
 
 
-def run_entry(cell, entry, count, folder, parallel=None, first=FIRST_SEED):
+def run_entry(cell, entry, count, folder, parallel=None, first=FIRST_SEED, mismatch_factor=1):
     if not Path(cell).is_file():
         raise MonteCarloError(f"{cell}: no netlist")
     seeds = range(first, first + count)
     with concurrent.futures.ThreadPoolExecutor(parallel or os.cpu_count()) as pool:
-        futures = [pool.submit(sample, cell, entry, seed, Path(folder) / f"seed_{seed}") for seed in seeds]
+        futures = [pool.submit(sample, cell, entry, seed, Path(folder) / f"seed_{seed}", BENCH, mismatch_factor) for seed in seeds]
         return [(seed, future.result()) for seed, future in zip(seeds, futures)]
 
 

@@ -30,7 +30,7 @@ The kit's mismatch model
 
 The ``_mm`` sections of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` (``tt_mm`` and the others) set ``MC_MM_SWITCH=1``. The matching constants are in ``$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice``, under "Matching constants": ``sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03`` and ``sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03``, in V um. The file notes that the difference of two devices has the constant times sqrt(2/area), so these are single-device coefficients.
 
-``continuous/models_fet.spice`` uses them in each device's sub-circuit. ``sky130_fd_pr__nfet_01v8`` sets ``swx_vth`` to the constant times ``AGAUSS(0,1.0,1)/sqrt(l*w*mult)`` and passes ``delvto = swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)`` to the BSIM4 instance, which is f above. ``sky130_fd_pr__pfet_01v8`` adds the constant times ``AGAUSS(0,1.0,1)/sqrt(l*w*mult)`` to ``delvto`` outside its geometry factor, so f = 1. By hand, sigma(VT) of a 1/1 um nfet is 3.356 x 1.056 x 1.210 x 1.055 = 4.52 mV, of a 1/1 um pfet 5.856 mV. The ``deltox`` and ``mulu0`` lines beside them are commented out: the kit varies the threshold of these devices and nothing else, so its own A_beta is 0.
+``continuous/models_fet.spice`` uses them in each device's sub-circuit. ``sky130_fd_pr__nfet_01v8`` sets ``swx_vth`` to the constant times ``AGAUSS(0,1.0,1)/sqrt(l*w*mult)`` and passes ``delvto = swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)`` to the BSIM4 instance, which is f above. ``sky130_fd_pr__pfet_01v8`` adds the constant times ``AGAUSS(0,1.0,1)/sqrt(l*w*mult)`` to ``delvto`` outside its geometry factor, so f = 1. From these numbers, sigma(VT) of a 1/1 um nfet is 3.356 x 1.056 x 1.210 x 1.055 = 4.52 mV, of a 1/1 um pfet 5.856 mV. The ``deltox`` and ``mulu0`` lines beside them are commented out: the kit varies the threshold of these devices and nothing else, so its own A_beta is 0.
 
 In ngspice 45 ``AGAUSS(nom, avar, sigma)`` is nom + avar/sigma times a standard normal draw, and a sub-circuit's ``.param`` lines are evaluated again for every instance, so each instance draws its own ``delvto``. The decks confirm it: the reader takes each instance's ``delvto`` as ngspice reports it and stops if two of the 200 are equal. ``.option seed=N`` fixes the draws: the same seed and instance order give the same draws, and without the option two runs of the same deck draw differently.
 
