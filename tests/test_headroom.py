@@ -36,7 +36,7 @@ def test_cases_differ_from_the_netlist_only_where_they_say(root, cases):
     deleted = (cases / "fine_vga_deleted.spice").read_text().splitlines()[1:]
     assert [line for line in base if line not in deleted] == [line for line in base if line.startswith("xm2p_3 ")]
     cut = (cases / "fine_vga_strap_cut.spice").read_text().splitlines()[1:]
-    assert sum(a != b for a, b in zip(base, cut)) == 12
+    assert sum(a != b for a, b in zip(base, cut)) == sum(line.startswith("xm2p_") for line in base)
 
 
 def test_every_signal_device_of_every_setting(plain, root):
