@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import design, extracted, layoutcheck, montecarlo, netlist, pelgrom, predict, prediction, tables, worst_step
+from . import design, extracted, layoutcheck, montecarlo, netlist, pelgrom, plots, predict, prediction, size, tables, worst_step
 
 
 def main(argv=None):
@@ -27,6 +27,8 @@ def main(argv=None):
     worst_step.add_command(commands)
     montecarlo.add_command(commands)
     prediction.add_commands(commands)
+    size.add_command(commands)
+    plots.add_command(commands)
     arguments = parser.parse_args(argv)
 
     try:
@@ -63,12 +65,16 @@ def main(argv=None):
             return worst_step.command(arguments)
         elif arguments.command == "mc500":
             return montecarlo.mc500(arguments)
+        elif arguments.command == "size":
+            return size.command(arguments)
+        elif arguments.command == "plots":
+            return plots.command(arguments)
         elif arguments.command == "prediction-mc":
             return prediction.record_command(arguments)
         elif arguments.command == "check-prediction":
             return prediction.check_command(arguments)
     except (design.DesignError, extracted.ExtractedError, layoutcheck.LayoutCheckError, montecarlo.MonteCarloError,
-            prediction.PredictionError, predict.PredictError) as error:
+            prediction.PredictionError, predict.PredictError, plots.PlotError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
     return 0

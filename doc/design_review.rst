@@ -66,7 +66,7 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - A tool 1.5 times optimistic on sigma gives a real yield of 0.87 while it predicts 0.99.
      - The yield constraint uses 1.5 times the predicted sigma at each mismatch corner, against a budget of 0.06 dB on the worst step.
-     - The hand sizing's estimate of 0.053 dB (``doc/fine_vga.rst``). The optimiser test and the Monte Carlo run are not built yet (``sizer:optimiser``).
+     - ``test_the_written_optimum_keeps_its_yield`` in ``tests/test_size.py``; the ``mc`` bench on the optimum with the kit's mismatch factor at 1.5 held 40 of 40 at ss_low_cold and at tt_low_hot (``doc/size.rst``); ``make mc500 CORNER=ff_low_cold`` held 500 of 500 on the extracted netlist.
    * - 10
      - The CI time counts too few runs, each too short
      - serious
@@ -103,3 +103,15 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - With the threshold shifts carried into I(M2)/I(MB), the predicted step sigmas were 1.6 to 2.5 times those of 60 ngspice samples at tt, 1.62 V and 27 C, so the prediction check failed at 11 of 15 steps. The steps are small-signal gains, and in moderate inversion a threshold shift moves a unit's gm by dgm/dVGS, about half of what it moves the current.
      - The shifts are carried into each unit's gm through dgm/dVGS from the tables, with the DC point of g moving as before.
      - ``make check-prediction`` (ratios 0.94 to 1.36 at the three sizings) and ``test_step_sigma_against_the_hand_estimate``.
+   * - 16
+     - The mirror's unit finger could not carry three straps at short gate lengths
+     - serious
+     - The sizer's first optimum had units of 1/0.5 um. The mirror cell, whose units take a source, a gate and a drain strap side by side, then broke met1 spacing 1128 times in Magic and shorted ``gp`` to ``outp`` in LVS, while the generator still reported the area that the study minimised.
+     - The mirror's finger lengthens its source and drain regions when the three straps would come closer than 0.14 um, and the output jumpers over the end dummies keep a strap and a space apart. The study was run again on the mended generator.
+     - The sign-off run of the sized design (DRC and LVS clean on all four cells).
+   * - 17
+     - The study could leave the reference pin no room for its source
+     - moderate
+     - Without a limit on it, a run of the study chose MR and MB units of 0.5/0.5 um, which leave the ``iref`` pin 54.5 mV above ``vss`` at sf_low_cold. The bench's ideal source still forces 10 uA there, so every row passed, but no real source would.
+     - The study holds vdd - VSG(MR) at or above 200 mV at every corner, as much as the hand sizing leaves (240.3 mV).
+     - ``test_a_case_just_past_each_limit_fails_and_just_inside_passes[iref-...]`` in ``tests/test_size.py``.

@@ -3,7 +3,7 @@ Fine-gain VGA
 
 The fine-gain VGA is a differential current-mode stage. Each half is an NMOS current mirror whose input side holds the diode M1 of ``nm`` unit devices in parallel with six switched shunt branches Mc0 to Mc5 of ``n0`` to ``n5`` units. The output device M2 holds ``nm`` units. A branch that is switched on takes its share of the input current, so the gain of setting s is ``nm / (nm + n0 + ... + n(s-1))``. A PMOS source MB biases each input node from the reference mirror MR. Every group of units has one source switch whose width is its unit count times the unit switch width, so every conducting unit sees the same switch drop.
 
-The block is described by ``designs/fine_vga.toml``, rendered into ``netlist/fine_vga.spice`` by ``make netlist`` and drawn by ``make layout``.
+The block is described by ``designs/fine_vga.toml``, rendered into ``netlist/fine_vga.spice`` by ``make netlist`` and drawn by ``make layout``. The committed design is the sizer's optimum (``doc/size.rst``): a unit of 1/0.5 um, ``nm`` = 12 with branches 3, 4, 5, 6, 8 and 11, a switch of 0.68 um per unit, and MB of 9 units of 4/1 um. The hand sizing below started the sizer and was signed off first.
 
 Ports
 -----
@@ -74,29 +74,58 @@ Supply and size
 Results
 -------
 
-The figures below come from ``signoff run signoff/fine_vga.toml`` (2026-12-21, signoff 1.6c), which ended in SIGNOFF PASS. Each row was run on the netlist that Magic extracted from ``build/gds/fine_vga.gds``, with wiring capacitance, at the corners that the limits file gives it: all 21 for step, bandwidth, supply and gain0, ss_low_hot for headroom and all 21 for headroom_all, the ten mismatch corners with 40 samples each for mismatch, and tt for thd and noise. The schematic column comes from earlier runs of the same configuration on the schematic netlist, made on the same day before the block was laid out.
+The sized block was signed off with ``signoff run signoff/fine_vga.toml`` (2026-12-21, signoff 1.6c). Each row was run on the netlist that Magic extracted from ``build/gds/fine_vga.gds``, with wiring capacitance, at the corners that the limits file gives it: all 21 for step, bandwidth, supply, gain0 and headroom_all, ss_low_hot for headroom, the ten mismatch corners with 40 samples each for mismatch, and tt for thd and noise. Every row is met. The predicted column is the sizer's, from the design's own tables; the last column is the hand sizing's own sign-off run of the same day.
 
-============ ======================= ================ ======================= ==============
-Row          Limit                   Extracted        Worst corner            Schematic
-============ ======================= ================ ======================= ==============
-step         1.8 dB to 2.2 dB        1.888 dB         ff_low_cold, step 0     1.888 dB
-bandwidth    at least 150 MHz        249.1 MHz        ss_low_hot, setting 0   446.7 MHz
-supply       at most 0.6 mA          0.1708 mA        ff_high_hot             0.1708 mA
-headroom     at least 50 mV          489.5 mV         ss_low_hot, MB          489.5 mV
-mismatch     at least 0.95           1.00             every mismatch corner   1.00
-area         at most 6000 um2        1999.2 um2       bounding box            not drawn
-headroom_all at least 50 mV          463.3 mV         sf_low_hot, Mc0 at 5    463.3 mV
-gain0        -0.5 dB to 0.5 dB       -0.133 dB        fs_low_hot              -0.133 dB
-thd          at most -40 dB          -84.5 dB         tt                      -89.4 dB
-noise        no limit                12.8 pA/rtHz     tt                      12.8 pA/rtHz
-============ ======================= ================ ======================= ==============
+============ ======================= ================ ================ ======================= ==============
+Row          Limit                   Predicted        Signed off       Worst corner            Hand sizing
+============ ======================= ================ ================ ======================= ==============
+step         1.8 dB to 2.2 dB        1.859 dB         1.858 dB         ff_low_cold, step 0     1.888 dB
+bandwidth    at least 150 MHz        414.6 MHz        469.3 MHz        ss_low_hot, setting 0   249.1 MHz
+supply       at most 0.6 mA          0.1908 mA        0.1908 mA        ff_high_hot             0.1708 mA
+headroom     at least 50 mV          507.4 mV         505.8 mV         ss_low_hot, MB          489.5 mV
+mismatch     at least 0.95           0.9913           1.00             every mismatch corner   1.00
+area         at most 6000 um2        1436.4 um2       1436.4 um2       bounding box            1999.2 um2
+headroom_all at least 50 mV          500.0 mV         498.6 mV         fs_low_hot              463.3 mV
+gain0        -0.5 dB to 0.5 dB       -0.107 dB        -0.112 dB        fs_low_hot              -0.133 dB
+thd          at most -40 dB          not predicted    -90.5 dB         tt                      -84.5 dB
+noise        no limit                not predicted    17.2 pA/rtHz     tt                      12.8 pA/rtHz
+============ ======================= ================ ================ ======================= ==============
 
-The greatest step is 2.041 dB, also at ff_low_cold. In the 400 mismatch samples the worst step error was 0.157 dB after extraction and 0.155 dB on the schematic, against the band of 0.3 dB. The wiring of the layout, 458 fF on all nets together, lowers the bandwidth at setting 0 from 446.7 MHz to 249.1 MHz at ss_low_hot.
+The predicted mismatch figure is the yield at 1.5 times the predicted sigma; the signed-off one is the share of 40 samples. The greatest step is 2.043 dB, at fs_low_cold. In the 400 mismatch samples of the sign-off run the worst step error was 0.256 dB, against the band of 0.3 dB. The predicted bandwidth includes the sizer's wiring allowance of 140 fF, set on the hand sizing's larger layout, and lies 12% under the signed-off figure.
+
+.. figure:: figures/gain.svg
+
+   Gain against setting at the 21 corners, from the sign-off run of the sized design (2026-12-21), tt in red.
+
+.. figure:: figures/bandwidth.svg
+
+   -3 dB bandwidth against setting at the 21 corners, from the same run.
+
+The figures are drawn by ``bohgainstepsizer plots`` from ``build/signoff/fine_vga/spec/values.csv`` of that run.
+
+Monte Carlo at the lowest predicted yield
+-----------------------------------------
+
+The sizer predicts its lowest yield at ff_low_cold (0.9913 at 1.5 times sigma). ``bohgainstepsizer mc500 ff_low_cold`` ran 500 single-block samples there on the extracted netlist of the sized design's sign-off run, each its own ngspice run with its own seed (1001 to 1500), six at a time (2026-12-21, 2 min 46 s of wall time). All 500 held every step within 2 +/- 0.3 dB.
+
+====== ========== =========== =================== =========================
+Step   Mean       Sigma       Range               Predicted sigma (schematic)
+====== ========== =========== =================== =========================
+0      1.856 dB   0.036 dB    1.762 to 1.950 dB   0.044 dB
+1      1.991 dB   0.041 dB    1.874 to 2.133 dB   0.047 dB
+2      1.982 dB   0.044 dB    1.819 to 2.101 dB   0.047 dB
+3      1.923 dB   0.043 dB    1.768 to 2.046 dB   0.047 dB
+4      2.038 dB   0.045 dB    1.908 to 2.169 dB   0.048 dB
+====== ========== =========== =================== =========================
+
+.. figure:: figures/mc500_ff_low_cold.svg
+
+   Histograms of the five steps of the 500 samples at ff_low_cold, with the band's edges in red.
 
 Layout
 ------
 
-``make layout`` draws four cells with the tool's own gdstk generators, and each is signed off as a cell of its own.
+``make layout`` draws four cells with the tool's own gdstk generators, and each is signed off as a cell of its own. The sizes are from ``bohgainstepsizer layout designs/fine_vga.toml --bbox`` and the device counts from ``make check-extracted`` on the sign-off run of the sized design.
 
 .. list-table::
    :header-rows: 1
@@ -108,29 +137,29 @@ Layout
      - Contents
      - Devices
    * - ``fine_vga_mirror``
-     - 54.57 x 14.46
-     - 789.1
+     - 42.35 x 11.73
+     - 496.8
      - two rows of 24 units in a common-centroid pattern
      - 56
    * - ``fine_vga_branches``
-     - 51.03 x 14.35
-     - 732.0
-     - four rows of 18 units, interleaved about the centre
-     - 92
+     - 42.37 x 14.27
+     - 604.4
+     - four rows of 19 slots, interleaved about the centre, one slot of each half empty
+     - 94
    * - ``fine_vga_bias``
-     - 37.03 x 6.67
-     - 246.8
-     - one row of 17 PMOS units with MR at the centre
-     - 19
+     - 40.71 x 6.67
+     - 271.3
+     - one row of 19 PMOS units with MR at the centre
+     - 21
    * - ``fine_vga``
-     - 55.18 x 36.23
-     - 1999.2
+     - 42.98 x 33.42
+     - 1436.4
      - the three cells, stacked
-     - 167
+     - 171
 
-Sizes and device counts are from ``bohgainstepsizer layout designs/fine_vga.toml --bbox`` and ``make check-extracted`` on the same run. The device counts include 14 shorted dummies, one at each end of every row. Every unit is its own diffusion island, every group switch is a single finger, and a P+ guard ring on ``vss`` surrounds each NMOS cell. The bias row sits in an N-well guard ring on ``vdd``.
+The device counts include 14 shorted dummies, one at each end of every row. Every unit is its own diffusion island, every group switch is a single finger, and a P+ guard ring on ``vss`` surrounds each NMOS cell. The bias row sits in an N-well guard ring on ``vdd``.
 
-In the mirror, the rows read (A B C D D C B A) three times and (C D A B B A D C) three times, where A and B are M1 and M2 of the positive half and C and D those of the negative half, so every device has its centroid at the array centre. In the branch array the positive half fills the outer rows and the negative half the inner rows, mirrored left to right. Branches of a multiple of four units are exactly centred, and the odd branches 0 and 2 miss the centre by 0.17 and 0.1 unit pitch. The bias row reads a dummy, MB of both halves alternating, MR, the same mirrored, and a dummy. The branch array is placed at the bottom with ``c0`` to ``c5`` and ``vss`` on the bottom edge, the mirror above it and the bias at the top with ``iref`` on the top edge. Every pin is a labelled met2 shape in the top cell.
+In the mirror, the rows read (A B C D D C B A) three times and (C D A B B A D C) three times, where A and B are M1 and M2 of the positive half and C and D those of the negative half, so every device has its centroid at the array centre. The mirror's units carry three met1 straps side by side (source, gate, drain), so at a gate length under about 0.5 um the generator lengthens their source and drain regions to keep the straps 0.14 um apart. In the branch array the positive half fills the outer rows and the negative half the inner rows, mirrored left to right. Branches of a multiple of four units are exactly centred and the odd ones lie next to the centre. A half of 37 branch units fills two rows of 19 slots with one slot empty beside the centre. The bias row reads a dummy, MB of both halves alternating, MR, the same mirrored, and a dummy. The branch array is placed at the bottom with ``c0`` to ``c5`` and ``vss`` on the bottom edge, the mirror above it and the bias at the top with ``iref`` on the top edge. Every pin is a labelled met2 shape in the top cell, and every group source net carries a met1 label in the top cell under its flattened schematic name.
 
 Benches
 -------
@@ -155,7 +184,7 @@ The gain bench (``benches/gain.sp``) drives each input with half the differentia
 Faults
 ------
 
-Three faults are planted by sign-off, each as a patch in ``tests/faults/`` applied to a copy of the project, which is then rebuilt and run on the one row that must catch it. The figures are from the sign-off run of 2026-12-21.
+Three faults are planted by sign-off, each as a patch in ``tests/faults/`` applied to a copy of the project, which is then rebuilt and run on the one row that must catch it. The figures are from the sign-off run of the sized design (2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -166,24 +195,24 @@ Three faults are planted by sign-off, each as a patch in ``tests/faults/`` appli
      - Row
      - Result
    * - ``mc2_half_width``
-     - Mc2 with 2 of its 5 units, in the design file and the committed netlist, so schematic and layout alike
+     - Mc2 with 2 of its 5 units, in the design file and the committed netlist, so schematic and layout alike; ``tests/cases/render_cases.py`` writes the patch from the design file
      - ``spec:step``
-     - caught, with a step of 0.852 dB at ss_low_hot
+     - caught, with a step of 0.846 dB at ss_low_hot
    * - ``output_drain_open``
      - the drain straps of M2 in the positive half left out of the mirror cell
      - ``spec:headroom``
-     - caught, with a margin of -278.6 mV at ss_low_hot
+     - caught, with a margin of -217.1 mV at ss_low_hot
    * - ``controls_shorted``
      - a met2 bar joining ``c4`` and ``c5`` in the branch array, between the switch gates and the pins
      - ``spec:step``
      - not caught, because sign-off refuses to extract a cell whose ports are shorted, so the row gets no value
 
-The extracted netlists of the first two faulty copies were read once with every row run on them (``signoff run signoff/fine_vga.toml --only spec`` in each copy, 2026-12-21). Every bench gave values on both: with Mc2 halved the mismatch row also fails, and with the drain straps cut ``gain0`` falls to -6.15 dB, while THD and noise stay measured. The last fault stays open on ``signoff/pending`` as a fault of the tool. In its place, ``tests/test_faults.py`` runs the gain bench on the schematic with ``c4`` and ``c5`` joined inside the block. The two 1 kohm drivers then fight at setting 5, and the last step leaves the 1.8 dB to 2.2 dB band while the first four stay in it. Every inner net that the headroom bench matches (the group source nets) carries a met1 label in the top cell under its flattened schematic name, such as ``xmirror_s2p``, so the extracted netlist of a faulty copy keeps those names.
+The extracted netlists of the first two faulty copies were read once, on the hand sizing, with every row run on them (``signoff run signoff/fine_vga.toml --only spec`` in each copy, 2026-12-21). Every bench gave values on both: with Mc2 halved the mismatch row also fails, and with the drain straps cut ``gain0`` falls to -6.15 dB, while THD and noise stay measured. The last fault stays open on ``signoff/pending`` as a fault of the tool. In its place, ``tests/test_faults.py`` runs the gain bench on the schematic with ``c4`` and ``c5`` joined inside the block. The two 1 kohm drivers then fight at setting 5, and the last step leaves the 1.8 dB to 2.2 dB band while the first four stay in it. Every inner net that the headroom bench matches (the group source nets) carries a met1 label in the top cell under its flattened schematic name, such as ``xmirror_s2p``, so the extracted netlist of a faulty copy keeps those names.
 
 Crossing run
 ------------
 
-The shortest bench (``mc``, six AC points at 1 MHz) and the gain bench were run once outside CI on the extracted netlist at the two range crossings of the limits file, with ``signoff sim signoff/fine_vga.toml mc --corner NAME --samples 0`` and ``signoff sim signoff/fine_vga.toml gain --corner NAME`` (2026-12-21).
+The shortest bench (``mc``, six AC points at 1 MHz) and the gain bench were run once outside CI on the extracted netlist of the hand sizing at the two range crossings of the limits file, with ``signoff sim signoff/fine_vga.toml mc --corner NAME --samples 0`` and ``signoff sim signoff/fine_vga.toml gain --corner NAME`` (2026-12-21).
 
 ============= ======================= ============== ============== =============
 Corner        Worst step error        Steps          Bandwidth      Supply

@@ -33,8 +33,8 @@ def text(lines):
 
 
 @pytest.fixture
-def sizing(root):
-    return design.load(root / "designs/fine_vga.toml")
+def sizing(cases):
+    return design.load(cases / "hand_sizing.toml")
 
 
 def problems(lines, sizing, cell="fine_vga"):
@@ -126,7 +126,7 @@ def test_command_fails_on_a_merged_unit(sizing, root, tmp_path, capsys):
     lines[0] = unit(0, "gp", "gp", "s1p", w=2)
     path = tmp_path / "fine_vga.spice"
     path.write_text(text(lines))
-    assert cli.main(["check-extracted", str(root / "designs/fine_vga.toml"), "fine_vga", str(path)]) == 1
+    assert cli.main(["check-extracted", str(root / "tests/cases/hand_sizing.toml"), "fine_vga", str(path)]) == 1
     assert "is 2/1 um" in capsys.readouterr().out
     path.write_text(text(block_lines()))
-    assert cli.main(["check-extracted", str(root / "designs/fine_vga.toml"), "fine_vga", str(path)]) == 0
+    assert cli.main(["check-extracted", str(root / "tests/cases/hand_sizing.toml"), "fine_vga", str(path)]) == 0

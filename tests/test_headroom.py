@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from bohgainstepsizer import headroom, netlist, signals, spice
+from bohgainstepsizer import design, headroom, netlist, signals, spice
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
@@ -42,7 +42,9 @@ def test_cases_differ_from_the_netlist_only_where_they_say(root, cases):
 def test_every_signal_device_of_every_setting(plain, root):
     devices = netlist.flatten((root / "netlist/fine_vga.spice").read_text(), "fine_vga", "x")
     expected = sum(signals.excluded(device[0][-1], setting) is None for setting in range(6) for device in devices)
-    assert len(plain) == expected == 6 * (1 + 16 + 48) + 2 * (3 + 7 + 12 + 18 + 26)
+    sizing = design.load(root / "designs/fine_vga.toml")
+    asserted = sum(2 * sum(sizing.branches[:setting]) for setting in range(6))
+    assert len(plain) == expected == 6 * (1 + 2 * sizing.mb_units + 4 * sizing.nm) + asserted
     assert min(plain.values()) > 50
 
 
@@ -63,15 +65,21 @@ def test_a_cut_drain_strap_reports_a_low_margin(root, cases, tmp_path):
     assert low == {f"xmirror/xm2p_{unit}" for unit in range(12)}
 
 
-def test_one_margin_against_a_direct_operating_point(plain, root, tmp_path):
+def test_one_margin_against_a_direct_operating_point(root, cases, tmp_path):
+    """On the hand sizing's 1/1 um units, whose terminal voltages stand for the BSIM4 instance's; a
+    shorter unit puts the kit's series resistance between the two (2.3 mV at 1/0.5 um)."""
+    cell = tmp_path / "hand.spice"
+    cell.write_text(netlist.render(design.load(cases / "hand_sizing.toml"), "tests/cases/hand_sizing.toml"))
+    rows = headroom.run(header(tmp_path), cell, tmp_path, cell, root / headroom.DRIVE)
+    margin = {(setting, name): value for setting, name, _, value in rows}[(0, "xmirror/xm2p_0")]
     drive = headroom.drive_lines(root / headroom.DRIVE)
     probe = "@m.xdut.xmirror.xm2p_0.msky130_fd_pr__nfet_01v8"
-    deck = (f"* direct operating point\n.include {header(tmp_path)}\n.include {root / 'netlist/fine_vga.spice'}\n{drive}\n"
+    deck = (f"* direct operating point\n.include {header(tmp_path)}\n.include {cell}\n{drive}\n"
             f".control\nop\nlet drain = v(outp)\nlet source = v(xdut.xmirror.s2p)\nlet saturation = {probe}[vdsat]\n"
             "print drain source saturation\n.endc\n.end\n")
     found = spice.values(spice.run(deck, tmp_path / "op"))
     by_hand = (found["drain"][0] - found["source"][0] - found["saturation"][0]) * 1e3
-    assert plain[(0, "xmirror/xm2p_0")] == pytest.approx(by_hand, abs=0.5)
+    assert margin == pytest.approx(by_hand, abs=0.5)
     assert 0.85 < found["drain"][0] < 0.9
 
 

@@ -71,8 +71,8 @@ def test_mirror_needs_rows_of_four(root):
         top.library(design.parse(data, "designs/edited.toml"))
 
 
-def test_an_odd_half_leaves_one_slot_empty(root, tmp_path):
-    data = tomllib.loads((root / "designs/fine_vga.toml").read_text())
+def test_an_odd_half_leaves_one_slot_empty(cases, tmp_path):
+    data = tomllib.loads((cases / "hand_sizing.toml").read_text())
     data["counts"]["n2"] = 2
     sizing = design.parse(data, "designs/edited.toml")
     rows = branches.pattern(sizing)

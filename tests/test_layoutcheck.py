@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import gdstk
 import pytest
 
 from bohgainstepsizer import cli, design, layoutcheck
 from bohgainstepsizer.layout import sky130, top
+
 
 
 @pytest.fixture(scope="module")
@@ -63,7 +66,7 @@ def no_ring(cell):
 
 def no_dummy(end):
     def change(cell):
-        gates = [gate for gate in gdstk.boolean(on(cell, sky130.POLY), on(cell, sky130.DIFF), "and") if size(gate) == (1.0, 1.0)]
+        gates = [gate for gate in gdstk.boolean(on(cell, sky130.POLY), on(cell, sky130.DIFF), "and") if size(gate) == UNIT]
         lowest = min(gate.bounding_box()[0][1] for gate in gates)
         row = [gate for gate in gates if abs(gate.bounding_box()[0][1] - lowest) < 0.05]
         chosen = min(row, key=lambda gate: gate.bounding_box()[0][0]) if end == "left" else max(row, key=lambda gate: gate.bounding_box()[0][0])
@@ -73,6 +76,14 @@ def no_dummy(end):
             if a0 <= x1 and a1 >= x0 and b0 <= y1 and b1 >= y0:
                 cell.remove(polygon)
     return change
+
+
+def unit_size():
+    sizing = design.load(Path(__file__).resolve().parents[1] / "designs/fine_vga.toml")
+    return round(sizing.unit_l, 3), round(sizing.unit_w, 3)
+
+
+UNIT = unit_size()
 
 
 def size(polygon):

@@ -58,7 +58,8 @@ def test_every_unit_has_its_own_instance(root):
     instances = [line for line in text.splitlines() if line.startswith("x")]
     assert not [line for line in instances if re.search(r"\b(m|mult)\s*=", line)]
     devices = [line for line in instances if "sky130_fd_pr__" in line]
-    assert len(devices) == design.load(root / "designs/fine_vga.toml").device_count() == 153
+    sizing = design.load(root / "designs/fine_vga.toml")
+    assert len(devices) == sizing.device_count() == 2 * (2 * sizing.nm + sum(sizing.branches)) + 16 + 1 + 2 * sizing.mb_units
     names = [line.split()[0] for line in instances]
     assert len(names) == len(set(names))
 

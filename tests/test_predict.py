@@ -4,11 +4,12 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
 
-from bohgainstepsizer import cli, design, headroom, netlist, predict, spice, tables, worst_step
+from bohgainstepsizer import cli, design, headroom, netlist, pelgrom, predict, spice, tables, worst_step
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
@@ -26,17 +27,22 @@ def limits(root):
 
 @pytest.fixture(scope="session")
 def hand(root):
+    """The committed design, whose sweep and prediction are recorded."""
     return design.load(root / "designs/fine_vga.toml")
 
 
 @pytest.fixture(scope="session")
 def small(root, tmp_path_factory):
-    """The hand sizing with the smallest switch: 0.14 um per unit, so Mc0's switch is 0.42 um."""
+    """The committed design with the smallest switch, so that its narrowest group switch is 0.42 um."""
+    text = (root / "designs/fine_vga.toml").read_text()
+    sizing = design.load(root / "designs/fine_vga.toml")
+    narrowest = min(count for _, count in sizing.groups())
+    unit = float(f"{0.42 / narrowest:.4g}")
     path = tmp_path_factory.mktemp("small") / "fine_vga.toml"
-    path.write_text((root / "designs/fine_vga.toml").read_text().replace("unit_w = 1.0", "unit_w = 0.14"))
-    sizing = design.load(path)
-    assert min(predict.switch_width(count, sizing.switch_unit_w) for _, count in sizing.groups()) == 0.42
-    return sizing
+    path.write_text(re.sub(r"(?m)^unit_w = .*$", f"unit_w = {unit}", text))
+    small = design.load(path)
+    assert min(predict.switch_width(count, small.switch_unit_w) for _, count in small.groups()) == pytest.approx(0.42)
+    return small
 
 
 @pytest.fixture(scope="session")
@@ -77,11 +83,14 @@ def test_the_fast_look_up_equals_the_tables(source, limits):
             assert value == pytest.approx(table(quantity, 1.0, 1.0, vgs, vds, vsb), rel=1e-9, abs=1e-30)
 
 
-def test_the_report_names_every_row(prediction):
+def test_the_report_names_every_row(root, prediction):
     text = predict.report(prediction)
     for row in ("step", "bandwidth", "supply", "headroom", "mismatch", "area"):
         assert re.search(rf"^{row} .* (meets|fails)", text, re.M), row
-    assert "signed worst step: -0.1123 dB" in text and "ff_low_cold, step 0" in text
+    recorded = tomllib.loads((root / "designs/fine_vga.toml").read_text())["predicted"]["step_error"]
+    found = re.search(r"signed worst step: (-?[\d.]+) dB", text)
+    assert found and abs(float(found[1])) == pytest.approx(recorded["value"], abs=1e-4)
+    assert recorded["at"] in text
     assert len(re.findall(r"^  \w+_(cold|hot) +[01]\.\d{5} ", text, re.M)) == 10
 
 
@@ -269,7 +278,7 @@ def test_step_sigma_against_the_hand_estimate(hand, limits, source, cases, tmp_p
     result = predict.predict(hand, limits, source, fit, corners=[corner.name], layout=False).corners[corner.name]
     group = result.settings[1].groups["m1"]
     n, total = hand.branches[0], hand.nm
-    sigma_vt = 4.52e-3
+    sigma_vt = pelgrom.sigma_vt("nfet", hand.unit_w, hand.unit_l, 3.356) * 1e-3
     half = predict.DB * predict.gm_slope(result.model.unit, group) / group.unit["gm"] * sigma_vt * math.sqrt(1 / n + 1 / total) * n / (total + n)
     assert math.sqrt(result.covariance[0, 0]) == pytest.approx(half / math.sqrt(2), rel=0.1)
     sigma = np.sqrt(np.diag(result.covariance))
@@ -321,10 +330,10 @@ def test_bad_inputs_fail_naming_the_file(root, cases, source, tmp_path, capsys):
 def test_a_unit_off_the_grid_and_a_missing_design_geometry_fail(root, hand, limits, source, tmp_path):
     text = (root / "designs/fine_vga.toml").read_text()
     off = tmp_path / "off_grid.toml"
-    off.write_text(text.replace("[unit]\nw = 1.0", "[unit]\nw = 1.5"))
-    with pytest.raises(predict.PredictError, match=r"off_grid.toml: unit: w/l = 1.5/1 um is off the tables' grid"):
+    off.write_text(re.sub(r"\[unit\]\nw = [\d.]+", "[unit]\nw = 1.5", text))
+    with pytest.raises(predict.PredictError, match=rf"off_grid.toml: unit: w/l = 1.5/{hand.unit_l:g} um is off the tables' grid"):
         predict.Half(design.load(off), limits.corner("tt"), source)
     wide = tmp_path / "wide.toml"
-    wide.write_text(text.replace("unit_w = 1.0", "unit_w = 1.1"))
-    with pytest.raises(predict.PredictError, match=r"switch of m1: .* holds no nfet of w/l = 13.2/0.15 um"):
+    wide.write_text(re.sub(r"(?m)^unit_w = .*$", "unit_w = 1.1", text))
+    with pytest.raises(predict.PredictError, match=rf"switch of m1: .* holds no nfet of w/l = {hand.nm * 1.1:g}/0.15 um"):
         predict.Half(design.load(wide), limits.corner("tt"), source)

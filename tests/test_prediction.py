@@ -72,7 +72,7 @@ def test_a_stale_missing_or_garbled_record_fails(root, tmp_path):
     assert sorted(prediction.read(good, design)) == sorted(prediction.SIZINGS)
     with pytest.raises(prediction.PredictionError, match="nothing.csv: no Monte Carlo record"):
         prediction.read(tmp_path / "nothing.csv", design)
-    design.write_text(design.read_text().replace("mb_units = 8", "mb_units = 9"))
+    design.write_text(design.read_text() + "\n# changed\n")
     with pytest.raises(prediction.PredictionError, match="stale record"):
         prediction.read(good, design)
     shutil.copy(root / "designs/fine_vga.toml", design)

@@ -65,12 +65,16 @@ class Finger:
     top: int
 
 
-def finger(name, width_um, length_um, kind="n"):
-    """A unit nfet_01v8 or pfet_01v8 finger: diffusion, gate with its contact head, li1 and met1 on every terminal."""
+def finger(name, width_um, length_um, kind="n", three_straps=False):
+    """A unit nfet_01v8 or pfet_01v8 finger: diffusion, gate with its contact head, li1 and met1 on every terminal.
+    With three_straps, source, gate and drain each take a met1 strap side by side, so a short gate
+    gets longer source and drain regions to keep the straps a space apart."""
     width = nanometres(width_um, "a finger width")
     length = nanometres(length_um, "a gate length")
     cell = gdstk.Cell(name)
     end = max(kit.LICON_DIFF_END_ENCLOSURE + kit.LICON_SIZE + kit.LICON_GATE_SPACE, kit.SOURCE_DRAIN_LENGTH)
+    if three_straps:
+        end = max(end, snap(kit.LICON_DIFF_END_ENCLOSURE + kit.LICON_SIZE // 2 + STRAP + kit.MET1_SPACE - length // 2 + kit.GRID))
     length_x = 2 * end + length
     gate = end + snap(length // 2)
 
@@ -128,8 +132,8 @@ def finger(name, width_um, length_um, kind="n"):
                   max(gate_pad[3], head_top + kit.NPC_ENCLOSURE))
 
 
-def nfet(name, width_um, length_um):
-    return finger(name, width_um, length_um, "n")
+def nfet(name, width_um, length_um, three_straps=False):
+    return finger(name, width_um, length_um, "n", three_straps)
 
 
 def pfet(name, width_um, length_um):

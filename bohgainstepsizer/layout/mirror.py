@@ -67,7 +67,7 @@ def build(design):
     drain (sources) or by a met1 jumper over a dummy (gates and outputs). The p half's switches stand left of
     the array, the n half's right.
     """
-    unit = nfet("fine_vga_mirror_unit", design.unit_w, design.unit_l)
+    unit = nfet("fine_vga_mirror_unit", design.unit_w, design.unit_l, three_straps=True)
     switch = nfet("fine_vga_mirror_switch", design.nm * design.switch_unit_w, design.switch_l)
     cell = gdstk.Cell(NAME)
     drawing = Drawing(cell)
@@ -118,9 +118,12 @@ def build(design):
                 drawing.via(net, strap_x, bus)
 
     # jumpers over the dummies
+    # A short unit leaves too little room between its source and drain for two jumpers, so the output's
+    # jumper moves right of the gate's by a strap and a space.
     left, right = array_x, array_x + (slots - 1) * pitch
-    jumpers = {"gp": left + unit.source + STRAP, "outp": left + unit.drain - STRAP,
-               "gn": right + unit.source + STRAP, "outn": right + unit.drain - STRAP}
+    apart = max(unit.drain - unit.source - 2 * STRAP, STRAP + kit.MET1_SPACE)
+    jumpers = {"gp": left + unit.source + STRAP, "outp": left + unit.source + STRAP + apart,
+               "gn": right + unit.source + STRAP, "outn": right + unit.source + STRAP + apart}
     for net, x in jumpers.items():
         drawing.strap(x, lower[net] - STRAP_END, upper[net] + STRAP_END)
         drawing.via(net, x, lower[net])

@@ -23,6 +23,9 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 | `make predict` | the sizer's prediction of every row for `designs/fine_vga.toml` (`doc/predict.rst`) |
 | `make check-worst-step` | the predicted step deviations against a direct sweep of the schematic at 21 corners |
 | `make mc500 CORNER=name` | 500 single-block Monte Carlo samples on the extracted netlist, with step histograms, under `build/mc500/` |
+| `make size` | the sizer's optimum, written to `designs/fine_vga.toml` with its predicted figures (`doc/size.rst`) |
+| `make prediction-mc` | 60 Monte Carlo samples each of the design and its half- and double-area copies, in `tests/cases/prediction_mc.csv` |
+| `make check-prediction` | the predicted step sigmas and the Pelgrom law against that record and the fit |
 | `make netlist` | `build/netlist/fine_vga.spice`, equal to the committed `netlist/fine_vga.spice` |
 | `make layout` | `build/gds/fine_vga.gds` and a GDS of each of its three cells |
 | `make check-layout` | the guard ring and dummy report of every GDS under `build/gds/` |
@@ -41,4 +44,4 @@ The Python package needs numpy, scipy, optuna, jinja2, gdstk, pytest, spicelib a
 
 ## Status
 
-The fine VGA carries the hand sizing of `designs/fine_vga.toml`. It is laid out and meets every row of its limits file after extraction, at every corner that the file names (`doc/fine_vga.rst`, from the sign-off run of 2026-12-21). Sign-off ends in SIGNOFF OPEN, because one planted fault (`controls_shorted`) can't reach its row in the tool and stands on `signoff/pending` with a reason that starts with 'tool:'. The sizer's later steps are not built yet, so their rows stand there too, and no release is cut.
+The fine VGA carries the sizer's optimum in `designs/fine_vga.toml`: 1436.4 um2 against the hand sizing's 1999.2 um2. It is laid out and meets every row of its limits file after extraction, at every corner that the file names (`doc/fine_vga.rst`, from the sign-off run of the sized design on 2026-12-21). Sign-off ends in SIGNOFF OPEN, because one planted fault (`controls_shorted`) can't reach its row in the tool and stands on `signoff/pending` with a reason that starts with 'tool:'. The later blocks (the coarse Gm stage, the TIA, the filter and I/Q matching) are not built yet, so their rows stand there too, and no release is cut.
