@@ -75,12 +75,12 @@ The steps are small-signal gains, so the shifts are carried into gm rather than 
 
 At each of the ten corners of the mismatch row, 100,000 samples of the five steps are drawn from the normal distribution with that corner's predicted steps as means and 1.5 times every sigma (numpy's ``default_rng`` with seed 20261221, the same draws at every corner). The yield is the share of samples with every step within 2 +/- 0.3 dB.
 
-A first form of the model carried the shifts into the DC current ratio I(M2)/I(MB). Its step sigmas came out 1.6 to 2.5 times those of 60 ngspice Monte Carlo samples at tt, 1.62 V and 27 C, because in moderate and strong inversion a threshold shift moves gm by g'/gm, less than the current's gm/ID (half of it for a square law). The small-signal form lies within 0.94 to 1.36 times the samples at all three sizings of the prediction check below (``make check-prediction``, 2026-12-21, hand sizing).
+A first form of the model carried the shifts into the DC current ratio I(M2)/I(MB). Its step sigmas came out 1.6 to 2.5 times those of 60 ngspice Monte Carlo samples at tt, 1.62 V and 27 C, because in moderate and strong inversion a threshold shift moves gm by g'/gm, less than the current's gm/ID (half of it for a square law). The small-signal form lies within 0.94 to 1.36 times the samples at all three sizings of the prediction check below on the hand sizing, and within 1.05 to 1.45 times on the sized design, whose units are 1/0.5 um (``make check-prediction``, 2026-12-21).
 
 Prediction check
 ----------------
 
-``make prediction-mc`` records 60 single-block Monte Carlo samples of the schematic each of the design and of copies with the unit area halved and doubled (unit W of 0.5 and 2 um at L = 1 um for the hand sizing), at tt, 1.62 V and 27 C, in ``tests/cases/prediction_mc.csv``. Each sample is its own ngspice run of one block with its own fixed seed (5001 to 5060), run in parallel by ``bohgainstepsizer/montecarlo.py``; the record carries a SHA-256 hash of the design file, the netlist template and the ``mc`` bench, so a stale record fails. ``make check-prediction`` refits the Pelgrom law to the grid points of ``build/pelgrom.json`` with the law as ``pelgrom.py`` states it, holds every grid point within 1/1.5 to 1.5 of the refitted law, and holds every predicted step sigma of the three sizings within 1/1.5 to 1.5 of the recorded one. It prints ``prediction check passed`` or ``prediction check failed``. The planted law-patch fault (W for sqrt(WL) in ``pelgrom.sigma_vt``) fails the grid at 14 of the 24 points, by 0.58 to 4.2 times.
+``make prediction-mc`` records 60 single-block Monte Carlo samples of the schematic each of the design and of copies with the unit area halved and doubled (unit W of 0.5 and 2 um at the design's L), at tt, 1.62 V and 27 C, in ``tests/cases/prediction_mc.csv``. Each sample is its own ngspice run of one block with its own fixed seed (5001 to 5060), run in parallel by ``bohgainstepsizer/montecarlo.py``; the record carries a SHA-256 hash of the design file, the netlist template and the ``mc`` bench, so a stale record fails. ``make check-prediction`` refits the Pelgrom law to the grid points of ``build/pelgrom.json`` with the law as ``pelgrom.py`` states it, holds every grid point within 1/1.5 to 1.5 of the refitted law, and holds every predicted step sigma of the three sizings within 1/1.5 to 1.5 of the recorded one. It prints ``prediction check passed`` or ``prediction check failed``. The planted law-patch fault (W for sqrt(WL) in ``pelgrom.sigma_vt``) fails the grid at 14 of the 24 points, by 0.58 to 4.2 times.
 
 Geometries off the grid
 -----------------------
