@@ -4,6 +4,7 @@ from pathlib import Path
 import jinja2
 
 from . import design as design_module
+from . import files
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -24,12 +25,7 @@ def render(design, source):
 def write(design_path, output):
     design = design_module.load(design_path)
     text = render(design, Path(design_path).as_posix())
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    temporary = output.with_suffix(output.suffix + ".tmp")
-    temporary.write_text(text)
-    temporary.replace(output)
-    return output
+    return files.write_text(output, text)
 
 
 def subcircuits(text):

@@ -7,9 +7,9 @@ from typing import NamedTuple
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
-from spicelib import RawRead, SimRunner
+from spicelib import SimRunner
 
-from . import spice, tables
+from . import files, spice, tables
 
 KIT = tables.KIT
 FORMAT = 1
@@ -106,13 +106,7 @@ def read(raw, device, count=SAMPLES):
     sign = 1 if device == "nfet" else -1
     axis = sweep()
     try:
-        data = RawRead(raw, traces_to_read="*", verbose=False)
-        traces = {}
-        for trace in data.get_trace_names():
-            key = trace.lower()
-            if key[:3] in ("i(@", "v(@") and key.endswith(")"):
-                key = key[2:-1]
-            traces[key] = trace
+        data, traces = tables.raw_traces(raw)
         if not traces:
             raise PelgromError(f"{raw}: not a readable raw file (no traces)")
 
@@ -307,16 +301,7 @@ def simulate(folder, jobs, count=SAMPLES, parallel=None, kit=KIT):
 
 def publish(path, text):
     """Write through a temporary file beside path and rename, so the file is whole or not replaced."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.part")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
-    return path
+    return files.write_text(path, text)
 
 
 def report(result, problems):

@@ -1,4 +1,3 @@
-import argparse
 import csv
 import dataclasses
 import hashlib
@@ -8,7 +7,7 @@ import tempfile
 from pathlib import Path
 
 from . import design as design_module
-from . import montecarlo, netlist, pelgrom, predict
+from . import files, montecarlo, netlist, pelgrom, predict
 
 RECORD = Path("tests/cases/prediction_mc.csv")
 DESIGN = Path("designs/fine_vga.toml")
@@ -62,15 +61,13 @@ def record(output=RECORD, design_path=DESIGN, folder="build/prediction_mc", samp
         cell.write_text(netlist.render(sizing, f"{design_path} ({name})"))
         for seed, steps in montecarlo.run_entry(cell, CORNER, samples, Path(folder) / name / "runs", parallel, FIRST_SEED):
             rows.append([name, seed, *(f"{step:.6f}" for step in steps)])
-    output = Path(output)
-    temporary = output.with_suffix(".tmp")
-    with temporary.open("w", newline="") as handle:
-        handle.write(HEADER + fingerprint(design_path) + "\n")
-        writer = csv.writer(handle)
-        writer.writerow(["sizing", "seed", *(f"step{k}_db" for k in range(montecarlo.STEPS))])
-        writer.writerows(rows)
-    temporary.replace(output)
-    return output
+    with files.replacing(output) as temporary:
+        with temporary.open("w", newline="") as handle:
+            handle.write(HEADER + fingerprint(design_path) + "\n")
+            writer = csv.writer(handle)
+            writer.writerow(["sizing", "seed", *(f"step{k}_db" for k in range(montecarlo.STEPS))])
+            writer.writerows(rows)
+    return Path(output)
 
 
 def read(path=RECORD, design_path=DESIGN):

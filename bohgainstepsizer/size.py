@@ -6,7 +6,6 @@ import multiprocessing
 import os
 import shutil
 import sys
-import tempfile
 import time
 import warnings
 from dataclasses import dataclass
@@ -15,7 +14,7 @@ from pathlib import Path
 import optuna
 
 from . import design as design_module
-from . import predict, tables
+from . import files, predict, tables
 
 TRIALS = 400
 SEED = 20261221
@@ -487,22 +486,11 @@ def trials_text(study):
 
 def write_through(path, text, check=None):
     """Write a file through a temporary file beside it, checked before it replaces anything."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=path.name + ".", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
+    with files.replacing(path) as temporary:
+        temporary.write_text(text)
         if check:
             check(temporary)
-        mask = os.umask(0)
-        os.umask(mask)
-        os.chmod(temporary, 0o666 & ~mask)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-    return path
+    return Path(path)
 
 
 def verify(path, folder, tables_folder=predict.TABLES, limits=predict.LIMITS, fit=predict.PELGROM, parallel=2):

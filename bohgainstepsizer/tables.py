@@ -8,7 +8,7 @@ import numpy as np
 from spicelib import RawRead, SimRunner
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from . import spice
+from . import files, spice
 
 KIT = "sky130"
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -109,18 +109,24 @@ def table_path(folder, device, process, temperature):
     return Path(folder, stem(device, process, temperature) + ".npz")
 
 
+def raw_traces(raw):
+    """A raw file read by spicelib and its traces by lower-case name, @-probes without their i() or v()."""
+    data = RawRead(raw, traces_to_read="*", verbose=False)
+    traces = {}
+    for trace in data.get_trace_names():
+        key = trace.lower()
+        if key[:3] in ("i(@", "v(@") and key.endswith(")"):
+            key = key[2:-1]
+        traces[key] = trace
+    return data, traces
+
+
 def read(raw, device, geometries=GEOMETRIES):
     """{quantity: array [geometry, vsb, vds, vgs]} from a deck's raw file, with the capacitances
     made terminal totals. ngspice reports a pfet's id, vth and vdsat in the device's own sense,
     positive when it conducts, so they are checked rather than turned."""
     try:
-        data = RawRead(raw, traces_to_read="*", verbose=False)
-        traces = {}
-        for trace in data.get_trace_names():
-            key = trace.lower()
-            if key[:3] in ("i(@", "v(@") and key.endswith(")"):
-                key = key[2:-1]
-            traces[key] = trace
+        data, traces = raw_traces(raw)
         shape = (len(VSB), len(VDS), len(VGS))
         points = math.prod(shape)
 
@@ -162,17 +168,10 @@ def read(raw, device, geometries=GEOMETRIES):
 def write(path, arrays):
     """Write through a temporary file in the same folder and rename, so a good table is replaced
     whole or not at all."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.part")
-    try:
+    with files.replacing(path) as temporary:
         with open(temporary, "wb") as file:
             np.savez(file, **arrays)
-        os.replace(temporary, path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
-    return path
+    return Path(path)
 
 
 def contents(device, process, temperature, quantities, geometries=GEOMETRIES, kit=KIT):

@@ -1,10 +1,9 @@
-import os
-import tempfile
 from pathlib import Path
 
 import gdstk
 
 from .. import design as design_module
+from .. import files
 from . import bias, block, branches, mirror
 
 
@@ -34,18 +33,8 @@ def bounding_box(cell):
 
 def write(drawn, path):
     """Write through a temporary file in the same folder, so that a failed run leaves the old GDS."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=path.name + ".", suffix=".tmp", dir=path.parent)
-    os.close(handle)
-    try:
-        drawn.write_gds(temporary)
-        mask = os.umask(0)
-        os.umask(mask)
-        os.chmod(temporary, 0o666 & ~mask)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
+    with files.replacing(path) as temporary:
+        drawn.write_gds(str(temporary))
     return path
 
 
