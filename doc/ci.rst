@@ -22,22 +22,26 @@ Loading the models takes a fraction of a run. The plan's figure of 12 to 15 s a 
 Runs of CI
 ----------
 
+The counts below are those of ``.ci/run`` on a fresh clone of the sized design, pinned to 2 cores with ``taskset`` (2026-12-21), counted by the command files that each run leaves.
+
 ============================================ ============ ==========================================
 Part                                         ngspice runs Notes
 ============================================ ============ ==========================================
-tests (``make test``)                        22           benches on the stand-in, headroom cases,
-                                                          table checks, the shorted-controls case
+tests (``make test``)                        166          benches on the stand-in, headroom cases,
+                                                          table and fit checks, the Monte Carlo runner
 device tables (``make tables``)              30           5 processes, 3 temperatures, 2 devices
-gain bench, 21 corners                       21
-headroom bench, 21 corners                   21           one process for all six settings
-mismatch row, 10 corners x 40 samples        400
-thd and noise benches, tt                    2
-faults, each on its own row                  about 30     run in copies of the project
+mismatch fit (``make pelgrom``)              24           one geometry of 200 instances a deck
+design tables and worst-step sweep           51           30 tables of the design's own geometries
+                                                          and 21 corners of the schematic
+sign-off: gain and headroom, 21 corners each 42
+sign-off: mismatch row, 10 corners x 40      400
+sign-off: thd and noise, tt                  2
+sign-off: faults, each on its own row        22           run in copies of the project
 ============================================ ============ ==========================================
 
-``.ci/run`` on a fresh clone, before the device tables were added, reported 482 ngspice runs, 132 s of wall time on 8 cores and 242 s when pinned to 2 cores with ``taskset`` (runs of 2026-12-21). The mismatch row took 163 s of the 2-core run. The plan budgeted about 560 runs. The device tables add 30 runs and about 9 s on 2 cores.
+That run reported 737 ngspice runs and 285 s of wall time on 2 cores; the same clone on 8 cores took 243 s. The plan budgeted about 560 runs; the tests and the sizer's own checks add the rest. ``make prediction-mc`` (180 runs), ``make size`` (no ngspice in the study, about 210 runs for the design tables of its candidates) and ``make mc500`` (500 runs) are run outside CI, and their records are committed.
 
 Budget of the whole flow
 ------------------------
 
-The sizer's later steps will add the Pelgrom fit (24 decks of 200 instances, about 8 s each by the plan's figure of 45 s for 1200 instances), the worst-step sweep (21 runs) and the prediction check, which reads a committed record and runs no ngspice. By that estimate CI stays near 6 minutes on 2 cores, well inside the 60 minutes. The 500-sample Monte Carlo of ``make mc500`` runs outside CI.
+CI now holds every check of the fine VGA and ends in under 5 minutes on 2 cores, against the 60 minutes allowed. The later blocks each get their own limits file; at about 1 s an ngspice run they leave room for several times the present count.

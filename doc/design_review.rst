@@ -72,7 +72,7 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - About 560 runs of 15.3 s gave 67 minutes on 2 cores.
      - Switches are grouped so the block stays under 180 devices, and CI prints its ngspice run count and wall time. See finding 12 for the 2-core budget.
-     - ``.ci/run`` prints both. The count against the whole budget waits for the remaining benches (``fine_vga:spec:mismatch``).
+     - ``.ci/run`` prints both: 737 runs and 285 s on 2 cores for the sized design, compared with the budget in ``doc/ci.rst``.
    * - 11
      - ``n1`` names two different counts
      - serious
@@ -84,7 +84,7 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - The plan budgets 560 runs of 12 to 15 s, 56 to 70 minutes on 2 cores, and answers by asking for 4 cores, which the requirement does not allow.
      - On this machine one gain run of the whole schematic block takes 0.8 s and one mismatch sample 1.0 s, of which loading the models takes 0.2 s, so 560 runs need about 10 core-minutes and loading only the two FET models would save little. CI is budgeted for 2 cores, with no 4-core condition, in ``doc/ci.rst``.
-     - The 2-core CI time of the whole flow waits for the 400-run mismatch row (``fine_vga:spec:mismatch``).
+     - ``.ci/run`` pinned to 2 cores with every row, fault and check of the fine VGA: 285 s (``doc/ci.rst``).
    * - 13
      - The shorted-controls fault can't reach its row
      - moderate
