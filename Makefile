@@ -21,7 +21,7 @@ layout: $(PYTHON)
 check-layout: layout
 	$(TOOL) check-layout $(DESIGN) build/gds/*.gds
 
-signoff: netlist layout
+signoff: netlist layout tables pelgrom design-tables
 	signoff run signoff/fine_vga.toml
 
 EXTRACTED = build/signoff/fine_vga/netlists

@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 
 | Command | Does |
 |---|---|
-| `make signoff` | builds the Python environment, renders the netlist, draws the layout and runs the sign-off of the fine VGA |
+| `make signoff` | builds the Python environment, the device tables and the mismatch fit, renders the netlist, draws the layout and runs the sign-off of the fine VGA |
 | `make test` | builds the Python environment and runs the tests |
 
 `.ci/run` installs what it needs, runs `make test`, builds every netlist and layout from source, runs `signoff run signoff/fine_vga.toml` whole, prints `signoff/pending`, and ends with the ngspice run count and its wall time.
