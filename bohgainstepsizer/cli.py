@@ -4,6 +4,20 @@ import sys
 from . import design, extracted, layoutcheck, montecarlo, netlist, pelgrom, plots, predict, prediction, size, tables, worst_step
 
 
+RUNS = {
+    "tables": tables.command,
+    "pelgrom": pelgrom.command,
+    "predict": predict.command,
+    "design-tables": predict.design_command,
+    "check-worst-step": worst_step.command,
+    "mc500": montecarlo.mc500,
+    "size": size.command,
+    "plots": plots.command,
+    "prediction-mc": prediction.record_command,
+    "check-prediction": prediction.check_command,
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bohgainstepsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -53,26 +67,8 @@ def main(argv=None):
                 print(f"{path}: {len(rows)} rows of matched units, {'fails' if problems else 'rings closed and every row ends in dummies'}")
                 failed = failed or bool(problems)
             return 1 if failed else 0
-        elif arguments.command == "tables":
-            return tables.command(arguments)
-        elif arguments.command == "pelgrom":
-            return pelgrom.command(arguments)
-        elif arguments.command == "predict":
-            return predict.command(arguments)
-        elif arguments.command == "design-tables":
-            return predict.design_command(arguments)
-        elif arguments.command == "check-worst-step":
-            return worst_step.command(arguments)
-        elif arguments.command == "mc500":
-            return montecarlo.mc500(arguments)
-        elif arguments.command == "size":
-            return size.command(arguments)
-        elif arguments.command == "plots":
-            return plots.command(arguments)
-        elif arguments.command == "prediction-mc":
-            return prediction.record_command(arguments)
-        elif arguments.command == "check-prediction":
-            return prediction.check_command(arguments)
+        else:
+            return RUNS[arguments.command](arguments)
     except (design.DesignError, extracted.ExtractedError, layoutcheck.LayoutCheckError, montecarlo.MonteCarloError,
             prediction.PredictionError, predict.PredictError, plots.PlotError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)

@@ -1,12 +1,11 @@
 import argparse
 import concurrent.futures
-import math
 import os
 import re
 import tomllib
 from pathlib import Path
 
-from . import spice
+from . import pelgrom, spice
 
 LIMITS = Path("signoff/fine_vga.limits.toml")
 BENCH = Path("benches/mc.sp")
@@ -119,7 +118,7 @@ def report(samples, name):
     for step in range(STEPS):
         values = [steps[step] for _, steps in samples]
         mean = sum(values) / len(values)
-        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+        sigma, _ = pelgrom.spread(values)
         lines.append(f"step {step}: mean {mean:.4f} dB, sigma {sigma:.4f} dB, {min(values):.4f} to {max(values):.4f} dB")
     count = sum(held(steps) for _, steps in samples)
     lines.append(f"held 2 +/- {BAND} dB at every step: {count} of {len(samples)}")

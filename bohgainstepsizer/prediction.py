@@ -96,11 +96,6 @@ def read(path=RECORD, design_path=DESIGN):
     return found
 
 
-def spread(values):
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-
-
 def refit(path=predict.PELGROM):
     """The grid points of the mismatch fit, refitted with the law as pelgrom.py now states it."""
     try:
@@ -131,7 +126,7 @@ def sigma_problems(predicted, samples):
     problems, rows = [], []
     for name in SIZINGS:
         for step in range(montecarlo.STEPS):
-            measured = spread([steps[step] for steps in samples[name]])
+            measured, _ = pelgrom.spread([steps[step] for steps in samples[name]])
             ratio = predicted[name][step] / measured
             rows.append(("sigma", name, f"step {step}", measured, predicted[name][step], ratio))
             if not 1 / RATIO <= ratio <= RATIO:

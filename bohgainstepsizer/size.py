@@ -221,9 +221,8 @@ def summary(result):
     bandwidth = min((setting.bandwidth / 1e6, f"{result.corner.name}, setting {setting.setting}") for setting in settings)
     supply = max((setting.supply * 1e3, f"{result.corner.name}, setting {setting.setting}") for setting in settings)
     (setting, device), margin = min(result.margins.items(), key=lambda item: item[1])
-    pin = ((result.corner.vdd - result.model.reference.vgs) * 1e3, result.corner.name)
     return CornerFigures(result.corner.name, list(result.steps), bandwidth, supply,
-                         (margin, f"{result.corner.name}, {device} at setting {setting}"), result.yield_share, pin)
+                         (margin, f"{result.corner.name}, {device} at setting {setting}"), result.yield_share, pin_of(result))
 
 
 def combine(area, devices, corners, limits):
@@ -420,9 +419,13 @@ def precision(unit):
     return 4 if unit in ("dB", "mA", "") else 1
 
 
+def pin_of(result):
+    """The voltage that MR leaves the iref pin at one corner, vdd - VSG(MR) in mV, for the source that feeds it."""
+    return (result.corner.vdd - result.model.reference.vgs) * 1e3, result.corner.name
+
+
 def iref_pin(prediction):
-    """The least voltage that MR leaves the iref pin, vdd - VSG(MR), for the source that feeds it."""
-    return min(((result.corner.vdd - result.model.reference.vgs) * 1e3, name) for name, result in prediction.corners.items())
+    return min(pin_of(result) for result in prediction.corners.values())
 
 
 def rows(prediction):
@@ -507,7 +510,7 @@ def verify(path, folder, tables_folder=predict.TABLES, limits=predict.LIMITS, fi
 
 
 def report(study, distinct, trial, sizing, scaled, own, runs, skipped, checked, batches, times):
-    found, figures, unwired_bandwidth, pin = own
+    found, figures, unwired_bandwidth, _ = own
     feasible_count = sum(feasible(t.user_attrs["figures"]) for t in study.trials)
     failed = sum(bool(t.user_attrs["figures"].failure) for t in study.trials)
     lines = [f"size study: {len(study.trials)} trials, TPE sampler (multivariate, seed {SEED}, {STARTUP} start-up trials), "
@@ -531,7 +534,6 @@ def report(study, distinct, trial, sizing, scaled, own, runs, skipped, checked, 
                         for constraint in CONSTRAINTS)
     lines.append(f"binding, within {margins}: {', '.join(c.name for c in binding(figures)) or 'none'}")
     lines.append(f"bandwidth without the wiring allowance: {unwired_bandwidth[0]:.1f} MHz at {unwired_bandwidth[1]}")
-    lines.append(f"iref pin, vdd - VSG(MR), not a constraint: least {pin[0]:.1f} mV at {pin[1]}")
     lines.append("rows of the limits file, own tables:")
     for spec, value, unit, where, status in found:
         lines.append(f"  {spec['name']:<13} {predict.limit_text(spec):<19} {value:>10.{precision(unit)}f} {unit:<4} {where:<44} {status}")
