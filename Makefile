@@ -2,7 +2,7 @@ PYTHON = .venv/bin/python
 DESIGN ?= designs/fine_vga.toml
 TOOL = $(PYTHON) -m bohgainstepsizer.cli
 
-.PHONY: all netlist layout check-layout signoff check-extracted test clean op-points tables pelgrom design-tables predict check-worst-step mc500 prediction-mc check-prediction size
+.PHONY: all netlist layout check-layout signoff check-extracted test clean op-points tables pelgrom design-tables predict check-worst-step mc500 prediction-mc check-prediction size check-optimum plots
 
 all: signoff
 
@@ -48,7 +48,7 @@ check-worst-step: design-tables
 CORNER ?= tt_low_hot
 
 mc500: $(PYTHON)
-	$(TOOL) mc500 $(CORNER) $(if $(PARALLEL),--parallel $(PARALLEL))
+	$(TOOL) mc500 $(CORNER) $(if $(PARALLEL),--parallel $(PARALLEL)) $(if $(SEED),--seed $(SEED))
 
 prediction-mc: $(PYTHON)
 	$(TOOL) prediction-mc $(DESIGN) $(if $(PARALLEL),--parallel $(PARALLEL))
@@ -58,8 +58,14 @@ check-prediction: $(PYTHON)
 
 SIZED ?= designs/fine_vga.toml
 
-size: $(PYTHON)
+size: design-tables pelgrom
 	$(TOOL) size -o $(SIZED) $(if $(PARALLEL),--parallel $(PARALLEL))
+
+check-optimum: design-tables
+	$(TOOL) check-optimum $(DESIGN) $(if $(PARALLEL),--parallel $(PARALLEL))
+
+plots: $(PYTHON)
+	$(TOOL) plots $(if $(STAMP),--stamp "$(STAMP)")
 
 test: $(PYTHON)
 	mkdir -p build

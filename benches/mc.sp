@@ -73,6 +73,7 @@ if error > worst
   let worst = error
 end
 let held = worst <= 0.3
+echo "gain0_db = $gain0"
 echo "worst_step_err_db = $&worst"
 echo "steps_held = $&held"
 .endc

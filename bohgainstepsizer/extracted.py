@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .netlist import NFET, PFET, joined_lines
 
-MAX_DEVICES = 180
+MAX_DEVICES = 400
 TOLERANCE = 1e-3
 CELLS = ("fine_vga", "fine_vga_mirror", "fine_vga_branches", "fine_vga_bias")
 

@@ -4,8 +4,12 @@ import os
 import re
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
-from . import pelgrom, spice
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from . import pelgrom, plots, spice
 
 LIMITS = Path("signoff/fine_vga.limits.toml")
 BENCH = Path("benches/mc.sp")
@@ -17,6 +21,11 @@ STEPS = 5
 
 class MonteCarloError(Exception):
     pass
+
+
+class Sample(NamedTuple):
+    steps: list
+    gain0: float
 
 
 def corner(name, limits=LIMITS):
@@ -61,14 +70,15 @@ def sample(cell, entry, seed, folder, bench=BENCH, mismatch_factor=1):
         found = spice.values(spice.run(text, folder), str(Path(folder) / "run.log"))
     except spice.SpiceError as error:
         raise MonteCarloError(str(error)) from None
-    steps = found.get("step_db", [])
-    if len(steps) != STEPS:
-        raise MonteCarloError(f"{Path(folder) / 'run.log'}: {len(steps)} steps printed, not {STEPS}")
-    return steps
+    steps, gain0 = found.get("step_db", []), found.get("gain0_db", [])
+    if len(steps) != STEPS or len(gain0) != 1:
+        raise MonteCarloError(f"{Path(folder) / 'run.log'}: {len(steps)} steps and {len(gain0)} setting-0 gains printed, "
+                              f"not {STEPS} and 1")
+    return Sample(steps, gain0[0])
 
 
 def run(cell, name, count, folder, parallel=None, first=FIRST_SEED, mismatch_factor=1):
-    """count samples at a corner of the limits file, each its own ngspice run with its own fixed seed: [(seed, steps)]."""
+    """count samples at a corner of the limits file, each its own ngspice run with its own fixed seed: [(seed, Sample)]."""
     return run_entry(cell, corner(name), count, folder, parallel, first, mismatch_factor)
 
 
@@ -85,42 +95,36 @@ def held(steps):
     return all(abs(step - 2) <= BAND for step in steps)
 
 
-def histogram(values, width=400, height=160, bins=30):
-    """An SVG histogram of one step, with the band's edges marked."""
-    low, high = min(min(values), 2 - BAND), max(max(values), 2 + BAND)
-    size = (high - low) / bins
-    counts = [0] * bins
-    for value in values:
-        counts[min(int((value - low) / size), bins - 1)] += 1
-    tallest = max(counts)
-    bars = "".join(f'<rect x="{k * width / bins:.1f}" y="{height - count / tallest * height:.1f}" width="{width / bins - 1:.1f}" '
-                   f'height="{count / tallest * height:.1f}" fill="#4a7ab0"/>' for k, count in enumerate(counts))
-    edges = "".join(f'<line x1="{(edge - low) / (high - low) * width:.1f}" y1="0" x2="{(edge - low) / (high - low) * width:.1f}" '
-                    f'y2="{height}" stroke="#c03030"/>' for edge in (2 - BAND, 2 + BAND))
-    return bars + edges, (low, high)
-
-
-def plot(samples, path, name):
-    width, height, gap = 400, 160, 40
-    parts = []
-    for step in range(STEPS):
-        shapes, (low, high) = histogram([steps[step] for _, steps in samples], width, height)
-        top = step * (height + gap) + gap
-        parts.append(f'<g transform="translate(60,{top})">{shapes}'
-                     f'<text x="0" y="-8" font-size="12">step {step} ({step} to {step + 1}), {low:.2f} to {high:.2f} dB</text></g>')
-    total = STEPS * (height + gap) + gap
-    Path(path).write_text(f'<svg xmlns="http://www.w3.org/2000/svg" width="{width + 80}" height="{total}" font-family="sans-serif">'
-                          f'<text x="10" y="20" font-size="14">{len(samples)} samples at {name}</text>{"".join(parts)}</svg>\n')
+def histogram(samples, name, nominal=2, band=BAND, bins=30):
+    """A figure of one histogram panel per step of the samples, with the band's edges marked."""
+    if not samples:
+        raise MonteCarloError(f"no samples at {name} to draw")
+    count = len(samples[0][1].steps)
+    drawing = Figure(figsize=(6.4, 1.6 * count + 0.9), layout="constrained")
+    FigureCanvasAgg(drawing)
+    panels = drawing.subplots(count, 1, sharex=True, squeeze=False)[:, 0]
+    for step, axes in enumerate(panels):
+        axes.hist([found.steps[step] for _, found in samples], bins=bins, color=plots.OTHERS)
+        for edge in (nominal - band, nominal + band):
+            axes.axvline(edge, color=plots.HIGHLIGHT, linewidth=1)
+        axes.set_title(f"step {step} ({step} to {step + 1})", fontsize=9, loc="left")
+        axes.set_ylabel("samples", fontsize=8)
+    panels[-1].set_xlabel(f"step (dB), band {nominal - band:g} to {nominal + band:g} dB in red")
+    drawing.suptitle(f"{len(samples)} samples at {name}, seeds {samples[0][0]} to {samples[-1][0]}", fontsize=10)
+    return drawing
 
 
 def report(samples, name):
     lines = [f"{len(samples)} single-block samples at {name}, seeds {samples[0][0]} to {samples[-1][0]}"]
     for step in range(STEPS):
-        values = [steps[step] for _, steps in samples]
+        values = [found.steps[step] for _, found in samples]
         mean = sum(values) / len(values)
         sigma, _ = pelgrom.spread(values)
         lines.append(f"step {step}: mean {mean:.4f} dB, sigma {sigma:.4f} dB, {min(values):.4f} to {max(values):.4f} dB")
-    count = sum(held(steps) for _, steps in samples)
+    values = [found.gain0 for _, found in samples]
+    sigma, _ = pelgrom.spread(values)
+    lines.append(f"setting-0 gain: mean {sum(values) / len(values):.4f} dB, sigma {sigma:.4f} dB")
+    count = sum(held(found.steps) for _, found in samples)
     lines.append(f"held 2 +/- {BAND} dB at every step: {count} of {len(samples)}")
     return "\n".join(lines) + "\n"
 
@@ -129,11 +133,12 @@ def mc500(arguments):
     if arguments.corner not in mismatch_corners():
         raise MonteCarloError(f"{arguments.corner} is not a corner of the mismatch row ({', '.join(mismatch_corners())})")
     folder = Path(arguments.output) / arguments.corner
-    samples = run(arguments.netlist, arguments.corner, arguments.samples, folder / "runs", arguments.parallel)
+    samples = run(arguments.netlist, arguments.corner, arguments.samples, folder / "runs", arguments.parallel, arguments.seed)
     text = report(samples, arguments.corner)
-    (folder / "samples.csv").write_text("seed," + ",".join(f"step{k}_db" for k in range(STEPS)) + "\n" +
-                                        "".join(f"{seed}," + ",".join(f"{value:.6f}" for value in steps) + "\n" for seed, steps in samples))
-    plot(samples, folder / "histogram.svg", arguments.corner)
+    (folder / "samples.csv").write_text("seed," + ",".join(f"step{k}_db" for k in range(STEPS)) + ",gain0_db\n" +
+                                        "".join(f"{seed}," + ",".join(f"{value:.6f}" for value in (*found.steps, found.gain0)) + "\n"
+                                                for seed, found in samples))
+    plots.save(histogram(samples, arguments.corner), folder / "histogram.svg", "generated by bohgainstepsizer mc500")
     (folder / "report.txt").write_text(text)
     print(text, end="")
     print(f"{folder / 'samples.csv'}, {folder / 'histogram.svg'} and {folder / 'report.txt'}")
@@ -147,3 +152,4 @@ def add_command(commands):
     command.add_argument("--samples", type=int, default=500)
     command.add_argument("-o", "--output", default="build/mc500")
     command.add_argument("--parallel", type=int)
+    command.add_argument("--seed", type=int, default=FIRST_SEED, help="the first seed")

@@ -14,10 +14,10 @@ from . import lookup, netlist, pelgrom, signals, tables
 LIMITS = Path("signoff/fine_vga.limits.toml")
 TABLES = Path("build/tables")
 DESIGN_TABLES = Path("build/tables/design")
+SWITCH_AXES = tables.SWITCH
 PELGROM = Path("build/pelgrom.json")
 WIRING_F = 140e-15
 DRAIN_SHARE = 0.4
-EXTENSIVE = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb")
 SLACK = 1e-9
 SETTINGS = design_module.SETTINGS
 STEPS = SETTINGS - 1
@@ -32,7 +32,7 @@ REFERENCE_HZ = 1e6
 HIGHEST_HZ = 1e11
 BISECTIONS = 60
 ITERATIONS = 50
-GM_STEP = 0.02
+SLOPE_STEP = 0.02
 DB = 20 / math.log(10)
 INPUTS = ("m1",) + tuple(f"mc{k}" for k in range(design_module.BRANCHES))
 
@@ -141,18 +141,16 @@ class Curves:
 
 
 class Device:
-    """A device looked up at one geometry of a table and scaled with W: currents, conductances and
-    capacitances by factor, vth and vdsat as they are."""
+    """A device looked up at its own geometry of a table, named by its role in errors."""
 
-    def __init__(self, role, curves, factor=1.0):
-        self.role, self.curves, self.factor = role, curves, factor
+    def __init__(self, role, curves):
+        self.role, self.curves = role, curves
 
     def at(self, vgs, vds, vsb=0.0, quantities=tables.QUANTITIES):
         try:
-            found = self.curves.at(quantities, vgs, vds, vsb)
+            return self.curves.at(quantities, vgs, vds, vsb)
         except lookup.OutsideGrid as error:
             raise PredictError(f"{self.role}: {error}") from None
-        return {name: value * self.factor if name in EXTENSIVE else value for name, value in found.items()}
 
     def current(self, vgs, vds, vsb=0.0):
         return self.at(vgs, vds, vsb, ("id",))["id"]
@@ -183,14 +181,13 @@ class Tables:
 
 
 class Source:
-    """Where each geometry is looked up. A geometry of the grid comes from the main tables; any other
-    from the design tables, which `design-tables` builds at exactly the design's own switch and bias
-    geometries, or, when scaled, from the main grid's widest W of the same L, scaled with W."""
+    """Where each geometry is looked up: a geometry of the grid from the main tables, any other from the
+    design tables, which `design-tables` builds at exactly the switch and bias geometries of the study's
+    search space and of the designs named."""
 
-    def __init__(self, main=TABLES, design=DESIGN_TABLES, scaled=False):
+    def __init__(self, main=TABLES, design=DESIGN_TABLES):
         self.main = main if isinstance(main, Tables) else Tables(main)
         self.design = design if isinstance(design, Tables) else Tables(design, "make design-tables writes them")
-        self.scaled = scaled
 
     def device(self, kind, w, l, corner, role, unit=False):
         table = self.main(kind, corner)
@@ -199,17 +196,12 @@ class Source:
         if unit:
             grid = ", ".join(f"{gw:g}/{gl:g}" for gw, gl in table.geometries)
             raise PredictError(f"{role}: w/l = {w:g}/{l:g} um is off the tables' grid (W/L in um: {grid})")
-        if self.scaled:
-            widths = [gw for gw, gl in table.geometries if abs(gl - l) <= SLACK]
-            if not widths:
-                raise PredictError(f"{role}: l = {l:g} um is not a length of the tables")
-            return Device(role, Curves(table, max(widths), l), w / max(widths))
         extra = self.design(kind, corner)
         try:
             return Device(role, Curves(extra, w, l))
         except tables.TableError:
             raise PredictError(f"{role}: {extra.path} holds no {kind} of w/l = {w:g}/{l:g} um; "
-                               "make design-tables writes the geometries of the design") from None
+                               "make design-tables writes the geometries of the search space and of the designs named") from None
 
 
 def switch_width(count, unit_w):
@@ -270,6 +262,7 @@ class Half:
         self.sizing, self.corner, self.wiring = sizing, corner, wiring
         self.unit = source.device("nfet", sizing.unit_w, sizing.unit_l, corner, f"{sizing.path}: unit", unit=True)
         self.counts = dict(sizing.groups())
+        self.units = {name: self.unit for name in self.counts}
         self.switches = {name: source.device("nfet", switch_width(count, sizing.switch_unit_w), sizing.switch_l, corner,
                                              f"{sizing.path}: switch of {name}")
                          for name, count in self.counts.items()}
@@ -290,13 +283,15 @@ class Half:
         """A group's switch drop: its units at VGS = vg - drop and VSB = drop carry what its switch
         passes at VDS = drop with its gate on vdd."""
         count, switch, vdd = self.counts[name], self.switches[name], self.corner.vdd
-        top = min(self.unit.top("vsb"), vg)
+        unit = self.units[name]
+        top = min(unit.top("vsb"), switch.top("vds"), vg)
 
         def excess(drop):
-            return count * self.unit.current(vg - drop, vd - drop, drop) - switch.current(vdd, drop)
+            return count * unit.current(vg - drop, vd - drop, drop) - switch.current(vdd, drop)
 
         if excess(top) > 0:
-            raise DropOffTable(f"{self.corner.name}: the switch drop of {name} exceeds the tables' VSB axis of {top:g} V")
+            raise DropOffTable(f"{self.corner.name}: the switch drop of {name} exceeds {top:g} V, the end of the unit's VSB axis "
+                               "or the switch's VDS axis")
         return brentq(excess, 0.0, top, xtol=1e-12)
 
     @staticmethod
@@ -307,7 +302,7 @@ class Half:
         total = 0.0
         for name in self.conducting(setting):
             drop = self._drop(name, vg, vg)
-            total += self.counts[name] * self.unit.current(vg - drop, vg - drop, drop)
+            total += self.counts[name] * self.units[name].current(vg - drop, vg - drop, drop)
         return total
 
     def _gate(self, setting):
@@ -345,22 +340,23 @@ class Half:
             count = self.counts[name]
             if name in self.conducting(setting):
                 drop = self._drop(name, vg, vg)
-                groups[name] = Group(name, count, True, vg - drop, vg - drop, drop, self.unit.at(vg - drop, vg - drop, drop),
+                groups[name] = Group(name, count, True, vg - drop, vg - drop, drop, self.units[name].at(vg - drop, vg - drop, drop),
                                      self.switches[name].at(vdd, drop))
             else:
-                groups[name] = Group(name, count, False, unit=self.off_unit(vg))
+                floating, unit = self.off_unit(name, vg)
+                groups[name] = Group(name, count, False, vg - floating, vg - floating, floating, unit)
 
         # output at its own drain voltage
         vout = corner.vocm
         for _ in range(ITERATIONS):
             drop = self._drop("m2", vg, vout)
-            moved = corner.vocm - corner.rload * self.counts["m2"] * self.unit.current(vg - drop, vout - drop, drop)
+            moved = corner.vocm - corner.rload * self.counts["m2"] * self.units["m2"].current(vg - drop, vout - drop, drop)
             if abs(moved - vout) < 1e-12:
                 break
             vout = moved
         else:
             raise PredictError(f"{corner.name}: the output voltage does not settle at setting {setting}")
-        groups["m2"] = Group("m2", self.counts["m2"], True, vg - drop, vout - drop, drop, self.unit.at(vg - drop, vout - drop, drop),
+        groups["m2"] = Group("m2", self.counts["m2"], True, vg - drop, vout - drop, drop, self.units["m2"].at(vg - drop, vout - drop, drop),
                              self.switches["m2"].at(vdd, drop))
 
         # bias devices
@@ -371,11 +367,18 @@ class Half:
         supply = self.sizing.iref_ua * 1e-6 + 2 * groups["mb"].total("id")
         return Setting(setting, vg, vout, groups, self.gain(groups), self.bandwidth(groups, capacitance), supply, capacitance)
 
-    def off_unit(self, vg):
-        """An off unit's source floats to 0.5 to 0.65 V, above the tables' VSB axis, so the unit is
-        looked up with its channel off and its source at the top of that axis."""
-        top = self.unit.top("vsb")
-        return self.unit.at(0.0, vg - top, top)
+    def off_unit(self, name, vg):
+        """A unit of an unasserted branch: its source floats to where the group's units pass what the
+        switch, gate at 0 V, leaks. Where the units still pass more with the source at the top of the
+        unit's VSB axis or of the switch's VDS axis, the unit is looked up there."""
+        unit, switch, count = self.units[name], self.switches[name], self.counts[name]
+        top = min(vg, unit.top("vsb"), switch.top("vds"))
+
+        def excess(source):
+            return count * unit.current(vg - source, vg - source, source) - switch.current(0.0, source)
+
+        source = top if excess(top) > 0 else brentq(excess, 0.0, top, xtol=1e-9)
+        return source, unit.at(vg - source, vg - source, source)
 
     @staticmethod
     def gain(groups):
@@ -471,14 +474,6 @@ def design_geometries(sizings):
     return {device: sorted(geometry for geometry in geometries if geometry not in grid) for device, geometries in found.items()}
 
 
-def build_design_tables(sizings, folder=DESIGN_TABLES, processes=tables.PROCESSES, temperatures=tables.TEMPERATURES, parallel=2, report=None):
-    written = []
-    for device, geometries in design_geometries(sizings).items():
-        if geometries:
-            written += tables.build(folder, processes, temperatures, (device,), tuple(geometries), parallel=parallel, report=report)
-    return written
-
-
 def signal_devices(sizing):
     """Schematic path of every device of the rendered netlist, as the headroom bench names them."""
     try:
@@ -535,69 +530,111 @@ def variables(sizing, fit):
     return names, np.array(variances)
 
 
+def partials(device, vgs, vds, vsb, quantities=("gm", "gds", "gmbs")):
+    """{quantity: (d/dVGS, d/dVDS, d/dVSB)} of one device at a bias, by differences over the tables:
+    central over SLOPE_STEP where the grid allows, one-sided at an edge of an axis."""
+    bias = {"vgs": vgs, "vds": vds, "vsb": vsb}
+    found = {quantity: [] for quantity in quantities}
+    for axis in ("vgs", "vds", "vsb"):
+        grid = device.curves.axes[device.curves.names.index(axis)]
+        low, high = max(bias[axis] - SLOPE_STEP, grid[0]), min(bias[axis] + SLOPE_STEP, grid[-1])
+        if high - low <= 0:
+            raise PredictError(f"{device.role}: no room on the tables' {axis} axis for a slope at {bias[axis]:g} V")
+        up = device.at(**{**bias, axis: high}, quantities=quantities)
+        down = device.at(**{**bias, axis: low}, quantities=quantities)
+        for quantity in quantities:
+            found[quantity].append((up[quantity] - down[quantity]) / (high - low))
+    return found
+
+
 def relative_gains(model, names, side):
-    """[setting, variable]: the relative change of the small-signal current gain of one half, gm of M2
-    over the gm and gds of the conducting input units and gds of MB, for a unit change of each variable.
-    The variables move the DC point of g, and each unit's gm follows its own gate overdrive, so a
-    threshold shift changes gm by dgm/dVGS, less than the current's gm (about half of it in strong
-    inversion)."""
+    """[setting, variable]: the relative change of the small-signal current gain of one half for a unit
+    change of each variable, gm(M2) D(M2) over the sum of (gm + gds) D of the conducting input units
+    and gds of MB, linearised about each setting's DC point.
+
+    A group's shifts move g, which the MB current holds, and the group's own source node, which its
+    switch holds. Every unit's gm, gds and gmbs follow the VGS, VDS and VSB that the two nodes leave
+    it, by the tables' slopes, and each group's D follows its units and its switch."""
     index = {name: k for k, name in enumerate(names)}
-    rows = np.zeros((SETTINGS, len(names)))
+    count = len(names)
+    rows = np.zeros((SETTINGS, count))
     for setting in model.settings:
         groups = setting.groups
+        conducting = [name for name in INPUTS if groups[name].conducting]
 
-        def injection(name):
-            """Current change of a group for its variables at a fixed g, after its switch."""
-            group, vector = groups[name], np.zeros(len(names))
-            vector[index[(side, name, "vt")]] = -group.unit["gm"] * group.degeneration
-            vector[index[(side, name, "beta")]] = group.unit["id"] * group.degeneration
-            return vector
+        def shifts(name):
+            """Per-unit threshold and current-factor shifts of a group, per unit of each variable."""
+            threshold, factor = np.zeros(count), np.zeros(count)
+            threshold[index[(side, name, "vt")]] = 1 / groups[name].count
+            factor[index[(side, name, "beta")]] = 1 / groups[name].count
+            return threshold, factor
 
         # dc point of g
         bias, reference = groups["mb"], groups["mr"]
-        source = injection("mb")
-        source[index[("", "mr", "vt")]] = bias.total("gm")
-        source[index[("", "mr", "beta")]] = -bias.total("gm") * reference.unit["id"] / reference.unit["gm"]
+        common = np.zeros(count)
+        common[index[("", "mr", "vt")]] = 1.0
+        common[index[("", "mr", "beta")]] = -reference.unit["id"] / reference.unit["gm"]
+        bias_vt, bias_beta = shifts("mb")
+        bias_gate = common - bias_vt
+        source = bias.count * (bias.unit["gm"] * bias_gate + bias.unit["id"] * bias_beta)
         admittance = bias.total("gds")
-        sink = np.zeros(len(names))
-        for name in INPUTS:
+        for name in conducting:
             group = groups[name]
-            if group.conducting:
-                sink += injection(name)
-                admittance += (group.total("gm") + group.total("gds")) * group.degeneration
-        moved = (source - sink) / admittance
+            threshold, factor = shifts(name)
+            source -= group.degeneration * group.count * (group.unit["id"] * factor - group.unit["gm"] * threshold)
+            admittance += group.degeneration * (group.total("gm") + group.total("gds"))
+        moved = source / admittance
 
-        # small-signal transconductances
-        def transconductance(name):
-            group, vector = groups[name], np.zeros(len(names))
-            slope = gm_slope(model.unit, group)
-            vector += group.count * slope * moved
-            vector[index[(side, name, "vt")]] -= slope
-            vector[index[(side, name, "beta")]] += group.unit["gm"]
-            return vector * group.degeneration
-
-        load = bias.total("gds") + sum((groups[name].total("gm") + groups[name].total("gds")) * groups[name].degeneration
-                                       for name in INPUTS if groups[name].conducting)
+        # output node
         output = groups["m2"]
-        numerator = transconductance("m2") / (output.total("gm") * output.degeneration)
-        denominator = sum(transconductance(name) for name in INPUTS if groups[name].conducting) / load
-        rows[setting.setting] = numerator - denominator
+        threshold, factor = shifts("m2")
+        drive = output.unit["id"] * factor + output.unit["gm"] * (moved - threshold)
+        swing = output.degeneration * output.count * model.corner.rload
+        out = -swing * drive / (1 + swing * output.unit["gds"])
+
+        def small_signal(name, drain):
+            """Changes of a unit's gm, gds and gmbs, and of its group's D."""
+            group = groups[name]
+            threshold, factor = shifts(name)
+            unit = group.unit
+            total = unit["gm"] + unit["gds"] + unit["gmbs"]
+            node = (1 - group.degeneration) / total * (unit["id"] * factor + unit["gm"] * (moved - threshold) + unit["gds"] * drain)
+            change = {}
+            for quantity, (by_vgs, by_vds, by_vsb) in partials(model.unit, group.vgs, group.vds, group.drop).items():
+                change[quantity] = (unit[quantity] * factor + by_vgs * (moved - node - threshold) + by_vds * (drain - node)
+                                    + by_vsb * node)
+            switch = partials(model.switches[name], model.corner.vdd, group.drop, 0.0, ("gds",))["gds"][1] * node
+            spread = change["gm"] + change["gds"] + change["gmbs"]
+            share = group.degeneration * (1 - group.degeneration) * (switch / group.switch["gds"] - spread / total)
+            return change, share
+
+        # small-signal gain
+        change, share = small_signal("m2", out)
+        numerator = change["gm"] / output.unit["gm"] + share / output.degeneration
+        load = bias.total("gds")
+        by_vgs, by_vds, _ = partials(model.bias, bias.vgs, bias.vds, 0.0, ("gds",))["gds"]
+        varied = bias.count * (bias.unit["gds"] * bias_beta + by_vgs * bias_gate - by_vds * moved)
+        for name in conducting:
+            group = groups[name]
+            change, share = small_signal(name, moved)
+            conductance = group.unit["gm"] + group.unit["gds"]
+            load += group.count * conductance * group.degeneration
+            varied += group.count * ((change["gm"] + change["gds"]) * group.degeneration + conductance * share)
+        rows[setting.setting] = numerator - varied / load
     return rows
 
 
-def gm_slope(device, group, step=GM_STEP):
-    """dgm/dVGS of one unit of a group at its own bias, by a central difference over the tables."""
-    up = device.at(group.vgs + step, group.vds, group.drop, ("gm",))["gm"]
-    down = device.at(group.vgs - step, group.vds, group.drop, ("gm",))["gm"]
-    return (up - down) / (2 * step)
-
-
-def step_covariance(model, sizing, fit):
-    """Covariance of the five steps (dB^2) of the differential gain, the mean of the two halves."""
+def gain_covariance(model, sizing, fit):
+    """Covariance of the gains of every setting (dB^2) of the differential gain, the mean of the two halves."""
     names, variances = variables(sizing, fit)
-    gains = sum(relative_gains(model, names, side) for side in netlist.HALVES) / len(netlist.HALVES)
-    steps = DB * (gains[:-1] - gains[1:])
-    return steps @ np.diag(variances) @ steps.T
+    gains = DB * sum(relative_gains(model, names, side) for side in netlist.HALVES) / len(netlist.HALVES)
+    return gains @ np.diag(variances) @ gains.T
+
+
+def step_covariance(gains):
+    """Covariance of the steps, each the gain of a setting less that of the next, from the gains' covariance."""
+    difference = np.eye(len(gains))[:-1] - np.eye(len(gains))[1:]
+    return difference @ gains @ difference.T
 
 
 def step_yield(means, covariance, samples=SAMPLES, seed=SEED, factor=SIGMA_FACTOR, band=BAND_DB):
@@ -618,6 +655,7 @@ class CornerPrediction:
     model: Half
     margins: dict
     covariance: np.ndarray = None
+    gain_covariance: np.ndarray = None
     yield_share: float = None
 
     @property
@@ -666,7 +704,8 @@ def predict(design, limits=LIMITS, source=None, fit_path=PELGROM, wiring=WIRING_
         row = next((spec for spec in limits.specs if spec.get("figure") == "mc.steps_held"), None)
         yield_corners = {corner.name for corner in limits.corners_of(row)} if row else set()
         for name, result in found.items():
-            result.covariance = step_covariance(result.model, sizing, fit)
+            result.gain_covariance = gain_covariance(result.model, sizing, fit)
+            result.covariance = step_covariance(result.gain_covariance)
             if name in yield_corners:
                 result.yield_share = step_yield(result.steps, result.covariance)
     return Prediction(sizing, limits, found, area(sizing) if layout else None)
@@ -726,6 +765,10 @@ def row_values(prediction, spec):
             found.append((result.settings[0].gain_db, corner.name))
         elif figure == "headroom.sat_margin_mv":
             found += [(value, f"{corner.name}, {device} at setting {setting}") for (setting, device), value in result.margins.items()]
+        elif figure == "mc.gain0_db":
+            if result.gain_covariance is None:
+                raise PredictError(f"row {spec['name']}: no gain sigma at {corner.name}")
+            found.append((math.sqrt(result.gain_covariance[0, 0]), corner.name))
         elif figure == "mc.steps_held":
             if result.yield_share is None:
                 raise PredictError(f"row {spec['name']}: no yield at {corner.name}")
@@ -761,31 +804,20 @@ def report(prediction):
         lines.append(f"mismatch yield, every sigma times {SIGMA_FACTOR:g}, {SAMPLES} samples of seed {SEED}:")
         for result in mismatch:
             sigmas = np.sqrt(np.diag(result.covariance))
-            lines.append(f"  {result.corner.name:<13} {result.yield_share:.5f}   step sigma {' '.join(f'{s:.4f}' for s in sigmas)} dB")
+            gains = np.sqrt(np.diag(result.gain_covariance))
+            lines.append(f"  {result.corner.name:<13} {result.yield_share:.5f}   step sigma {' '.join(f'{s:.4f}' for s in sigmas)} dB, "
+                         f"gain sigma {' '.join(f'{s:.4f}' for s in gains)} dB")
     return "\n".join(lines) + "\n"
 
 
 def command(arguments):
     try:
-        source = Source(arguments.tables, arguments.design_tables, arguments.scaled)
+        source = Source(arguments.tables, arguments.design_tables)
         prediction = predict(arguments.design, arguments.limits, source, arguments.pelgrom)
     except PredictError as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
     print(report(prediction), end="")
-    return 0
-
-
-def design_command(arguments):
-    try:
-        sizings = [load_design(path) for path in arguments.designs]
-        written = build_design_tables(sizings, arguments.output, arguments.processes, arguments.temperatures, arguments.parallel)
-    except (PredictError, tables.TableError) as error:
-        print(f"bohgainstepsizer: {error}", file=sys.stderr)
-        return 1
-    geometries = "; ".join(f"{device} " + ", ".join(f"{w:g}/{l:g}" for w, l in found)
-                           for device, found in design_geometries(sizings).items() if found)
-    print(f"{len(written)} design tables in {arguments.output}: {geometries or 'every geometry is on the grid'}")
     return 0
 
 
@@ -795,11 +827,4 @@ def add_commands(commands):
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--tables", default=str(TABLES))
     parser.add_argument("--design-tables", default=str(DESIGN_TABLES))
-    parser.add_argument("--scaled", action="store_true", help="scale the switches and bias units from the grid's widest W instead")
     parser.add_argument("--pelgrom", default=str(PELGROM))
-    extra = commands.add_parser("design-tables", help="sweep the designs' switch and bias geometries that are off the tables' grid")
-    extra.add_argument("designs", nargs="+")
-    extra.add_argument("-o", "--output", default=str(DESIGN_TABLES))
-    extra.add_argument("--processes", nargs="+", default=list(tables.PROCESSES), choices=tables.PROCESSES)
-    extra.add_argument("--temperatures", nargs="+", type=int, default=list(tables.TEMPERATURES))
-    extra.add_argument("--parallel", type=int, default=2)

@@ -13,8 +13,9 @@ RECORD = Path("tests/cases/prediction_mc.csv")
 DESIGN = Path("designs/fine_vga.toml")
 HASHED = (Path("bohgainstepsizer/templates/fine_vga.spice.j2"), montecarlo.BENCH)
 CORNER = {"name": "tt_1v62_27", "process": "tt", "vdd": 1.62, "temp": 27, "params": {"vocm": 0.9, "rload": 50}}
-SAMPLES = 60
-FIRST_SEED = 5001
+SAMPLES = 200
+# Each sizing draws its own seeds, so that one low draw can't show in all three.
+FIRST_SEEDS = {"optimum": 21001, "half": 22001, "double": 23001}
 RATIO = 1.5
 SIZINGS = ("optimum", "half", "double")
 NFET_W = (0.5, 1.0, 2.0)
@@ -59,19 +60,19 @@ def record(output=RECORD, design_path=DESIGN, folder="build/prediction_mc", samp
         cell = Path(folder) / name / "fine_vga.spice"
         cell.parent.mkdir(parents=True, exist_ok=True)
         cell.write_text(netlist.render(sizing, f"{design_path} ({name})"))
-        for seed, steps in montecarlo.run_entry(cell, CORNER, samples, Path(folder) / name / "runs", parallel, FIRST_SEED):
-            rows.append([name, seed, *(f"{step:.6f}" for step in steps)])
+        for seed, found in montecarlo.run_entry(cell, CORNER, samples, Path(folder) / name / "runs", parallel, FIRST_SEEDS[name]):
+            rows.append([name, seed, *(f"{value:.6f}" for value in (*found.steps, found.gain0))])
     with files.replacing(output) as temporary:
         with temporary.open("w", newline="") as handle:
             handle.write(HEADER + fingerprint(design_path) + "\n")
             writer = csv.writer(handle)
-            writer.writerow(["sizing", "seed", *(f"step{k}_db" for k in range(montecarlo.STEPS))])
+            writer.writerow(["sizing", "seed", *(f"step{k}_db" for k in range(montecarlo.STEPS)), "gain0_db"])
             writer.writerows(rows)
     return Path(output)
 
 
 def read(path=RECORD, design_path=DESIGN):
-    """{sizing: [[five steps] per sample]}; a missing, garbled or stale record raises."""
+    """{sizing: [Sample]}; a missing, garbled or stale record raises."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -84,12 +85,12 @@ def read(path=RECORD, design_path=DESIGN):
     found = {}
     for number, row in enumerate(csv.reader(lines[2:]), 3):
         try:
-            name, steps = row[0], [float(value) for value in row[2:]]
+            name, values = row[0], [float(value) for value in row[2:]]
         except (IndexError, ValueError):
             raise PredictionError(f"{path}: line {number} is not a sample: {','.join(row)!r}") from None
-        if name not in SIZINGS or len(steps) != montecarlo.STEPS or not all(map(math.isfinite, steps)):
+        if name not in SIZINGS or len(values) != montecarlo.STEPS + 1 or not all(map(math.isfinite, values)):
             raise PredictionError(f"{path}: line {number} is not a sample: {','.join(row)!r}")
-        found.setdefault(name, []).append(steps)
+        found.setdefault(name, []).append(montecarlo.Sample(values[:-1], values[-1]))
     for name in SIZINGS:
         if len(found.get(name, [])) < 2:
             raise PredictionError(f"{path}: {len(found.get(name, []))} samples of the {name} sizing")
@@ -122,16 +123,19 @@ def law_problems(fit):
 
 
 def sigma_problems(predicted, samples):
-    """Each predicted step sigma ({sizing: [five]}) against the spread of the recorded samples, within 1/1.5 to 1.5."""
+    """Each predicted sigma ({sizing: [every step, then the setting-0 gain]}) against the spread of the
+    recorded samples, within 1/1.5 to 1.5."""
     problems, rows = [], []
     for name in SIZINGS:
-        for step in range(montecarlo.STEPS):
-            measured, _ = pelgrom.spread([steps[step] for steps in samples[name]])
-            ratio = predicted[name][step] / measured
-            rows.append(("sigma", name, f"step {step}", measured, predicted[name][step], ratio))
+        figures = [(f"step {step}", [found.steps[step] for found in samples[name]]) for step in range(montecarlo.STEPS)]
+        figures.append(("setting-0 gain", [found.gain0 for found in samples[name]]))
+        for (where, values), value in zip(figures, predicted[name]):
+            measured, _ = pelgrom.spread(values)
+            ratio = value / measured
+            rows.append(("sigma", name, where, measured, value, ratio))
             if not 1 / RATIO <= ratio <= RATIO:
-                problems.append(f"{name} step {step}: predicted sigma {predicted[name][step]:.4f} dB is {ratio:.3f} times the "
-                                f"{len(samples[name])} samples' {measured:.4f} dB, outside 1/{RATIO:g} to {RATIO:g}")
+                problems.append(f"{name} {where}: predicted sigma {value:.4f} dB is {ratio:.3f} times the "
+                                f"{len(values)} samples' {measured:.4f} dB, outside 1/{RATIO:g} to {RATIO:g}")
     return problems, rows
 
 
@@ -145,7 +149,7 @@ def predicted_sigmas(fit, design_path=DESIGN, limits=predict.LIMITS):
         refitted.write_text(json.dumps(fit))
         for name, sizing in sizings(design_path).items():
             result = predict.predict(sizing, chosen, fit_path=refitted, corners=[corner.name], layout=False).corners[corner.name]
-            found[name] = [math.sqrt(value) for value in result.covariance.diagonal()]
+            found[name] = [math.sqrt(value) for value in (*result.covariance.diagonal(), result.gain_covariance[0, 0])]
     return found
 
 
@@ -175,7 +179,7 @@ def record_command(arguments):
 
 
 def add_commands(commands):
-    for name, text in (("prediction-mc", "record 60 Monte Carlo samples each of the optimum and its half- and double-area copies"),
+    for name, text in (("prediction-mc", f"record {SAMPLES} Monte Carlo samples each of the optimum and its half- and double-area copies"),
                        ("check-prediction", "compare predicted step sigmas and the Pelgrom law with the recorded samples and the fit")):
         command = commands.add_parser(name, help=text)
         command.add_argument("design", nargs="?", default=str(DESIGN))

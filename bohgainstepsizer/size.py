@@ -4,7 +4,6 @@ import json
 import math
 import multiprocessing
 import os
-import shutil
 import sys
 import time
 import warnings
@@ -22,14 +21,12 @@ STARTUP = 20
 PARALLEL = 4
 OUTPUT = Path("designs/fine_vga.toml")
 WORK = Path("build/size")
-CHECKED = 160
-BATCH = 10
 FAILED_AREA = 1e9
 
 UNIT_W = (0.5, 1.0, 2.0)
 UNIT_L = (0.15, 0.5, 1.0, 2.0)
-NM = (4, 24)
-OFFSET = 2
+NM = (4, 24, 4)
+OFFSETS = (-2, 2)
 SCREEN_DB = 0.25
 LAST_BRANCH = (1, 12)
 SWITCH_NM = (140, 1000, 20)
@@ -39,14 +36,22 @@ BIAS_L = (0.15, 0.5, 1.0, 2.0)
 SWITCH_L = 0.15
 IREF_UA = 10.0
 HEADROOM_CORNER = "ss_low_hot"
-DEVICES = 180
+DEVICES = 400
 # The source that feeds iref in the receiver needs room below MR, as much as the hand sizing leaves.
 IREF_COMPLIANCE = 200.0
 DUMMIES = 14
+AREA_SLACK = 0.01
+MOVES = 40
+STARTS = 12
+# a descent starts from the best feasible trial of each class of these variables, which a neighbour
+# step moves only one grid step at a time
+CLASSES = ("unit_w", "unit_l", "bias_w", "bias_l")
+
+ASSERTED = tuple(f"o{k}" for k in range(5))
 
 # the hand sizing of doc/fine_vga.rst, the study's first trial
-START = {"unit_w": 1.0, "unit_l": 1.0, "counts": "12: 3 4 5 6 8", "n5": 10, "switch_unit_w_nm": 1000, "mb_units": 8,
-         "bias_w": 4.0, "bias_l": 1.0}
+START = {"unit_w": 1.0, "unit_l": 1.0, "nm": 12, **{name: 0 for name in ASSERTED}, "n5": 10, "switch_unit_w_nm": 1000,
+         "mb_units": 8, "bias_w": 4.0, "bias_l": 1.0}
 
 
 class SizeError(Exception):
@@ -149,43 +154,115 @@ def fewest_devices(nm, counts):
     return sizing.device_count() + DUMMIES
 
 
+def counts_of(params):
+    """The asserted branch counts n0 to n4 of a point: each its base count plus its offset."""
+    return [base_branch(params["nm"], k) + params[name] for k, name in enumerate(ASSERTED)]
+
+
+def screened(nm, counts):
+    """The reason a count set lies outside the search space, or None."""
+    if min(counts) < 1:
+        return f"a branch count of {min(counts)}"
+    if ideal_error(nm, counts) > SCREEN_DB:
+        return f"ideal steps {ideal_error(nm, counts):.3f} dB from 2 dB, past the screen's {SCREEN_DB:g} dB"
+    if fewest_devices(nm, counts) > DEVICES:
+        return f"at least {fewest_devices(nm, counts)} devices, past {DEVICES}"
+    return None
+
+
 def count_sets():
-    """nm and the asserted branch counts n0 to n4, as "nm: n0 n1 n2 n3 n4": every nm from NM in steps of
-    4 and every count within OFFSET of base_branch, kept where the ideal steps lie within SCREEN_DB of
-    2 dB and the fewest devices stay within the limit."""
+    """(nm, (n0 to n4)) of every count set of the search space: every nm of NM and every count within
+    OFFSETS of base_branch, kept where the ideal steps lie within SCREEN_DB of 2 dB and the fewest
+    devices stay within the limit."""
     found = []
-    for nm in range(NM[0], NM[1] + 1, 4):
-        bases = [base_branch(nm, k) for k in range(design_module.BRANCHES - 1)]
-        for counts in itertools.product(*(range(max(1, base - OFFSET), base + OFFSET + 1) for base in bases)):
-            if ideal_error(nm, counts) <= SCREEN_DB and fewest_devices(nm, counts) <= DEVICES:
-                found.append(f"{nm}: {' '.join(map(str, counts))}")
+    for nm in range(NM[0], NM[1] + 1, NM[2]):
+        for offsets in itertools.product(range(OFFSETS[0], OFFSETS[1] + 1), repeat=len(ASSERTED)):
+            counts = counts_of({"nm": nm, **dict(zip(ASSERTED, offsets))})
+            if screened(nm, counts) is None:
+                found.append((nm, tuple(counts)))
     return tuple(found)
-
-
-def design_data(params):
-    """The design file's tables of a point of the search space."""
-    nm, counts = params["counts"].split(":")
-    counts = [int(count) for count in counts.split()] + [params["n5"]]
-    return {"name": "fine_vga",
-            "unit": {"w": float(params["unit_w"]), "l": float(params["unit_l"])},
-            "counts": {"nm": int(nm), **{f"n{k}": count for k, count in enumerate(counts)}},
-            "switch": {"unit_w": params["switch_unit_w_nm"] / 1000, "l": SWITCH_L},
-            "bias": {"iref_ua": IREF_UA, "mb_units": params["mb_units"], "w": float(params["bias_w"]), "l": float(params["bias_l"])}}
 
 
 COUNT_SETS = count_sets()
 
 
+def design_data(params):
+    """The design file's tables of a point of the search space."""
+    counts = counts_of(params) + [params["n5"]]
+    return {"name": "fine_vga",
+            "unit": {"w": float(params["unit_w"]), "l": float(params["unit_l"])},
+            "counts": {"nm": int(params["nm"]), **{f"n{k}": count for k, count in enumerate(counts)}},
+            "switch": {"unit_w": params["switch_unit_w_nm"] / 1000, "l": SWITCH_L},
+            "bias": {"iref_ua": IREF_UA, "mb_units": params["mb_units"], "w": float(params["bias_w"]), "l": float(params["bias_l"])}}
+
+
+def grid():
+    """The values of every variable of the search space, in order."""
+    offsets = tuple(range(OFFSETS[0], OFFSETS[1] + 1))
+    return {"unit_w": UNIT_W, "unit_l": UNIT_L, "nm": tuple(range(NM[0], NM[1] + 1, NM[2])),
+            **{name: offsets for name in ASSERTED}, "n5": tuple(range(LAST_BRANCH[0], LAST_BRANCH[1] + 1)),
+            "switch_unit_w_nm": tuple(range(SWITCH_NM[0], SWITCH_NM[1] + 1, SWITCH_NM[2])),
+            "mb_units": tuple(range(MB_UNITS[0], MB_UNITS[1] + 1)), "bias_w": BIAS_W, "bias_l": BIAS_L}
+
+
+def params_of(sizing):
+    """The point of the search space of a design, or None where the design lies outside it."""
+    nm = sizing.nm
+    params = {"unit_w": sizing.unit_w, "unit_l": sizing.unit_l, "nm": nm,
+              **{name: sizing.branches[k] - base_branch(nm, k) for k, name in enumerate(ASSERTED)},
+              "n5": sizing.branches[-1], "switch_unit_w_nm": round(sizing.switch_unit_w * 1000), "mb_units": sizing.mb_units,
+              "bias_w": sizing.bias_w, "bias_l": sizing.bias_l}
+    values = grid()
+    inside = (all(params[name] in values[name] for name in values) and sizing.switch_l == SWITCH_L and sizing.iref_ua == IREF_UA
+              and abs(params["switch_unit_w_nm"] - sizing.switch_unit_w * 1000) < 1e-6
+              and screened(nm, list(sizing.branches[:-1])) is None)
+    return params if inside else None
+
+
 def suggest(trial):
     trial.suggest_categorical("unit_w", UNIT_W)
     trial.suggest_categorical("unit_l", UNIT_L)
-    trial.suggest_categorical("counts", COUNT_SETS)
+    trial.suggest_int("nm", *NM[:2], step=NM[2])
+    for name in ASSERTED:
+        trial.suggest_int(name, *OFFSETS)
     trial.suggest_int("n5", *LAST_BRANCH)
     trial.suggest_int("switch_unit_w_nm", SWITCH_NM[0], SWITCH_NM[1], step=SWITCH_NM[2])
     trial.suggest_int("mb_units", *MB_UNITS)
     trial.suggest_categorical("bias_w", BIAS_W)
     trial.suggest_categorical("bias_l", BIAS_L)
     return dict(trial.params)
+
+
+def space_geometries():
+    """{device: [(w, l)]} of every switch width and bias geometry of the search space that the main grid lacks."""
+    grid = set(tables.GEOMETRIES)
+    counts = {count for nm, branches in COUNT_SETS for count in (nm, *branches)}
+    counts |= set(range(LAST_BRANCH[0], LAST_BRANCH[1] + 1))
+    switches = {(predict.switch_width(count, unit / 1000), SWITCH_L) for count in counts
+                for unit in range(SWITCH_NM[0], SWITCH_NM[1] + 1, SWITCH_NM[2])}
+    switches = {geometry for geometry in switches if geometry[0] >= design_module.MIN_NFET_W}
+    bias = {(w, l) for w in BIAS_W for l in BIAS_L}
+    return {"nfet": sorted(switches - grid), "pfet": sorted(bias - grid)}
+
+
+def table_geometries(sizings=()):
+    """The design tables' geometries: the search space's and those of the given designs."""
+    found = space_geometries()
+    for device, geometries in predict.design_geometries(sizings).items():
+        found[device] = sorted(set(found[device]) | set(geometries))
+    return found
+
+
+def build_tables(sizings=(), folder=predict.DESIGN_TABLES, processes=tables.PROCESSES, temperatures=tables.TEMPERATURES,
+                 parallel=2, report=None):
+    """Design tables of every switch and bias geometry of the search space and of the designs: switches on
+    the switch axes, bias units on the main axes."""
+    written = []
+    for device, geometries in table_geometries(sizings).items():
+        axes = predict.SWITCH_AXES if device == "nfet" else tables.MAIN
+        written += tables.build(folder, processes, temperatures, (device,), tuple(geometries), parallel=parallel,
+                                report=report, axes=axes)
+    return written
 
 
 def drawn(sizing):
@@ -243,22 +320,34 @@ def combine(area, devices, corners, limits):
                    iref_pin=min((found.iref_pin for found in corners), key=lambda item: item[0]))
 
 
+def breaks(found):
+    """Whether one corner's summary alone breaks a constraint; a summary of every corner is needed to
+    show that none is broken."""
+    values = {"step": max(abs(value - predict.TARGET_DB) for value in found.steps), "bandwidth": found.bandwidth[0],
+              "supply": found.supply[0], "iref": found.iref_pin[0]}
+    if found.yield_share is not None:
+        values["yield"] = found.yield_share
+    if found.name == HEADROOM_CORNER:
+        values["headroom"] = found.headroom[0]
+    return any(violation(constraint, values[constraint.name]) > 0 for constraint in CONSTRAINTS if constraint.name in values)
+
+
 THREADS = ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS")
 _loaded = {}
 
 
 def _inputs(setup):
     """The limits and the source of a worker, each loaded once."""
-    tables_folder, design_folder, scaled, limits, fit = setup
+    tables_folder, design_folder, limits, fit = setup
     if setup not in _loaded:
-        _loaded[setup] = (predict.load_limits(limits), predict.Source(tables_folder, design_folder, scaled))
+        _loaded[setup] = (predict.load_limits(limits), predict.Source(tables_folder, design_folder))
     return _loaded[setup]
 
 
 def _corner(sizing, name, setup):
     limits, source = _inputs(setup)
     try:
-        found = predict.predict(sizing, limits, source, setup[4], corners=[name], layout=False)
+        found = predict.predict(sizing, limits, source, setup[3], corners=[name], layout=False)
     except predict.PredictError as error:
         return str(error)
     return summary(found.corners[name])
@@ -268,7 +357,7 @@ def _whole(sizing, setup):
     """Every row of the limits file, the study's figures and the bandwidth without wiring."""
     limits, source = _inputs(setup)
     try:
-        prediction = predict.predict(sizing, limits, source, setup[4])
+        prediction = predict.predict(sizing, limits, source, setup[3])
     except predict.PredictError as error:
         return str(error)
     return rows(prediction), figures_of(prediction, limits), unwired(prediction), iref_pin(prediction)
@@ -290,56 +379,105 @@ class Pool:
         self.executor.shutdown()
 
 
-def setup_of(tables_folder, design_folder, scaled, limits, fit):
-    return (str(tables_folder), str(design_folder), scaled, str(limits), str(fit))
+def setup_of(tables_folder, design_folder, limits, fit):
+    return (str(tables_folder), str(design_folder), str(limits), str(fit))
 
 
-def check_inputs(tables_folder, limits, fit):
-    """The limits file, every main table of its corners and the Pelgrom fit, so a missing input stops the
-    study instead of failing every trial."""
+def check_inputs(tables_folder, design_folder, limits, fit):
+    """The limits file, every main and design table of its corners with every geometry of the search
+    space, and the Pelgrom fit, so a missing input stops the study instead of failing every trial."""
     try:
         loaded = predict.load_limits(limits)
+        needed = space_geometries()
+        checked = set()
         for corner in loaded.corners:
             predict.check_corner(corner, loaded.path)
+            key = (corner.process, int(corner.temp))
+            if key in checked:
+                continue
+            checked.add(key)
             for device in tables.DEVICES:
-                path = tables.table_path(tables_folder, device, corner.process, int(corner.temp))
+                path = tables.table_path(tables_folder, device, *key)
                 if not path.is_file():
                     raise predict.PredictError(f"{path}: no table there; make tables writes them")
+                path = tables.table_path(design_folder, device, *key)
+                if not path.is_file():
+                    raise predict.PredictError(f"{path}: no design table there; make design-tables writes them")
+                try:
+                    held = set(lookup_geometries(path))
+                except tables.TableError as error:
+                    raise predict.PredictError(str(error)) from None
+                missing = [geometry for geometry in needed[device] if not any(
+                    abs(geometry[0] - w) <= predict.SLACK and abs(geometry[1] - l) <= predict.SLACK for w, l in held)]
+                if missing:
+                    raise predict.PredictError(f"{path}: {len(missing)} geometries of the search space are missing, the first "
+                                               f"{missing[0][0]:g}/{missing[0][1]:g} um; make design-tables writes them")
         predict.coefficients(fit)
     except predict.PredictError as error:
         raise SizeError(str(error)) from None
     return loaded
 
 
-class Evaluator:
-    """Figures of candidates with the scaled look-up, predicted corner by corner in the pool, each
-    candidate once."""
+def lookup_geometries(path):
+    from . import lookup
+    return lookup.load(path).geometries
 
-    def __init__(self, pool, tables_folder=predict.TABLES, limits=predict.LIMITS, fit=predict.PELGROM):
-        self.limits = check_inputs(tables_folder, limits, fit)
+
+class Evaluator:
+    """Figures of candidates, each predicted with the tables of its own geometries, corner by corner in
+    the pool, each candidate once."""
+
+    def __init__(self, pool, tables_folder=predict.TABLES, limits=predict.LIMITS, fit=predict.PELGROM,
+                 design_folder=predict.DESIGN_TABLES):
+        self.limits = check_inputs(tables_folder, design_folder, limits, fit)
         self.pool = pool
-        self.setup = setup_of(tables_folder, predict.DESIGN_TABLES, True, limits, fit)
+        self.setup = setup_of(tables_folder, design_folder, limits, fit)
         self.found = {}
 
     def __call__(self, sizing):
         if sizing not in self.found:
-            self.found[sizing] = self._evaluate(sizing)
+            self.found[sizing] = self.many([sizing])[0]
         return self.found[sizing]
 
-    def _evaluate(self, sizing):
-        try:
-            area, devices = drawn(sizing)
-        except (design_module.DesignError, ValueError) as error:
-            return Figures(FAILED_AREA, 0, failure=f"layout: {error}")
+    def fails_at(self, sizings, names):
+        """For each candidate, whether a summary at one of the named corners already breaks a
+        constraint, so that its full prediction can be spared."""
+        jobs = [(sizing, name) for sizing in sizings for name in names]
+        results = iter(self.pool.executor.map(_corner, [job[0] for job in jobs], [job[1] for job in jobs],
+                                              [self.setup] * len(jobs)))
+        return [any(isinstance(result, str) or breaks(result) for result in (next(results) for _ in names)) for _ in sizings]
+
+    def many(self, sizings):
+        """Figures of several candidates, all their corners in the pool at once."""
         names = [corner.name for corner in self.limits.corners]
-        results = list(self.pool.executor.map(_corner, [sizing] * len(names), names, [self.setup] * len(names)))
-        failures = [result for result in results if isinstance(result, str)]
-        if failures:
-            return Figures(area, devices, failure=failures[0])
-        return combine(area, devices, results, self.limits)
+        drawn_figures, jobs = [], []
+        for sizing in sizings:
+            try:
+                drawn_figures.append(drawn(sizing))
+            except (design_module.DesignError, ValueError) as error:
+                drawn_figures.append(f"layout: {error}")
+                continue
+            jobs += [(sizing, name) for name in names]
+        results = iter(self.pool.executor.map(_corner, [job[0] for job in jobs], [job[1] for job in jobs],
+                                              [self.setup] * len(jobs)))
+        found = []
+        for sizing, figures in zip(sizings, drawn_figures):
+            if isinstance(figures, str):
+                found.append(Figures(FAILED_AREA, 0, failure=figures))
+                continue
+            area, devices = figures
+            corners = [next(results) for _ in names]
+            failures = [result for result in corners if isinstance(result, str)]
+            found.append(Figures(area, devices, failure=failures[0]) if failures else combine(area, devices, corners, self.limits))
+        return found
 
 
 def candidate(params):
+    """The design of a point, or the error that refuses it: a count set outside the screen or a device
+    under the kit's minimum."""
+    reason = screened(params["nm"], counts_of(params))
+    if reason:
+        return design_module.DesignError(f"<candidate>: {reason}")
     try:
         return design_module.parse(design_data(params), "<candidate>")
     except design_module.DesignError as error:
@@ -374,30 +512,29 @@ def run_study(evaluator, trials=TRIALS, seed=SEED, startup=STARTUP):
     return study
 
 
-def ranked(study):
-    """Distinct feasible designs, smallest area first; equal areas by the least step error, which the
-    scaled look-up gets wrong the most, then the earliest trial."""
-    seen, found = set(), []
-    order = sorted(study.trials, key=lambda trial: (round(trial.value, 2), trial.user_attrs["figures"].step_error or (0,), trial.number))
-    for trial in order:
-        figures = trial.user_attrs["figures"]
-        sizing = candidate(trial.params)
-        if feasible(figures) and sizing not in seen:
-            seen.add(sizing)
-            found.append((trial, sizing, figures))
-    return found
+def ranking(trial):
+    return round(trial.value, 2), trial.user_attrs["figures"].step_error[0], trial.number
 
 
-def own_tables(pool, sizings, folder, tables_folder, limits, fit):
-    """Rows, figures, unwired bandwidth and iref pin voltage of each candidate with design tables of their
-    own geometries, built in one set, or the reason it can't be predicted; and the ngspice runs that built
-    the tables."""
-    try:
-        written = predict.build_design_tables(sizings, folder, parallel=pool.parallel)
-    except tables.TableError as error:
-        raise SizeError(f"the design tables of the candidates failed: {error}") from None
-    setup = setup_of(tables_folder, folder, False, limits, fit)
-    return list(pool.executor.map(_whole, sizings, [setup] * len(sizings))), len(written)
+def best(study):
+    """The feasible trial of least area; equal areas by the least step error, then the earliest trial."""
+    found = [trial for trial in study.trials if feasible(trial.user_attrs["figures"])]
+    if not found:
+        raise SizeError(f"none of the {len(study.trials)} trials meets every constraint")
+    return min(found, key=ranking)
+
+
+def starts(study, count=STARTS):
+    """The best feasible trial of each class of CLASSES, the smallest first, at most count of them."""
+    found, seen = [], set()
+    for trial in sorted((trial for trial in study.trials if feasible(trial.user_attrs["figures"])), key=ranking):
+        key = tuple(trial.params[name] for name in CLASSES)
+        if key not in seen:
+            seen.add(key)
+            found.append(trial)
+    if not found:
+        raise SizeError(f"none of the {len(study.trials)} trials meets every constraint")
+    return found[:count]
 
 
 def figures_of(prediction, limits):
@@ -453,14 +590,15 @@ def toml_value(value):
     return json.dumps(str(value))
 
 
-def design_text(params, own, note):
-    """The design file of a point of the search space, with the rows of its own-table prediction."""
-    found, figures, unwired_bandwidth, pin = own
+def design_text(params, whole, note):
+    """The design file of a point of the search space, with the rows of its prediction."""
+    found, figures, unwired_bandwidth, pin = whole
     data = design_data(params)
     lines = [f"# {note}", f"name = {toml_value(data['name'])}"]
     for table in ("unit", "counts", "switch", "bias"):
         lines += ["", f"[{table}]"] + [f"{key} = {toml_value(value)}" for key, value in data[table].items()]
-    lines += ["", "# predicted with the design's own tables; the bandwidth includes the 140 fF wiring allowance", "[predicted]"]
+    lines += ["", f"# predicted with the tables of the design's own geometries; the bandwidth includes the "
+                  f"{predict.WIRING_F * 1e15:g} fF wiring allowance", "[predicted]"]
     entries = [(spec["name"], value, unit, where, {"limit": predict.limit_text(spec), "status": status})
                for spec, value, unit, where, status in found]
     entries += [("step_error", figures.step_error[0], "dB", figures.step_error[1], {}),
@@ -475,7 +613,7 @@ def design_text(params, own, note):
 
 
 def trials_text(study):
-    """Every trial's variables and scaled figures, one line each."""
+    """Every trial's variables and figures, one line each."""
     names = list(START)
     header = ["trial", *names, "area_um2", *(constraint.name for constraint in CONSTRAINTS), "feasible", "failure"]
     lines = [",".join(header)]
@@ -496,113 +634,240 @@ def write_through(path, text, check=None):
     return Path(path)
 
 
-def verify(path, folder, tables_folder=predict.TABLES, limits=predict.LIMITS, fit=predict.PELGROM, parallel=2):
-    """The study's figures of a written design file, re-predicted from the file with design tables of its
-    own geometries, built in folder."""
+def verify(path, tables_folder=predict.TABLES, limits=predict.LIMITS, fit=predict.PELGROM, design_folder=predict.DESIGN_TABLES):
+    """The study's figures of a written design file, predicted again from the file."""
     try:
         sizing = design_module.load(path)
         loaded = predict.load_limits(limits)
-        predict.build_design_tables([sizing], folder, parallel=parallel)
-        prediction = predict.predict(sizing, loaded, predict.Source(tables_folder, folder), fit)
+        prediction = predict.predict(sizing, loaded, predict.Source(tables_folder, design_folder), fit)
     except (design_module.DesignError, predict.PredictError, tables.TableError) as error:
         raise SizeError(str(error)) from None
     return figures_of(prediction, loaded)
 
 
-def report(study, distinct, trial, sizing, scaled, own, runs, skipped, checked, batches, times):
-    found, figures, unwired_bandwidth, _ = own
+def constraint_lines(figures):
+    lines = [f"{'constraint':<11} {'limit':<17} {'predicted':>12}  {'worst at':<46} binding"]
+    for constraint in CONSTRAINTS:
+        near = "yes" if constraint in binding(figures) else ""
+        lines.append(f"{constraint.name:<11} {constraint.text():<17} {constraint.text(figures.value(constraint)):>12}  "
+                     f"{figures.where(constraint):<46} {near}")
+    lines.append(f"{'area':<11} {'objective':<17} {figures.area:>8.1f} um2  bounding box")
+    return lines
+
+
+def report(study, distinct, paths, trial, path, sizing, whole, seconds):
+    found, figures, unwired_bandwidth, _ = whole
     feasible_count = sum(feasible(t.user_attrs["figures"]) for t in study.trials)
     failed = sum(bool(t.user_attrs["figures"].failure) for t in study.trials)
     lines = [f"size study: {len(study.trials)} trials, TPE sampler (multivariate, seed {SEED}, {STARTUP} start-up trials), "
              "trial 0 the hand sizing",
              f"distinct designs predicted: {distinct}; feasible trials: {feasible_count}; "
              f"trials that could not be drawn or predicted: {failed}",
-             f"best area: {figures.area:.1f} um2 at trial {trial.number} (hand sizing 1999.2 um2)"]
-    if skipped:
-        lines.append(f"{len(skipped)} smaller feasible candidates failed with their own tables, the smallest {skipped[0]}; "
-                     "the list is at the end")
-    lines += ["optimum: " + ", ".join(f"{key} = {value}" for key, value in trial.params.items()),
-              f"  unit {sizing.unit_w:g}/{sizing.unit_l:g} um, nm = {sizing.nm}, branches {', '.join(map(str, sizing.branches))}, "
-              f"switch {sizing.switch_unit_w:g} um per unit, MB {sizing.mb_units} units of {sizing.bias_w:g}/{sizing.bias_l:g} um",
-              f"{'constraint':<11} {'limit':<17} {'scaled':>12} {'own tables':>12}  {'worst at (own tables)':<46} binding"]
-    for constraint in CONSTRAINTS:
-        near = "yes" if constraint in binding(figures) else ""
-        lines.append(f"{constraint.name:<11} {constraint.text():<17} {constraint.text(scaled.value(constraint)):>12} "
-                     f"{constraint.text(figures.value(constraint)):>12}  {figures.where(constraint):<46} {near}")
-    lines.append(f"{'area':<11} {'objective':<17} {scaled.area:>8.1f} um2 {figures.area:>8.1f} um2  bounding box")
+             f"best trial: {best(study).value:.1f} um2 at trial {best(study).number}",
+             f"descents from the best feasible trial of each class of {', '.join(CLASSES)}, at most {STARTS}:"]
+    for start_trial, start_path in paths:
+        lines.append(f"  trial {start_trial.number}: {start_trial.value:.1f} um2 to {start_path[-1][1].area:.1f} um2 in "
+                     f"{len(start_path) - 1} moves, " + ", ".join(f"{name} = {start_trial.params[name]}" for name in CLASSES))
+    lines.append(f"kept: the descent from trial {trial.number}")
+    for params, found_figures in path[1:]:
+        lines.append(f"  smaller neighbour: {found_figures.area:.1f} um2, " + ", ".join(f"{key} = {value}" for key, value in params.items()
+                                                                                    if value != path[0][0][key]))
+    lines += [f"optimum: {figures.area:.1f} um2 (hand sizing 1999.2 um2, earlier optimum 1436.4 um2), "
+              f"{len(path) - 1} moves to smaller neighbours after trial {trial.number}",
+              "  " + ", ".join(f"{key} = {value}" for key, value in path[-1][0].items()),
+             f"  unit {sizing.unit_w:g}/{sizing.unit_l:g} um, nm = {sizing.nm}, branches {', '.join(map(str, sizing.branches))}, "
+             f"switch {sizing.switch_unit_w:g} um per unit, MB {sizing.mb_units} units of {sizing.bias_w:g}/{sizing.bias_l:g} um"]
+    lines += constraint_lines(figures)
     margins = ", ".join(f"{constraint.near:g}{' ' + constraint.unit if constraint.unit else ''} of {constraint.name}"
                         for constraint in CONSTRAINTS)
     lines.append(f"binding, within {margins}: {', '.join(c.name for c in binding(figures)) or 'none'}")
     lines.append(f"bandwidth without the wiring allowance: {unwired_bandwidth[0]:.1f} MHz at {unwired_bandwidth[1]}")
-    lines.append("rows of the limits file, own tables:")
+    lines.append("rows of the limits file:")
     for spec, value, unit, where, status in found:
         lines.append(f"  {spec['name']:<13} {predict.limit_text(spec):<19} {value:>10.{precision(unit)}f} {unit:<4} {where:<44} {status}")
-    lines.append(f"ngspice runs: 0 in the study (every figure from the tables); {runs} for the design tables of "
-                 f"the {checked} smallest candidates, in {batches} set{'s' if batches > 1 else ''} of up to {BATCH}")
-    lines.append(f"wall time: study {times[0]:.1f} s, own-table re-prediction {times[1]:.1f} s")
-    if skipped:
-        lines += ["failed with their own tables:"] + [f"  {entry}" for entry in skipped]
+    lines.append("ngspice runs: 0 in the study (every figure from the main and design tables)")
+    lines.append(f"wall time: study {seconds[0]:.1f} s, neighbour descents and final prediction {seconds[1]:.1f} s")
     return "\n".join(lines) + "\n"
 
 
 def size(output=OUTPUT, trials=TRIALS, parallel=PARALLEL, work=WORK, report_path=None, tables_folder=predict.TABLES,
-         limits=predict.LIMITS, fit=predict.PELGROM):
-    """Run the study, re-predict the best feasible candidates with their own tables until one holds,
-    and write it; nothing is written unless one holds."""
+         limits=predict.LIMITS, fit=predict.PELGROM, design_folder=predict.DESIGN_TABLES, moves=MOVES):
+    """Run the study and write its feasible trial of least area; nothing is written unless one is feasible."""
     work = Path(work)
     report_path = Path(report_path) if report_path else work / "report.txt"
     start = time.monotonic()
     pool = Pool(parallel)
     try:
-        evaluator = Evaluator(pool, tables_folder, limits, fit)
+        evaluator = Evaluator(pool, tables_folder, limits, fit, design_folder)
         study = run_study(evaluator, trials)
-        studied = time.monotonic()
         write_through(work / "trials.csv", trials_text(study))
-        candidates = ranked(study)
-        if not candidates:
-            raise SizeError(f"none of the {len(study.trials)} trials meets every constraint")
-        skipped, runs, chosen = [], 0, None
-        for first in range(0, min(len(candidates), CHECKED), BATCH):
-            batch = candidates[first:first + BATCH]
-            folder = work / "tables" / f"batch_{first // BATCH}"
-            results, built = own_tables(pool, [sizing for _, sizing, _ in batch], folder, tables_folder, limits, fit)
-            runs += built
-            for (trial, sizing, scaled), own in zip(batch, results):
-                if not isinstance(own, str) and feasible(own[1]):
-                    chosen = trial, sizing, scaled, own
-                    break
-                reason = own if isinstance(own, str) else ", ".join(c.name for c, v in zip(CONSTRAINTS, violations(own[1])) if v > 0)
-                skipped.append(f"trial {trial.number} ({scaled.area:.1f} um2): {reason}")
-            if chosen:
-                break
-            # the tables of a set that holds no optimum are only kept while it is checked
-            shutil.rmtree(folder)
-        if not chosen:
-            raise SizeError(f"none of the {min(len(candidates), CHECKED)} smallest feasible candidates meets every constraint "
-                            f"with its own tables: {'; '.join(skipped)}")
-        trial, sizing, scaled, own = chosen
-        batches = first // BATCH + 1
+        studied = time.monotonic()
+        paths = [(trial, descend(evaluator, dict(trial.params), trial.user_attrs["figures"], moves)) for trial in starts(study)]
+        trial, path = min(paths, key=lambda item: (round(item[1][-1][1].area, 2), item[1][-1][1].step_error[0], item[0].number))
+        params = path[-1][0]
+        sizing = candidate(params)
+        whole = _whole(sizing, setup_of(tables_folder, design_folder, limits, fit))
     finally:
         pool.close()
-    checked = time.monotonic()
-    note = (f"optimum of bohgainstepsizer size: trial {trial.number} of {len(study.trials)}, TPE seed {SEED}; "
-            f"own design tables in {folder.as_posix()}")
+    if isinstance(whole, str):
+        raise SizeError(f"the optimum can't be predicted again: {whole}")
+    moved = f", then {len(path) - 1} moves to smaller neighbours" if len(path) > 1 else ""
+    note = f"optimum of bohgainstepsizer size: trial {trial.number} of {len(study.trials)}, TPE seed {SEED}{moved}"
 
-    def same(path):
-        if design_module.load(path) != design_module.parse(design_data(trial.params), str(path)):
-            raise SizeError(f"{path}: the written design does not read back as the optimum")
+    def same(written):
+        if design_module.load(written) != design_module.parse(design_data(params), str(written)):
+            raise SizeError(f"{written}: the written design does not read back as the optimum")
 
-    text = report(study, len(evaluator.found), trial, sizing, scaled, own, runs, skipped, min(len(candidates), first + BATCH),
-                  batches, (studied - start, checked - studied))
-    write_through(output, design_text(trial.params, own, note), same)
+    text = report(study, len(evaluator.found), paths, trial, path, sizing, whole, (studied - start, time.monotonic() - studied))
+    write_through(output, design_text(params, whole, note), same)
     write_through(report_path, text)
-    return study, trial, own, text
+    return study, trial, whole, text
+
+
+def neighbours(params, wide=False):
+    """Every point of the search space one grid step up or down in one variable or in two, with the
+    moves that made it; points outside the space are left out. Wide, the first variable of a move may
+    take any value of its grid, which lets a descent cross the steps that the rows of the layout put
+    into the area."""
+    values = grid()
+    steps, lines = [], []
+    for name, value in params.items():
+        position = values[name].index(value)
+        steps += [(name, values[name][position + delta]) for delta in (-1, 1) if 0 <= position + delta < len(values[name])]
+        lines += [(name, other) for other in values[name] if other != value] if wide else []
+    singles = lines if wide else steps
+    pairs = itertools.product(lines, steps) if wide else itertools.combinations(steps, 2)
+    found = {}
+    for chosen in itertools.chain(([move] for move in singles), (list(pair) for pair in pairs)):
+        if len({name for name, _ in chosen}) < len(chosen):
+            continue
+        point = {**params, **dict(chosen)}
+        if screened(point["nm"], counts_of(point)):
+            continue
+        found.setdefault(tuple(point.values()), (point, chosen))
+    return list(found.values())
+
+
+def _area(sizing):
+    try:
+        return drawn(sizing)[0]
+    except (design_module.DesignError, ValueError):
+        return None
+
+
+def smaller(evaluator, params, area, wide=False):
+    """[(point, moves, area, sizing)] of every neighbour of a point with less area, the smallest first,
+    and the count of neighbours in the search space."""
+    found = neighbours(params, wide)
+    sizings = [candidate(point) for point, _ in found]
+    kept = [(point, moves, sizing) for (point, moves), sizing in zip(found, sizings) if not isinstance(sizing, Exception)]
+    areas = evaluator.pool.executor.map(_area, [sizing for *_, sizing in kept], chunksize=16)
+    below = [(point, moves, drawn_area, sizing) for (point, moves, sizing), drawn_area in zip(kept, areas)
+             if drawn_area is not None and drawn_area < area - AREA_SLACK]
+    return sorted(below, key=lambda item: item[2]), len(found)
+
+
+def smaller_neighbours(evaluator, params, area):
+    """[(point, moves, area, figures)] of every neighbour of a point with less area, each predicted, and
+    the count of neighbours in the search space."""
+    below, total = smaller(evaluator, params, area)
+    predicted = evaluator.many([sizing for *_, sizing in below])
+    return [(point, moves, drawn_area, figures) for (point, moves, drawn_area, _), figures in zip(below, predicted)], total
+
+
+def worst_corners(figures):
+    """The corners where a point's figures lie worst, and the headroom corner: where a neighbour most
+    likely breaks a constraint."""
+    named = [figures.where(constraint).split(",")[0] for constraint in CONSTRAINTS if constraint.figure != "devices"]
+    return sorted(set(named) | {HEADROOM_CORNER})
+
+
+def descend(evaluator, params, figures, moves=MOVES):
+    """From a point, move to the smallest feasible wide neighbour of less area until none is left or the
+    count of moves is spent: [(params, figures)] of every point taken, the first the start. The
+    neighbours are taken smallest first, a batch of four times the pool at a time, so the first batch
+    that holds a feasible one holds the smallest. A neighbour is first predicted at the corners where
+    the point lies worst, and predicted whole only where none of them breaks a constraint."""
+    path = [(params, figures)]
+    while len(path) <= moves:
+        below, _ = smaller(evaluator, params, figures.area, wide=True)
+        taken = None
+        screen = worst_corners(figures)
+        for first in range(0, len(below), 4 * evaluator.pool.parallel):
+            batch = below[first:first + 4 * evaluator.pool.parallel]
+            failing = evaluator.fails_at([sizing for *_, sizing in batch], screen)
+            batch = [item for item, fails in zip(batch, failing) if not fails]
+            predicted = evaluator.many([sizing for *_, sizing in batch])
+            better = [(found, point) for (point, *_), found in zip(batch, predicted) if feasible(found)]
+            if better:
+                taken = min(better, key=lambda item: (round(item[0].area, 2), item[0].step_error[0]))
+                break
+        if taken is None:
+            return path
+        figures, params = taken
+        path.append((params, figures))
+    return path
+
+
+def check_optimum(path=OUTPUT, parallel=PARALLEL, tables_folder=predict.TABLES, limits=predict.LIMITS, fit=predict.PELGROM,
+                  design_folder=predict.DESIGN_TABLES):
+    """Problems and report lines of the neighbour check: the design must meet every constraint, and no
+    neighbour of smaller area may."""
+    try:
+        sizing = design_module.load(path)
+    except design_module.DesignError as error:
+        raise SizeError(str(error)) from None
+    params = params_of(sizing)
+    if params is None:
+        raise SizeError(f"{path}: the design is not a point of the study's search space, so it has no neighbours to check")
+    pool = Pool(parallel)
+    try:
+        evaluator = Evaluator(pool, tables_folder, limits, fit, design_folder)
+        [own] = evaluator.many([sizing])
+        smaller, total = smaller_neighbours(evaluator, params, own.area)
+    finally:
+        pool.close()
+    problems = []
+    if not feasible(own):
+        failing = [constraint.name for constraint, value in zip(CONSTRAINTS, violations(own)) if value > 0]
+        problems.append(f"{path}: the design itself fails {', '.join(failing) or own.failure}")
+    lines = [f"neighbour check of {path}: {own.area:.1f} um2", *constraint_lines(own),
+             f"{total} neighbours in the search space (one or two variables one grid step away), "
+             f"{len(smaller)} of smaller area, each predicted at every corner"]
+    refused = 0
+    for point, moves, area, figures in smaller:
+        change = ", ".join(f"{name} {value}" for name, value in moves)
+        if figures.failure:
+            refused += 1
+            lines.append(f"  {area:8.1f} um2  {change}: can't be predicted ({figures.failure})")
+            continue
+        failing = [constraint.name for constraint, value in zip(CONSTRAINTS, violations(figures)) if value > 0]
+        lines.append(f"  {area:8.1f} um2  {change}: {'fails ' + ', '.join(failing) if failing else 'meets every constraint'}")
+        if not failing:
+            problems.append(f"the neighbour {change} ({area:.1f} um2) meets every constraint with less area than {own.area:.1f} um2")
+    lines.append(f"{refused} smaller neighbours can't be predicted; each counts as failing")
+    return problems, lines
+
+
+def check_command(arguments):
+    try:
+        problems, lines = check_optimum(arguments.design, arguments.parallel, arguments.tables, arguments.limits, arguments.pelgrom,
+                                        arguments.design_tables)
+    except SizeError as error:
+        print(f"bohgainstepsizer: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    for problem in problems:
+        print(f"check-optimum: {problem}")
+    print("optimum check failed" if problems else "optimum check passed")
+    return 1 if problems else 0
 
 
 def command(arguments):
     try:
-        study, trial, own, text = size(arguments.output, arguments.trials, arguments.parallel, arguments.work,
-                                       arguments.report, arguments.tables, arguments.limits, arguments.pelgrom)
+        study, trial, whole, text = size(arguments.output, arguments.trials, arguments.parallel, arguments.work,
+                                         arguments.report, arguments.tables, arguments.limits, arguments.pelgrom,
+                                         arguments.design_tables)
     except (SizeError, design_module.DesignError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
@@ -611,13 +876,36 @@ def command(arguments):
     return 0
 
 
+def tables_command(arguments):
+    try:
+        sizings = [predict.load_design(path) for path in arguments.designs]
+        written = build_tables(sizings, arguments.output, arguments.processes, arguments.temperatures, arguments.parallel)
+    except (predict.PredictError, tables.TableError) as error:
+        print(f"bohgainstepsizer: {error}", file=sys.stderr)
+        return 1
+    counts = {device: len(found) for device, found in table_geometries(sizings).items()}
+    print(f"{len(written)} design tables in {arguments.output}: {counts['nfet']} switch geometries, {counts['pfet']} bias geometries")
+    return 0
+
+
 def add_command(commands):
     parser = commands.add_parser("size", help="size the block with an optuna study on the predictions of the tables")
     parser.add_argument("-o", "--output", default=str(OUTPUT))
     parser.add_argument("--trials", type=int, default=TRIALS, help="the study's trial count")
     parser.add_argument("--parallel", type=int, default=PARALLEL)
-    parser.add_argument("--work", default=str(WORK), help="folder of the optimum's design tables and the report")
+    parser.add_argument("--work", default=str(WORK), help="folder of the report and the trial record")
     parser.add_argument("--report")
-    parser.add_argument("--tables", default=str(predict.TABLES))
-    parser.add_argument("--limits", default=str(predict.LIMITS))
-    parser.add_argument("--pelgrom", default=str(predict.PELGROM))
+    check = commands.add_parser("check-optimum", help="predict every neighbour of a sized design and fail where a smaller one meets every constraint")
+    check.add_argument("design", nargs="?", default=str(OUTPUT))
+    check.add_argument("--parallel", type=int, default=2)
+    extra = commands.add_parser("design-tables", help="sweep every switch and bias geometry of the search space and of the designs")
+    extra.add_argument("designs", nargs="*")
+    extra.add_argument("-o", "--output", default=str(predict.DESIGN_TABLES))
+    extra.add_argument("--processes", nargs="+", default=list(tables.PROCESSES), choices=tables.PROCESSES)
+    extra.add_argument("--temperatures", nargs="+", type=int, default=list(tables.TEMPERATURES))
+    extra.add_argument("--parallel", type=int, default=2)
+    for command_parser in (parser, check):
+        command_parser.add_argument("--tables", default=str(predict.TABLES))
+        command_parser.add_argument("--design-tables", default=str(predict.DESIGN_TABLES))
+        command_parser.add_argument("--limits", default=str(predict.LIMITS))
+        command_parser.add_argument("--pelgrom", default=str(predict.PELGROM))

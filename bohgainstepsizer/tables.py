@@ -17,7 +17,12 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 VGS = np.round(np.arange(100) * 0.02, 6)
 VDS = np.array([0.0, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.3, 0.6, 0.9, 1.2, 1.8])
-VSB = np.array([0.0, 0.2])
+VSB = np.round(np.arange(9) * 0.1, 6)
+MAIN = {"vgs": VGS, "vds": VDS, "vsb": VSB}
+# A group switch has its gate on vdd and drops a few mV, or is off with its gate at 0 V under a floating
+# source; no look-up falls between 0 V and 1.58 V of its gate, where the table holds no point.
+SWITCH = {"vgs": np.concatenate([[0.0], np.round(1.58 + np.arange(22) * 0.02, 6)]),
+          "vds": VDS[VDS <= 0.9], "vsb": np.array([0.0, 0.1])}
 WIDTHS = (0.5, 1.0, 2.0)
 LENGTHS = (0.15, 0.5, 1.0, 2.0)
 GEOMETRIES = tuple((w, l) for w in WIDTHS for l in LENGTHS)
@@ -78,18 +83,21 @@ def instance(device, number):
     return f"m.x{number}.m{DEVICES[device]}"
 
 
-def deck(device, process, temperature, geometries=GEOMETRIES):
-    """One DC sweep of every geometry: the gate is swept inside, and a second source k counts
-    through the (VSB, VDS) pairs, which pwl sources turn into exact drain and body voltages."""
+def deck(device, process, temperature, geometries=GEOMETRIES, axes=MAIN):
+    """One DC sweep of every geometry: a source j counts through the gate voltages inside, and a
+    second source k through the (VSB, VDS) pairs outside; pwl sources turn the counts into exact
+    gate, drain and body voltages, so an axis need not be evenly spaced."""
     sign = 1 if device == "nfet" else -1
-    pairs = [(vsb, vds) for vsb in VSB for vds in VDS]
+    pairs = [(vsb, vds) for vsb in axes["vsb"] for vds in axes["vds"]]
+    gate = ", ".join(f"{step}, {sign * vgs:g}" for step, vgs in enumerate(axes["vgs"]))
     drain = ", ".join(f"{step}, {sign * vds:g}" for step, (_, vds) in enumerate(pairs))
     body = ", ".join(f"{step}, {-sign * vsb:g}" for step, (vsb, _) in enumerate(pairs))
     lines = [f"* gm/id table of {DEVICES[device]}, {process}, {temperature} C",
              ".include models.spice",
              f".temp {temperature}",
-             "vg g 0 0",
+             "vj j 0 0",
              "vk k 0 0",
+             f"bg g 0 v = pwl(v(j), {gate})",
              f"bd d 0 v = pwl(v(k), {drain})",
              f"bb b 0 v = pwl(v(k), {body})"]
     for number, (w, l) in enumerate(geometries, 1):
@@ -97,7 +105,7 @@ def deck(device, process, temperature, geometries=GEOMETRIES):
     lines.append(".save v(g) v(d) v(b)")
     for number in range(1, len(geometries) + 1):
         lines.append(".save " + " ".join(f"@{instance(device, number)}[{name}]" for name in PARAMETERS))
-    lines += [f".dc vg 0 {sign * VGS[-1]:g} {sign * 0.02:g} vk 0 {len(pairs) - 1} 1", ".end", ""]
+    lines += [f".dc vj 0 {len(axes['vgs']) - 1} 1 vk 0 {len(pairs) - 1} 1", ".end", ""]
     return "\n".join(lines)
 
 
@@ -121,13 +129,13 @@ def raw_traces(raw):
     return data, traces
 
 
-def read(raw, device, geometries=GEOMETRIES):
+def read(raw, device, geometries=GEOMETRIES, axes=MAIN):
     """{quantity: array [geometry, vsb, vds, vgs]} from a deck's raw file, with the capacitances
     made terminal totals. ngspice reports a pfet's id, vth and vdsat in the device's own sense,
     positive when it conducts, so they are checked rather than turned."""
     try:
         data, traces = raw_traces(raw)
-        shape = (len(VSB), len(VDS), len(VGS))
+        shape = (len(axes["vsb"]), len(axes["vds"]), len(axes["vgs"]))
         points = math.prod(shape)
 
         def wave(key):
@@ -139,7 +147,8 @@ def read(raw, device, geometries=GEOMETRIES):
             return values.reshape(shape)
 
         sign = 1 if device == "nfet" else -1
-        expected = {"v(g)": sign * VGS[None, None, :], "v(d)": sign * VDS[None, :, None], "v(b)": -sign * VSB[:, None, None]}
+        expected = {"v(g)": sign * axes["vgs"][None, None, :], "v(d)": sign * axes["vds"][None, :, None],
+                    "v(b)": -sign * axes["vsb"][:, None, None]}
         for key, value in expected.items():
             if not np.allclose(wave(key), np.broadcast_to(value, shape), rtol=0, atol=1e-9):
                 raise TableError(f"{raw}: {key} does not follow the table's axes")
@@ -174,12 +183,12 @@ def write(path, arrays):
     return Path(path)
 
 
-def contents(device, process, temperature, quantities, geometries=GEOMETRIES, kit=KIT):
+def contents(device, process, temperature, quantities, geometries=GEOMETRIES, kit=KIT, axes=MAIN):
     return {"format": np.array(FORMAT), "kit": np.array(kit), "device": np.array(device),
             "model": np.array(DEVICES[device]), "process": np.array(process),
             "temperature": np.array(float(temperature)), "signs": np.array(SIGNS),
             "w": np.array([w for w, _ in geometries], dtype=float), "l": np.array([l for _, l in geometries], dtype=float),
-            "vgs": VGS.copy(), "vds": VDS.copy(), "vsb": VSB.copy(), **quantities}
+            **{axis: np.array(axes[axis], dtype=float) for axis in AXES}, **quantities}
 
 
 class FolderNGspice(NGspiceSimulator):
@@ -208,7 +217,7 @@ def problems(folder, task):
 
 
 def build(folder="build/tables", processes=PROCESSES, temperatures=TEMPERATURES, devices=tuple(DEVICES),
-          geometries=GEOMETRIES, parallel=None, kit=KIT, report=None):
+          geometries=GEOMETRIES, parallel=None, kit=KIT, report=None, axes=MAIN):
     """Run one deck per device, process and temperature and write a table of each. Tables of the
     decks that ran are written even when others fail; the failures are raised together at the end."""
     folder = Path(folder)
@@ -231,7 +240,7 @@ def build(folder="build/tables", processes=PROCESSES, temperatures=TEMPERATURES,
                 for stale in ("run.raw", "run.log", "run.fail", "run.exe.log"):
                     (run_folder / stale).unlink(missing_ok=True)
                 (run_folder / "models.spice").write_text(model_text)
-                (run_folder / "deck.sp").write_text(deck(device, process, temperature, geometries))
+                (run_folder / "deck.sp").write_text(deck(device, process, temperature, geometries, axes))
                 (run_folder / ".spiceinit").write_text(spice.SPICEINIT)
                 (run_folder / "run.cmd").write_text("ngspice -b -o run.log -r run.raw run.sp\n")
                 jobs.append((device, process, temperature, run_folder))
@@ -250,13 +259,13 @@ def build(folder="build/tables", processes=PROCESSES, temperatures=TEMPERATURES,
         problem = problems(run_folder, task)
         if problem is None:
             try:
-                quantities = read(run_folder / "run.raw", device, geometries)
+                quantities = read(run_folder / "run.raw", device, geometries, axes)
             except TableError as error:
                 problem = str(error)
         if problem:
             failures.append(problem)
             continue
-        target = write(table_path(folder, device, process, temperature), contents(device, process, temperature, quantities, geometries, kit))
+        target = write(table_path(folder, device, process, temperature), contents(device, process, temperature, quantities, geometries, kit, axes))
         written.append(target)
         if report:
             report(target)

@@ -189,7 +189,7 @@ def command(arguments):
         check_schematic(sizing, arguments.schematic)
         if arguments.sweep:
             swept, origin = read_record(arguments.sweep, sizing, arguments.schematic, order), arguments.sweep
-        source = predict.Source(arguments.tables, arguments.design_tables, arguments.scaled)
+        source = predict.Source(arguments.tables, arguments.design_tables)
         prediction = predict.predict(sizing, limits, source, mismatch=False, layout=False)
         if not arguments.sweep:
             swept = sweep(list(limits.corners), arguments.schematic, arguments.drive, arguments.folder, arguments.parallel)
@@ -213,7 +213,6 @@ def add_command(commands):
     parser.add_argument("--limits", default=str(predict.LIMITS))
     parser.add_argument("--tables", default=str(predict.TABLES))
     parser.add_argument("--design-tables", default=str(predict.DESIGN_TABLES))
-    parser.add_argument("--scaled", action="store_true", help="scale the switches and bias units from the grid's widest W instead")
     parser.add_argument("--folder", default=str(FOLDER), help="where each corner's run gets its folder")
     parser.add_argument("--parallel", type=int, default=2)
     source = parser.add_mutually_exclusive_group()

@@ -102,7 +102,7 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - With the threshold shifts carried into I(M2)/I(MB), the predicted step sigmas were 1.6 to 2.5 times those of 60 ngspice samples at tt, 1.62 V and 27 C, so the prediction check failed at 11 of 15 steps. The steps are small-signal gains, and in moderate inversion a threshold shift moves a unit's gm by dgm/dVGS, about half of what it moves the current.
      - The shifts are carried into each unit's gm through dgm/dVGS from the tables, with the DC point of g moving as before.
-     - ``make check-prediction`` (ratios 0.94 to 1.36 at the three sizings) and ``test_step_sigma_against_the_hand_estimate``.
+     - ``make check-prediction``; the linearisation of gm was made whole by finding 19, whose tests cover it since.
    * - 16
      - The mirror's unit finger could not carry three straps at short gate lengths
      - serious
@@ -115,3 +115,27 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - Without a limit on it, a run of the study chose MR and MB units of 0.5/0.5 um, which leave the ``iref`` pin 54.5 mV above ``vss`` at sf_low_cold. The bench's ideal source still forces 10 uA there, so every row passed, but no real source would.
      - The study holds vdd - VSG(MR) at or above 200 mV at every corner, as much as the hand sizing leaves (240.3 mV).
      - ``test_a_case_just_past_each_limit_fails_and_just_inside_passes[iref-...]`` in ``tests/test_size.py``.
+   * - 18
+     - The study did not find the least area of its own space
+     - serious
+     - The study predicted its candidates with a switch look-up scaled from one width, so 114 smaller candidates that looked feasible failed with their own tables, and a design outside its draws (``tests/cases/outside_the_draws.toml``) met every constraint of that run at less area. With the study's own look-up, the earlier optimum (``tests/cases/earlier_optimum.toml``, 1436.4 um2) has a neighbour with 2/0.5 um bias units at 1350.6 um2 that meets every constraint.
+     - The design tables hold every switch width (417) and bias geometry (12) of the search space, built once by ``make design-tables``, and every candidate is predicted with the look-ups of its own geometries; the scaled look-up is gone. The count set is searched as nm and five offsets, the device limit is 400 in the study and in ``make check-extracted``, and after the study the sizer moves to the smallest feasible neighbour until none is left. ``make check-optimum`` predicts every neighbour (one or two variables one grid step away) and fails where a smaller one meets every constraint.
+     - ``make check-optimum`` in CI; ``test_the_earlier_optimum_fails_the_neighbour_check``, ``test_the_optimum_is_no_larger_than_a_design_that_meets_every_constraint``, ``test_design_tables_without_the_search_space_fail``, ``test_the_descent_stops_at_the_smallest_feasible_neighbour`` and ``test_neighbours_are_one_or_two_grid_steps_away`` in ``tests/test_size.py``.
+   * - 19
+     - The predicted step sigma ran about 1.2 times the Monte Carlo sigma
+     - serious
+     - Every ratio of the prediction check lay above 1 (1.045 to 1.446). A regression of 300 ngspice samples of the earlier optimum at tt, 1.62 V and 27 C on each group's summed threshold draw gave the step sensitivities to branch k's units as 0.78 to 0.88 times the predicted ones, while the draws' spreads agreed with the Pelgrom law within 6%. The linearisation held each group's source node fixed: a threshold shift moves the node that the group's switch holds, which takes back part of every unit's VGS and moves D.
+     - The gains are linearised about each setting's DC point with g and every group's source node free: each unit's gm, gds and gmbs follow their VGS, VDS and VSB by the tables' slopes, and each group's D follows its units and its switch. The sensitivities then lie within 7% of the regression, and the prediction gives the sigma of the gain of every setting beside the steps.
+     - ``test_gain_sensitivities_against_a_solved_shift`` (the model solved again with one group shifted), ``test_step_sensitivity_against_an_ngspice_gate_offset`` (two gain runs of the schematic), and ``make check-prediction`` in CI on 200 samples a sizing with seeds of each sizing's own (ratios 0.95 to 1.10, ``doc/predict.rst``).
+   * - 20
+     - Missing tools skipped the tests instead of failing them
+     - serious
+     - Seven test files carried a skip when ngspice was not on PATH, so ``make test`` on a machine without it passed most of its cases unrun.
+     - The skips are gone. The tests check once, before any case runs, for ngspice, ``signoff``, Magic and netgen on PATH, the KLayout module and the sky130A kit, and stop with one message naming every missing one.
+     - ``tests/test_tools.py``: pytest run in a subprocess with ngspice stripped from PATH, and with ``PDK_ROOT`` on an empty folder, each of which must fail and name what is missing.
+   * - 21
+     - The figures could not be read
+     - moderate
+     - The gain figure was hand-written SVG whose axis read -12, -9, -6, -4, -1 and 2, and the figures did not show the step deviations against the band.
+     - ``bohgainstepsizer plots`` draws the gain, the step deviations with the band and the bandwidth with matplotlib from a sign-off run's ``values.csv``, and ``mc500`` draws its histograms with the band's edges. Each figure names the run that made it, and the same input gives the same file.
+     - ``tests/test_plots.py`` (seven settings, a short or garbled run, deviations with the corners in either order, identical files) and the histogram case in ``tests/test_montecarlo.py``.

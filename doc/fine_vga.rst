@@ -3,7 +3,7 @@ Fine-gain VGA
 
 The fine-gain VGA is a differential current-mode stage. Each half is an NMOS current mirror whose input side holds the diode M1 of ``nm`` unit devices in parallel with six switched shunt branches Mc0 to Mc5 of ``n0`` to ``n5`` units. The output device M2 holds ``nm`` units. A branch that is switched on takes its share of the input current, so the gain of setting s is ``nm / (nm + n0 + ... + n(s-1))``. A PMOS source MB biases each input node from the reference mirror MR. Every group of units has one source switch whose width is its unit count times the unit switch width, so every conducting unit sees the same switch drop.
 
-The block is described by ``designs/fine_vga.toml``, rendered into ``netlist/fine_vga.spice`` by ``make netlist`` and drawn by ``make layout``. The committed design is the sizer's optimum (``doc/size.rst``): a unit of 1/0.5 um, ``nm`` = 12 with branches 3, 4, 5, 6, 8 and 11, a switch of 0.68 um per unit, and MB of 9 units of 4/1 um. The hand sizing below started the sizer and was signed off first.
+The block is described by ``designs/fine_vga.toml``, rendered into ``netlist/fine_vga.spice`` by ``make netlist`` and drawn by ``make layout``. The committed design is the sizer's optimum (``doc/size.rst``): a unit of 1/0.5 um, ``nm`` = 12 with branches 3, 4, 5, 6, 8 and 7, a switch of 0.46 um per unit, and MB of 7 units of 2/0.5 um. The hand sizing below started the sizer and was signed off first.
 
 Ports
 -----
@@ -74,53 +74,61 @@ Supply and size
 Results
 -------
 
-The sized block was signed off with ``signoff run signoff/fine_vga.toml`` (2026-12-21, signoff 1.6c). Each row was run on the netlist that Magic extracted from ``build/gds/fine_vga.gds``, with wiring capacitance, at the corners that the limits file gives it: all 21 for step, bandwidth, supply, gain0 and headroom_all, ss_low_hot for headroom, the ten mismatch corners with 40 samples each for mismatch, and tt for thd and noise. Every row is met. The predicted column is the sizer's, from the design's own tables; the last column is the hand sizing's own sign-off run of the same day.
+The sized block was signed off with ``signoff run signoff/fine_vga.toml`` (2026-12-22, signoff 1.6c). Each row was run on the netlist that Magic extracted from ``build/gds/fine_vga.gds``, with wiring capacitance, at the corners that the limits file gives it: all 21 for step, bandwidth, supply, gain0 and headroom_all, ss_low_hot for headroom, the ten mismatch corners with 40 samples each for mismatch and gain_sigma, and tt for thd and noise. Every row is met but the stretch row gain_sigma. The predicted column is the sizer's, from the tables of the design's own geometries; the last column is the hand sizing's own sign-off run of 2026-12-21.
 
 ============ ======================= ================ ================ ======================= ==============
 Row          Limit                   Predicted        Signed off       Worst corner            Hand sizing
 ============ ======================= ================ ================ ======================= ==============
-step         1.8 dB to 2.2 dB        1.859 dB         1.858 dB         ff_low_cold, step 0     1.888 dB
-bandwidth    at least 150 MHz        414.6 MHz        469.3 MHz        ss_low_hot, setting 0   249.1 MHz
-supply       at most 0.6 mA          0.1908 mA        0.1908 mA        ff_high_hot             0.1708 mA
-headroom     at least 50 mV          507.4 mV         505.8 mV         ss_low_hot, MB          489.5 mV
-mismatch     at least 0.95           0.9913           1.00             every mismatch corner   1.00
-area         at most 6000 um2        1436.4 um2       1436.4 um2       bounding box            1999.2 um2
-headroom_all at least 50 mV          500.0 mV         498.6 mV         fs_low_hot              463.3 mV
-gain0        -0.5 dB to 0.5 dB       -0.107 dB        -0.112 dB        fs_low_hot              -0.133 dB
-thd          at most -40 dB          not predicted    -90.5 dB         tt                      -84.5 dB
-noise        no limit                not predicted    17.2 pA/rtHz     tt                      12.8 pA/rtHz
+step         1.8 dB to 2.2 dB        1.8575 dB        1.857 dB         ss_low_hot, step 0      1.888 dB
+bandwidth    at least 150 MHz        373.8 MHz        458.7 MHz        ss_low_hot, setting 0   249.1 MHz
+supply       at most 0.6 mA          0.1529 mA        0.1529 mA        ff_high_hot             0.1708 mA
+headroom     at least 50 mV          530.1 mV         527.7 mV         ss_low_hot, MB          489.5 mV
+mismatch     at least 0.95           0.9932           1.00             every mismatch corner   1.00
+area         at most 6000 um2        1348.5 um2       1348.5 um2       bounding box            1999.2 um2
+headroom_all at least 50 mV          494.0 mV         494.1 mV         sf_low_hot              463.3 mV
+gain0        -0.5 dB to 0.5 dB       -0.130 dB        -0.136 dB        fs_low_hot              -0.133 dB
+thd          at most -40 dB          not predicted    -85.5 dB         tt                      -84.5 dB
+noise        no limit                not predicted    14.8 pA/rtHz     tt                      12.8 pA/rtHz
+gain_sigma   at most 0.05 dB         0.1295 dB        0.136 dB         ff_low_cold             not run
 ============ ======================= ================ ================ ======================= ==============
 
-The predicted mismatch figure is the yield at 1.5 times the predicted sigma; the signed-off one is the share of 40 samples. The greatest step is 2.043 dB, at fs_low_cold. In the 400 mismatch samples of the sign-off run the worst step error was 0.256 dB, against the band of 0.3 dB. The predicted bandwidth includes the sizer's wiring allowance of 140 fF, set on the hand sizing's larger layout, and lies 12% under the signed-off figure.
+The predicted mismatch figure is the yield at 1.5 times the predicted sigma; the signed-off one is the share of 40 samples. The greatest step is 2.045 dB, at ff_high_hot. In the 400 mismatch samples of the sign-off run the worst step error was 0.204 dB, against the band of 0.3 dB. The predicted bandwidth includes the sizer's wiring allowance of 140 fF, set on the hand sizing's larger layout, and lies 18% under the signed-off figure.
+
+The gain_sigma row is the block's share of the I/Q gain budget. It is a stretch row, so it gates nothing, and it is missed: the setting-0 gain spreads by 0.083 dB (ss_low_hot) to 0.136 dB (ff_low_cold) over 40 samples, against 0.05 dB. The unit of 1/0.5 um that the least area prefers has about twice the gain sigma of the hand sizing's 1/1 um unit, and no constraint of the present study holds it. The share stands on ``signoff/pending`` as ``iq_match:fine_vga_share``.
 
 .. figure:: figures/gain.svg
 
-   Gain against setting at the 21 corners, from the sign-off run of the sized design (2026-12-21), tt in red.
+   Gain against setting at the 21 corners, from the sign-off run of the sized design (2026-12-22), tt in red.
+
+.. figure:: figures/steps.svg
+
+   Each step's deviation from 2 dB at the 21 corners, with the band of the step row, from the same run.
 
 .. figure:: figures/bandwidth.svg
 
    -3 dB bandwidth against setting at the 21 corners, from the same run.
 
-The figures are drawn by ``bohgainstepsizer plots`` from ``build/signoff/fine_vga/spec/values.csv`` of that run.
+The figures are drawn by ``bohgainstepsizer plots`` (``make plots``) from ``build/signoff/fine_vga/spec/values.csv`` of that run, with matplotlib; each names the run in its title.
 
 Monte Carlo at the lowest predicted yield
 -----------------------------------------
 
-The sizer predicts its lowest yield at ff_low_cold (0.9913 at 1.5 times sigma). ``bohgainstepsizer mc500 ff_low_cold`` ran 500 single-block samples there on the extracted netlist of the sized design's sign-off run, each its own ngspice run with its own seed (1001 to 1500), six at a time (2026-12-21, 2 min 46 s of wall time). All 500 held every step within 2 +/- 0.3 dB.
+The sizer predicts its lowest yield at ff_low_cold (0.9932 at 1.5 times sigma). ``bohgainstepsizer mc500 ff_low_cold`` ran 500 single-block samples there on the extracted netlist of the sized design's sign-off run, each its own ngspice run with its own seed (1001 to 1500), eight at a time (2026-12-22). All 500 held every step within 2 +/- 0.3 dB.
 
-====== ========== =========== =================== =========================
-Step   Mean       Sigma       Range               Predicted sigma (schematic)
-====== ========== =========== =================== =========================
-0      1.856 dB   0.036 dB    1.762 to 1.950 dB   0.044 dB
-1      1.991 dB   0.041 dB    1.874 to 2.133 dB   0.047 dB
-2      1.982 dB   0.044 dB    1.819 to 2.101 dB   0.047 dB
-3      1.923 dB   0.043 dB    1.768 to 2.046 dB   0.047 dB
-4      2.038 dB   0.045 dB    1.908 to 2.169 dB   0.048 dB
-====== ========== =========== =================== =========================
+============== ========== =========== =================== =========================
+Figure         Mean       Sigma       Range               Predicted sigma (schematic)
+============== ========== =========== =================== =========================
+step 0         1.865 dB   0.043 dB    1.725 to 1.977 dB   0.044 dB
+step 1         2.000 dB   0.045 dB    1.859 to 2.182 dB   0.047 dB
+step 2         1.988 dB   0.049 dB    1.850 to 2.125 dB   0.048 dB
+step 3         1.902 dB   0.046 dB    1.758 to 2.037 dB   0.047 dB
+step 4         2.024 dB   0.048 dB    1.887 to 2.156 dB   0.048 dB
+setting-0 gain -0.079 dB  0.120 dB                        0.130 dB
+============== ========== =========== =================== =========================
 
 .. figure:: figures/mc500_ff_low_cold.svg
 
-   Histograms of the five steps of the 500 samples at ff_low_cold, with the band's edges in red.
+   Histograms of the five steps of the 500 samples at ff_low_cold on the extracted netlist of the sign-off run of 2026-12-22, with the band's edges in red.
 
 Layout
 ------
@@ -142,29 +150,29 @@ Layout
      - two rows of 24 units in a common-centroid pattern
      - 56
    * - ``fine_vga_branches``
-     - 42.37 x 14.27
-     - 604.4
-     - four rows of 19 slots, interleaved about the centre, one slot of each half empty
-     - 94
+     - 39.69 x 14.23
+     - 564.8
+     - four rows of 17 slots, interleaved about the centre, one slot of each half empty
+     - 86
    * - ``fine_vga_bias``
-     - 40.71 x 6.67
-     - 271.3
-     - one row of 19 PMOS units with MR at the centre
-     - 21
+     - 24.85 x 4.67
+     - 116.0
+     - one row of 15 PMOS units with MR at the centre
+     - 17
    * - ``fine_vga``
-     - 42.98 x 33.42
-     - 1436.4
+     - 42.96 x 31.39
+     - 1348.5
      - the three cells, stacked
-     - 171
+     - 159
 
 The device counts include 14 shorted dummies, one at each end of every row. Every unit is its own diffusion island, every group switch is a single finger, and a P+ guard ring on ``vss`` surrounds each NMOS cell. The bias row sits in an N-well guard ring on ``vdd``.
 
-In the mirror, the rows read (A B C D D C B A) three times and (C D A B B A D C) three times, where A and B are M1 and M2 of the positive half and C and D those of the negative half, so every device has its centroid at the array centre. The mirror's units carry three met1 straps side by side (source, gate, drain), so at a gate length under about 0.5 um the generator lengthens their source and drain regions to keep the straps 0.14 um apart. In the branch array the positive half fills the outer rows and the negative half the inner rows, mirrored left to right. Branches of a multiple of four units are exactly centred and the odd ones lie next to the centre. A half of 37 branch units fills two rows of 19 slots with one slot empty beside the centre. The bias row reads a dummy, MB of both halves alternating, MR, the same mirrored, and a dummy. The branch array is placed at the bottom with ``c0`` to ``c5`` and ``vss`` on the bottom edge, the mirror above it and the bias at the top with ``iref`` on the top edge. Every pin is a labelled met2 shape in the top cell, and every group source net carries a met1 label in the top cell under its flattened schematic name.
+In the mirror, the rows read (A B C D D C B A) three times and (C D A B B A D C) three times, where A and B are M1 and M2 of the positive half and C and D those of the negative half, so every device has its centroid at the array centre. The mirror's units carry three met1 straps side by side (source, gate, drain), so at a gate length under about 0.5 um the generator lengthens their source and drain regions to keep the straps 0.14 um apart. In the branch array the positive half fills the outer rows and the negative half the inner rows, mirrored left to right. Branches of a multiple of four units are exactly centred and the odd ones lie next to the centre. A half of 33 branch units fills two rows of 17 slots with one slot empty beside the centre. The bias row reads a dummy, MB of both halves alternating, MR, the same mirrored, and a dummy. The branch array is placed at the bottom with ``c0`` to ``c5`` and ``vss`` on the bottom edge, the mirror above it and the bias at the top with ``iref`` on the top edge. Every pin is a labelled met2 shape in the top cell, and every group source net carries a met1 label in the top cell under its flattened schematic name.
 
 Benches
 -------
 
-The mismatch row draws 40 samples at each of its ten corners, 400 runs in all, with the kit's mismatch models and the seeds that sign-off supplies.
+The mismatch and gain_sigma rows draw 40 samples at each of their ten corners, 400 runs in all, with the kit's mismatch models and the seeds that sign-off supplies; each sample prints its steps and its setting-0 gain.
 
 The benches are plain ngspice decks under ``benches/``.
 
@@ -172,7 +180,7 @@ The benches are plain ngspice decks under ``benches/``.
 Bench     Stimulus                                                                 Prints
 ========= ======================================================================== ==========================================
 ``gain``  AC, half the differential current into each input, settings 0 to 5       ``step_db``, ``bw_mhz``, ``idd_ma``, ``gain0_db``
-``mc``    AC at 1 MHz, settings 0 to 5, one mismatch sample a run                  ``steps_held``, ``worst_step_err_db``, ``step_db``
+``mc``    AC at 1 MHz, settings 0 to 5, one mismatch sample a run                  ``steps_held``, ``worst_step_err_db``, ``step_db``, ``gain0_db``
 ``thd``   20 uA peak differential sine at 10 MHz, setting 0, five periods analysed ``thd_db`` from the first five harmonics
 ``noise`` noise analysis at 10 MHz, setting 0                                      ``out_noise_pa``, differential output current
 ========= ======================================================================== ==========================================
@@ -184,7 +192,7 @@ The gain bench (``benches/gain.sp``) drives each input with half the differentia
 Faults
 ------
 
-Three faults are planted by sign-off, each as a patch in ``tests/faults/`` applied to a copy of the project, which is then rebuilt and run on the one row that must catch it. The figures are from the sign-off run of the sized design (2026-12-21).
+Three faults are planted by sign-off, each as a patch in ``tests/faults/`` applied to a copy of the project, which is then rebuilt and run on the one row that must catch it. The figures are from the sign-off run of the sized design (2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -197,11 +205,11 @@ Three faults are planted by sign-off, each as a patch in ``tests/faults/`` appli
    * - ``mc2_half_width``
      - Mc2 with 2 of its 5 units, in the design file and the committed netlist, so schematic and layout alike; ``tests/cases/render_cases.py`` writes the patch from the design file
      - ``spec:step``
-     - caught, with a step of 0.846 dB at ss_low_hot
+     - caught, with a step of 0.835 dB at ss_low_hot
    * - ``output_drain_open``
      - the drain straps of M2 in the positive half left out of the mirror cell
      - ``spec:headroom``
-     - caught, with a margin of -217.1 mV at ss_low_hot
+     - caught, with a margin of -198.0 mV at ss_low_hot
    * - ``controls_shorted``
      - a met2 bar joining ``c4`` and ``c5`` in the branch array, between the switch gates and the pins
      - ``spec:step``
@@ -234,7 +242,7 @@ Check                    Fails where
 ``make check-layout``    an NMOS diffusion lies in no closed P+ ring, a PMOS diffusion in no closed N-well ring, or
                          a row of matched units ends in a device that is not a shorted dummy
 ``make check-extracted`` a unit is merged with another or has another W or L, a unit or switch is missing, or the
-                         cell holds more than 180 devices
+                         cell holds more than 400 devices
 headroom bench           a signal device of the schematic has no extracted match, or ngspice fails
 ======================== ============================================================================================
 

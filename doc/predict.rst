@@ -1,17 +1,18 @@
 Prediction
 ==========
 
-The sizer's prediction step gives every row of the specification for a design file without running the block in ngspice. For each corner of ``signoff/fine_vga.limits.toml`` it solves the DC point of one half of the block from the device tables (``doc/tables.rst``), and from that point it derives the gain of each setting, the steps, the -3 dB bandwidth, the Vds - Vdsat of every signal device and the supply current. The step sigma and the mismatch yield follow from the Pelgrom fit (``doc/pelgrom.rst``), and the area comes from the layout generator. The code is ``bohgainstepsizer/predict.py``; the worst-step check is ``bohgainstepsizer/worst_step.py``.
+The sizer's prediction step gives every row of the specification for a design file without running the block in ngspice. For each corner of ``signoff/fine_vga.limits.toml`` it solves the DC point of one half of the block from the device tables (``doc/tables.rst``), and from that point it derives the gain of each setting, the steps, the -3 dB bandwidth, the Vds - Vdsat of every signal device and the supply current. The sigmas of the steps and of the gain of every setting, and the mismatch yield, follow from the Pelgrom fit (``doc/pelgrom.rst``), and the area comes from the layout generator. The code is ``bohgainstepsizer/predict.py``; the worst-step check is ``bohgainstepsizer/worst_step.py``.
 
 =============================================================== ===================================================================
 Command                                                         Does
 =============================================================== ===================================================================
-``make design-tables``                                          ``build/tables/design/{nfet,pfet}_{process}_{temp}.npz``, the
-                                                                design's switch and bias geometries that are off the grid
+``make design-tables``                                          ``build/tables/design/{nfet,pfet}_{process}_{temp}.npz``, every
+                                                                switch and bias geometry of the study's search space and of the
+                                                                design that the main grid lacks
 ``make predict``                                                the report of ``$(DESIGN)``, after ``make design-tables``
 ``make check-worst-step``                                       the worst-step check, 21 ngspice runs under ``build/worst_step/``
 ``bohgainstepsizer predict DESIGN``                             the report; ``--tables``, ``--design-tables``, ``--pelgrom``,
-                                                                ``--limits`` name other inputs, ``--scaled`` scales off-grid devices
+                                                                ``--limits`` name other inputs
 ``bohgainstepsizer check-worst-step DESIGN``                    the check; ``--sweep CSV`` compares with a recorded sweep instead,
                                                                 ``--record CSV`` records the sweep it runs, ``--parallel N``
 =============================================================== ===================================================================
@@ -69,23 +70,45 @@ The margin of a device is abs(vds) - vdsat at its DC point, as the headroom benc
 Step sigma and yield
 --------------------
 
-Each unit's threshold shift and current-factor shift are independent normal variables with the sigmas of ``pelgrom.sigma_vt`` and ``pelgrom.sigma_beta`` at the unit's own geometry (1/1 um for the nfet units, 4/1 um for MR and the MB units). Each group's variables are the sums over its n units, so their variance is n times a unit's. At a fixed v(g), a group's current moves by D (-gm dVT + I dbeta) per unit. MR's shifts move the common VSG by dVT(MR) - (I/gm)(MR) dbeta(MR), and MB by gm(MB) times that. The node g moves by the difference of the MB and input changes over the sum of (gm + gds) D and gds(MB).
+Each unit's threshold shift and current-factor shift are independent normal variables with the sigmas of ``pelgrom.sigma_vt`` and ``pelgrom.sigma_beta`` at the unit's own geometry. Each group's variables are the sums over its n units, so their variance is n times a unit's, and a group's sum acts as a shift of 1/n of it on each of its units. MR's shifts move the common VSG by dVT(MR) - (I/gm)(MR) dbeta(MR), and MB's units by that less their own shifts.
 
-The steps are small-signal gains, so the shifts are carried into gm rather than into the DC currents. A unit's gm moves by g' (dv(g) - dVT) + gm dbeta, with g' = dgm/dVGS at its own bias (a central difference of 20 mV over the tables), and the gain of a setting is gm(M2) D(M2) over the sum of (gm + gds) D of the conducting input units and gds(MB). Its relative change is linear in every variable. The differential gain is the mean of the halves, MR being shared, and the covariance of the five steps is A S A^T, with A the step sensitivities and S the diagonal of variances.
+The steps are small-signal gains, so the shifts are carried into the gains by linearising them about each setting's DC point. Three nodes move:
 
-At each of the ten corners of the mismatch row, 100,000 samples of the five steps are drawn from the normal distribution with that corner's predicted steps as means and 1.5 times every sigma (numpy's ``default_rng`` with seed 20261221, the same draws at every corner). The yield is the share of samples with every step within 2 +/- 0.3 dB.
+- g, which the MB current holds: it moves by the change of the MB current less that of the input groups at a fixed g, over the sum of (gm + gds) D of the conducting input groups and gds(MB);
+- each group's source node, which its switch holds: it moves by (1 - D) / (gm + gds + gmbs) times the change of a unit's current at a fixed source;
+- M2's drain, which rload holds.
 
-A first form of the model carried the shifts into the DC current ratio I(M2)/I(MB). Its step sigmas came out 1.6 to 2.5 times those of 60 ngspice Monte Carlo samples at tt, 1.62 V and 27 C, because in moderate and strong inversion a threshold shift moves gm by g'/gm, less than the current's gm/ID (half of it for a square law). The small-signal form lies within 0.94 to 1.36 times the samples at all three sizings of the prediction check below on the hand sizing, and within 1.05 to 1.45 times on the sized design, whose units are 1/0.5 um (``make check-prediction``, 2026-12-21).
+Each unit's gm, gds and gmbs then follow the VGS, VDS and VSB that these nodes leave it (its threshold shift counted as a fall of VGS) by the tables' slopes, differences of 20 mV over the tables where the grid allows and one-sided at an axis' edge. Each group's D follows its units' gm + gds + gmbs and its switch's gds. The gain of a setting is gm(M2) D(M2) over the sum of (gm + gds) D of the conducting input units and gds(MB), so its relative change is linear in every variable. The differential gain is the mean of the halves, MR being shared. The covariance of the gains of the six settings is G S G^T, with G their sensitivities in dB and S the diagonal of variances, and the covariance of the five steps follows from it by differences.
+
+At each of the ten corners of the mismatch row, 100,000 samples of the five steps are drawn from the normal distribution with that corner's predicted steps as means and 1.5 times every sigma (numpy's ``default_rng`` with seed 20261221, the same draws at every corner). The yield is the share of samples with every step within 2 +/- 0.3 dB. The report prints the step sigmas and the gain sigma of every setting at each mismatch corner, and the ``gain_sigma`` row is the predicted sigma of the setting-0 gain.
+
+A first form of the model carried the shifts into the DC current ratio I(M2)/I(MB), and its step sigmas came out 1.6 to 2.5 times the Monte Carlo spread. The second form carried them into gm with g fixed at each group's source and gave about 1.2 times the spread at every sizing. To find the cause, 300 ngspice samples of the earlier optimum (seeds 7101 to 7400, tt, 1.62 V, 27 C) were run with the ``delvto`` of every device printed, and the five steps were regressed on each group's summed draw. The draws' spreads agreed with the Pelgrom law within 6%, so the unit sigma was not the cause. The sensitivity of step k to branch k's units was 0.78 to 0.88 times the second form's (-1.53 dB/V of summed shift against -1.94 for branch 0), while M2's agreed. A shift of a branch unit moves its group's source node, which takes back part of every unit's VGS and lowers D, and the second form held that node fixed. The present form gives -1.61 dB/V there, and the same model solved again with branch 0's units shifted by 2 mV gives -1.58 dB/V. A threshold shift acts as a VGS shift of the same size on the kit's device: a single 1/0.5 um ``nfet_01v8`` with ``delvto`` 5 mV higher and one with its gate 5 mV lower give gm within 0.01% of each other (an operating point at tt, 27 C).
 
 Prediction check
 ----------------
 
-``make prediction-mc`` records 60 single-block Monte Carlo samples of the schematic each of the design and of copies with the unit area halved and doubled (unit W of 0.5 and 2 um at the design's L), at tt, 1.62 V and 27 C, in ``tests/cases/prediction_mc.csv``. Each sample is its own ngspice run of one block with its own fixed seed (5001 to 5060), run in parallel by ``bohgainstepsizer/montecarlo.py``; the record carries a SHA-256 hash of the design file, the netlist template and the ``mc`` bench, so a stale record fails. ``make check-prediction`` refits the Pelgrom law to the grid points of ``build/pelgrom.json`` with the law as ``pelgrom.py`` states it, holds every grid point within 1/1.5 to 1.5 of the refitted law, and holds every predicted step sigma of the three sizings within 1/1.5 to 1.5 of the recorded one. It prints ``prediction check passed`` or ``prediction check failed``. The planted law-patch fault (W for sqrt(WL) in ``pelgrom.sigma_vt``) fails the grid at 14 of the 24 points, by 0.58 to 4.2 times.
+``make prediction-mc`` records 200 single-block Monte Carlo samples of the schematic each of the design and of copies with the unit area halved and doubled (unit W of 0.5 and 2 um at the design's L), at tt, 1.62 V and 27 C, in ``tests/cases/prediction_mc.csv``. Each sample is its own ngspice run of one block with its own fixed seed, run in parallel by ``bohgainstepsizer/montecarlo.py``. Each sizing draws seeds of its own (21001 to 21200, 22001 to 22200 and 23001 to 23200), so that one low draw can't show in all three, as it did when the three shared 60 seeds. A sample holds the five steps and the setting-0 gain. The record carries a SHA-256 hash of the design file, the netlist template and the ``mc`` bench, so a stale record fails.
+
+``make check-prediction`` refits the Pelgrom law to the grid points of ``build/pelgrom.json`` with the law as ``pelgrom.py`` states it, holds every grid point within 1/1.5 to 1.5 of the refitted law, and holds every predicted step sigma and the predicted sigma of the setting-0 gain of the three sizings within 1/1.5 to 1.5 of the recorded ones. It prints ``prediction check passed`` or ``prediction check failed``. The planted law-patch fault (W for sqrt(WL) in ``pelgrom.sigma_vt``) fails the grid at 14 of the 24 points, by 0.58 to 4.2 times.
+
+The record of the committed design was made by ``make prediction-mc`` on 2026-12-22 (600 ngspice runs, about 6 minutes on 8 cores), and ``make check-prediction`` gave these ratios of predicted to sampled sigma:
+
+============ ======== ======== ======== ======== ======== ==============
+Sizing       Step 0   Step 1   Step 2   Step 3   Step 4   Setting-0 gain
+============ ======== ======== ======== ======== ======== ==============
+optimum      1.097    1.025    1.049    1.038    1.085    0.987
+half area    1.063    1.003    0.949    0.989    1.024    0.987
+double area  1.018    1.060    0.956    0.988    1.012    0.965
+============ ======== ======== ======== ======== ======== ==============
+
+Every ratio lies within the tool's aim of 1/1.1 to 1.1, and the mean of the fifteen step ratios is 1.024, against about 1.2 before the source nodes were freed. A sample sigma of 200 draws has a standard error of 5%. The sampled sigmas of the optimum are 0.031 to 0.037 dB for the steps and 0.098 dB for the setting-0 gain. On the extracted block, the 500 samples of ``make mc500 CORNER=ff_low_cold`` (``doc/fine_vga.rst``) put the predicted step sigmas of the schematic at 0.98 to 1.04 times the sampled ones, and its setting-0 gain sigma at 1.08 times. An earlier record of a design differing only in branch 5 (11 units), made the same way, gave 0.970 to 1.133.
 
 Geometries off the grid
 -----------------------
 
-The nfet units must be geometries of the tables' grid, and a design whose unit is not stops with an error. The switches (n times the unit switch width at L = 0.15 um) and the bias unit (a 4/1 um pfet) are off the grid. ``make design-tables`` sweeps them at exactly their own W and L with the tables' own runner, and the prediction reads them from ``build/tables/design``. Scaling them from the grid's widest W of the same L instead (``--scaled``: a 12/0.15 switch as six 2/0.15 devices, the 4/1 unit as two 2/1 devices) was measured and costs too much for the checks below.
+The nfet units must be geometries of the tables' grid, and a design whose unit is not stops with an error. The switches (n times the unit switch width at L = 0.15 um) and most bias units are off the grid. ``make design-tables`` sweeps, with the tables' own runner, every switch width that a point of the sizer's search space can have (417, from 0.42 um to 24 um) and every bias geometry of the space off the grid (12 pfets of 4, 6 and 8 um), together with those of any design named on its command line, at the 15 processes and temperatures of the tables. A switch has its gate on vdd and its source and body on vss and drops a few mV, so its tables sweep VGS from 1.58 V to 2.00 V, VDS from 0 to 0.1 V and VSB at 0 and 0.1 V only, which keeps a deck of 417 switches to 5 s. The bias units are swept on the main axes. The prediction and the study read both from ``build/tables/design``, and a geometry that no table holds stops with an error.
+
+The study once scaled every off-grid device from the grid's widest W of the same L instead, a 12/0.15 um switch as six 2/0.15 um devices. That was measured and dropped, because the kit's ``nfet_01v8`` is binned in W and its corner shift carries a width factor:
 
 ================================================ ===================================== ==================================
 Scaled device                                    Direct (ngspice)                      Error of the scaling
@@ -96,12 +119,12 @@ an MB unit's current, ss_low_hot, setting 0      9.891 uA                       
 switch drops, ff_low_cold, setting 5             0.99 mV (12 um) to 1.29 mV (3 um)     1.30 mV for every group
 ================================================ ===================================== ==================================
 
-With ``--scaled`` the worst-step check fails at ff_low_hot and ff_high_hot, step 2 (0.0205 dB and 0.0181 dB apart against 0.0100 dB), its largest disagreement is 0.0256 dB at ff_low_cold, step 0, and it puts the worst at ss_low_hot instead of ff_low_cold (``bohgainstepsizer check-worst-step designs/fine_vga.toml --sweep tests/cases/worst_step_sweep.csv --scaled``). Its margin of MR at ss_low_hot is 21.3 mV below the headroom bench's 862.0 mV. The design tables hold the switch widths of one design, so a sizer's candidates need their own or the scaled look-up with these errors.
+With the scaled look-up the worst-step check of the earlier optimum failed at ff_low_hot and ff_high_hot, step 2 (0.0205 dB and 0.0181 dB apart against 0.0100 dB), and 114 candidates of the first study that were feasible scaled failed with their own tables (``doc/size.rst``).
 
 Report
 ------
 
-``bohgainstepsizer predict`` prints each row of the limits file with its limit, the predicted worst value, where it falls (corner, and the step, setting or device) and whether it meets the limit. The bandwidth row includes the wiring allowance, so it stands for the extracted block. It then prints the signed worst step and the yield and step sigmas at each mismatch corner. Rows whose figure the prediction does not cover (THD and noise) are printed as not predicted.
+``bohgainstepsizer predict`` prints each row of the limits file with its limit, the predicted worst value, where it falls (corner, and the step, setting or device) and whether it meets the limit. The bandwidth row includes the wiring allowance, so it stands for the extracted block. It then prints the signed worst step and, at each mismatch corner, the yield, the step sigmas and the sigma of the gain of every setting. Rows whose figure the prediction does not cover (THD and noise) are printed as not predicted.
 
 The hand sizing's report against the signed-off figures of ``signoff run signoff/fine_vga.toml`` (2026-12-21, extracted netlist) is below. The prediction was run with ``make predict`` on 2026-12-21 with the Pelgrom fit of ``make pelgrom`` (A_VT 3.348 mV um for the nfet).
 
@@ -118,7 +141,7 @@ headroom_all at least 50 mV     463.4 mV, sf_low_hot, Mc0 at setting 5    463.3 
 gain0        -0.5 dB to 0.5 dB  -0.1313 dB, fs_low_hot                    -0.133 dB, fs_low_hot
 ============ ================== ========================================= ======================================
 
-The predicted signed worst step is -0.1123 dB at ff_low_cold, step 0. The predicted step sigmas of the small-signal model are 0.012 dB to 0.024 dB, the largest at ff_low_cold.
+The predicted signed worst step is -0.1123 dB at ff_low_cold, step 0. With the linearisation of today, the predicted step sigmas of the hand sizing are 0.011 dB to 0.024 dB and its setting-0 gain sigma 0.030 dB to 0.056 dB, the largest at ff_low_cold (``bohgainstepsizer predict tests/cases/hand_sizing.toml``).
 
 Worst-step check
 ----------------
@@ -129,42 +152,47 @@ The worst is the largest magnitude of deviation. Magnitudes equal to the sweep's
 
 The sweep is recorded in ``tests/cases/worst_step_sweep.csv`` by ``bohgainstepsizer check-worst-step designs/fine_vga.toml --record tests/cases/worst_step_sweep.csv``. Its first line says so, and it holds the SHA-256 of the design file and of the schematic, so a record of another design or schematic fails as stale. The tests compare against this record and run no sweep.
 
-``make check-worst-step PARALLEL=2`` on 2026-12-21 (51 ngspice runs: 30 design-table decks and the 21 corners, 37 s of wall time on this machine) passed:
+``make check-worst-step PARALLEL=2`` on 2026-12-22 for the committed design (51 ngspice runs: 30 design-table decks and the 21 corners, about 90 s of wall time on this machine) passed:
 
 ============================= ========================================================
 Figure                        Value
 ============================= ========================================================
 deviations compared           105, at 21 corners
-largest disagreement          0.0028 dB, at ss_low_hot, step 0 (0.0269 dB allowed)
-predicted worst               ff_low_cold, step 0, -0.1123 dB
-swept worst                   ff_low_cold, step 0, -0.1117 dB
+largest disagreement          0.0044 dB, at ff_high_hot, step 0 (0.0138 dB allowed)
+predicted worst               ss_low_hot, step 0, -0.1425 dB
+swept worst                   ss_low_hot, step 0, -0.1430 dB
 ============================= ========================================================
 
-Three deliberate bugs in ``tests/faults/`` are each applied with ``patch -p1`` to a copy of the package, and each must make the check fail on the record: ``predict_half_deviation`` halves every reported deviation, ``predict_double_gds`` doubles every gds that the look-up returns, and ``predict_flipped_sign`` flips the sign of every deviation. Doubling gds fails 13 of the 105 deviations and moves the worst to ss_low_hot.
+Three deliberate bugs in ``tests/faults/`` are each applied with ``patch -p1`` to a copy of the package, and each must make the check fail on the record: ``predict_half_deviation`` halves every reported deviation, ``predict_double_gds`` doubles every gds that the look-up returns, and ``predict_flipped_sign`` flips the sign of every deviation. On the committed design, doubling gds fails 4 of the 105 deviations, at ff_low_hot and ff_high_hot, steps 0 and 1.
 
 Second simulations
 ------------------
 
-Each other figure is compared with a second simulation or the generator in ``tests/test_predict.py``, at the tolerance given, which catches a factor of 2. The bandwidth and node capacitance are compared without the wiring allowance.
+Each other figure is compared with a second simulation or the generator in ``tests/test_predict.py``, at the tolerance given, which catches a factor of 2 or a swapped sense. The figures below are those of the committed design (2026-12-22). The bandwidth and node capacitance are compared without the wiring allowance.
 
 ========================================== ================================ ================================ ===========
 Figure                                     Predicted                        Second simulation                Tolerance
 ========================================== ================================ ================================ ===========
-bandwidth, ss_low_hot, settings 0 to 5     395.1 to 645.8 MHz               gain bench, 446.7 to 664.0 MHz   15%
-                                           (-11.6% at setting 0, -2.7% at
+bandwidth, ss_low_hot, settings 0 to 5     883.5 to 1272.5 MHz              gain bench, 980.6 to 1295.7 MHz  15%
+                                           (-9.9% at setting 0, -1.8% at
                                            setting 5)
-capacitance on g, ss_low_hot, setting 0    199.1 fF                         AC run, 174.0 fF                 20%
-supply, ss_low_hot, settings 0 to 5        0.16815 to 0.16903 mA            gain bench, 0.16825 to 0.16902   1%
-                                                                            mA, within 0.06%
-headroom, ss_low_hot, 522 margins, hand    worst apart by 1.95 mV           headroom bench, least 489.4 mV   10 mV
-sizing                                     (MB at setting 5), least 491.0
-headroom, ss_low_hot, 522 margins, switch  worst apart by 2.52 mV           headroom bench, least 421.0 mV   10 mV
-of 0.14 um per unit (0.42 um for Mc0)      (MB at setting 5), least 422.9
-area                                       1999.2 um2                       ``layout --bbox``, 1999.2 um2    0.01 um2
-step sigma of one step, ss_low_cold,       within 10% of the hand estimate  g'/gm sigma(VT) sqrt(1/n + 1/N)  10%
-threshold shifts of the units alone                                         n / (N + n), over sqrt(2)
+capacitance on g, ss_low_hot, setting 0    105.4 fF                         AC run, 92.2 fF                  20%
+supply, ss_low_hot, settings 0 to 5        0.14727 to 0.14852 mA            gain bench, 0.14732 to 0.14849   1%
+                                                                            mA, within 0.04%
+headroom, ss_low_hot, 510 margins          worst apart by 3.7 mV (MR at     headroom bench, least 527.2 mV   10 mV
+                                           setting 0), least 530.1 mV
+headroom, ss_low_hot, 510 margins, switch  worst apart by 3.7 mV (MR at     headroom bench, least 479.3 mV   10 mV
+of 0.14 um per unit (0.42 um for Mc0)      setting 0), least 482.4 mV
+area                                       1348.5 um2                       ``layout --bbox``, 1348.5 um2    0.01 um2
+floating source of Mc0 and Mc4 at setting  solved from the units' current   operating point of the schematic 30 mV
+0, ss_low_hot and ff_low_hot               and the off switch's leakage
+gain sensitivity to each group's           linearised                       the model solved again with the  5% of the
+threshold, M1, M2, Mc0, Mc2, ss_low_cold                                    group shifted by +/- 2 mV        largest
+step 0 against branch 0's threshold,       linearised                       two gain runs of the schematic   10%
+tt_low_cold                                                                 with the branch's gates 4 mV off
+setting-0 gain sigma, ss_low_cold          gain covariance                  the shares of M1 and M2 summed   10%
 ========================================== ================================ ================================ ===========
 
-The bandwidth is low by up to 11.6% because an off unit's capacitance comes out 32% high (2.12 fF against 1.60 fF in an AC run of a single off unit with its source floating, at tt), which is the tables' VSB axis ending at 0.2 V. At setting 0, with 36 off units, that is about 19 fF of the 25 fF excess on g. The other capacitances agree within 2% in AC runs of single devices at the block's operating point (a diode unit 3.81 fF against 3.88 fF, an M2 unit 5.86 fF against 5.84 fF, an MB unit's drain 0.90 fF against 0.90 fF, at tt). A VSB point near 0.6 V in the tables would let the floating source be solved.
+The bandwidth is low by up to 10% at setting 0, where the off units' share of the capacitance on g is largest. Their sources are solved where the units pass what the off switch leaks (0.60 V to 0.67 V at setting 0), which the VSB axis of 0.8 V allows; with the axis ending at 0.2 V the off units were looked up there and the bandwidth was 15% low. The rest of the difference is the off unit's gate capacitance into its floating source, which the model counts as to ground. The other capacitances of the hand sizing agreed within 2% in AC runs of single devices at the block's operating point (a diode unit 3.81 fF against 3.88 fF, an M2 unit 5.86 fF against 5.84 fF, an MB unit's drain 0.90 fF against 0.90 fF, at tt).
 
-The tests build the tables they need in their own folder when ``build/tables`` lacks one of the 22, and always build the design tables of both sizings, 22 decks. On this machine ``tests/test_predict.py`` (32 tests) took 28 s with ``build/tables`` present, and building the 22 main decks adds 6.4 s.
+The tests build the tables they need in their own folder when ``build/tables`` lacks one, and the design tables when ``build/tables/design`` lacks a geometry of the search space or of the test's two sizings. On this machine ``tests/test_predict.py`` (39 cases) took 72 s with both present.

@@ -12,19 +12,19 @@ Axis        Values                                                      Points
 process     tt, ss, ff, sf, fs (sections of the combined model library) 5
 temperature -40, 27, 125 C                                              3
 geometry    W of 0.5, 1 and 2 um, each with L of 0.15, 0.5, 1 and 2 um  12
-``vsb``     0, 0.2 V                                                    2
+``vsb``     0 to 0.8 V in 0.1 V steps                                   9
 ``vds``     0, 2, 5, 10, 20, 50 mV, 0.1, 0.3, 0.6, 0.9, 1.2, 1.8 V      12
 ``vgs``     0 to 1.98 V in 20 mV steps                                  100
 =========== =========================================================== ======
 
-W and L are in um, as the kit's library sets ``scale`` to 1e-6. The voltages are those applied at the device's terminals; the kit's sub-circuit puts source and drain resistances inside, so the BSIM4 instance sees a little less.
+The VSB axis first stopped at 0.2 V, below the source that an off branch unit of the fine VGA floats to (0.56 V to 0.66 V at setting 0 in operating points of the schematic) and below the tail node of the coarse Gm's input pair, so it runs to 0.8 V. W and L are in um, as the kit's library sets ``scale`` to 1e-6. The voltages are those applied at the device's terminals; the kit's sub-circuit puts source and drain resistances inside, so the BSIM4 instance sees a little less.
 
 A pfet's axes are magnitudes: ``vgs`` is VSG, ``vds`` is VSD and ``vsb`` is VBS. The deck drives the pfet's gate and drain negative and its body positive. ngspice 45 reports a pfet's ``id``, ``vth`` and ``vdsat`` as positive numbers for a conducting device, ``id`` flowing from source to drain, so they are stored as reported; the reader checks that they are positive with the device on, so a simulator that changes the sign stops the build instead of flipping the table.
 
 Quantities
 ----------
 
-Every quantity is an array of shape ``[geometry, vsb, vds, vgs]`` = (12, 2, 12, 100), in SI units (A, S, V, F).
+Every quantity is an array of shape ``[geometry, vsb, vds, vgs]`` = (12, 9, 12, 100), in SI units (A, S, V, F).
 
 ============ ==========================================================================================
 Quantity     Meaning
@@ -51,7 +51,8 @@ Files
 ==================================================== ==================================================================
 Path                                                 Content
 ==================================================== ==================================================================
-``build/tables/{nfet,pfet}_{process}_{temp}.npz``    the tables, e.g. ``nfet_ss_-40.npz``, 2.3 MB each
+``build/tables/{nfet,pfet}_{process}_{temp}.npz``    the tables, e.g. ``nfet_ss_-40.npz``, 10.4 MB each
+``build/tables/design/``                             the design tables of ``make design-tables`` (``doc/predict.rst``)
 ``build/tables/runs/{device}_{process}_{temp}/``     one deck's folder: ``deck.sp``, the ``run.sp`` that ran, ``models.spice``,
                                                      ``.spiceinit``, ``run.cmd``, ``run.log``, ``run.exe.log``, ``run.raw``
 ==================================================== ==================================================================
@@ -63,7 +64,9 @@ Building
 
 ``make tables`` runs ``bohgainstepsizer tables -o build/tables``; ``make tables PARALLEL=2`` limits the runs at once. The command takes ``--processes``, ``--temperatures``, ``--devices``, ``--parallel`` (default: the machine's cores) and ``--kit`` (only ``sky130`` is accepted).
 
-Each deck holds the twelve geometries as separate instances on one gate, drain and body source, with the sources grounded. A single ``.dc`` sweeps the gate inside and a counting source ``vk`` from 0 to 23 outside; two B sources turn the count into the (VSB, VDS) pairs with ``pwl``, which gives exact values at the integer counts (an E source ``table`` smooths its corners and misses them by up to 60 mV). The deck saves the ten BSIM4 operating-point parameters and ``cgso``, ``cgdo``, ``cgbo`` and ``capbd`` of every instance as ``@m.xN.msky130_fd_pr__nfet_01v8[gm]`` and so on.
+Each deck holds the twelve geometries as separate instances on one gate, drain and body source, with the sources grounded. A single ``.dc`` sweeps a counting source ``vj`` through the gate voltages inside and a counting source ``vk`` through the 108 (VSB, VDS) pairs outside; B sources turn the counts into the gate, drain and body voltages with ``pwl``, which gives exact values at the integer counts (an E source ``table`` smooths its corners and misses them by up to 60 mV), so an axis need not be evenly spaced.
+
+The design tables of switches use axes of their own, because a group switch has its gate on vdd and its source and body on vss and drops a few mV, or is off with its gate at 0 V under a floating source: VGS of 0 V and 1.58 V to 2.00 V in 20 mV steps, VDS of 0 V to 0.9 V (the ten lowest points of the main axis) and VSB of 0 and 0.1 V. No look-up falls between 0 V and 1.58 V of a switch's gate. The deck saves the ten BSIM4 operating-point parameters and ``cgso``, ``cgdo``, ``cgbo`` and ``capbd`` of every instance as ``@m.xN.msky130_fd_pr__nfet_01v8[gm]`` and so on.
 
 The deck loads only what the device needs: the ``.param`` lines and parameter files of the process's section of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, ``models_global.spice`` and the device's own sub-circuit cut from ``continuous/models_fet.spice``, written to ``models.spice`` in the deck's folder. On this machine a deck then takes 0.32 s and 15 MB alone, against 2.2 to 3.1 s and 79 MB with the whole ``.lib`` section, and gives the same raw file to the last bit (``nfet_tt_27``, run alone under ``/usr/bin/time`` on 2026-12-21).
 

@@ -77,10 +77,10 @@ def test_length_just_past_the_tolerance_fails(sizing):
 
 
 def test_device_count_at_and_past_the_limit(sizing):
-    assert len(block_lines(dummies=27)) == 180
-    assert problems(block_lines(dummies=27), sizing) == []
-    found = problems(block_lines(dummies=28), sizing)
-    assert found == ["181 devices, more than the 180 of the plan"]
+    assert len(block_lines(dummies=247)) == 400
+    assert problems(block_lines(dummies=247), sizing) == []
+    found = problems(block_lines(dummies=248), sizing)
+    assert found == ["401 devices, more than the 400 of the plan"]
 
 
 def test_wrong_switch_width_fails(sizing):

@@ -45,7 +45,6 @@ def test_half_width_patch_halves_mc2_in_the_schematic(root, tmp_path):
     assert (copy / "designs/fine_vga.toml").read_text().count("n2 = 2") == 1
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_shorted_controls_fail_the_step_row_on_the_schematic(root, tmp_path):
     text = (root / "netlist/fine_vga.spice").read_text()
     text = text.replace(".ends fine_vga\n", "vshort c4 c5 0\n.ends fine_vga\n")

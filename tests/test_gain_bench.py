@@ -1,11 +1,8 @@
 import math
-import shutil
 
 import pytest
 
 from bohgainstepsizer import spice
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 COUNTS = [3, 4, 5, 6, 8, 10]
 

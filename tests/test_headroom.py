@@ -1,14 +1,11 @@
 import csv
 import os
-import shutil
 import subprocess
 import sys
 
 import pytest
 
 from bohgainstepsizer import design, headroom, netlist, signals, spice
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 def header(folder, process="ss", temp=125, vdd=1.62):

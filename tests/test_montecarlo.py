@@ -1,11 +1,8 @@
 import argparse
-import shutil
 
 import pytest
 
 from bohgainstepsizer import montecarlo
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 def test_a_generated_deck_holds_one_block(root):
@@ -33,7 +30,8 @@ def test_seeds_are_fixed_and_their_own(root, tmp_path):
     other = montecarlo.sample(cell, entry, 1002, tmp_path / "c", root / montecarlo.BENCH)
     assert first == again
     assert first != other
-    assert all(1.7 < step < 2.3 for step in first + other)
+    assert all(1.7 < step < 2.3 for step in first.steps + other.steps)
+    assert -0.5 < first.gain0 < 0.5 and first.gain0 != other.gain0
 
 
 def test_the_band_at_each_edge():
@@ -43,9 +41,11 @@ def test_the_band_at_each_edge():
 
 
 def test_report_counts_the_samples_that_hold():
-    samples = [(1, [2.0] * 5), (2, [2.0, 2.0, 2.31, 2.0, 2.0]), (3, [1.9] * 5)]
+    samples = [(1, montecarlo.Sample([2.0] * 5, -0.1)), (2, montecarlo.Sample([2.0, 2.0, 2.31, 2.0, 2.0], -0.2)),
+               (3, montecarlo.Sample([1.9] * 5, -0.3))]
     text = montecarlo.report(samples, "tt_low_hot")
     assert "held 2 +/- 0.3 dB at every step: 2 of 3" in text
+    assert "setting-0 gain: mean -0.2000 dB, sigma 0.1000 dB" in text
 
 
 def test_bad_inputs_fail(root, tmp_path):
@@ -60,3 +60,28 @@ def test_bad_inputs_fail(root, tmp_path):
     arguments = argparse.Namespace(corner="tt", netlist=str(root / "netlist/fine_vga.spice"), samples=1, output=str(tmp_path), parallel=1)
     with pytest.raises(montecarlo.MonteCarloError, match="not a corner of the mismatch row"):
         montecarlo.mc500(arguments)
+
+
+def test_the_histogram_draws_each_step_and_the_band(tmp_path):
+    samples = [(seed, montecarlo.Sample([1.8 + 0.1 * step + 0.002 * (seed % 9) for step in range(5)], -0.1))
+               for seed in range(1001, 1041)]
+    drawing = montecarlo.histogram(samples, "ff_low_cold")
+    assert drawing.get_suptitle() == "40 samples at ff_low_cold, seeds 1001 to 1040"
+    assert len(drawing.axes) == 5
+    for step, axes in enumerate(drawing.axes):
+        values = [found.steps[step] for _, found in samples]
+        bars = axes.patches
+        assert sum(bar.get_height() for bar in bars) == 40
+        assert bars[0].get_x() == pytest.approx(min(values))
+        assert bars[-1].get_x() + bars[-1].get_width() == pytest.approx(max(values))
+        assert sorted(line.get_xdata()[0] for line in axes.lines) == pytest.approx([1.7, 2.3])
+    with pytest.raises(montecarlo.MonteCarloError, match="no samples at tt"):
+        montecarlo.histogram([], "tt")
+
+
+def test_a_bench_that_prints_no_setting_0_gain_fails(root, tmp_path):
+    bench = tmp_path / "mc.sp"
+    bench.write_text((root / montecarlo.BENCH).read_text().replace('echo "gain0_db = $gain0"\n', ""))
+    entry = montecarlo.corner("tt_low_hot", root / montecarlo.LIMITS)
+    with pytest.raises(montecarlo.MonteCarloError, match="5 steps and 0 setting-0 gains printed, not 5 and 1"):
+        montecarlo.sample(root / "netlist/fine_vga.spice", entry, 1001, tmp_path / "run", bench)

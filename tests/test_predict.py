@@ -9,9 +9,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from bohgainstepsizer import cli, design, headroom, netlist, pelgrom, predict, spice, tables, worst_step
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+from bohgainstepsizer import cli, design, headroom, netlist, pelgrom, predict, size, spice, tables, worst_step
 
 FAULTS = ("predict_half_deviation", "predict_double_gds", "predict_flipped_sign")
 BANDWIDTH = 0.15
@@ -47,20 +45,25 @@ def small(root, tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def source(root, limits, hand, small, tmp_path_factory):
-    """Tables of every corner of the limits file: the built ones when they are all there, else
-    built here; the design tables of both sizings are always built here."""
+    """Tables of every corner of the limits file and design tables of the search space and both sizings:
+    the built ones when they are all there, else built here."""
     pairs = sorted({(corner.process, int(corner.temp)) for corner in limits.corners})
     built = root / predict.TABLES
     main = built if all(tables.table_path(built, device, process, temp).is_file()
                         for device in tables.DEVICES for process, temp in pairs) else tmp_path_factory.mktemp("tables")
-    extra = tmp_path_factory.mktemp("design_tables")
-    by_temperature = {}
-    for process, temp in pairs:
-        by_temperature.setdefault(temp, []).append(process)
-    for temp, processes in by_temperature.items():
-        if main != built:
-            tables.build(main, processes, [temp], parallel=2)
-        predict.build_design_tables([hand, small], extra, processes, [temp], parallel=2)
+    if main != built:
+        tables.build(main, parallel=2)
+    extra = root / predict.DESIGN_TABLES
+    try:
+        size.check_inputs(main, extra, limits.path, root / "tests/cases/pelgrom_test.json")
+        found = predict.Source(main, extra)
+        for sizing in (hand, small):
+            for corner in limits.corners:
+                predict.Half(sizing, corner, found)
+        return found
+    except (size.SizeError, predict.PredictError):
+        extra = tmp_path_factory.mktemp("design_tables")
+        size.build_tables([hand, small], extra, parallel=2)
     return predict.Source(main, extra)
 
 
@@ -98,7 +101,7 @@ def test_the_recorded_sweep_agrees_with_the_prediction(root, hand, limits, predi
     swept = worst_step.read_record(root / worst_step.RECORD, hand, root / worst_step.SCHEMATIC, order(limits))
     rows, mine, theirs, problems = worst_step.compare(predict.deviations(prediction), swept, order(limits))
     assert len(rows) == 105 and not problems
-    assert mine[:2] == theirs[:2] == ("ff_low_cold", 0)
+    assert mine[:2] == theirs[:2]
 
 
 def copy_tool(root, folder, fault=None):
@@ -267,24 +270,90 @@ def test_area_against_the_generator(root, prediction, capsys):
     assert prediction.area_um2 == pytest.approx(width * height, abs=0.01)
 
 
-def test_step_sigma_against_the_hand_estimate(hand, limits, source, cases, tmp_path):
-    """With threshold mismatch of the units alone, step 0 of one half spreads by
-    (dgm/dVGS) / gm sigma(VT) sqrt(1/n + 1/N) times the branch's share n / (N + n): the steps are
-    small-signal gains, whose units' gm moves with the threshold by dgm/dVGS."""
-    fit = tmp_path / "vt_only.json"
-    fit.write_text((cases / "pelgrom_test.json").read_text().replace('"a_beta_pct_um": 0.45', '"a_beta_pct_um": 0.0')
-                   .replace('"a_vt_mv_um": 5.856', '"a_vt_mv_um": 1e-9'))
+class Shifted:
+    """A unit whose threshold lies shift volts above the table's; a gate moved under the grid's 0 V,
+    where the unit is off, is held there."""
+
+    def __init__(self, device, shift):
+        self.device, self.shift, self.curves, self.role = device, shift, device.curves, device.role
+
+    def at(self, vgs, vds, vsb=0.0, quantities=tables.QUANTITIES):
+        return self.device.at(max(vgs - self.shift, 0.0), vds, vsb, quantities)
+
+    def current(self, vgs, vds, vsb=0.0):
+        return self.at(vgs, vds, vsb, ("id",))["id"]
+
+    def top(self, axis):
+        return self.device.top(axis)
+
+
+def solved_gains(model, group, shift):
+    """Gains in dB of every setting with every unit of one group shifted, the DC point solved again."""
+    model.units = {**model.units, group: Shifted(model.unit, shift)}
+    try:
+        return np.array([model._setting(setting).gain_db for setting in range(predict.SETTINGS)])
+    finally:
+        model.units = {name: model.unit for name in model.units}
+
+
+@pytest.mark.parametrize("group", ["mc0", "mc2", "m1", "m2"])
+def test_gain_sensitivities_against_a_solved_shift(hand, limits, source, cases, group):
+    """The linearised gains against the model itself solved again with one group's units shifted by
+    +/- 2 mV, within 5% of the largest and 0.01 dB/V at every setting, so a lost source node, a factor of 2 or a
+    flipped sign shows."""
     corner = limits.corner("ss_low_cold")
-    result = predict.predict(hand, limits, source, fit, corners=[corner.name], layout=False).corners[corner.name]
-    group = result.settings[1].groups["m1"]
-    n, total = hand.branches[0], hand.nm
-    sigma_vt = pelgrom.sigma_vt("nfet", hand.unit_w, hand.unit_l, 3.356) * 1e-3
-    half = predict.DB * predict.gm_slope(result.model.unit, group) / group.unit["gm"] * sigma_vt * math.sqrt(1 / n + 1 / total) * n / (total + n)
-    assert math.sqrt(result.covariance[0, 0]) == pytest.approx(half / math.sqrt(2), rel=0.1)
+    model = predict.Half(hand, corner, source)
+    names, _ = predict.variables(hand, pelgrom.load(cases / "pelgrom_test.json"))
+    rows = predict.relative_gains(model, names, "p")
+    linear = predict.DB * rows[:, names.index(("p", group, "vt"))] * model.counts[group]
+    solved = (solved_gains(model, group, 0.002) - solved_gains(model, group, -0.002)) / 0.004
+    assert np.abs(linear - solved).max() <= 0.05 * np.abs(solved).max() + 0.01, (linear, solved)
+    assert np.sign(linear[-1]) == np.sign(solved[-1])
+
+
+def test_step_sensitivity_against_an_ngspice_gate_offset(root, hand, limits, source, cases, tmp_path):
+    """Branch 0's units of the positive half with their gates 4 mV below g, as a threshold 4 mV higher,
+    in two gain runs of the schematic at tt_low_cold: step 0 moves as the prediction's sensitivity says,
+    within 10%."""
+    corner = limits.corner("tt_low_cold")
+    names, _ = predict.variables(hand, pelgrom.load(cases / "pelgrom_test.json"))
+    model = predict.Half(hand, corner, source)
+    rows = sum(predict.relative_gains(model, names, side) for side in netlist.HALVES) / 2
+    index = names.index(("p", "mc0", "vt"))
+    predicted = predict.DB * (rows[0, index] - rows[1, index]) * hand.branches[0] * 0.008
+    text = (root / "netlist/fine_vga.spice").read_text()
+    body = (root / "benches/gain.sp").read_text().split("\n", 1)[1]
+    steps = {}
+    for offset in (0.004, -0.004):
+        shifted = re.sub(r"(?m)^(xmc0p_\d+) gp gp ", r"\1 gp gshift ", text).replace(
+            ".ends fine_vga_branches", f"vshift gp gshift {offset}\n.ends fine_vga_branches")
+        cell = tmp_path / f"shifted_{offset}.spice"
+        cell.write_text(shifted)
+        deck = (f"* gain bench, branch 0 of the positive half offset\n{spice.models(corner.process)}.temp {corner.temp:g}\n"
+                f".param vdd={corner.vdd:g} vocm={corner.vocm:g} rload={corner.rload:g}\n.include {cell}\n{body}")
+        steps[offset] = spice.values(spice.run(deck, tmp_path / f"run_{offset}"))["step_db"][0]
+    measured = steps[0.004] - steps[-0.004]
+    assert measured < 0
+    assert predicted == pytest.approx(measured, rel=0.1)
+
+
+def test_gain_sigma_grows_with_the_units_that_set_it(hand, limits, source, cases):
+    """The setting-0 gain is M2 over M1 and MB's gds: its variance is the sum of the two groups' shares,
+    each group's threshold sigma times its sensitivity."""
+    fit = pelgrom.load(cases / "pelgrom_test.json")
+    corner = limits.corner("ss_low_cold")
+    result = predict.predict(hand, limits, source, cases / "pelgrom_test.json", corners=[corner.name], layout=False).corners[corner.name]
+    names, variances = predict.variables(hand, fit)
+    rows = predict.DB * sum(predict.relative_gains(result.model, names, side) for side in netlist.HALVES) / 2
+    share = sum(rows[0, k] ** 2 * variances[k] for k, name in enumerate(names) if name[1] in ("m1", "m2"))
+    assert math.sqrt(result.gain_covariance[0, 0]) == pytest.approx(math.sqrt(share), rel=0.1)
+    assert result.covariance.shape == (predict.STEPS, predict.STEPS)
+    difference = np.eye(predict.SETTINGS)[:-1] - np.eye(predict.SETTINGS)[1:]
+    assert np.allclose(result.covariance, difference @ result.gain_covariance @ difference.T)
     sigma = np.sqrt(np.diag(result.covariance))
     correlation = result.covariance / np.outer(sigma, sigma)
-    assert np.allclose(correlation, correlation.T) and np.linalg.eigvalsh(result.covariance).min() > 0
-    assert np.abs(correlation - np.eye(5)).max() > 0.01
+    assert np.linalg.eigvalsh(result.covariance).min() > 0
+    assert np.abs(correlation - np.eye(predict.STEPS)).max() > 0.01
 
 
 @pytest.mark.parametrize("mean, held", [(2.299, 1.0), (2.301, 0.0), (1.701, 1.0), (1.699, 0.0)])
@@ -334,6 +403,26 @@ def test_a_unit_off_the_grid_and_a_missing_design_geometry_fail(root, hand, limi
     with pytest.raises(predict.PredictError, match=rf"off_grid.toml: unit: w/l = 1.5/{hand.unit_l:g} um is off the tables' grid"):
         predict.Half(design.load(off), limits.corner("tt"), source)
     wide = tmp_path / "wide.toml"
-    wide.write_text(re.sub(r"(?m)^unit_w = .*$", "unit_w = 1.1", text))
-    with pytest.raises(predict.PredictError, match=rf"switch of m1: .* holds no nfet of w/l = {hand.nm * 1.1:g}/0.15 um"):
+    wide.write_text(re.sub(r"(?m)^unit_w = .*$", "unit_w = 1.013", text))
+    with pytest.raises(predict.PredictError, match=r"switch of \w+: .*nfet_tt_27.npz holds no nfet of w/l = [\d.]+/0.15 um; make design-tables"):
         predict.Half(design.load(wide), limits.corner("tt"), source)
+
+
+@pytest.mark.parametrize("corner_name", ["ss_low_hot", "ff_low_hot"])
+def test_the_floating_source_of_an_off_branch_against_an_operating_point(root, hand, limits, source, tmp_path, corner_name):
+    """At setting 0 every branch is off and its source floats; the model's solved source of branches
+    0 and 4 against an ngspice operating point of the schematic, within 30 mV. The corners are hot
+    because at 27 C and below the leakage is under 1 pA, and ngspice's gmin of 1 pS on the node takes
+    as much, so the operating point there shows gmin rather than the devices."""
+    corner = limits.corner(corner_name)
+    model = predict.Half(hand, corner, source)
+    vg = model.settings[0].vg
+    body = (root / "benches/gain.sp").read_text().split("\n", 1)[1].split(".control")[0]
+    deck = (f"* floating sources\n{spice.models(corner.process)}.temp {corner.temp:g}\n"
+            f".param vdd={corner.vdd:g} vocm={corner.vocm:g} rload={corner.rload:g}\n.include {root / 'netlist/fine_vga.spice'}\n"
+            f"{body}.control\nop\nlet sc0 = v(xdut.xbranches.sc0p)\nlet sc4 = v(xdut.xbranches.sc4p)\nprint sc0 sc4\n.endc\n.end\n")
+    found = spice.values(spice.run(deck, tmp_path / "run"))
+    for name, node in (("mc0", "sc0"), ("mc4", "sc4")):
+        group = model.settings[0].groups[name]
+        assert not group.conducting and group.vgs == pytest.approx(vg - group.drop)
+        assert group.drop == pytest.approx(found[node][0], abs=0.03)

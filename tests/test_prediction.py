@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from bohgainstepsizer import pelgrom, prediction
+from bohgainstepsizer import montecarlo, pelgrom, prediction
 
 
 def samples_with_spread(sigma, count=60):
@@ -16,10 +16,11 @@ def samples_with_spread(sigma, count=60):
 
 
 def record(sigmas):
+    """{sizing: [Sample]} whose steps and setting-0 gain spread by the sigmas given, the gain's last."""
     found = {}
     for name in prediction.SIZINGS:
         columns = [samples_with_spread(sigma) for sigma in sigmas[name]]
-        found[name] = [list(row) for row in zip(*columns)]
+        found[name] = [montecarlo.Sample(list(row[:-1]), row[-1]) for row in zip(*columns)]
     return found
 
 
@@ -32,16 +33,18 @@ def kit_points(factor=1.0):
     return points
 
 
+@pytest.mark.parametrize("where, figure", [(3, "double step 3:"), (5, "half setting-0 gain:")])
 @pytest.mark.parametrize("ratio, failing", [(1.5 * (1 + 1e-6), True), (1.5 * (1 - 1e-6), False),
                                             (1 / (1.5 * (1 + 1e-6)), True), (1 / (1.5 * (1 - 1e-6)), False)])
-def test_a_sigma_just_past_each_edge(ratio, failing):
-    measured = {name: [0.02] * 5 for name in prediction.SIZINGS}
-    predicted = {name: [0.02] * 5 for name in prediction.SIZINGS}
-    predicted["double"][3] = 0.02 * ratio
+def test_a_sigma_just_past_each_edge(ratio, failing, where, figure):
+    measured = {name: [0.02] * 5 + [0.1] for name in prediction.SIZINGS}
+    predicted = {name: [0.02] * 5 + [0.1] for name in prediction.SIZINGS}
+    sizing = figure.split()[0]
+    predicted[sizing][where] *= ratio
     problems, rows = prediction.sigma_problems(predicted, record(measured))
     assert bool(problems) == failing
-    assert all(problem.startswith("double step 3:") for problem in problems)
-    assert len(rows) == 15
+    assert all(problem.startswith(figure) for problem in problems)
+    assert len(rows) == 18
 
 
 def test_the_law_against_the_grid():
@@ -67,9 +70,15 @@ def test_a_stale_missing_or_garbled_record_fails(root, tmp_path):
     shutil.copy(root / "designs/fine_vga.toml", design)
     good = tmp_path / "record.csv"
     header = prediction.HEADER + prediction.fingerprint(design) + "\n"
-    rows = "".join(f"{name},{seed},2,2,2,2,{2 + seed / 1000}\n" for name in prediction.SIZINGS for seed in range(3))
-    good.write_text(header + "sizing,seed,step0_db,step1_db,step2_db,step3_db,step4_db\n" + rows)
-    assert sorted(prediction.read(good, design)) == sorted(prediction.SIZINGS)
+    rows = "".join(f"{name},{seed},2,2,2,2,{2 + seed / 1000},-0.1\n" for name in prediction.SIZINGS for seed in range(3))
+    good.write_text(header + "sizing,seed,step0_db,step1_db,step2_db,step3_db,step4_db,gain0_db\n" + rows)
+    found = prediction.read(good, design)
+    assert sorted(found) == sorted(prediction.SIZINGS)
+    assert found["half"][2] == montecarlo.Sample([2, 2, 2, 2, 2.002], -0.1)
+    short = tmp_path / "short.csv"
+    short.write_text(header + "sizing,seed\n" + rows.replace(",-0.1\n", "\n"))
+    with pytest.raises(prediction.PredictionError, match="line 3 is not a sample"):
+        prediction.read(short, design)
     with pytest.raises(prediction.PredictionError, match="nothing.csv: no Monte Carlo record"):
         prediction.read(tmp_path / "nothing.csv", design)
     design.write_text(design.read_text() + "\n# changed\n")
@@ -89,6 +98,8 @@ def test_a_stale_missing_or_garbled_record_fails(root, tmp_path):
 def test_the_committed_record_is_of_this_design(root):
     found = prediction.read(root / prediction.RECORD, root / prediction.DESIGN)
     assert all(len(found[name]) == prediction.SAMPLES for name in prediction.SIZINGS)
+    seeds = [int(line.split(",")[1]) for line in (root / prediction.RECORD).read_text().splitlines()[2:]]
+    assert len(set(seeds)) == len(seeds)
 
 
 def test_the_copies_halve_and_double_the_unit_area(root):

@@ -1,12 +1,11 @@
+import concurrent.futures
 import dataclasses
-import shutil
 import tomllib
+import types
 
 import pytest
 
-from bohgainstepsizer import design, montecarlo, predict, size, tables
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+from bohgainstepsizer import design, montecarlo, pelgrom, predict, size, tables
 
 INSIDE = size.Figures(1000.0, 150, step_error=(0.1, "tt, step 0"), yield_share=(0.999, "tt_low_hot"),
                       headroom=(200.0, "ss_low_hot, xbias/xmbp_0 at setting 0"), bandwidth=(300.0, "ss_low_hot, setting 0"),
@@ -41,16 +40,22 @@ l = 1.0
 
 @pytest.fixture(scope="session")
 def inputs(root, cases, tmp_path_factory):
-    """Main tables, limits file and Pelgrom fit: the built tables when they are all there, else built here."""
+    """Main tables, limits file, Pelgrom fit and design tables: the built tables when they are all there and
+    hold the search space, else built here."""
     limits = root / predict.LIMITS
     loaded = predict.load_limits(limits)
     pairs = sorted({(corner.process, int(corner.temp)) for corner in loaded.corners})
-    built = root / predict.TABLES
-    if all(tables.table_path(built, device, process, temp).is_file() for device in tables.DEVICES for process, temp in pairs):
-        return built, limits, cases / "pelgrom_test.json"
-    folder = tmp_path_factory.mktemp("tables")
-    tables.build(folder, parallel=2)
-    return folder, limits, cases / "pelgrom_test.json"
+    main = root / predict.TABLES
+    if not all(tables.table_path(main, device, process, temp).is_file() for device in tables.DEVICES for process, temp in pairs):
+        main = tmp_path_factory.mktemp("tables")
+        tables.build(main, parallel=2)
+    extra = root / predict.DESIGN_TABLES
+    try:
+        size.check_inputs(main, extra, limits, cases / "pelgrom_test.json")
+    except size.SizeError:
+        extra = tmp_path_factory.mktemp("design_tables")
+        size.build_tables((), extra, parallel=2)
+    return main, limits, cases / "pelgrom_test.json", extra
 
 
 def moved(constraint, value):
@@ -64,7 +69,7 @@ def moved(constraint, value):
     ("headroom", 80 - EPSILON, 80), ("headroom", 80 - EPSILON, 80 + EPSILON),
     ("bandwidth", 200 - EPSILON, 200), ("bandwidth", 200 - EPSILON, 200 + EPSILON),
     ("supply", 0.5 + EPSILON, 0.5), ("supply", 0.5 + EPSILON, 0.5 - EPSILON),
-    ("devices", 181, 180),
+    ("devices", 401, 400),
     ("iref", 200 - EPSILON, 200), ("iref", 200 - EPSILON, 200 + EPSILON),
 ])
 def test_a_case_just_past_each_limit_fails_and_just_inside_passes(name, past, inside):
@@ -82,7 +87,7 @@ def test_a_candidate_that_cannot_be_predicted_fails_every_constraint():
 
 
 def test_binding_constraints_are_those_near_their_limits():
-    near = dataclasses.replace(INSIDE, step_error=(0.145, "tt, step 0"), devices=179)
+    near = dataclasses.replace(INSIDE, step_error=(0.145, "tt, step 0"), devices=399)
     assert [constraint.name for constraint in size.binding(near)] == ["step", "devices"]
     assert size.binding(INSIDE) == []
 
@@ -106,12 +111,19 @@ def test_the_worst_corner_is_picked_in_either_order(root, reverse):
 
 
 def test_the_count_sets_hold_the_hand_sizing_and_only_near_steps():
-    assert size.START["counts"] in size.COUNT_SETS
-    for entry in size.COUNT_SETS:
-        nm, counts = entry.split(":")
-        assert int(nm) % 4 == 0
-        assert size.ideal_error(int(nm), [int(count) for count in counts.split()]) <= size.SCREEN_DB
+    assert (12, (3, 4, 5, 6, 8)) in size.COUNT_SETS
+    assert size.counts_of(size.START) == [3, 4, 5, 6, 8]
+    for nm, counts in size.COUNT_SETS:
+        assert nm % 4 == 0 and min(counts) >= 1
+        assert size.ideal_error(nm, counts) <= size.SCREEN_DB
     assert size.ideal_error(12, [3, 4, 5, 6, 8]) == pytest.approx(0.0618, abs=1e-4)
+    assert {nm for nm, _ in size.COUNT_SETS} == {12, 16, 20, 24}
+
+
+@pytest.mark.parametrize("point, reason", [({"nm": 4, "o0": -1}, "a branch count of 0"), ({"o0": 2, "o1": -2}, "past the screen")])
+def test_a_count_set_outside_the_screen_is_refused(point, reason):
+    refused = size.candidate({**size.START, **point})
+    assert isinstance(refused, design.DesignError) and reason in str(refused)
 
 
 @pytest.mark.parametrize("n5, mb_units", [(10, 8), (1, 3)])
@@ -140,28 +152,47 @@ def test_the_design_file_keeps_a_predicted_table_and_rejects_garbage(tmp_path):
 
 
 def test_a_missing_or_garbled_design_file_fails_naming_it(inputs, cases, tmp_path):
-    main, limits, fit = inputs
+    main, limits, fit, extra = inputs
     with pytest.raises(size.SizeError, match="none.toml: cannot read the design file"):
-        size.verify(tmp_path / "none.toml", tmp_path / "tables", main, limits, fit)
+        size.verify(tmp_path / "none.toml", main, limits, fit, extra)
     with pytest.raises(size.SizeError, match="garbled_design.toml: not a valid TOML design file"):
-        size.verify(cases / "garbled_design.toml", tmp_path / "tables", main, limits, fit)
+        size.verify(cases / "garbled_design.toml", main, limits, fit, extra)
+    with pytest.raises(size.SizeError, match="none.toml: cannot read the design file"):
+        size.check_optimum(tmp_path / "none.toml", 1, main, limits, fit, extra)
 
 
 def test_a_failed_run_overwrites_nothing(inputs, tmp_path):
-    main, limits, fit = inputs
+    main, limits, fit, extra = inputs
     output = tmp_path / "fine_vga.toml"
     output.write_text("old\n")
     with pytest.raises(size.SizeError, match="nfet_tt_27.npz: no table there"):
-        size.size(output, 2, 1, tmp_path / "work", tmp_path / "work/report.txt", tmp_path / "notables", limits, fit)
+        size.size(output, 2, 1, tmp_path / "work", tmp_path / "work/report.txt", tmp_path / "notables", limits, fit, extra)
+    with pytest.raises(size.SizeError, match="nfet_tt_27.npz: no design table there"):
+        size.size(output, 2, 1, tmp_path / "work", tmp_path / "work/report.txt", main, limits, fit, tmp_path / "notables")
     assert output.read_text() == "old\n"
     assert not (tmp_path / "work/report.txt").exists()
 
 
+def test_design_tables_without_the_search_space_fail(inputs, tmp_path):
+    main, _, fit, _ = inputs
+    limits = tmp_path / "tt.limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\nparams = {vocm = 0.9, rload = 50}\n\n'
+                      '[[spec]]\nname = "step"\nfigure = "gain.step_db"\nmin = 1.8\nmax = 2.2\n')
+    sizing = size.candidate(size.START)
+    own = tables.build(tmp_path / "own", ["tt"], [27], ("nfet",), tuple(predict.design_geometries([sizing])["nfet"]),
+                       parallel=1, axes=tables.SWITCH)
+    assert own
+    with pytest.raises(size.SizeError, match=r"own/nfet_tt_27.npz: \d+ geometries of the search space are missing, the first"):
+        size.check_inputs(main, tmp_path / "own", limits, fit)
+    with pytest.raises(size.SizeError, match=r"none/nfet_tt_27.npz: no design table there"):
+        size.check_inputs(main, tmp_path / "none", limits, fit)
+
+
 def test_two_short_studies_with_the_same_seed_agree(inputs):
-    main, limits, fit = inputs
+    main, limits, fit, extra = inputs
     pool = size.Pool(2)
     try:
-        studies = [size.run_study(size.Evaluator(pool, main, limits, fit), trials=5, startup=3) for _ in range(2)]
+        studies = [size.run_study(size.Evaluator(pool, main, limits, fit, extra), trials=5, startup=3) for _ in range(2)]
     finally:
         pool.close()
     first, second = ([(trial.params, trial.value, trial.constraints) for trial in study.trials] for study in studies)
@@ -171,16 +202,112 @@ def test_two_short_studies_with_the_same_seed_agree(inputs):
 
 
 def test_the_written_optimum_keeps_its_yield(inputs, tmp_path):
-    main, limits, fit = inputs
+    main, limits, fit, extra = inputs
     output, work = tmp_path / "fine_vga.toml", tmp_path / "work"
-    study, trial, own, text = size.size(output, 3, 2, work, None, main, limits, fit)
-    figures = size.verify(output, tmp_path / "tables", main, limits, fit)
+    study, trial, whole, text = size.size(output, 3, 2, work, None, main, limits, fit, extra, moves=0)
+    figures = size.verify(output, main, limits, fit, extra)
     assert figures.yield_share[0] >= 0.99
     assert size.feasible(figures)
     kept = tomllib.loads(output.read_text())["predicted"]
     assert kept["mismatch"]["value"] == pytest.approx(figures.yield_share[0], abs=1e-4)
     assert kept["step_error"]["value"] == pytest.approx(figures.step_error[0], abs=1e-4)
     assert "ngspice runs: 0 in the study" in text and (work / "report.txt").read_text() == text
+
+
+def test_a_point_of_the_space_reads_back():
+    sizing = size.candidate(size.START)
+    assert size.params_of(sizing) == size.START
+    assert size.params_of(size.candidate({**size.START, "nm": 16, "o3": 1})) == {**size.START, "nm": 16, "o3": 1}
+    assert size.params_of(dataclasses.replace(sizing, switch_unit_w=0.67)) is None
+    assert size.params_of(dataclasses.replace(sizing, bias_w=3.0)) is None
+    assert size.params_of(dataclasses.replace(sizing, branches=(1, 4, 5, 6, 8, 10))) is None
+
+
+@pytest.mark.parametrize("name, value, moves", [("mb_units", 2, 1), ("mb_units", 16, 1), ("mb_units", 8, 2), ("unit_l", 2.0, 1),
+                                                ("switch_unit_w_nm", 140, 1), ("o0", 0, 0), ("o4", -1, 1)])
+def test_neighbours_are_one_or_two_grid_steps_away(name, value, moves):
+    start = {**size.START, name: value}
+    assert size.params_of(size.candidate(start)) == start
+    values = size.grid()
+    found = size.neighbours(start)
+    singles = [changes for _, changes in found if len(changes) == 1 and changes[0][0] == name]
+    assert len(singles) == moves
+    for point, changes in found:
+        assert 1 <= len(changes) <= 2 and size.screened(point["nm"], size.counts_of(point)) is None
+        assert {key for key in point if point[key] != start[key]} == {variable for variable, _ in changes}
+        for variable, moved in changes:
+            assert abs(values[variable].index(moved) - values[variable].index(start[variable])) == 1
+    assert len({tuple(point.values()) for point, _ in found}) == len(found)
+    assert tuple(start.values()) not in {tuple(point.values()) for point, _ in found}
+
+
+def test_the_space_geometries_hold_every_switch_of_a_candidate():
+    geometries = set(size.space_geometries()["nfet"]) | set(tables.GEOMETRIES)
+    checked = 0
+    for nm, counts in size.COUNT_SETS[::17]:
+        offsets = {name: count - size.base_branch(nm, k) for k, (name, count) in enumerate(zip(size.ASSERTED, counts))}
+        for unit in (140, 420, 1000):
+            for n5 in size.LAST_BRANCH:
+                sizing = size.candidate({**size.START, "nm": nm, **offsets, "switch_unit_w_nm": unit, "n5": n5})
+                if isinstance(sizing, design.DesignError):
+                    continue
+                checked += 1
+                for _, count in sizing.groups():
+                    assert (predict.switch_width(count, sizing.switch_unit_w), size.SWITCH_L) in geometries
+    assert checked > 20
+
+
+class Rule:
+    """A stand-in evaluator: a point meets every constraint when it is the hand sizing with at least 14 MB
+    units, each of which adds area from 13 units on."""
+
+    pool = types.SimpleNamespace(executor=concurrent.futures.ThreadPoolExecutor(2), parallel=1)
+
+    def fails_at(self, sizings, names):
+        return [False] * len(sizings)
+
+    def many(self, sizings):
+        hand = size.candidate(size.START)
+        return [dataclasses.replace(INSIDE, area=size.drawn(sizing)[0],
+                                    iref_pin=(300.0 if dataclasses.replace(sizing, mb_units=8) == hand and sizing.mb_units >= 14
+                                              else 100.0, "tt")) for sizing in sizings]
+
+
+def test_the_descent_stops_at_the_smallest_feasible_neighbour():
+    start = {**size.START, "mb_units": 16}
+    figures = Rule().many([size.candidate(start)])[0]
+    path = size.descend(Rule(), start, figures)
+    assert [params["mb_units"] for params, _ in path] == [16, 14]
+    assert all(later.area < earlier.area for (_, earlier), (_, later) in zip(path, path[1:]))
+    assert [params["mb_units"] for params, _ in size.descend(Rule(), start, figures, moves=0)] == [16]
+
+
+@pytest.fixture(scope="session")
+def kit_fit(root, tmp_path_factory):
+    """The Pelgrom fit of the kit that make pelgrom writes, or one made here with its fixed seeds."""
+    built = root / predict.PELGROM
+    if built.is_file():
+        return built
+    path = tmp_path_factory.mktemp("pelgrom") / "pelgrom.json"
+    pelgrom.build(path, parallel=2)
+    return path
+
+
+def test_the_earlier_optimum_fails_the_neighbour_check(inputs, cases, kit_fit):
+    main, limits, _, extra = inputs
+    fit = kit_fit
+    problems, lines = size.check_optimum(cases / "earlier_optimum.toml", 2, main, limits, fit, extra)
+    assert any("bias_w 2.0, bias_l 0.5" in problem and "meets every constraint" in problem for problem in problems)
+
+
+def test_the_optimum_is_no_larger_than_a_design_that_meets_every_constraint(root, inputs, cases, kit_fit):
+    main, limits, _, extra = inputs
+    fit = kit_fit
+    optimum = size.verify(root / "designs/fine_vga.toml", main, limits, fit, extra)
+    for path in (cases / "earlier_optimum.toml", cases / "outside_the_draws.toml", cases / "first_descent.toml"):
+        figures = size.verify(path, main, limits, fit, extra)
+        if size.feasible(figures):
+            assert optimum.area <= figures.area + size.AREA_SLACK, path.name
 
 
 def test_the_mismatch_factor_adds_one_line_only_when_set(root):
@@ -193,3 +320,23 @@ def test_the_mismatch_factor_adds_one_line_only_when_set(root):
     models = scaled.index("tt_mm\n") + len("tt_mm\n")
     assert scaled[models:].startswith(".param mismatch_factor=1.5\n")
     assert scaled.replace(".param mismatch_factor=1.5\n", "") == plain
+
+
+def test_wide_neighbours_hold_the_narrow_ones_and_every_value_of_one_variable():
+    narrow = {tuple(point.values()) for point, _ in size.neighbours(size.START)}
+    wide = size.neighbours(size.START, wide=True)
+    assert narrow <= {tuple(point.values()) for point, _ in wide}
+    switches = {point["switch_unit_w_nm"] for point, changes in wide if len(changes) == 1 and changes[0][0] == "switch_unit_w_nm"}
+    assert switches == set(size.grid()["switch_unit_w_nm"]) - {size.START["switch_unit_w_nm"]}
+    for point, changes in wide:
+        assert {key for key in point if point[key] != size.START[key]} == {variable for variable, _ in changes}
+
+
+@pytest.mark.parametrize("name, step, share, bandwidth, margin, breaks", [
+    ("ss_low_hot", -0.1499, 0.995, 200.1, 80.1, False), ("ss_low_hot", -0.1501, 0.995, 250.0, 300.0, True),
+    ("ss_low_hot", 0.0, 0.995, 250.0, 79.9, True), ("tt_low_cold", 0.0, 0.9899, 250.0, 300.0, True),
+    ("tt", 0.0, None, 199.9, 300.0, True), ("tt", 0.0, None, 250.0, 10.0, False)])
+def test_one_corner_breaks_a_constraint_only_past_a_limit(name, step, share, bandwidth, margin, breaks):
+    found = dataclasses.replace(corner_figures(name, step, share, bandwidth, 0.2, margin), iref_pin=(300.0, name))
+    assert size.breaks(found) == breaks
+    assert size.breaks(dataclasses.replace(found, iref_pin=(199.9, name)))

@@ -6,10 +6,8 @@ import pytest
 
 from bohgainstepsizer import cli, lookup, spice, tables
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
 PROCESS, TEMPERATURE = "ss", -40
-POINTS = {"nfet": (1.0, 0.15, 1.01, 0.6, 0.2), "pfet": (2.0, 0.15, 1.41, 0.9, 0.2)}
+POINTS = {"nfet": (1.0, 0.15, 1.01, 0.6, 0.2), "pfet": (2.0, 0.15, 1.41, 0.9, 0.2), "nfet_body": (1.0, 0.5, 1.11, 0.6, 0.4)}
 
 
 @pytest.fixture(scope="module")
@@ -35,10 +33,11 @@ def second(tmp_path_factory):
     """An operating point and an AC run of the device of each point: gm, gds and vdsat as ngspice
     reports them, id at the drain terminal and cgg from the imaginary part of the gate current."""
     found = {}
-    for device, (w, l, vgs, vds, vsb) in POINTS.items():
+    for point, (w, l, vgs, vds, vsb) in POINTS.items():
+        device = point.split("_")[0]
         sign = 1 if device == "nfet" else -1
         probe = f"@m.x1.m{tables.DEVICES[device]}"
-        found[device] = direct(tmp_path_factory.mktemp(device), device, "\n".join([
+        found[point] = direct(tmp_path_factory.mktemp(point), device, "\n".join([
             f"vg g 0 {sign * vgs} ac 1", f"vd d 0 {sign * vds}", f"vb b 0 {-sign * vsb}",
             f"x1 d g 0 b {tables.DEVICES[device]} w={w} l={l}", ".control", "op", f"let id = {-sign} * i(vd)",
             f"let gm = {probe}[gm]", f"let gds = {probe}[gds]", f"let vdsat = {probe}[vdsat]", "print id gm gds vdsat",
@@ -52,16 +51,16 @@ def test_a_table_holds_the_axes_and_every_quantity(folder):
     assert nfet.geometries == list(tables.GEOMETRIES) and len(nfet.geometries) == 12
     assert nfet.axes["vgs"].size == 100 and nfet.axes["vgs"][-1] == pytest.approx(1.98)
     assert nfet.axes["vds"].tolist() == [0, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.3, 0.6, 0.9, 1.2, 1.8]
-    assert nfet.axes["vsb"].tolist() == [0, 0.2]
-    assert all(nfet.data[name].shape == (12, 2, 12, 100) for name in tables.QUANTITIES)
+    assert nfet.axes["vsb"].tolist() == pytest.approx([0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8])
+    assert all(nfet.data[name].shape == (12, 9, 12, 100) for name in tables.QUANTITIES)
     run = folder / "runs" / "pfet_ss_-40"
     assert "num_threads=1" in (run / ".spiceinit").read_text() and "ngspice" in (run / "run.cmd").read_text()
 
 
-@pytest.mark.parametrize("device", ["nfet", "pfet"])
-def test_the_table_matches_a_direct_operating_point(folder, second, device):
+@pytest.mark.parametrize("point", ["nfet", "pfet", "nfet_body"])
+def test_the_table_matches_a_direct_operating_point(folder, second, point):
     for quantity in ("id", "gm", "gds", "vdsat"):
-        assert table(folder, device)(quantity, *POINTS[device]) == pytest.approx(second[device][quantity], rel=0.01), quantity
+        assert table(folder, point.split("_")[0])(quantity, *POINTS[point]) == pytest.approx(second[point][quantity], rel=0.01), quantity
 
 
 @pytest.mark.parametrize("device", ["nfet", "pfet"])
@@ -91,7 +90,7 @@ def test_derived_quantities(folder):
 @pytest.mark.parametrize("query, message", [
     ({"vds": -1e-3}, r"vds = -0\.001 V is below the table's grid"),
     ({"vgs": 2.5}, r"vgs = 2\.5 V is above the table's grid"),
-    ({"vsb": 0.3}, r"vsb = 0\.3 V is above the table's grid"),
+    ({"vsb": 0.81}, r"vsb = 0\.81 V is above the table's grid"),
     ({"w": 0.42}, r"w = 0\.42 um, l = 0\.15 um is not a geometry of the table"),
 ])
 def test_a_query_off_the_grid_raises(folder, query, message):
@@ -156,3 +155,16 @@ def test_a_truncated_raw_file_names_the_file(folder, tmp_path):
     cut.write_bytes(raw[: len(raw) // 2])
     with pytest.raises(tables.TableError, match=rf"{cut}: not a readable raw file"):
         tables.read(cut, "nfet")
+
+
+def test_a_switch_table_holds_its_own_axes_and_the_leakage(tmp_path):
+    [path] = tables.build(tmp_path, [PROCESS], [TEMPERATURE], ("nfet",), ((3.4, 0.15),), parallel=1, axes=tables.SWITCH)
+    switch = lookup.load(path)
+    assert switch.axes["vgs"][:3].tolist() == pytest.approx([0.0, 1.58, 1.6]) and switch.axes["vgs"][-1] == pytest.approx(2.0)
+    assert switch.axes["vds"][-1] == pytest.approx(0.9) and switch.axes["vsb"].tolist() == [0.0, 0.1]
+    found = direct(tmp_path / "direct", "nfet", "vg g 0 1.62\nvd d 0 0.005\nvo o 0 0.6\nvz z 0 0\n"
+                   "x1 d g 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=0.15\nx2 o z 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=0.15\n"
+                   ".control\nop\nlet on = -i(vd)\nlet off = -i(vo)\nprint on off\n.endc")
+    assert switch("id", 3.4, 0.15, 1.62, 0.005) == pytest.approx(found["on"], rel=0.01)
+    assert switch("id", 3.4, 0.15, 0.0, 0.6) == pytest.approx(found["off"], rel=0.01)
+    assert 0 < found["off"] < 1e-9

@@ -13,25 +13,27 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 | `make signoff` | builds the Python environment, the device tables and the mismatch fit, renders the netlist, draws the layout and runs the sign-off of the fine VGA |
 | `make test` | builds the Python environment and runs the tests |
 
-`.ci/run` installs what it needs, runs `make test`, builds every netlist and layout from source, runs `signoff run signoff/fine_vga.toml` whole, prints `signoff/pending`, and ends with the ngspice run count and its wall time.
+`.ci/run` installs what it needs, builds the tables and the mismatch fit, runs `make test`, the worst-step, prediction and optimum checks, builds every netlist and layout from source, runs `signoff run signoff/fine_vga.toml` whole, prints `signoff/pending`, and ends with the ngspice run count and its wall time.
 
 | Target | Writes |
 |---|---|
 | `make tables` | `build/tables/{nfet,pfet}_{process}_{temp}.npz`, the sizer's device tables (`doc/tables.rst`) |
 | `make pelgrom` | `build/pelgrom.json` and `build/pelgrom.txt`, the Pelgrom fit (`doc/pelgrom.rst`) |
-| `make design-tables` | tables of the design's own switch and bias geometries, under `build/tables/design/` |
+| `make design-tables` | tables of every switch and bias geometry of the sizer's search space and of the design, under `build/tables/design/` |
 | `make predict` | the sizer's prediction of every row for `designs/fine_vga.toml` (`doc/predict.rst`) |
 | `make check-worst-step` | the predicted step deviations against a direct sweep of the schematic at 21 corners |
-| `make mc500 CORNER=name` | 500 single-block Monte Carlo samples on the extracted netlist, with step histograms, under `build/mc500/` |
+| `make mc500 CORNER=name` | 500 single-block Monte Carlo samples on the extracted netlist, with step histograms, under `build/mc500/`; `SEED=n` sets the first seed (1001) |
 | `make size` | the sizer's optimum, written to `designs/fine_vga.toml` with its predicted figures (`doc/size.rst`) |
-| `make prediction-mc` | 60 Monte Carlo samples each of the design and its half- and double-area copies, in `tests/cases/prediction_mc.csv` |
-| `make check-prediction` | the predicted step sigmas and the Pelgrom law against that record and the fit |
+| `make check-optimum` | every neighbour of the design predicted; fails where a smaller one meets every constraint |
+| `make prediction-mc` | 200 Monte Carlo samples each of the design and its half- and double-area copies, in `tests/cases/prediction_mc.csv` |
+| `make check-prediction` | the predicted step and gain sigmas and the Pelgrom law against that record and the fit |
 | `make netlist` | `build/netlist/fine_vga.spice`, equal to the committed `netlist/fine_vga.spice` |
 | `make layout` | `build/gds/fine_vga.gds` and a GDS of each of its three cells |
 | `make check-layout` | the guard ring and dummy report of every GDS under `build/gds/` |
 | `make signoff` | `build/signoff/fine_vga/report.json` |
 | `make check-extracted` | the unit and device count report of each extracted cell, after `make signoff` |
 | `make op-points` | the operating points of the hand sizing, under `build/op_points/` |
+| `make plots` | the figures of `doc/figures/` from the last sign-off run's `values.csv`; `STAMP="..."` names the run in them |
 | `make test` | the test report |
 
 `bohgainstepsizer layout designs/fine_vga.toml --bbox` prints the bounding box of each cell and writes no GDS.
@@ -40,8 +42,8 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 
 The project needs the sign-off command `signoff`, with ngspice 45, Magic, netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. Only a sign-off whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending` with its reason, and the block is not signed off.
 
-The Python package needs numpy, scipy, optuna, jinja2, gdstk, pytest, spicelib and klayout (for the layout check), all installed from PyPI by `make`.
+The Python package needs numpy, scipy, optuna, jinja2, gdstk, pytest, spicelib, klayout (for the layout check) and matplotlib (for the figures), all installed from PyPI by `make`. The tests stop before the first case, with a message naming what is missing, when ngspice, `signoff`, Magic or netgen is not on PATH, the KLayout module can't be imported or the kit is not under `$PDK_ROOT`.
 
 ## Status
 
-The fine VGA carries the sizer's optimum in `designs/fine_vga.toml`: 1436.4 um2 against the hand sizing's 1999.2 um2. It is laid out and meets every row of its limits file after extraction, at every corner that the file names (`doc/fine_vga.rst`, from the sign-off run of the sized design on 2026-12-21). Sign-off ends in SIGNOFF OPEN, because one planted fault (`controls_shorted`) can't reach its row in the tool and stands on `signoff/pending` with a reason that starts with 'tool:'. The later blocks (the coarse Gm stage, the TIA, the filter and I/Q matching) are not built yet, so their rows stand there too, and no release is cut.
+The fine VGA carries the sizer's optimum in `designs/fine_vga.toml`: 1348.5 um2 against the hand sizing's 1999.2 um2, the least area that `make check-optimum` finds among its neighbours. It is laid out and meets every row of its limits file after extraction, at every corner that the file names, but the stretch row `gain_sigma`: its setting-0 gain spreads by up to 0.136 dB over 40 samples, against its 0.05 dB share of the I/Q budget (`doc/fine_vga.rst`, from the sign-off run of the sized design on 2026-12-22). The gain-code decoder and setting 6 are not built yet. Sign-off ends in SIGNOFF OPEN, because one planted fault (`controls_shorted`) can't reach its row in the tool and stands on `signoff/pending` with a reason that starts with 'tool:'. The later blocks (the coarse Gm stage, the TIA, the filter and I/Q matching) are not built yet, so their rows stand there too, and no release is cut.
