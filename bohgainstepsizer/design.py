@@ -4,7 +4,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 BRANCHES = 6
-SETTINGS = 6
+SETTINGS = 7
+CODE_BITS = 3
+# the decoder's twelve gates: a NOR3, a NOR2, an AOI21, an OAI21 and a NAND2 with an inverter each, and one more inverter
+DECODER_DEVICES = 6 + 4 + 6 + 6 + 4 + 7 * 2
 MIN_NFET_W = 0.42
 MIN_PFET_W = 0.42
 MIN_L = 0.15
@@ -20,6 +23,11 @@ IGNORED = ("predicted",)
 
 class DesignError(Exception):
     pass
+
+
+def code(setting):
+    """The levels of g0, g1 and g2 (0 or 1) that select a setting: the setting in binary."""
+    return tuple((setting >> bit) & 1 for bit in range(CODE_BITS))
 
 
 @dataclass(frozen=True)
@@ -56,7 +64,7 @@ class Design:
         units = 2 * (2 * self.nm + sum(self.branches))
         switches = 2 * (2 + BRANCHES)
         bias = 1 + 2 * self.mb_units
-        return units + switches + bias
+        return units + switches + bias + DECODER_DEVICES
 
 
 def _number(table, key, where, integer=False):

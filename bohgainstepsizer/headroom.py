@@ -4,11 +4,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import design as design_module
 from . import netlist, signals
 
 SCHEMATIC = Path("netlist/fine_vga.spice")
 DRIVE = Path("benches/gain.sp")
-SETTINGS = 6
+SETTINGS = design_module.SETTINGS
 MARGIN = re.compile(r"^margin (\d) (\S+) (\S+)\s*$")
 
 
@@ -47,15 +48,21 @@ def deck(header, cells, drive, devices):
     lines = [f"* headroom of the fine-gain VGA", f".include {header}", f".include {cells}", drive, ".control", "op",
              "let level = v(vdd)", 'set high = "$&level"']
     for setting in range(SETTINGS):
-        if setting:
-            lines.append(f"alter vc{setting - 1} dc = $high")
+        lines += code_lines(setting)
         lines.append("op")
         for name, device in devices:
-            if signals.excluded(name.split("/")[-1], setting) is None:
+            if signals.excluded(name, setting) is None:
                 lines.append(f"let margin = abs({probe(device, 'vds')}) - {probe(device, 'vdsat')}")
                 lines.append(f'echo "margin {setting} {name} $&margin"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def code_lines(setting):
+    """The control lines that set the code sources vg0 to vg2 of a bench for a setting, after
+    'set high' holds the supply's level."""
+    bits = design_module.code(setting)
+    return [f"alter vg{bit} dc = {'$high' if level else 0}" for bit, level in enumerate(bits)]
 
 
 def drive_lines(path):
@@ -94,7 +101,7 @@ def run(header, cells, folder, schematic=SCHEMATIC, drive=DRIVE):
         built = netlist.flatten(Path(cells).read_text(), "fine_vga", str(cells))
     except netlist.NetlistError as error:
         raise HeadroomError(str(error)) from None
-    signal = [device for device in wanted if any(signals.excluded(device[0][-1], setting) is None for setting in range(SETTINGS))]
+    signal = [device for device in wanted if any(signals.excluded("/".join(device[0]), setting) is None for setting in range(SETTINGS))]
     matched = match(signal, built)
     devices = [("/".join(device[0]), matched["/".join(device[0])]) for device in signal]
     text = deck(Path(header).resolve(), Path(cells).resolve(), drive_lines(Path(drive)), devices)
@@ -107,7 +114,7 @@ def run(header, cells, folder, schematic=SCHEMATIC, drive=DRIVE):
     if done.returncode or errors:
         raise HeadroomError(f"ngspice failed on {folder / 'headroom.sp'}: {(errors or ['exit code %d' % done.returncode])[0].strip()}")
     expected = [(setting, name) for setting in range(SETTINGS) for name, _ in devices
-                if signals.excluded(name.split("/")[-1], setting) is None]
+                if signals.excluded(name, setting) is None]
     found = margins(log, expected)
     rows = [(setting, name, matched[name][0], found[(setting, name)]) for setting, name in expected]
     (folder / "headroom.csv").write_text("setting,schematic,extracted,margin_mv\n" +

@@ -3,10 +3,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .layout import sky130
+from .layout import bias, block, branches, mirror, sky130
 
 ROW_TOLERANCE = 0.05
 SIZE_TOLERANCE = 1e-3
+
+# Only the cells named here are judged on rows of matched units, so that a gate or the decoder, which holds
+# none, is judged on its rings alone, while a unit cell that has lost its rows still fails.
+MATCHED = (block.NAME, mirror.NAME, branches.NAME, bias.NAME)
 
 
 class LayoutCheckError(Exception):
@@ -83,7 +87,7 @@ def transistors(layout, top, shapes):
 
 def check(path, design, cell=None):
     """The problems of a layout: NMOS outside a closed P+ ring, PMOS outside a closed N-well ring,
-    and rows of matched units with no shorted dummy at an end."""
+    and, in a cell of matched units, rows with no shorted dummy at an end."""
     layout, top = read(path, cell)
 
     def region(number):
@@ -104,6 +108,8 @@ def check(path, design, cell=None):
     if not outside.is_empty():
         box = outside.bbox()
         problems.append(f"{outside.count()} PMOS diffusions lie in no closed N-well ring, the first near ({box.left * layout.dbu:.2f}, {box.bottom * layout.dbu:.2f}) um")
+    if top.name not in MATCHED:
+        return problems, []
 
     units = {"nmos": (design.unit_w, design.unit_l), "pmos": (design.bias_w, design.bias_l)}
     rows = defaultdict(list)

@@ -16,7 +16,7 @@ BENCH = Path("benches/mc.sp")
 EXTRACTED = Path("build/signoff/fine_vga/netlists/fine_vga.spice")
 FIRST_SEED = 1001
 BAND = 0.3
-STEPS = 5
+STEPS = 6
 
 
 class MonteCarloError(Exception):

@@ -5,10 +5,11 @@ import jinja2
 
 from . import design as design_module
 from . import files
+from .layout import gates
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-PORTS = "inp inn outp outn c0 c1 c2 c3 c4 c5 iref vdd vss".split()
+PORTS = "inp inn outp outn g0 g1 g2 iref vdd vss".split()
 HALVES = ("p", "n")
 
 
@@ -19,7 +20,7 @@ def render(design, source):
         keep_trailing_newline=True,
     )
     template = environment.get_template("fine_vga.spice.j2")
-    return template.render(d=design, source=source, halves=HALVES, nfet=NFET, pfet=PFET)
+    return template.render(d=design, source=source, halves=HALVES, nfet=NFET, pfet=PFET, gates=gates.spice_all())
 
 
 def write(design_path, output):

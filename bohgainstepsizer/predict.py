@@ -488,9 +488,8 @@ def margins(settings, devices):
     found = {}
     for setting in settings:
         for path in devices:
-            instance = path.split("/")[-1]
-            if signals.excluded(instance, setting.setting) is None:
-                found[(setting.setting, path)] = setting.groups[signals.group(instance)].margin * 1e3
+            if signals.excluded(path, setting.setting) is None:
+                found[(setting.setting, path)] = setting.groups[signals.group(path)].margin * 1e3
     return found
 
 

@@ -10,6 +10,7 @@ import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 import optuna
 
 from . import design as design_module
@@ -28,9 +29,8 @@ UNIT_L = (0.15, 0.5, 1.0, 2.0)
 NM = (4, 24, 4)
 OFFSETS = (-2, 2)
 SCREEN_DB = 0.25
-LAST_BRANCH = (1, 12)
 SWITCH_NM = (140, 1000, 20)
-MB_UNITS = (2, 16)
+MB_UNITS = (2, 32)
 BIAS_W = (0.5, 1.0, 2.0, 4.0, 6.0, 8.0)
 BIAS_L = (0.15, 0.5, 1.0, 2.0)
 SWITCH_L = 0.15
@@ -47,11 +47,17 @@ STARTS = 12
 # step moves only one grid step at a time
 CLASSES = ("unit_w", "unit_l", "bias_w", "bias_l")
 
-ASSERTED = tuple(f"o{k}" for k in range(5))
+OFFSET_NAMES = tuple(f"o{k}" for k in range(design_module.BRANCHES))
+# the block's share of the I/Q gain budget
+SHARE_DB = 0.05
 
 # the hand sizing of doc/fine_vga.rst, the study's first trial
-START = {"unit_w": 1.0, "unit_l": 1.0, "nm": 12, **{name: 0 for name in ASSERTED}, "n5": 10, "switch_unit_w_nm": 1000,
+START = {"unit_w": 1.0, "unit_l": 1.0, "nm": 12, **{name: 0 for name in OFFSET_NAMES}, "switch_unit_w_nm": 1000,
          "mb_units": 8, "bias_w": 4.0, "bias_l": 1.0}
+# The gain sigma falls with the units' L and with M2's current, a quarter of MB's at setting 6, so the
+# second trial takes long units and the most current that the supply row allows.
+SHARE_START = {**START, "unit_w": 2.0, "unit_l": 1.0, "nm": 24, "mb_units": 29, "switch_unit_w_nm": 600}
+ENQUEUED = (START, SHARE_START)
 
 
 class SizeError(Exception):
@@ -80,7 +86,8 @@ CONSTRAINTS = (
     Constraint("yield", "yield_share", 0.99, False, "", 0.005, 5),
     Constraint("headroom", "headroom", 80.0, False, "mV", 5.0, 1),
     Constraint("bandwidth", "bandwidth", 200.0, False, "MHz", 10.0, 1),
-    Constraint("supply", "supply", 0.5, True, "mA", 0.025, 4),
+    Constraint("supply", "supply", 0.59, True, "mA", 0.005, 4),
+    Constraint("gain_sigma", "gain_sigma", SHARE_DB, True, "dB", 0.002, 4),
     Constraint("devices", "devices", DEVICES, True, "", 2, 0),
     Constraint("iref", "iref_pin", IREF_COMPLIANCE, False, "mV", 10.0, 1),
 )
@@ -97,6 +104,7 @@ class Figures:
     bandwidth: tuple = None
     supply: tuple = None
     iref_pin: tuple = None
+    gain_sigma: tuple = None
     failure: str = ""
 
     def value(self, constraint):
@@ -147,16 +155,15 @@ def ideal_error(nm, counts):
 
 
 def fewest_devices(nm, counts):
-    """The block's devices with these counts and the fewest of everything else: one unit in branch 5,
-    the fewest MB units, and the layout's dummies."""
-    sizing = design_module.Design("fine_vga", 1.0, 1.0, nm, (*counts, LAST_BRANCH[0]), 1.0, SWITCH_L, IREF_UA,
-                                  MB_UNITS[0], 1.0, 1.0)
+    """The block's devices with these counts and the fewest of everything else: the fewest MB units and
+    the layout's dummies."""
+    sizing = design_module.Design("fine_vga", 1.0, 1.0, nm, tuple(counts), 1.0, SWITCH_L, IREF_UA, MB_UNITS[0], 1.0, 1.0)
     return sizing.device_count() + DUMMIES
 
 
 def counts_of(params):
-    """The asserted branch counts n0 to n4 of a point: each its base count plus its offset."""
-    return [base_branch(params["nm"], k) + params[name] for k, name in enumerate(ASSERTED)]
+    """The branch counts n0 to n5 of a point: each its base count plus its offset."""
+    return [base_branch(params["nm"], k) + params[name] for k, name in enumerate(OFFSET_NAMES)]
 
 
 def screened(nm, counts):
@@ -171,13 +178,13 @@ def screened(nm, counts):
 
 
 def count_sets():
-    """(nm, (n0 to n4)) of every count set of the search space: every nm of NM and every count within
+    """(nm, (n0 to n5)) of every count set of the search space: every nm of NM and every count within
     OFFSETS of base_branch, kept where the ideal steps lie within SCREEN_DB of 2 dB and the fewest
     devices stay within the limit."""
     found = []
     for nm in range(NM[0], NM[1] + 1, NM[2]):
-        for offsets in itertools.product(range(OFFSETS[0], OFFSETS[1] + 1), repeat=len(ASSERTED)):
-            counts = counts_of({"nm": nm, **dict(zip(ASSERTED, offsets))})
+        for offsets in itertools.product(range(OFFSETS[0], OFFSETS[1] + 1), repeat=len(OFFSET_NAMES)):
+            counts = counts_of({"nm": nm, **dict(zip(OFFSET_NAMES, offsets))})
             if screened(nm, counts) is None:
                 found.append((nm, tuple(counts)))
     return tuple(found)
@@ -188,7 +195,7 @@ COUNT_SETS = count_sets()
 
 def design_data(params):
     """The design file's tables of a point of the search space."""
-    counts = counts_of(params) + [params["n5"]]
+    counts = counts_of(params)
     return {"name": "fine_vga",
             "unit": {"w": float(params["unit_w"]), "l": float(params["unit_l"])},
             "counts": {"nm": int(params["nm"]), **{f"n{k}": count for k, count in enumerate(counts)}},
@@ -200,7 +207,7 @@ def grid():
     """The values of every variable of the search space, in order."""
     offsets = tuple(range(OFFSETS[0], OFFSETS[1] + 1))
     return {"unit_w": UNIT_W, "unit_l": UNIT_L, "nm": tuple(range(NM[0], NM[1] + 1, NM[2])),
-            **{name: offsets for name in ASSERTED}, "n5": tuple(range(LAST_BRANCH[0], LAST_BRANCH[1] + 1)),
+            **{name: offsets for name in OFFSET_NAMES},
             "switch_unit_w_nm": tuple(range(SWITCH_NM[0], SWITCH_NM[1] + 1, SWITCH_NM[2])),
             "mb_units": tuple(range(MB_UNITS[0], MB_UNITS[1] + 1)), "bias_w": BIAS_W, "bias_l": BIAS_L}
 
@@ -209,13 +216,13 @@ def params_of(sizing):
     """The point of the search space of a design, or None where the design lies outside it."""
     nm = sizing.nm
     params = {"unit_w": sizing.unit_w, "unit_l": sizing.unit_l, "nm": nm,
-              **{name: sizing.branches[k] - base_branch(nm, k) for k, name in enumerate(ASSERTED)},
-              "n5": sizing.branches[-1], "switch_unit_w_nm": round(sizing.switch_unit_w * 1000), "mb_units": sizing.mb_units,
+              **{name: sizing.branches[k] - base_branch(nm, k) for k, name in enumerate(OFFSET_NAMES)},
+              "switch_unit_w_nm": round(sizing.switch_unit_w * 1000), "mb_units": sizing.mb_units,
               "bias_w": sizing.bias_w, "bias_l": sizing.bias_l}
     values = grid()
     inside = (all(params[name] in values[name] for name in values) and sizing.switch_l == SWITCH_L and sizing.iref_ua == IREF_UA
               and abs(params["switch_unit_w_nm"] - sizing.switch_unit_w * 1000) < 1e-6
-              and screened(nm, list(sizing.branches[:-1])) is None)
+              and screened(nm, list(sizing.branches)) is None)
     return params if inside else None
 
 
@@ -223,9 +230,8 @@ def suggest(trial):
     trial.suggest_categorical("unit_w", UNIT_W)
     trial.suggest_categorical("unit_l", UNIT_L)
     trial.suggest_int("nm", *NM[:2], step=NM[2])
-    for name in ASSERTED:
+    for name in OFFSET_NAMES:
         trial.suggest_int(name, *OFFSETS)
-    trial.suggest_int("n5", *LAST_BRANCH)
     trial.suggest_int("switch_unit_w_nm", SWITCH_NM[0], SWITCH_NM[1], step=SWITCH_NM[2])
     trial.suggest_int("mb_units", *MB_UNITS)
     trial.suggest_categorical("bias_w", BIAS_W)
@@ -237,7 +243,6 @@ def space_geometries():
     """{device: [(w, l)]} of every switch width and bias geometry of the search space that the main grid lacks."""
     grid = set(tables.GEOMETRIES)
     counts = {count for nm, branches in COUNT_SETS for count in (nm, *branches)}
-    counts |= set(range(LAST_BRANCH[0], LAST_BRANCH[1] + 1))
     switches = {(predict.switch_width(count, unit / 1000), SWITCH_L) for count in counts
                 for unit in range(SWITCH_NM[0], SWITCH_NM[1] + 1, SWITCH_NM[2])}
     switches = {geometry for geometry in switches if geometry[0] >= design_module.MIN_NFET_W}
@@ -291,6 +296,7 @@ class CornerFigures:
     headroom: tuple
     yield_share: float
     iref_pin: tuple = None
+    gain_sigma: tuple = None
 
 
 def summary(result):
@@ -298,8 +304,12 @@ def summary(result):
     bandwidth = min((setting.bandwidth / 1e6, f"{result.corner.name}, setting {setting.setting}") for setting in settings)
     supply = max((setting.supply * 1e3, f"{result.corner.name}, setting {setting.setting}") for setting in settings)
     (setting, device), margin = min(result.margins.items(), key=lambda item: item[1])
+    sigma = None
+    if result.yield_share is not None:
+        sigmas = np.sqrt(np.diag(result.gain_covariance))
+        sigma = (float(sigmas.max()), f"{result.corner.name}, setting {int(sigmas.argmax())}")
     return CornerFigures(result.corner.name, list(result.steps), bandwidth, supply,
-                         (margin, f"{result.corner.name}, {device} at setting {setting}"), result.yield_share, pin_of(result))
+                         (margin, f"{result.corner.name}, {device} at setting {setting}"), result.yield_share, pin_of(result), sigma)
 
 
 def combine(area, devices, corners, limits):
@@ -317,7 +327,8 @@ def combine(area, devices, corners, limits):
                    headroom=headroom[0],
                    bandwidth=min((found.bandwidth for found in corners), key=lambda item: item[0]),
                    supply=max((found.supply for found in corners), key=lambda item: item[0]),
-                   iref_pin=min((found.iref_pin for found in corners), key=lambda item: item[0]))
+                   iref_pin=min((found.iref_pin for found in corners), key=lambda item: item[0]),
+                   gain_sigma=max((found.gain_sigma for found in corners if found.gain_sigma is not None), key=lambda item: item[0]))
 
 
 def breaks(found):
@@ -327,6 +338,7 @@ def breaks(found):
               "supply": found.supply[0], "iref": found.iref_pin[0]}
     if found.yield_share is not None:
         values["yield"] = found.yield_share
+        values["gain_sigma"] = found.gain_sigma[0]
     if found.name == HEADROOM_CORNER:
         values["headroom"] = found.headroom[0]
     return any(violation(constraint, values[constraint.name]) > 0 for constraint in CONSTRAINTS if constraint.name in values)
@@ -445,7 +457,11 @@ class Evaluator:
         jobs = [(sizing, name) for sizing in sizings for name in names]
         results = iter(self.pool.executor.map(_corner, [job[0] for job in jobs], [job[1] for job in jobs],
                                               [self.setup] * len(jobs)))
-        return [any(isinstance(result, str) or breaks(result) for result in (next(results) for _ in names)) for _ in sizings]
+        found = []
+        for _ in sizings:
+            corners = [next(results) for _ in names]
+            found.append(any(isinstance(result, str) or breaks(result) for result in corners))
+        return found
 
     def many(self, sizings):
         """Figures of several candidates, all their corners in the pool at once."""
@@ -484,15 +500,16 @@ def candidate(params):
         return error
 
 
-def run_study(evaluator, trials=TRIALS, seed=SEED, startup=STARTUP):
-    """The study: TPE with a fixed seed over a fixed count of trials, the hand sizing first."""
+def run_study(evaluator, trials=TRIALS, seed=SEED, startup=STARTUP, enqueued=ENQUEUED):
+    """The study: TPE with a fixed seed over a fixed count of trials, the enqueued points first."""
     if trials < 1:
         raise SizeError(f"a study of {trials} trials tries nothing")
     warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=startup, multivariate=True)
     study = optuna.create_study(direction="minimize", sampler=sampler)
-    study.enqueue_trial(START)
+    for point in enqueued:
+        study.enqueue_trial(point)
 
     def objective(trial):
         sizing = candidate(suggest(trial))
@@ -516,11 +533,25 @@ def ranking(trial):
     return round(trial.value, 2), trial.user_attrs["figures"].step_error[0], trial.number
 
 
+def least_sigma(study):
+    """The least gain sigma of the trials that meet every other constraint, with its trial, or None."""
+    found = []
+    for trial in study.trials:
+        figures = trial.user_attrs["figures"]
+        if not figures.failure and all(value <= 0 for constraint, value in zip(CONSTRAINTS, violations(figures))
+                                       if constraint.name != "gain_sigma"):
+            found.append((figures.gain_sigma[0], trial.number))
+    return min(found) if found else None
+
+
 def best(study):
     """The feasible trial of least area; equal areas by the least step error, then the earliest trial."""
     found = [trial for trial in study.trials if feasible(trial.user_attrs["figures"])]
     if not found:
-        raise SizeError(f"none of the {len(study.trials)} trials meets every constraint")
+        least = least_sigma(study)
+        reached = (f"; the least gain sigma of a trial that meets every other constraint is {least[0]:.4f} dB, at trial "
+                   f"{least[1]}" if least else "; no trial meets the other constraints either")
+        raise SizeError(f"none of the {len(study.trials)} trials meets every constraint{reached}")
     return min(found, key=ranking)
 
 
@@ -533,7 +564,7 @@ def starts(study, count=STARTS):
             seen.add(key)
             found.append(trial)
     if not found:
-        raise SizeError(f"none of the {len(study.trials)} trials meets every constraint")
+        best(study)
     return found[:count]
 
 
@@ -691,7 +722,7 @@ def report(study, distinct, paths, trial, path, sizing, whole, seconds):
 
 
 def size(output=OUTPUT, trials=TRIALS, parallel=PARALLEL, work=WORK, report_path=None, tables_folder=predict.TABLES,
-         limits=predict.LIMITS, fit=predict.PELGROM, design_folder=predict.DESIGN_TABLES, moves=MOVES):
+         limits=predict.LIMITS, fit=predict.PELGROM, design_folder=predict.DESIGN_TABLES, moves=MOVES, enqueued=ENQUEUED):
     """Run the study and write its feasible trial of least area; nothing is written unless one is feasible."""
     work = Path(work)
     report_path = Path(report_path) if report_path else work / "report.txt"
@@ -699,7 +730,7 @@ def size(output=OUTPUT, trials=TRIALS, parallel=PARALLEL, work=WORK, report_path
     pool = Pool(parallel)
     try:
         evaluator = Evaluator(pool, tables_folder, limits, fit, design_folder)
-        study = run_study(evaluator, trials)
+        study = run_study(evaluator, trials, enqueued=enqueued)
         write_through(work / "trials.csv", trials_text(study))
         studied = time.monotonic()
         paths = [(trial, descend(evaluator, dict(trial.params), trial.user_attrs["figures"], moves)) for trial in starts(study)]

@@ -47,15 +47,14 @@ def deck(corner, schematic, drive):
              f".include {Path(schematic).resolve()}", drive.strip("\n"), ".control", "op",
              "let level = v(vdd)", 'set high = "$&level"']
     for setting in range(SETTINGS):
-        if setting:
-            lines.append(f"alter vc{setting - 1} dc = $high")
+        lines += headroom.code_lines(setting)
         lines += ["op", "ac lin 1 1meg 1meg", "let gain = db(i(vln) - i(vlp))", 'echo "gain_db = $&gain"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def steps_of(log, where):
-    """The five steps from the six gains a run printed; anything else fails."""
+    """The steps from the gains of every setting that a run printed; anything else fails."""
     try:
         found = spice.values(log, where).get("gain_db", [])
     except spice.SpiceError as error:

@@ -126,7 +126,7 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - Every ratio of the prediction check lay above 1 (1.045 to 1.446). A regression of 300 ngspice samples of the earlier optimum at tt, 1.62 V and 27 C on each group's summed threshold draw gave the step sensitivities to branch k's units as 0.78 to 0.88 times the predicted ones, while the draws' spreads agreed with the Pelgrom law within 6%. The linearisation held each group's source node fixed: a threshold shift moves the node that the group's switch holds, which takes back part of every unit's VGS and moves D.
      - The gains are linearised about each setting's DC point with g and every group's source node free: each unit's gm, gds and gmbs follow their VGS, VDS and VSB by the tables' slopes, and each group's D follows its units and its switch. The sensitivities then lie within 7% of the regression, and the prediction gives the sigma of the gain of every setting beside the steps.
-     - ``test_gain_sensitivities_against_a_solved_shift`` (the model solved again with one group shifted), ``test_step_sensitivity_against_an_ngspice_gate_offset`` (two gain runs of the schematic), and ``make check-prediction`` in CI on 200 samples a sizing with seeds of each sizing's own (ratios 0.95 to 1.10, ``doc/predict.rst``).
+     - ``test_gain_sensitivities_against_a_solved_shift`` (the model solved again with one group shifted), ``test_step_sensitivity_against_an_ngspice_gate_offset`` (two gain runs of the schematic), and ``make check-prediction`` in CI on 200 samples a sizing with seeds of each sizing's own (ratios 0.83 to 1.14 with a mean of 0.98 on the sized block of seven settings, ``doc/predict.rst``).
    * - 20
      - Missing tools skipped the tests instead of failing them
      - serious
@@ -139,3 +139,27 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - The gain figure was hand-written SVG whose axis read -12, -9, -6, -4, -1 and 2, and the figures did not show the step deviations against the band.
      - ``bohgainstepsizer plots`` draws the gain, the step deviations with the band and the bandwidth with matplotlib from a sign-off run's ``values.csv``, and ``mc500`` draws its histograms with the band's edges. Each figure names the run that made it, and the same input gives the same file.
      - ``tests/test_plots.py`` (seven settings, a short or garbled run, deviations with the corners in either order, identical files) and the histogram case in ``tests/test_montecarlo.py``.
+   * - 22
+     - Sign-off can't extract a layout whose control ports are shorted
+     - serious
+     - The ``controls_shorted`` fault joined the ports ``c4`` and ``c5``, and sign-off stopped every run of the faulty copy with "fine_vga can't be extracted: the ports c4 and c5 are shorted", so ``spec:step`` got no value and the fault was not caught (finding 13).
+     - The block takes a 3-bit binary code on ``g0`` to ``g2`` and decodes it inside with the tool's own CMOS gates. ``c0`` to ``c5`` are inner nets with met1 labels in the top cell, and the fault is a met2 bar joining ``c4`` and ``c5`` between the decoder and the branch switches, where the two decoder outputs fight at setting 5. No bench probes ``c4`` or ``c5``, because only one of the two labels survives the fault's extraction.
+     - The ``controls_shorted`` fault in sign-off (``doc/fine_vga.rst``, Faults); ``tests/test_decoder.py`` (each code 0 to 7 gives its lines at DC, code 7 the gain of code 6) and ``test_shorted_controls_fail_the_step_row_on_the_schematic``.
+   * - 23
+     - Branch 5 had no setting
+     - moderate
+     - No setting from 0 to 5 asserted ``c5``, so branch 5's units (11, then 7, in the optima of the earlier studies) cost area and off capacitance on g for nothing, and the study kept it as a free variable.
+     - Setting 6 switches branch 5 on as well and gives -12 dB, so the block's range overlaps one coarse 6 dB step. Branch 5 joins the count sets as an offset from its base count, and every step between adjacent settings is held to the step row.
+     - The step row's six values at 21 corners in sign-off, ``make check-worst-step`` over 126 signed deviations, and ``test_gains_from_the_rendered_netlist``.
+   * - 24
+     - The committed counts do not hold setting 6
+     - serious
+     - With 38 units at setting 5 and 49 at setting 6 the ideal step 5 is 2.208 dB, above the 2.2 dB limit, and the schematic gave 2.191 dB at fs_low_cold (``../shared/design-review.md``, finding 13).
+     - The block is sized again with branch 5 in the count sets: the screen holds the six ideal steps within 0.25 dB of 2 dB and the study holds every predicted step within 0.15 dB at the 21 corners.
+     - The step row in sign-off and ``make check-worst-step`` (``doc/predict.rst``).
+   * - 25
+     - The fine VGA alone used up the I/Q gain budget
+     - serious
+     - Setting 0's gain is M2 over M1, about 3.2 times as sensitive as step 0: 120 samples of the extracted block at ff_low_cold gave 0.107 dB, and the sized block of 1/0.5 um units 0.136 dB over 40 samples, against a share of 0.05 dB (``../shared/design-review.md``, finding 15). The gain sigma also grows with the setting, because M2 carries a quarter of MB's current at setting 6.
+     - The prediction gives the sigma of the gain of every setting, checked against the Monte Carlo record, and the study holds it at 0.05 dB at every setting and mismatch corner. It falls with the units' L and M2's current, so the block was sized with units of 2/1 um and more bias current, and the study's supply constraint moved from 0.5 mA to 0.59 mA against the specification's 0.6 mA.
+     - The ``gain_sigma`` stretch row in sign-off, ``make check-prediction`` (the setting-0 gain sigma of three sizings), ``test_gain_sigma_grows_with_the_units_that_set_it`` and ``test_a_case_just_past_each_limit_fails_and_just_inside_passes[gain_sigma-...]``.

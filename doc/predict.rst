@@ -78,30 +78,32 @@ The steps are small-signal gains, so the shifts are carried into the gains by li
 - each group's source node, which its switch holds: it moves by (1 - D) / (gm + gds + gmbs) times the change of a unit's current at a fixed source;
 - M2's drain, which rload holds.
 
-Each unit's gm, gds and gmbs then follow the VGS, VDS and VSB that these nodes leave it (its threshold shift counted as a fall of VGS) by the tables' slopes, differences of 20 mV over the tables where the grid allows and one-sided at an axis' edge. Each group's D follows its units' gm + gds + gmbs and its switch's gds. The gain of a setting is gm(M2) D(M2) over the sum of (gm + gds) D of the conducting input units and gds(MB), so its relative change is linear in every variable. The differential gain is the mean of the halves, MR being shared. The covariance of the gains of the six settings is G S G^T, with G their sensitivities in dB and S the diagonal of variances, and the covariance of the five steps follows from it by differences.
+Each unit's gm, gds and gmbs then follow the VGS, VDS and VSB that these nodes leave it (its threshold shift counted as a fall of VGS) by the tables' slopes, differences of 20 mV over the tables where the grid allows and one-sided at an axis' edge. Each group's D follows its units' gm + gds + gmbs and its switch's gds. The gain of a setting is gm(M2) D(M2) over the sum of (gm + gds) D of the conducting input units and gds(MB), so its relative change is linear in every variable. The differential gain is the mean of the halves, MR being shared. The covariance of the gains of the seven settings is G S G^T, with G their sensitivities in dB and S the diagonal of variances, and the covariance of the six steps follows from it by differences.
 
-At each of the ten corners of the mismatch row, 100,000 samples of the five steps are drawn from the normal distribution with that corner's predicted steps as means and 1.5 times every sigma (numpy's ``default_rng`` with seed 20261221, the same draws at every corner). The yield is the share of samples with every step within 2 +/- 0.3 dB. The report prints the step sigmas and the gain sigma of every setting at each mismatch corner, and the ``gain_sigma`` row is the predicted sigma of the setting-0 gain.
+At each of the ten corners of the mismatch row, 100,000 samples of the six steps are drawn from the normal distribution with that corner's predicted steps as means and 1.5 times every sigma (numpy's ``default_rng`` with seed 20261221, the same draws at every corner). The yield is the share of samples with every step within 2 +/- 0.3 dB. The report prints the step sigmas and the gain sigma of every setting at each mismatch corner, and the ``gain_sigma`` row is the predicted sigma of the setting-0 gain.
 
-A first form of the model carried the shifts into the DC current ratio I(M2)/I(MB), and its step sigmas came out 1.6 to 2.5 times the Monte Carlo spread. The second form carried them into gm with g fixed at each group's source and gave about 1.2 times the spread at every sizing. To find the cause, 300 ngspice samples of the earlier optimum (seeds 7101 to 7400, tt, 1.62 V, 27 C) were run with the ``delvto`` of every device printed, and the five steps were regressed on each group's summed draw. The draws' spreads agreed with the Pelgrom law within 6%, so the unit sigma was not the cause. The sensitivity of step k to branch k's units was 0.78 to 0.88 times the second form's (-1.53 dB/V of summed shift against -1.94 for branch 0), while M2's agreed. A shift of a branch unit moves its group's source node, which takes back part of every unit's VGS and lowers D, and the second form held that node fixed. The present form gives -1.61 dB/V there, and the same model solved again with branch 0's units shifted by 2 mV gives -1.58 dB/V. A threshold shift acts as a VGS shift of the same size on the kit's device: a single 1/0.5 um ``nfet_01v8`` with ``delvto`` 5 mV higher and one with its gate 5 mV lower give gm within 0.01% of each other (an operating point at tt, 27 C).
+A first form of the model carried the shifts into the DC current ratio I(M2)/I(MB), and its step sigmas came out 1.6 to 2.5 times the Monte Carlo spread. The second form carried them into gm with g fixed at each group's source and gave about 1.2 times the spread at every sizing. To find the cause, 300 ngspice samples of the earlier optimum (seeds 7101 to 7400, tt, 1.62 V, 27 C) were run with the ``delvto`` of every device printed, and the five steps of that block were regressed on each group's summed draw. The draws' spreads agreed with the Pelgrom law within 6%, so the unit sigma was not the cause. The sensitivity of step k to branch k's units was 0.78 to 0.88 times the second form's (-1.53 dB/V of summed shift against -1.94 for branch 0), while M2's agreed. A shift of a branch unit moves its group's source node, which takes back part of every unit's VGS and lowers D, and the second form held that node fixed. The present form gives -1.61 dB/V there, and the same model solved again with branch 0's units shifted by 2 mV gives -1.58 dB/V. A threshold shift acts as a VGS shift of the same size on the kit's device: a single 1/0.5 um ``nfet_01v8`` with ``delvto`` 5 mV higher and one with its gate 5 mV lower give gm within 0.01% of each other (an operating point at tt, 27 C).
 
 Prediction check
 ----------------
 
-``make prediction-mc`` records 200 single-block Monte Carlo samples of the schematic each of the design and of copies with the unit area halved and doubled (unit W of 0.5 and 2 um at the design's L), at tt, 1.62 V and 27 C, in ``tests/cases/prediction_mc.csv``. Each sample is its own ngspice run of one block with its own fixed seed, run in parallel by ``bohgainstepsizer/montecarlo.py``. Each sizing draws seeds of its own (21001 to 21200, 22001 to 22200 and 23001 to 23200), so that one low draw can't show in all three, as it did when the three shared 60 seeds. A sample holds the five steps and the setting-0 gain. The record carries a SHA-256 hash of the design file, the netlist template and the ``mc`` bench, so a stale record fails.
+``make prediction-mc`` records 200 single-block Monte Carlo samples of the schematic each of the design and of copies with the unit area halved and doubled (unit W of 0.5 and 2 um at the design's L), at tt, 1.62 V and 27 C, in ``tests/cases/prediction_mc.csv``. Each sample is its own ngspice run of one block with its own fixed seed, run in parallel by ``bohgainstepsizer/montecarlo.py``. Each sizing draws seeds of its own (21001 to 21200, 22001 to 22200 and 23001 to 23200), so that one low draw can't show in all three, as it did when the three shared 60 seeds. A sample holds the six steps and the setting-0 gain. The record carries a SHA-256 hash of the design file, the netlist template and the ``mc`` bench, so a stale record fails.
 
 ``make check-prediction`` refits the Pelgrom law to the grid points of ``build/pelgrom.json`` with the law as ``pelgrom.py`` states it, holds every grid point within 1/1.5 to 1.5 of the refitted law, and holds every predicted step sigma and the predicted sigma of the setting-0 gain of the three sizings within 1/1.5 to 1.5 of the recorded ones. It prints ``prediction check passed`` or ``prediction check failed``. The planted law-patch fault (W for sqrt(WL) in ``pelgrom.sigma_vt``) fails the grid at 14 of the 24 points, by 0.58 to 4.2 times.
 
-The record of the committed design was made by ``make prediction-mc`` on 2026-12-22 (600 ngspice runs, about 6 minutes on 8 cores), and ``make check-prediction`` gave these ratios of predicted to sampled sigma:
+The record of the committed design was made by ``make prediction-mc`` on 2026-12-22 (600 ngspice runs, about 15 minutes on 8 cores), and ``make check-prediction`` gave these ratios of predicted to sampled sigma:
 
-============ ======== ======== ======== ======== ======== ==============
-Sizing       Step 0   Step 1   Step 2   Step 3   Step 4   Setting-0 gain
-============ ======== ======== ======== ======== ======== ==============
-optimum      1.097    1.025    1.049    1.038    1.085    0.987
-half area    1.063    1.003    0.949    0.989    1.024    0.987
-double area  1.018    1.060    0.956    0.988    1.012    0.965
-============ ======== ======== ======== ======== ======== ==============
+============ ======== ======== ======== ======== ======== ======== ==============
+Sizing       Step 0   Step 1   Step 2   Step 3   Step 4   Step 5   Setting-0 gain
+============ ======== ======== ======== ======== ======== ======== ==============
+optimum      1.095    1.036    1.140    0.986    1.086    0.959    0.922
+half area    0.895    0.942    0.966    0.895    1.010    0.965    0.896
+double area  0.833    0.878    0.975    1.041    0.971    0.923    0.879
+============ ======== ======== ======== ======== ======== ======== ==============
 
-Every ratio lies within the tool's aim of 1/1.1 to 1.1, and the mean of the fifteen step ratios is 1.024, against about 1.2 before the source nodes were freed. A sample sigma of 200 draws has a standard error of 5%. The sampled sigmas of the optimum are 0.031 to 0.037 dB for the steps and 0.098 dB for the setting-0 gain. On the extracted block, the 500 samples of ``make mc500 CORNER=ff_low_cold`` (``doc/fine_vga.rst``) put the predicted step sigmas of the schematic at 0.98 to 1.04 times the sampled ones, and its setting-0 gain sigma at 1.08 times. An earlier record of a design differing only in branch 5 (11 units), made the same way, gave 0.970 to 1.133.
+The half-area copy has units of 1/1 um and the double-area copy units of 2/2 um, since 4/1 um lies off the grid. The mean of the eighteen step ratios is 0.978, against about 1.2 before the source nodes were freed, so the prediction is no longer biased high; 13 of the 18 lie within the tool's aim of 1/1.1 to 1.1, and the five outside lie within 0.83 to 1.14. A sample sigma of 200 draws has a standard error of 5%, and the step sigmas of this block are 0.003 dB to 0.011 dB, so the printed steps' resolution of 1e-5 dB adds nothing of note. The setting-0 gain sigma is predicted 0.88 to 0.92 times the sampled one at all three sizings. On the extracted block, the 500 samples of ``make mc500 CORNER=ff_low_cold`` (``doc/fine_vga.rst``) put the predicted step sigmas of the schematic at 0.99 to 1.12 times the sampled ones, and the setting-0 gain sigma at 1.11 times.
+
+The records of the two earlier optima, made the same way on 2026-12-22 before the decoder and setting 6, gave 0.949 to 1.097 (1/0.5 um units, the committed design of that day) and 0.970 to 1.133.
 
 Geometries off the grid
 -----------------------
@@ -146,9 +148,9 @@ The predicted signed worst step is -0.1123 dB at ff_low_cold, step 0. With the l
 Worst-step check
 ----------------
 
-``make check-worst-step`` runs the schematic ``netlist/fine_vga.spice`` at the 21 corners of the limits file, one ngspice run per corner in ``build/worst_step/CORNER/`` with one thread each, two at a time (``PARALLEL`` sets the count). Each deck takes the gain bench's drive lines (``headroom.drive_lines``) and prints the gain of each setting at 1 MHz. The check first refuses a schematic that is not the rendering of the design. It compares every one of the 105 signed deviations from 2 dB with the sweep's. Each must agree within 0.01 dB or 25% of the swept deviation, whichever is larger, and the worst predicted deviation must fall on the same corner and step as the swept one.
+``make check-worst-step`` runs the schematic ``netlist/fine_vga.spice`` at the 21 corners of the limits file, one ngspice run per corner in ``build/worst_step/CORNER/`` with one thread each, two at a time (``PARALLEL`` sets the count). Each deck takes the gain bench's drive lines (``headroom.drive_lines``) and prints the gain of each setting at 1 MHz. The check first refuses a schematic that is not the rendering of the design. It compares every one of the 126 signed deviations from 2 dB (six steps at 21 corners) with the sweep's. Each must agree within 0.01 dB or 25% of the swept deviation, whichever is larger, and the worst predicted deviation must fall on the same corner and step as the swept one.
 
-The worst is the largest magnitude of deviation. Magnitudes equal to the sweep's printed resolution of 1e-5 dB are a tie, which goes to the corner that comes first in the limits file and then to the lower step, whatever the order the values come in. A sweep that prints other than six gains, or a gain that is not a number, fails the run.
+The worst is the largest magnitude of deviation. Magnitudes equal to the sweep's printed resolution of 1e-5 dB are a tie, which goes to the corner that comes first in the limits file and then to the lower step, whatever the order the values come in. A sweep that prints other than seven gains, or a gain that is not a number, fails the run.
 
 The sweep is recorded in ``tests/cases/worst_step_sweep.csv`` by ``bohgainstepsizer check-worst-step designs/fine_vga.toml --record tests/cases/worst_step_sweep.csv``. Its first line says so, and it holds the SHA-256 of the design file and of the schematic, so a record of another design or schematic fails as stale. The tests compare against this record and run no sweep.
 
@@ -157,13 +159,13 @@ The sweep is recorded in ``tests/cases/worst_step_sweep.csv`` by ``bohgainstepsi
 ============================= ========================================================
 Figure                        Value
 ============================= ========================================================
-deviations compared           105, at 21 corners
-largest disagreement          0.0044 dB, at ff_high_hot, step 0 (0.0138 dB allowed)
-predicted worst               ss_low_hot, step 0, -0.1425 dB
-swept worst                   ss_low_hot, step 0, -0.1430 dB
+deviations compared           126, at 21 corners
+largest disagreement          0.0037 dB, at ss_low_hot, step 0 (0.0315 dB allowed)
+predicted worst               ff_low_cold, step 0, -0.1462 dB
+swept worst                   ff_low_cold, step 0, -0.1456 dB
 ============================= ========================================================
 
-Three deliberate bugs in ``tests/faults/`` are each applied with ``patch -p1`` to a copy of the package, and each must make the check fail on the record: ``predict_half_deviation`` halves every reported deviation, ``predict_double_gds`` doubles every gds that the look-up returns, and ``predict_flipped_sign`` flips the sign of every deviation. On the committed design, doubling gds fails 4 of the 105 deviations, at ff_low_hot and ff_high_hot, steps 0 and 1.
+Three deliberate bugs in ``tests/faults/`` are each applied with ``patch -p1`` to a copy of the package, and each must make the check fail on the record: ``predict_half_deviation`` halves every reported deviation, ``predict_double_gds`` doubles every gds that the look-up returns, and ``predict_flipped_sign`` flips the sign of every deviation. On the committed design, doubling gds fails 4 of the 126 deviations, all step 0 at hot corners, and moves the predicted worst to ss_low_hot.
 
 Second simulations
 ------------------
@@ -173,17 +175,17 @@ Each other figure is compared with a second simulation or the generator in ``tes
 ========================================== ================================ ================================ ===========
 Figure                                     Predicted                        Second simulation                Tolerance
 ========================================== ================================ ================================ ===========
-bandwidth, ss_low_hot, settings 0 to 5     883.5 to 1272.5 MHz              gain bench, 980.6 to 1295.7 MHz  15%
-                                           (-9.9% at setting 0, -1.8% at
-                                           setting 5)
-capacitance on g, ss_low_hot, setting 0    105.4 fF                         AC run, 92.2 fF                  20%
-supply, ss_low_hot, settings 0 to 5        0.14727 to 0.14852 mA            gain bench, 0.14732 to 0.14849   1%
-                                                                            mA, within 0.04%
-headroom, ss_low_hot, 510 margins          worst apart by 3.7 mV (MR at     headroom bench, least 527.2 mV   10 mV
-                                           setting 0), least 530.1 mV
-headroom, ss_low_hot, 510 margins, switch  worst apart by 3.7 mV (MR at     headroom bench, least 479.3 mV   10 mV
-of 0.14 um per unit (0.42 um for Mc0)      setting 0), least 482.4 mV
-area                                       1348.5 um2                       ``layout --bbox``, 1348.5 um2    0.01 um2
+bandwidth, ss_low_hot, settings 0 to 6     451.5 to 814.7 MHz               gain bench, 500.4 to 816.0 MHz   15%
+                                           (-9.8% at setting 0, -0.2% at
+                                           setting 6)
+capacitance on g, ss_low_hot, setting 0    499.1 fF                         AC run, 437.1 fF                 20%
+supply, ss_low_hot, settings 0 to 6        0.51641 to 0.52423 mA            gain bench, 0.51678 to 0.52411   1%
+                                                                            mA, within 0.07%
+headroom, ss_low_hot, 1087 margins         worst apart by 3.7 mV (MR at     headroom bench, least 451.3 mV   10 mV
+                                           setting 0), least 453.8 mV
+headroom, ss_low_hot, 1087 margins, switch worst apart by 7.2 mV (MBp at    headroom bench, least 284.0 mV   10 mV
+of 0.14 um per unit (0.56 um for Mc0)      setting 0), least 276.8 mV
+area                                       3932.3 um2                       ``layout --bbox``, 3932.3 um2    0.01 um2
 floating source of Mc0 and Mc4 at setting  solved from the units' current   operating point of the schematic 30 mV
 0, ss_low_hot and ff_low_hot               and the off switch's leakage
 gain sensitivity to each group's           linearised                       the model solved again with the  5% of the

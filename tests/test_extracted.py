@@ -10,6 +10,21 @@ def unit(index, drain, gate, source, body="vss", model=NFET, w=1, l=1, extra="")
     return f"X{index} {drain} {gate} {source} {body} {model} ad=0.285 pd=2.57 as=0.285 ps=2.57 w={w} l={l}{extra}"
 
 
+# (model, w, count) of the decoder's devices, all at l = 0.15 um: seven inverters, a nand2, a nor2, a nor3,
+# an aoi21 and an oai21
+DECODER = [(NFET, 0.42, 13), (NFET, 0.84, 7), (PFET, 0.84, 10), (PFET, 1.68, 7), (PFET, 2.52, 3)]
+
+
+def decoder_lines(start):
+    lines = []
+    for model, w, count in DECODER:
+        body = "vss" if model == NFET else "vdd"
+        for _ in range(count):
+            k = len(lines)
+            lines.append(unit(start + k, f"y{k}", f"a{k}", body, body, model, w=w, l=0.15))
+    return lines
+
+
 def block_lines(dummies=8):
     lines = []
     for half in "pn":
@@ -23,12 +38,13 @@ def block_lines(dummies=8):
     lines.append(unit(len(lines), "iref", "iref", "vdd", "vdd", PFET, w=4))
     for half in "pn":
         lines += [unit(len(lines), f"g{half}", "iref", "vdd", "vdd", PFET, w=4) for _ in range(8)]
+    lines += decoder_lines(len(lines))
     lines += [unit(len(lines), "vss", "vss", "vss") for _ in range(dummies)]
     return lines
 
 
 def text(lines):
-    ports = "inp inn outp outn c0 c1 c2 c3 c4 c5 iref vdd vss"
+    ports = "inp inn outp outn g0 g1 g2 iref vdd vss"
     return "* fine_vga, extracted by Magic\n.subckt fine_vga " + ports + "\n" + "\n".join(lines) + "\n.ends fine_vga\n"
 
 
@@ -44,7 +60,7 @@ def problems(lines, sizing, cell="fine_vga"):
 def test_clean_block_passes(sizing):
     found, count = extracted.check(text(block_lines()), sizing, "fine_vga", "case.spice")
     assert found == []
-    assert count == 161
+    assert count == 201
 
 
 def test_swapped_source_and_drain_pass(sizing):
@@ -77,9 +93,9 @@ def test_length_just_past_the_tolerance_fails(sizing):
 
 
 def test_device_count_at_and_past_the_limit(sizing):
-    assert len(block_lines(dummies=247)) == 400
-    assert problems(block_lines(dummies=247), sizing) == []
-    found = problems(block_lines(dummies=248), sizing)
+    assert len(block_lines(dummies=207)) == 400
+    assert problems(block_lines(dummies=207), sizing) == []
+    found = problems(block_lines(dummies=208), sizing)
     assert found == ["401 devices, more than the 400 of the plan"]
 
 
@@ -92,6 +108,46 @@ def test_missing_unit_fails(sizing):
     lines = block_lines()
     del lines[5]
     assert any("119 separate nfet units" in problem for problem in problems(lines, sizing))
+
+
+def decoder_index(lines, model, w):
+    return next(i for i, line in enumerate(lines) if f" {model} " in line and f"w={w} l=0.15" in line and " y" in line)
+
+
+def test_missing_decoder_device_fails(sizing):
+    lines = block_lines()
+    del lines[decoder_index(lines, PFET, 2.52)]
+    found = problems(lines, sizing)
+    assert found == ["2 separate pfets of 2.52/0.15 um, where the schematic's decoder has 3"]
+
+
+def test_merged_decoder_devices_fail(sizing):
+    lines = block_lines()
+    first = decoder_index(lines, NFET, 0.42)
+    lines[first:first + 2] = [unit(first, "y0", "a0", "vss", w=0.84, l=0.15)]
+    found = problems(lines, sizing)
+    assert "11 separate nfets of 0.42/0.15 um, where the schematic's decoder has 13" in found
+    assert any("switch widths" in problem for problem in found)
+    lines = block_lines()
+    lines[decoder_index(lines, PFET, 1.68)] += " m=2"
+    assert any("m = 2" in problem for problem in problems(lines, sizing))
+
+
+def test_decoder_device_of_another_length_fails(sizing):
+    lines = block_lines()
+    index = decoder_index(lines, PFET, 0.84)
+    lines[index] = lines[index].replace("w=0.84 l=0.15", "w=0.84 l=0.18")
+    found = problems(lines, sizing)
+    assert "9 separate pfets of 0.84/0.15 um, where the schematic's decoder has 10" in found
+    assert any("0.84/0.18 um, not the bias unit" in problem for problem in found)
+
+
+def test_decoder_devices_belong_to_the_block_alone(sizing):
+    lines = [line for line in block_lines(dummies=4) if " sc" in line or "vss vss vss vss" in line]
+    assert extracted.check(text(lines), sizing, "fine_vga_branches", "case.spice")[0] == []
+    found = extracted.check(text(lines + decoder_lines(len(lines))), sizing, "fine_vga_branches", "case.spice")[0]
+    assert any("switch widths" in problem for problem in found)
+    assert any("not the bias unit" in problem for problem in found)
 
 
 def test_continuation_lines_are_read(sizing):

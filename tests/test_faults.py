@@ -4,7 +4,7 @@ import tomllib
 
 import pytest
 
-from bohgainstepsizer import netlist, spice
+from bohgainstepsizer import design, netlist, spice
 from bohgainstepsizer.design import MIN_NFET_W
 
 PATCHES = ("mc2_half_width", "output_drain_open", "controls_shorted")
@@ -41,8 +41,9 @@ def test_half_width_patch_halves_mc2_in_the_schematic(root, tmp_path):
     copy = patched(root, tmp_path, "mc2_half_width")
     devices = netlist.flatten((copy / "netlist/fine_vga.spice").read_text(), "fine_vga", "patched")
     units = [device for device in devices if device[0][-1].startswith("xmc2p_")]
-    assert len(units) == 2
-    assert (copy / "designs/fine_vga.toml").read_text().count("n2 = 2") == 1
+    count = design.load(root / "designs/fine_vga.toml").branches[2]
+    assert len(units) == count // 2
+    assert (copy / "designs/fine_vga.toml").read_text().count(f"n2 = {count // 2}\n") == 1
 
 
 def test_shorted_controls_fail_the_step_row_on_the_schematic(root, tmp_path):
@@ -53,6 +54,6 @@ def test_shorted_controls_fail_the_step_row_on_the_schematic(root, tmp_path):
     body = (root / "benches/gain.sp").read_text().split("\n", 1)[1]
     deck = f"* gain bench, c4 and c5 joined\n{spice.models('tt')}.temp 27\n.param vdd=1.8 vocm=0.9 rload=50\n.include {cell}\n{body}"
     steps = spice.values(spice.run(deck, tmp_path / "run"))["step_db"]
-    assert len(steps) == 5
-    assert all(1.8 <= step <= 2.2 for step in steps[:4])
-    assert not 1.8 <= steps[4] <= 2.2
+    assert len(steps) == 6, steps
+    assert all(1.8 <= step <= 2.2 for step in steps[:4]), steps
+    assert not 1.8 <= steps[4] <= 2.2, steps

@@ -15,16 +15,16 @@ def bench_deck(root, bench, cell, counts=COUNTS, cubic=0, rnoise=1e15):
 
 
 def ideal_steps(counts):
-    cumulative = [12 + sum(counts[:s]) for s in range(6)]
-    return [20 * math.log10(cumulative[s + 1] / cumulative[s]) for s in range(5)]
+    cumulative = [12 + sum(counts[:s]) for s in range(7)]
+    return [20 * math.log10(cumulative[s + 1] / cumulative[s]) for s in range(6)]
 
 
 def test_gain_bench_on_the_ideal_stand_in(root, cases, tmp_path):
     found = spice.values(spice.run(bench_deck(root, "gain.sp", cases / "ideal_fine_vga.spice"), tmp_path))
     assert found["step_db"] == pytest.approx(ideal_steps(COUNTS), abs=1e-4)
     assert found["gain0_db"] == pytest.approx([0.0], abs=1e-4)
-    assert found["bw_mhz"] == pytest.approx([500.0] * 6, rel=0.005)
-    assert found["idd_ma"] == pytest.approx([0.1 + 0.01] * 6, rel=1e-4)
+    assert found["bw_mhz"] == pytest.approx([500.0] * 7, rel=0.005)
+    assert found["idd_ma"] == pytest.approx([0.1 + 0.01] * 7, rel=1e-4)
 
 
 @pytest.mark.parametrize("counts, held", [
@@ -32,6 +32,8 @@ def test_gain_bench_on_the_ideal_stand_in(root, cases, tmp_path):
     ([3, 4, 5.78, 6, 8, 10], 0),
     ([3, 4, 5, 6, 9.05, 10], 1),
     ([3, 4, 5, 6, 9.15, 10], 0),
+    ([3, 4, 5, 6, 8, 11.47], 1),
+    ([3, 4, 5, 6, 8, 11.57], 0),
 ])
 def test_mc_bench_at_each_side_of_the_band(root, cases, tmp_path, counts, held):
     found = spice.values(spice.run(bench_deck(root, "mc.sp", cases / "ideal_fine_vga.spice", counts), tmp_path))
@@ -41,7 +43,7 @@ def test_mc_bench_at_each_side_of_the_band(root, cases, tmp_path, counts, held):
     assert found["step_db"] == pytest.approx(ideal_steps(counts), abs=1e-4)
 
 
-@pytest.mark.parametrize("counts", [[2.5, 4, 5, 6, 8, 10], [3, 4, 5, 6, 7, 10]])
+@pytest.mark.parametrize("counts", [[2.5, 4, 5, 6, 8, 10], [3, 4, 5, 6, 7, 10], [3, 4, 5, 6, 8, 8]])
 def test_mc_bench_worst_in_either_order(root, cases, tmp_path, counts):
     found = spice.values(spice.run(bench_deck(root, "mc.sp", cases / "ideal_fine_vga.spice", counts), tmp_path))
     errors = [abs(step - 2) for step in ideal_steps(counts)]

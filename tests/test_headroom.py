@@ -38,10 +38,10 @@ def test_cases_differ_from_the_netlist_only_where_they_say(root, cases):
 
 def test_every_signal_device_of_every_setting(plain, root):
     devices = netlist.flatten((root / "netlist/fine_vga.spice").read_text(), "fine_vga", "x")
-    expected = sum(signals.excluded(device[0][-1], setting) is None for setting in range(6) for device in devices)
+    expected = sum(signals.excluded("/".join(device[0]), setting) is None for setting in range(design.SETTINGS) for device in devices)
     sizing = design.load(root / "designs/fine_vga.toml")
-    asserted = sum(2 * sum(sizing.branches[:setting]) for setting in range(6))
-    assert len(plain) == expected == 6 * (1 + 2 * sizing.mb_units + 4 * sizing.nm) + asserted
+    asserted = sum(2 * sum(sizing.branches[:setting]) for setting in range(design.SETTINGS))
+    assert len(plain) == expected == design.SETTINGS * (1 + 2 * sizing.mb_units + 4 * sizing.nm) + asserted
     assert min(plain.values()) > 50
 
 
@@ -59,7 +59,7 @@ def test_a_deleted_device_fails(root, cases, tmp_path):
 def test_a_cut_drain_strap_reports_a_low_margin(root, cases, tmp_path):
     cut = margins(root, cases / "fine_vga_strap_cut.spice", tmp_path)
     low = {name for (setting, name), margin in cut.items() if margin < 50}
-    assert low == {f"xmirror/xm2p_{unit}" for unit in range(12)}
+    assert low == {f"xmirror/xm2p_{unit}" for unit in range(design.load(root / "designs/fine_vga.toml").nm)}
 
 
 def test_one_margin_against_a_direct_operating_point(root, cases, tmp_path):

@@ -5,7 +5,7 @@ import gdstk
 import pytest
 
 from bohgainstepsizer import cli, design, netlist
-from bohgainstepsizer.layout import branches, sky130, top
+from bohgainstepsizer.layout import block, branches, decoder, gates, sky130, top
 
 
 def gate_regions(cell):
@@ -15,7 +15,8 @@ def gate_regions(cell):
     return gdstk.boolean(poly, diff, "and")
 
 
-CELLS = ("fine_vga_mirror", "fine_vga_branches", "fine_vga_bias", "fine_vga")
+CELLS = ("fine_vga_mirror", "fine_vga_branches", "fine_vga_bias", *gates.GATES, "fine_vga_decoder", "fine_vga")
+CONTROLS = [f"c{k}" for k in range(6)]
 
 
 @pytest.fixture(scope="module")
@@ -29,12 +30,36 @@ def drawn(sizing):
 
 
 def gate_counts(sizing):
-    """Units, dummies and switches of each cell."""
+    """Units, dummies and switches of each analog cell, and the devices of each gate and of the decoder."""
     mirror = 4 * sizing.nm + 4 + 4
     branches = 2 * sum(sizing.branches) + 4 * 2 + 2 * len(sizing.branches)
     bias = 1 + 2 * sizing.mb_units + 2
-    return {"fine_vga_mirror": mirror, "fine_vga_branches": branches, "fine_vga_bias": bias,
-            "fine_vga": mirror + branches + bias}
+    logic = {name: len(gate.nfets) + len(gate.pfets) for name, gate in gates.GATES.items()}
+    coder = sum(logic[name] for _, name, _ in decoder.instances(sizing)[1])
+    return {"fine_vga_mirror": mirror, "fine_vga_branches": branches, "fine_vga_bias": bias, **logic,
+            "fine_vga_decoder": coder, "fine_vga": mirror + branches + bias + coder}
+
+
+def labels(cell, layer):
+    return {label.text: label for label in cell.labels if (label.layer, label.texttype) == layer}
+
+
+def on(cell, layer):
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+
+
+def finger_devices(cell):
+    """(kind, width in um) of every finger placed under cell, a pfet where the finger draws its own n-well."""
+    found = []
+    for reference in cell.references:
+        if reference.cell.references:
+            found += finger_devices(reference.cell)
+            continue
+        layers = {(polygon.layer, polygon.datatype) for polygon in reference.cell.polygons}
+        [diffusion] = on(reference.cell, sky130.DIFF)
+        (_, y0), (_, y1) = diffusion.bounding_box()
+        found.append(("p" if sky130.NWELL in layers else "n", round(y1 - y0, 3)))
+    return sorted(found)
 
 
 def test_each_gds_has_its_top_cell_and_every_gate(root, sizing, tmp_path):
@@ -62,6 +87,50 @@ def test_every_port_is_a_labelled_met2_pin(sizing, drawn, name):
     for layer in (sky130.MET2, sky130.MET2_PIN):
         shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
         assert all(any(shape.contain(label.origin) for shape in shapes) for label in labels)
+
+
+def test_top_cell_takes_the_code_and_names_the_control_lines(drawn):
+    cell = drawn["fine_vga"]["fine_vga"]
+    pins = labels(cell, sky130.MET2_LABEL)
+    assert {"g0", "g1", "g2"} <= set(pins)
+    assert not set(CONTROLS) & set(pins)
+    names = labels(cell, sky130.MET1_LABEL)
+    placed = {reference.cell.name: reference.bounding_box() for reference in cell.references}
+    decoder_top = placed["fine_vga_decoder"][1][1]
+    array_bottom = placed["fine_vga_branches"][0][1]
+    for net in CONTROLS:
+        assert any(shape.contain(names[net].origin) for shape in on(cell, sky130.MET1))
+        assert decoder_top < names[net].origin[1] < array_bottom
+
+
+def test_decoder_holds_the_devices_of_its_twelve_gates(sizing, drawn):
+    cell = drawn["fine_vga_decoder"]["fine_vga_decoder"]
+    _, placed = decoder.instances(sizing)
+    assert len(placed) == 12
+    assert [reference.cell.name for reference in cell.references] == [name for _, name, _ in placed]
+    text = netlist.render(sizing, "x")
+    schematic = sorted(("n" if model == netlist.NFET else "p", round(w, 3))
+                       for _, model, *_, w, _ in netlist.flatten(text, "fine_vga_decoder", "x"))
+    assert len(schematic) == 40
+    assert finger_devices(cell) == schematic
+
+
+def test_decoder_pins_face_the_array_and_the_bottom_edge(drawn):
+    cell = drawn["fine_vga_decoder"]["fine_vga_decoder"]
+    (_, y0), (_, y1) = cell.bounding_box()
+    pins = block.pins(cell, (0, 0))
+    assert all(pins[net][3] == round(y1 * 1000) for net in [*CONTROLS, "vdd", "vss"])
+    assert all(pins[net][1] == round(y0 * 1000) for net in ("g0", "g1", "g2"))
+    names = labels(cell, sky130.MET1_LABEL)
+    assert sorted(names) == [f"n{k}" for k in range(6)]
+
+
+def test_a_drop_near_another_line_rise_takes_a_level_two_above():
+    array = {f"c{k}": (1000 * k, 0, 1000 * k + 260, 600) for k in range(3)}
+    outputs = {"c0": (2100, -900, 2360, -300), "c1": (5000, -900, 5260, -300), "c2": (9000, -900, 9260, -300)}
+    chosen = block.control_levels(array, outputs)
+    assert chosen["c2"] + 2 <= chosen["c0"]
+    assert len(set(chosen.values())) == 3
 
 
 def test_mirror_needs_rows_of_four(root):
@@ -110,3 +179,20 @@ def test_missing_design_names_the_file(tmp_path):
     with pytest.raises(design.DesignError, match="nothing.toml"):
         top.main(tmp_path / "nothing.toml", tmp_path / "gds")
     assert not (tmp_path / "gds").exists()
+
+
+@pytest.mark.parametrize("case", ["hand_sizing.toml", "earlier_optimum.toml", "first_descent.toml", "committed"])
+def test_no_two_metal_shapes_of_the_block_lie_closer_than_their_space(root, cases, tmp_path, case):
+    """The routed channel between the decoder and the branch array against the met1 and met2 spaces, for
+    designs whose control pins and decoder outputs fall in different orders."""
+    import klayout.db as db
+
+    path = root / "designs/fine_vga.toml" if case == "committed" else cases / case
+    written = top.write(top.library(design.load(path))[block.NAME], tmp_path / "fine_vga.gds")
+    layout = db.Layout()
+    layout.read(str(written))
+    cell = layout.cell(block.NAME)
+    for layer, space in ((sky130.MET1, sky130.MET1_SPACE), (sky130.MET2, sky130.MET2_SPACE)):
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+        found = region.space_check(space)
+        assert found.is_empty(), [edge.to_s() for edge in list(found.each())[:3]]

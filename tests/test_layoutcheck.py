@@ -78,6 +78,15 @@ def no_dummy(end):
     return change
 
 
+def no_units(cell):
+    gates = [gate.bounding_box() for gate in gdstk.boolean(on(cell, sky130.POLY), on(cell, sky130.DIFF), "and")
+             if size(gate) == UNIT]
+    for polygon in on(cell, sky130.POLY):
+        (a0, b0), (a1, b1) = polygon.bounding_box()
+        if any(a0 <= x1 and a1 >= x0 and b0 <= y1 and b1 >= y0 for (x0, y0), (x1, y1) in gates):
+            cell.remove(polygon)
+
+
 def unit_size():
     sizing = design.load(Path(__file__).resolve().parents[1] / "designs/fine_vga.toml")
     return round(sizing.unit_l, 3), round(sizing.unit_w, 3)
@@ -107,6 +116,36 @@ def test_planted_mirror_faults_fail(drawn, sizing, tmp_path, change, message):
     planted = edited(drawn / "fine_vga_mirror.gds", tmp_path / "planted.gds", change)
     problems, _ = layoutcheck.check(planted, sizing)
     assert any(message in problem for problem in problems), problems
+
+
+def test_whole_block_passes(drawn, sizing):
+    problems, rows = layoutcheck.check(drawn / "fine_vga.gds", sizing)
+    assert problems == []
+    assert len(rows) == 2 + 4 + 1
+
+
+@pytest.mark.parametrize("name", ["cmos_inv", "cmos_nor3", "cmos_oai21", "fine_vga_decoder"])
+def test_logic_is_judged_on_its_rings_alone(drawn, sizing, name):
+    assert layoutcheck.check(drawn / f"{name}.gds", sizing) == ([], [])
+
+
+def test_a_missing_ring_still_fails_the_decoder(drawn, sizing, tmp_path):
+    planted = edited(drawn / "fine_vga_decoder.gds", tmp_path / "planted.gds", no_ring)
+    problems, _ = layoutcheck.check(planted, sizing)
+    assert any("no closed P+ ring" in problem for problem in problems)
+    assert any("no closed N-well ring" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_branch_array_without_a_row_dummy_fails(drawn, sizing, tmp_path, end):
+    planted = edited(drawn / "fine_vga_branches.gds", tmp_path / "planted.gds", no_dummy(end))
+    problems, _ = layoutcheck.check(planted, sizing)
+    assert any(f"no shorted dummy at its {end} end" in problem for problem in problems), problems
+
+
+def test_branch_array_without_units_fails(drawn, sizing, tmp_path):
+    planted = edited(drawn / "fine_vga_branches.gds", tmp_path / "planted.gds", no_units)
+    assert layoutcheck.check(planted, sizing)[0] == ["no row of matched units"]
 
 
 def test_flattened_copy_still_passes(drawn, sizing, tmp_path):

@@ -15,7 +15,7 @@ def test_a_generated_deck_holds_one_block(root):
 def test_a_deck_with_two_blocks_fails(root, tmp_path):
     bench = tmp_path / "two.sp"
     text = (root / montecarlo.BENCH).read_text()
-    bench.write_text(text.replace("\nxdut ", "\nxsecond inp inn outp outn c0 c1 c2 c3 c4 c5 iref vdd vss fine_vga\nxdut ", 1))
+    bench.write_text(text.replace("\nxdut ", "\nxsecond inp inn outp outn g0 g1 g2 iref vdd vss fine_vga\nxdut ", 1))
     entry = montecarlo.corner("tt_low_hot", root / montecarlo.LIMITS)
     with pytest.raises(montecarlo.MonteCarloError, match="one block.*holds 2"):
         montecarlo.sample(root / "netlist/fine_vga.spice", entry, 1001, tmp_path / "run", bench)
@@ -41,8 +41,8 @@ def test_the_band_at_each_edge():
 
 
 def test_report_counts_the_samples_that_hold():
-    samples = [(1, montecarlo.Sample([2.0] * 5, -0.1)), (2, montecarlo.Sample([2.0, 2.0, 2.31, 2.0, 2.0], -0.2)),
-               (3, montecarlo.Sample([1.9] * 5, -0.3))]
+    samples = [(1, montecarlo.Sample([2.0] * 6, -0.1)), (2, montecarlo.Sample([2.0, 2.0, 2.31, 2.0, 2.0, 2.0], -0.2)),
+               (3, montecarlo.Sample([1.9] * 6, -0.3))]
     text = montecarlo.report(samples, "tt_low_hot")
     assert "held 2 +/- 0.3 dB at every step: 2 of 3" in text
     assert "setting-0 gain: mean -0.2000 dB, sigma 0.1000 dB" in text
@@ -63,11 +63,11 @@ def test_bad_inputs_fail(root, tmp_path):
 
 
 def test_the_histogram_draws_each_step_and_the_band(tmp_path):
-    samples = [(seed, montecarlo.Sample([1.8 + 0.1 * step + 0.002 * (seed % 9) for step in range(5)], -0.1))
+    samples = [(seed, montecarlo.Sample([1.8 + 0.1 * step + 0.002 * (seed % 9) for step in range(6)], -0.1))
                for seed in range(1001, 1041)]
     drawing = montecarlo.histogram(samples, "ff_low_cold")
     assert drawing.get_suptitle() == "40 samples at ff_low_cold, seeds 1001 to 1040"
-    assert len(drawing.axes) == 5
+    assert len(drawing.axes) == 6
     for step, axes in enumerate(drawing.axes):
         values = [found.steps[step] for _, found in samples]
         bars = axes.patches
@@ -83,5 +83,5 @@ def test_a_bench_that_prints_no_setting_0_gain_fails(root, tmp_path):
     bench = tmp_path / "mc.sp"
     bench.write_text((root / montecarlo.BENCH).read_text().replace('echo "gain0_db = $gain0"\n', ""))
     entry = montecarlo.corner("tt_low_hot", root / montecarlo.LIMITS)
-    with pytest.raises(montecarlo.MonteCarloError, match="5 steps and 0 setting-0 gains printed, not 5 and 1"):
+    with pytest.raises(montecarlo.MonteCarloError, match="6 steps and 0 setting-0 gains printed, not 6 and 1"):
         montecarlo.sample(root / "netlist/fine_vga.spice", entry, 1001, tmp_path / "run", bench)

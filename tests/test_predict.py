@@ -31,15 +31,16 @@ def hand(root):
 
 @pytest.fixture(scope="session")
 def small(root, tmp_path_factory):
-    """The committed design with the smallest switch, so that its narrowest group switch is 0.42 um."""
+    """The committed design with the search space's narrowest unit switch, 0.14 um, or the width that
+    brings its narrowest group switch to the kit's 0.42 um where that is wider."""
     text = (root / "designs/fine_vga.toml").read_text()
     sizing = design.load(root / "designs/fine_vga.toml")
     narrowest = min(count for _, count in sizing.groups())
-    unit = float(f"{0.42 / narrowest:.4g}")
+    unit = max(size.SWITCH_NM[0] / 1000, float(f"{0.42 / narrowest:.4g}"))
     path = tmp_path_factory.mktemp("small") / "fine_vga.toml"
     path.write_text(re.sub(r"(?m)^unit_w = .*$", f"unit_w = {unit}", text))
     small = design.load(path)
-    assert min(predict.switch_width(count, small.switch_unit_w) for _, count in small.groups()) == pytest.approx(0.42)
+    assert min(predict.switch_width(count, small.switch_unit_w) for _, count in small.groups()) == pytest.approx(max(0.42, narrowest * unit))
     return small
 
 
@@ -100,7 +101,7 @@ def test_the_report_names_every_row(root, prediction):
 def test_the_recorded_sweep_agrees_with_the_prediction(root, hand, limits, prediction):
     swept = worst_step.read_record(root / worst_step.RECORD, hand, root / worst_step.SCHEMATIC, order(limits))
     rows, mine, theirs, problems = worst_step.compare(predict.deviations(prediction), swept, order(limits))
-    assert len(rows) == 105 and not problems
+    assert len(rows) == 21 * predict.STEPS and not problems
     assert mine[:2] == theirs[:2]
 
 
@@ -153,7 +154,7 @@ def test_equal_worsts_go_to_the_first_corner_of_the_limits_file(swapped):
 @pytest.mark.parametrize("worse", ["tt", "ss_low_hot"])
 def test_unequal_worsts_in_either_order(worse):
     names = ["tt", "ss_low_hot"]
-    found = {name: [0.0] * 5 for name in names}
+    found = {name: [0.0] * predict.STEPS for name in names}
     found[worse][2] = 0.08
     found[next(name for name in names if name != worse)][3] = -0.07
     assert predict.worst(found, names) == (worse, 2, 0.08)
@@ -169,15 +170,15 @@ def sweep_of(deviations):
 ])
 def test_agreement_just_inside_and_past_each_limit(swept, apart, held):
     names = ["tt"]
-    theirs = {"tt": [swept, 0.0, 0.0, 0.0, 0.0]}
-    mine = {"tt": [swept + apart, 0.0, 0.0, 0.0, 0.0]}
+    theirs = {"tt": [swept] + [0.0] * (predict.STEPS - 1)}
+    mine = {"tt": [swept + apart] + [0.0] * (predict.STEPS - 1)}
     rows, _, _, problems = worst_step.compare(mine, sweep_of(theirs), names)
     assert rows[0][5] is held and bool(problems) is not held
 
 
 def test_a_worst_on_another_step_fails(limits):
     names = order(limits)
-    theirs = {name: [0.0] * 5 for name in names}
+    theirs = {name: [0.0] * predict.STEPS for name in names}
     theirs["tt"][0], theirs["tt"][1] = -0.1, -0.098
     mine = {name: list(values) for name, values in theirs.items()}
     mine["tt"][0], mine["tt"][1] = -0.099, -0.1
@@ -186,9 +187,9 @@ def test_a_worst_on_another_step_fails(limits):
 
 
 def test_missing_and_garbled_sweep_output_fails(root, hand, limits, tmp_path):
-    good = "\n".join(f"gain_db = {-2.0 * s}" for s in range(6))
-    assert worst_step.steps_of(good, "run.log") == pytest.approx([2.0] * 5)
-    with pytest.raises(worst_step.WorstStepError, match="printed 5 gains"):
+    good = "\n".join(f"gain_db = {-2.0 * s}" for s in range(predict.SETTINGS))
+    assert worst_step.steps_of(good, "run.log") == pytest.approx([2.0] * predict.STEPS)
+    with pytest.raises(worst_step.WorstStepError, match=f"printed {predict.SETTINGS - 1} gains"):
         worst_step.steps_of(good.rsplit("\n", 1)[0], "run.log")
     with pytest.raises(worst_step.WorstStepError, match="gain_db has no number"):
         worst_step.steps_of(good.replace("-2.0", "nan(x)", 1), "run.log")

@@ -33,18 +33,18 @@ def kit_points(factor=1.0):
     return points
 
 
-@pytest.mark.parametrize("where, figure", [(3, "double step 3:"), (5, "half setting-0 gain:")])
+@pytest.mark.parametrize("where, figure", [(3, "double step 3:"), (montecarlo.STEPS, "half setting-0 gain:")])
 @pytest.mark.parametrize("ratio, failing", [(1.5 * (1 + 1e-6), True), (1.5 * (1 - 1e-6), False),
                                             (1 / (1.5 * (1 + 1e-6)), True), (1 / (1.5 * (1 - 1e-6)), False)])
 def test_a_sigma_just_past_each_edge(ratio, failing, where, figure):
-    measured = {name: [0.02] * 5 + [0.1] for name in prediction.SIZINGS}
-    predicted = {name: [0.02] * 5 + [0.1] for name in prediction.SIZINGS}
+    measured = {name: [0.02] * montecarlo.STEPS + [0.1] for name in prediction.SIZINGS}
+    predicted = {name: [0.02] * montecarlo.STEPS + [0.1] for name in prediction.SIZINGS}
     sizing = figure.split()[0]
     predicted[sizing][where] *= ratio
     problems, rows = prediction.sigma_problems(predicted, record(measured))
     assert bool(problems) == failing
     assert all(problem.startswith(figure) for problem in problems)
-    assert len(rows) == 18
+    assert len(rows) == 3 * (montecarlo.STEPS + 1)
 
 
 def test_the_law_against_the_grid():
@@ -70,11 +70,11 @@ def test_a_stale_missing_or_garbled_record_fails(root, tmp_path):
     shutil.copy(root / "designs/fine_vga.toml", design)
     good = tmp_path / "record.csv"
     header = prediction.HEADER + prediction.fingerprint(design) + "\n"
-    rows = "".join(f"{name},{seed},2,2,2,2,{2 + seed / 1000},-0.1\n" for name in prediction.SIZINGS for seed in range(3))
-    good.write_text(header + "sizing,seed,step0_db,step1_db,step2_db,step3_db,step4_db,gain0_db\n" + rows)
+    rows = "".join(f"{name},{seed},2,2,2,2,2,{2 + seed / 1000},-0.1\n" for name in prediction.SIZINGS for seed in range(3))
+    good.write_text(header + "sizing,seed,step0_db,step1_db,step2_db,step3_db,step4_db,step5_db,gain0_db\n" + rows)
     found = prediction.read(good, design)
     assert sorted(found) == sorted(prediction.SIZINGS)
-    assert found["half"][2] == montecarlo.Sample([2, 2, 2, 2, 2.002], -0.1)
+    assert found["half"][2] == montecarlo.Sample([2, 2, 2, 2, 2, 2.002], -0.1)
     short = tmp_path / "short.csv"
     short.write_text(header + "sizing,seed\n" + rows.replace(",-0.1\n", "\n"))
     with pytest.raises(prediction.PredictionError, match="line 3 is not a sample"):

@@ -9,7 +9,8 @@ from bohgainstepsizer import design, montecarlo, pelgrom, predict, size, tables
 
 INSIDE = size.Figures(1000.0, 150, step_error=(0.1, "tt, step 0"), yield_share=(0.999, "tt_low_hot"),
                       headroom=(200.0, "ss_low_hot, xbias/xmbp_0 at setting 0"), bandwidth=(300.0, "ss_low_hot, setting 0"),
-                      supply=(0.3, "ff_high_hot, setting 5"), iref_pin=(300.0, "sf_low_cold"))
+                      supply=(0.3, "ff_high_hot, setting 5"), iref_pin=(300.0, "sf_low_cold"),
+                      gain_sigma=(0.04, "ff_low_cold, setting 6"))
 EPSILON = 1e-6
 HAND = """name = "fine_vga"
 
@@ -68,7 +69,8 @@ def moved(constraint, value):
     ("yield", 0.99 - EPSILON, 0.99), ("yield", 0.99 - EPSILON, 0.99 + EPSILON),
     ("headroom", 80 - EPSILON, 80), ("headroom", 80 - EPSILON, 80 + EPSILON),
     ("bandwidth", 200 - EPSILON, 200), ("bandwidth", 200 - EPSILON, 200 + EPSILON),
-    ("supply", 0.5 + EPSILON, 0.5), ("supply", 0.5 + EPSILON, 0.5 - EPSILON),
+    ("supply", 0.59 + EPSILON, 0.59), ("supply", 0.59 + EPSILON, 0.59 - EPSILON),
+    ("gain_sigma", 0.05 + EPSILON, 0.05), ("gain_sigma", 0.05 + EPSILON, 0.05 - EPSILON),
     ("devices", 401, 400),
     ("iref", 200 - EPSILON, 200), ("iref", 200 - EPSILON, 200 + EPSILON),
 ])
@@ -92,27 +94,29 @@ def test_binding_constraints_are_those_near_their_limits():
     assert size.binding(INSIDE) == []
 
 
-def corner_figures(name, step, share, bandwidth, supply, margin):
-    return size.CornerFigures(name, [2.0, 2.0 + step, 2.0, 2.0, 2.0], (bandwidth, f"{name}, setting 0"), (supply, f"{name}, setting 5"),
-                              (margin, f"{name}, xbias/xmbp_0 at setting 0"), share, (margin, name))
+def corner_figures(name, step, share, bandwidth, supply, margin, sigma=0.03):
+    return size.CornerFigures(name, [2.0, 2.0 + step, 2.0, 2.0, 2.0, 2.0], (bandwidth, f"{name}, setting 0"), (supply, f"{name}, setting 5"),
+                              (margin, f"{name}, xbias/xmbp_0 at setting 0"), share, (margin, name),
+                              None if share is None else (sigma, f"{name}, setting 6"))
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_the_worst_corner_is_picked_in_either_order(root, reverse):
     limits = predict.load_limits(root / predict.LIMITS)
-    found = [corner_figures("ss_low_hot", -0.12, 0.995, 250.0, 0.2, 300.0), corner_figures("ff_low_cold", 0.13, 0.999, 240.0, 0.3, 400.0),
-             corner_figures("tt_low_cold", 0.01, 0.993, 260.0, 0.25, 500.0)]
+    found = [corner_figures("ss_low_hot", -0.12, 0.995, 250.0, 0.2, 300.0, 0.045), corner_figures("ff_low_cold", 0.13, 0.999, 240.0, 0.3, 400.0, 0.047),
+             corner_figures("tt_low_cold", 0.01, 0.993, 260.0, 0.25, 500.0, 0.041)]
     figures = size.combine(1000.0, 150, list(reversed(found)) if reverse else found, limits)
     assert figures.step_error == pytest.approx((0.13, "ff_low_cold, step 1"))
     assert figures.yield_share == (0.993, "tt_low_cold")
     assert figures.bandwidth == (240.0, "ff_low_cold, setting 0")
     assert figures.supply == (0.3, "ff_low_cold, setting 5")
     assert figures.headroom == (300.0, "ss_low_hot, xbias/xmbp_0 at setting 0")
+    assert figures.gain_sigma == (0.047, "ff_low_cold, setting 6")
 
 
 def test_the_count_sets_hold_the_hand_sizing_and_only_near_steps():
-    assert (12, (3, 4, 5, 6, 8)) in size.COUNT_SETS
-    assert size.counts_of(size.START) == [3, 4, 5, 6, 8]
+    assert (12, (3, 4, 5, 6, 8, 10)) in size.COUNT_SETS
+    assert size.counts_of(size.START) == [3, 4, 5, 6, 8, 10]
     for nm, counts in size.COUNT_SETS:
         assert nm % 4 == 0 and min(counts) >= 1
         assert size.ideal_error(nm, counts) <= size.SCREEN_DB
@@ -126,14 +130,14 @@ def test_a_count_set_outside_the_screen_is_refused(point, reason):
     assert isinstance(refused, design.DesignError) and reason in str(refused)
 
 
-@pytest.mark.parametrize("n5, mb_units", [(10, 8), (1, 3)])
-def test_the_layout_count_is_the_design_count_and_the_dummies(n5, mb_units):
-    sizing = size.candidate({**size.START, "n5": n5, "mb_units": mb_units})
+@pytest.mark.parametrize("o5, mb_units", [(0, 8), (-1, 3)])
+def test_the_layout_count_is_the_design_count_and_the_dummies(o5, mb_units):
+    sizing = size.candidate({**size.START, "o5": o5, "mb_units": mb_units})
     area, devices = size.drawn(sizing)
     assert devices == sizing.device_count() + size.DUMMIES
     assert area > 0
-    if (n5, mb_units) == (10, 8):
-        assert devices == 167
+    if (o5, mb_units) == (0, 8):
+        assert devices == 207
 
 
 def test_the_design_file_keeps_a_predicted_table_and_rejects_garbage(tmp_path):
@@ -197,14 +201,16 @@ def test_two_short_studies_with_the_same_seed_agree(inputs):
         pool.close()
     first, second = ([(trial.params, trial.value, trial.constraints) for trial in study.trials] for study in studies)
     assert first == second
-    assert studies[0].trials[0].params == size.START
-    assert size.feasible(studies[0].trials[0].user_attrs["figures"])
+    assert [trial.params for trial in studies[0].trials[:2]] == list(size.ENQUEUED)
+    assert not studies[0].trials[0].user_attrs["figures"].failure
 
 
-def test_the_written_optimum_keeps_its_yield(inputs, tmp_path):
-    main, limits, fit, extra = inputs
+def test_the_written_optimum_keeps_its_yield(inputs, cases, kit_fit, tmp_path):
+    main, limits, _, extra = inputs
+    fit = kit_fit
     output, work = tmp_path / "fine_vga.toml", tmp_path / "work"
-    study, trial, whole, text = size.size(output, 3, 2, work, None, main, limits, fit, extra, moves=0)
+    sized = size.params_of(design.load(cases / "not_least.toml"))
+    study, trial, whole, text = size.size(output, 3, 2, work, None, main, limits, fit, extra, moves=0, enqueued=(sized,))
     figures = size.verify(output, main, limits, fit, extra)
     assert figures.yield_share[0] >= 0.99
     assert size.feasible(figures)
@@ -223,7 +229,7 @@ def test_a_point_of_the_space_reads_back():
     assert size.params_of(dataclasses.replace(sizing, branches=(1, 4, 5, 6, 8, 10))) is None
 
 
-@pytest.mark.parametrize("name, value, moves", [("mb_units", 2, 1), ("mb_units", 16, 1), ("mb_units", 8, 2), ("unit_l", 2.0, 1),
+@pytest.mark.parametrize("name, value, moves", [("mb_units", 2, 1), ("mb_units", 32, 1), ("mb_units", 8, 2), ("unit_l", 2.0, 1),
                                                 ("switch_unit_w_nm", 140, 1), ("o0", 0, 0), ("o4", -1, 1)])
 def test_neighbours_are_one_or_two_grid_steps_away(name, value, moves):
     start = {**size.START, name: value}
@@ -245,10 +251,10 @@ def test_the_space_geometries_hold_every_switch_of_a_candidate():
     geometries = set(size.space_geometries()["nfet"]) | set(tables.GEOMETRIES)
     checked = 0
     for nm, counts in size.COUNT_SETS[::17]:
-        offsets = {name: count - size.base_branch(nm, k) for k, (name, count) in enumerate(zip(size.ASSERTED, counts))}
+        offsets = {name: count - size.base_branch(nm, k) for k, (name, count) in enumerate(zip(size.OFFSET_NAMES, counts))}
         for unit in (140, 420, 1000):
-            for n5 in size.LAST_BRANCH:
-                sizing = size.candidate({**size.START, "nm": nm, **offsets, "switch_unit_w_nm": unit, "n5": n5})
+            for mb in size.MB_UNITS:
+                sizing = size.candidate({**size.START, "nm": nm, **offsets, "switch_unit_w_nm": unit, "mb_units": mb})
                 if isinstance(sizing, design.DesignError):
                     continue
                 checked += 1
@@ -293,18 +299,20 @@ def kit_fit(root, tmp_path_factory):
     return path
 
 
-def test_the_earlier_optimum_fails_the_neighbour_check(inputs, cases, kit_fit):
+def test_a_design_with_a_smaller_feasible_neighbour_fails_the_neighbour_check(inputs, cases, kit_fit):
     main, limits, _, extra = inputs
-    fit = kit_fit
-    problems, lines = size.check_optimum(cases / "earlier_optimum.toml", 2, main, limits, fit, extra)
-    assert any("bias_w 2.0, bias_l 0.5" in problem and "meets every constraint" in problem for problem in problems)
+    problems, lines = size.check_optimum(cases / "not_least.toml", 2, main, limits, kit_fit, extra)
+    assert any("bias_w 2.0" in problem and "meets every constraint" in problem for problem in problems), problems
+    problems, lines = size.check_optimum(cases / "earlier_optimum.toml", 2, main, limits, kit_fit, extra)
+    assert any("the design itself fails" in problem and "gain_sigma" in problem for problem in problems), problems
 
 
 def test_the_optimum_is_no_larger_than_a_design_that_meets_every_constraint(root, inputs, cases, kit_fit):
     main, limits, _, extra = inputs
     fit = kit_fit
     optimum = size.verify(root / "designs/fine_vga.toml", main, limits, fit, extra)
-    for path in (cases / "earlier_optimum.toml", cases / "outside_the_draws.toml", cases / "first_descent.toml"):
+    for path in (cases / "earlier_optimum.toml", cases / "outside_the_draws.toml", cases / "first_descent.toml",
+                 cases / "decoder_descent.toml", cases / "not_least.toml"):
         figures = size.verify(path, main, limits, fit, extra)
         if size.feasible(figures):
             assert optimum.area <= figures.area + size.AREA_SLACK, path.name
@@ -332,11 +340,42 @@ def test_wide_neighbours_hold_the_narrow_ones_and_every_value_of_one_variable():
         assert {key for key in point if point[key] != size.START[key]} == {variable for variable, _ in changes}
 
 
-@pytest.mark.parametrize("name, step, share, bandwidth, margin, breaks", [
-    ("ss_low_hot", -0.1499, 0.995, 200.1, 80.1, False), ("ss_low_hot", -0.1501, 0.995, 250.0, 300.0, True),
-    ("ss_low_hot", 0.0, 0.995, 250.0, 79.9, True), ("tt_low_cold", 0.0, 0.9899, 250.0, 300.0, True),
-    ("tt", 0.0, None, 199.9, 300.0, True), ("tt", 0.0, None, 250.0, 10.0, False)])
-def test_one_corner_breaks_a_constraint_only_past_a_limit(name, step, share, bandwidth, margin, breaks):
-    found = dataclasses.replace(corner_figures(name, step, share, bandwidth, 0.2, margin), iref_pin=(300.0, name))
+@pytest.mark.parametrize("name, step, share, bandwidth, margin, sigma, breaks", [
+    ("ss_low_hot", -0.1499, 0.995, 200.1, 80.1, 0.0499, False), ("ss_low_hot", -0.1501, 0.995, 250.0, 300.0, 0.03, True),
+    ("ss_low_hot", 0.0, 0.995, 250.0, 79.9, 0.03, True), ("tt_low_cold", 0.0, 0.9899, 250.0, 300.0, 0.03, True),
+    ("tt_low_cold", 0.0, 0.995, 250.0, 300.0, 0.0501, True),
+    ("tt", 0.0, None, 199.9, 300.0, 0.03, True), ("tt", 0.0, None, 250.0, 10.0, 0.03, False)])
+def test_one_corner_breaks_a_constraint_only_past_a_limit(name, step, share, bandwidth, margin, sigma, breaks):
+    found = dataclasses.replace(corner_figures(name, step, share, bandwidth, 0.2, margin, sigma), iref_pin=(300.0, name))
     assert size.breaks(found) == breaks
     assert size.breaks(dataclasses.replace(found, iref_pin=(199.9, name)))
+
+
+def test_a_study_with_no_feasible_trial_names_the_least_sigma():
+    def trial(number, figures):
+        return types.SimpleNamespace(number=number, value=figures.area, user_attrs={"figures": figures})
+
+    over = [dataclasses.replace(INSIDE, gain_sigma=(sigma, "ff_low_cold, setting 6")) for sigma in (0.07, 0.06)]
+    broken = dataclasses.replace(INSIDE, gain_sigma=(0.03, "tt"), supply=(0.7, "ff_high_hot"))
+    for order in (over, over[::-1]):
+        study = types.SimpleNamespace(trials=[trial(k, figures) for k, figures in enumerate([*order, broken])])
+        assert size.least_sigma(study) == (0.06, [figures.gain_sigma[0] for figures in order].index(0.06))
+        with pytest.raises(size.SizeError, match="least gain sigma of a trial that meets every other constraint is 0.0600 dB"):
+            size.best(study)
+    with pytest.raises(size.SizeError, match="no trial meets the other constraints either"):
+        size.best(types.SimpleNamespace(trials=[trial(0, broken)]))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_screen_of_several_candidates_keeps_each_to_its_own_corners(root, inputs, cases, kit_fit, reverse):
+    """The hand sizing breaks the gain-sigma share at ff_low_cold, the first corner asked, and the
+    committed design breaks nothing; in either order each keeps its own verdict."""
+    main, limits, _, extra = inputs
+    sizings = [design.load(cases / "hand_sizing.toml"), design.load(root / "designs/fine_vga.toml")]
+    pool = size.Pool(2)
+    try:
+        evaluator = size.Evaluator(pool, main, limits, kit_fit, extra)
+        found = evaluator.fails_at(sizings[::-1] if reverse else sizings, ["ff_low_cold", "ss_low_hot", "tt"])
+    finally:
+        pool.close()
+    assert found == ([False, True] if reverse else [True, False])

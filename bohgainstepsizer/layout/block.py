@@ -1,5 +1,6 @@
 import gdstk
 
+from ..design import DesignError
 from . import rings
 from . import sky130 as kit
 from .device import STRAP, snap, via_stack
@@ -7,6 +8,8 @@ from .mirror import PIN_LENGTH, STRAP_END, Drawing
 
 NAME = "fine_vga"
 INPUTS = {"gp": "inp", "gn": "inn"}
+SUPPLIES = ("vdd", "vss")
+TRACK_PITCH = STRAP + kit.MET1_SPACE
 
 
 def box(cell):
@@ -39,13 +42,44 @@ def names(cell, origin, prefix, flipped=False):
     return found
 
 
-def build(mirror, branches, bias):
-    """The block: the branch array turned over at the bottom, its control pins on the lower edge, the mirror
-    above it and the bias on top.
+def control_levels(array, outputs):
+    """A track level for each control line below the branch array, 0 the highest, one net a level.
+
+    Where a line's drop from the array lies within a met2 space of another line's rise from the decoder,
+    the dropping line takes a level at least two above the rising one, so that their met2 ends clear.
+    """
+    reach = STRAP + kit.MET2_SPACE
+    nets = sorted(outputs)
+    over = {net: {other for other in nets if other != net
+                  and abs(centre(array[net]) - centre(outputs[other])) < reach} for net in nets}
+    chosen = {}
+    while len(chosen) < len(nets):
+        ready = [net for net in nets if net not in chosen and all(
+            net not in over[other] or other in chosen for other in nets)]
+        if not ready:
+            raise DesignError(f"the control lines {' '.join(net for net in nets if net not in chosen)} can't be "
+                              "routed below the branch array")
+        net = ready[0]
+        least = [chosen[other] + 2 for other in nets if net in over[other]]
+        chosen[net] = max([max(chosen.values(), default=-1) + 1, *least])
+    return chosen
+
+
+def centre(pin):
+    return (pin[0] + pin[2]) // 2
+
+
+def build(mirror, branches, bias, decoder):
+    """The block: the branch array turned over, its control and vss pins on the lower edge, the mirror
+    above it and the bias on top; the decoder lies below the branch array.
 
     gp and gn run on met1 risers beside the mirror, gp on the left and gn on the right, fed by each cell's
     met2 pin. A met1 bridge joins the rings of the branch array and the mirror; a met2 bridge joins the
     bias's vdd tap to the mirror's vdd line, which crosses the mirror under its upper ring.
+
+    The control lines cross a channel between the decoder and the branch array on met1 tracks, one a line,
+    under a met1 plate that joins the decoder's vss to the array's ring. The decoder's vdd rises on met1
+    left of the gp riser to the mirror's vdd line, and its inputs are the block's pins on the bottom edge.
     """
     cell = gdstk.Cell(NAME)
     drawing = Drawing(cell)
@@ -100,12 +134,54 @@ def build(mirror, branches, bias):
         pin = below[net]
         x0 = edge[side] if side < 0 else edge[side] - PIN_LENGTH
         drawing.pin(INPUTS.get(net, net), x0, pin[1], x0 + PIN_LENGTH, pin[3])
-    for net, pin in array.items():
-        if net not in INPUTS:
-            drawing.pin(net, *pin)
+    drawing.pin("vss", *array["vss"])
     drawing.pin("iref", *above["iref"])
 
+    # decoder, its vdd in line with the riser
+    riser = risers["gp"][0] - TRACK_PITCH
+    shift = riser - centre(pins(decoder, (0, 0))["vdd"])
+    coder = pins(decoder, (shift, 0))
+    outputs = {net: pin for net, pin in coder.items() if net in array and net not in SUPPLIES}
+    inputs = [net for net in coder if net not in array and net not in SUPPLIES]
+    chosen = control_levels(array, outputs)
+    floor = branch_origin[1] - branch_box[3]
+    vss_y = floor - STRAP_END
+    first = vss_y - STRAP_END - kit.MET1_SPACE - STRAP // 2
+    track_y = {net: first - level * TRACK_PITCH for net, level in chosen.items()}
+    coder_top = min(track_y.values(), default=vss_y) - STRAP_END
+    coder_origin = (shift, coder_top - box(decoder)[3])
+    cell.add(gdstk.Reference(decoder, (coder_origin[0] / 1000, coder_origin[1] / 1000)))
+    coder = pins(decoder, coder_origin)
+
+    # control lines
+    half = STRAP // 2
+    for net, y in track_y.items():
+        low, high = sorted((centre(array[net]), centre(coder[net])))
+        drawing.rect(kit.MET1, low - STRAP_END, y - half, high + STRAP_END, y + half)
+        for pin, y0, y1 in ((array[net], y - STRAP_END, array[net][3]), (coder[net], coder[net][1], y + STRAP_END)):
+            drawing.rect(kit.MET2, pin[0], y0, pin[2], y1)
+            via_stack(cell, centre(pin), y)
+        drawing.name(net, (low + high) // 2, y)
+
+    # vss plate to the array's ring
+    vss = coder["vss"]
+    drawing.rect(kit.MET2, vss[0], vss[1], vss[2], vss_y + STRAP_END)
+    via_stack(cell, centre(vss), vss_y)
+    drawing.rect(kit.MET1, vss[0], vss_y - STRAP_END, ring[0] + rings.WIDTH, floor + grow + rings.WIDTH)
+
+    # vdd riser to the mirror's vdd line
+    line = below["vdd"]
+    line_y = (line[1] + line[3]) // 2
+    drawing.strap(riser, coder["vdd"][1], line_y + STRAP_END)
+    via_stack(cell, riser, line_y)
+    drawing.rect(kit.MET2, riser - STRAP_END, line[1], edge[-1] + PIN_LENGTH, line[3])
+
+    # decoder inputs
+    for net in inputs:
+        drawing.pin(net, *coder[net])
+
     # inner net names
-    for net, x, y in names(mirror, mirror_origin, "xmirror_") + names(branches, branch_origin, "xbranches_", True):
+    for net, x, y in (names(mirror, mirror_origin, "xmirror_") + names(branches, branch_origin, "xbranches_", True)
+                      + names(decoder, coder_origin, "xdecoder_")):
         drawing.name(net, x, y)
     return cell

@@ -4,7 +4,7 @@ import gdstk
 
 from .. import design as design_module
 from .. import files
-from . import bias, block, branches, mirror
+from . import bias, block, branches, decoder, gates, mirror
 
 
 def library(design):
@@ -15,8 +15,16 @@ def library(design):
         cells[cell.name] = _library(cell, *below)
         tops[module] = cell
         parts += [cell, *below]
-    whole = block.build(tops[mirror], tops[branches], tops[bias])
-    cells[whole.name] = _library(whole, *parts)
+
+    # gates and the decoder
+    logic = [gates.cell(name) for name in gates.GATES]
+    for gate in logic:
+        cells[gate.name] = _library(gate, *gate.dependencies(True))
+    coder = decoder.build(design, logic)
+    cells[coder.name] = _library(coder, *coder.dependencies(True))
+
+    whole = block.build(tops[mirror], tops[branches], tops[bias], coder)
+    cells[whole.name] = _library(whole, *parts, coder, *coder.dependencies(True))
     return cells
 
 

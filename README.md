@@ -1,8 +1,8 @@
 # bohgainstepsizer
 
-bohgainstepsizer sizes the current-mode fine-gain VGA of a SKY130 receiver baseband for 2 dB step accuracy and mismatch yield at 1.62 V, writes its netlist and layout, and takes the block through sign-off.
+bohgainstepsizer sizes the current-mode fine-gain VGA of a SKY130 receiver baseband for 2 dB step accuracy, mismatch yield and its share of the I/Q gain budget at 1.62 V, writes its netlist and layout, and takes the block through sign-off.
 
-Each half of the differential stage is an NMOS current mirror. Its input side is a diode-connected device M1 of `nm` unit devices in parallel with six switched shunt branches of `n0` to `n5` units, and its output device M2 holds `nm` units. A thermometer code on `c0` to `c5` switches the branches in, so settings 0 to 5 give 0 dB to -10 dB in 2 dB steps. PMOS sources mirror a 10 uA reference into each input node. The design, its hand sizing and its results are in `doc/fine_vga.rst`, and the review findings in `doc/design_review.rst`.
+Each half of the differential stage is an NMOS current mirror. Its input side is a diode-connected device M1 of `nm` unit devices in parallel with six switched shunt branches of `n0` to `n5` units, and its output device M2 holds `nm` units. A 3-bit gain code on `g2 g1 g0` is decoded inside the block, by CMOS gates of the tool's own, into the thermometer lines that switch the branches in, so settings 0 to 6 give 0 dB to -12 dB in 2 dB steps. PMOS sources mirror a 10 uA reference into each input node. The design, its hand sizing and its results are in `doc/fine_vga.rst`, and the review findings in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -28,7 +28,7 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 | `make prediction-mc` | 200 Monte Carlo samples each of the design and its half- and double-area copies, in `tests/cases/prediction_mc.csv` |
 | `make check-prediction` | the predicted step and gain sigmas and the Pelgrom law against that record and the fit |
 | `make netlist` | `build/netlist/fine_vga.spice`, equal to the committed `netlist/fine_vga.spice` |
-| `make layout` | `build/gds/fine_vga.gds` and a GDS of each of its three cells |
+| `make layout` | `build/gds/fine_vga.gds` and a GDS of each of its cells: the mirror, the branch array, the bias, the decoder and the six gates |
 | `make check-layout` | the guard ring and dummy report of every GDS under `build/gds/` |
 | `make signoff` | `build/signoff/fine_vga/report.json` |
 | `make check-extracted` | the unit and device count report of each extracted cell, after `make signoff` |
@@ -46,4 +46,4 @@ The Python package needs numpy, scipy, optuna, jinja2, gdstk, pytest, spicelib, 
 
 ## Status
 
-The fine VGA carries the sizer's optimum in `designs/fine_vga.toml`: 1348.5 um2 against the hand sizing's 1999.2 um2, the least area that `make check-optimum` finds among its neighbours. It is laid out and meets every row of its limits file after extraction, at every corner that the file names, but the stretch row `gain_sigma`: its setting-0 gain spreads by up to 0.136 dB over 40 samples, against its 0.05 dB share of the I/Q budget (`doc/fine_vga.rst`, from the sign-off run of the sized design on 2026-12-22). The gain-code decoder and setting 6 are not built yet. Sign-off ends in SIGNOFF OPEN, because one planted fault (`controls_shorted`) can't reach its row in the tool and stands on `signoff/pending` with a reason that starts with 'tool:'. The later blocks (the coarse Gm stage, the TIA, the filter and I/Q matching) are not built yet, so their rows stand there too, and no release is cut.
+The fine VGA carries the sizer's optimum in `designs/fine_vga.toml`: units of 2/1 um, `nm` = 16, branches 4, 5, 7, 8, 10 and 13, and 26 MB units, 3932.3 um2. It takes the binary gain code through its own decoder, gives settings 0 to 6 (0 dB to -12 dB), and holds its share of the I/Q gain budget at every setting, which costs three times the area and current of the block without it. It is laid out and meets every row of its limits file after extraction, the stretch rows too, at every corner that the file names, and `signoff run signoff/fine_vga.toml` ends in SIGNOFF PASS with all four planted faults caught (`doc/fine_vga.rst`, from the sign-off run of 2026-12-22). The later blocks (the coarse Gm stage, the TIA, the filter and I/Q matching) are not built yet, so their rows stand on `signoff/pending`, and no release is cut.
