@@ -1,10 +1,14 @@
 PYTHON = .venv/bin/python
-DESIGN ?= designs/fine_vga.toml
+BLOCK ?= fine_vga
+DESIGN ?= designs/$(BLOCK).toml
 TOOL = $(PYTHON) -m bohgainstepsizer.cli
+BLOCKS = fine_vga coarse_gm
+# the blocks that the sizer's study holds, whose design tables sign-off builds first
+STUDIED = fine_vga
 
-.PHONY: all netlist layout check-layout signoff check-extracted test clean op-points tables pelgrom design-tables predict check-worst-step mc500 prediction-mc check-prediction size check-optimum plots
+.PHONY: all netlist layout check-layout signoff signoff-all check-extracted test clean op-points tables pelgrom design-tables predict check-worst-step mc500 prediction-mc check-prediction size check-optimum plots
 
-all: signoff
+all: signoff-all
 
 $(PYTHON): pyproject.toml
 	python3 -m venv .venv
@@ -13,22 +17,22 @@ $(PYTHON): pyproject.toml
 	touch $@
 
 netlist: $(PYTHON)
-	$(TOOL) netlist $(DESIGN) -o build/netlist/fine_vga.spice
+	$(TOOL) netlist $(DESIGN) -o build/netlist/$(BLOCK).spice
 
 layout: $(PYTHON)
 	$(TOOL) layout $(DESIGN) -o build/gds
 
 check-layout: layout
-	$(TOOL) check-layout $(DESIGN) build/gds/*.gds
+	$(TOOL) check-layout $(DESIGN) build/gds/$(BLOCK)*.gds
 
-signoff: netlist layout tables pelgrom design-tables
-	signoff run signoff/fine_vga.toml
+signoff: netlist layout tables pelgrom $(if $(filter $(BLOCK),$(STUDIED)),design-tables)
+	signoff run signoff/$(BLOCK).toml
 
-EXTRACTED = build/signoff/fine_vga/netlists
-LAID_OUT = fine_vga fine_vga_mirror fine_vga_branches fine_vga_bias
+signoff-all: tables pelgrom
+	@status=0; for block in $(BLOCKS); do $(MAKE) --no-print-directory signoff BLOCK=$$block || status=1; done; exit $$status
 
 check-extracted: $(PYTHON)
-	@for cell in $(LAID_OUT); do $(TOOL) check-extracted $(DESIGN) $$cell $(EXTRACTED)/$$cell.spice || exit 1; done
+	$(TOOL) check-extracted $(DESIGN)
 
 tables: $(PYTHON)
 	$(TOOL) tables -o build/tables $(if $(PARALLEL),--parallel $(PARALLEL))
@@ -37,7 +41,7 @@ pelgrom: $(PYTHON)
 	$(TOOL) pelgrom -o build/pelgrom.json $(if $(PARALLEL),--parallel $(PARALLEL))
 
 design-tables: $(PYTHON)
-	$(TOOL) design-tables $(DESIGN) -o build/tables/design $(if $(PARALLEL),--parallel $(PARALLEL))
+	$(TOOL) design-tables $(DESIGN) --block $(BLOCK) -o build/tables/design $(if $(PARALLEL),--parallel $(PARALLEL))
 
 predict: design-tables
 	$(TOOL) predict $(DESIGN)
@@ -48,24 +52,24 @@ check-worst-step: design-tables
 CORNER ?= tt_low_hot
 
 mc500: $(PYTHON)
-	$(TOOL) mc500 $(CORNER) $(if $(PARALLEL),--parallel $(PARALLEL)) $(if $(SEED),--seed $(SEED))
+	$(TOOL) mc500 $(CORNER) --block $(BLOCK) $(if $(PARALLEL),--parallel $(PARALLEL)) $(if $(SEED),--seed $(SEED))
 
 prediction-mc: $(PYTHON)
-	$(TOOL) prediction-mc $(DESIGN) $(if $(PARALLEL),--parallel $(PARALLEL))
+	$(TOOL) prediction-mc $(DESIGN) --block $(BLOCK) $(if $(PARALLEL),--parallel $(PARALLEL))
 
 check-prediction: $(PYTHON)
-	$(TOOL) check-prediction $(DESIGN)
+	$(TOOL) check-prediction $(DESIGN) --block $(BLOCK)
 
-SIZED ?= designs/fine_vga.toml
+SIZED ?= $(DESIGN)
 
 size: design-tables pelgrom
-	$(TOOL) size -o $(SIZED) $(if $(PARALLEL),--parallel $(PARALLEL))
+	$(TOOL) size --block $(BLOCK) -o $(SIZED) $(if $(PARALLEL),--parallel $(PARALLEL))
 
 check-optimum: design-tables
 	$(TOOL) check-optimum $(DESIGN) $(if $(PARALLEL),--parallel $(PARALLEL))
 
 plots: $(PYTHON)
-	$(TOOL) plots $(if $(STAMP),--stamp "$(STAMP)")
+	$(TOOL) plots --block $(BLOCK) $(if $(STAMP),--stamp "$(STAMP)")
 
 test: $(PYTHON)
 	mkdir -p build
@@ -74,19 +78,24 @@ test: $(PYTHON)
 clean:
 	rm -rf build
 
-OP_CORNERS = tt:27:1.8 ss:-40:1.62 ss:125:1.62 ff:-40:1.62 ff:125:1.62
+# corners of the hand sizing's operating points, process:temperature:supply
+OP_CORNERS_fine_vga = tt:27:1.8 ss:-40:1.62 ss:125:1.62 ff:-40:1.62 ff:125:1.62
+OP_CORNERS_coarse_gm = tt:27:1.8 ss:125:1.62 ss:-40:1.62 ff:125:1.98
+OP_CORNERS = $(OP_CORNERS_$(BLOCK))
 
 op-points:
-	@mkdir -p build/op_points
+	@test -n "$(OP_CORNERS)" || { echo "op-points: no corners for block $(BLOCK)" >&2; exit 1; }
+	@test -f doc/hand_sizing/$(BLOCK)_op_points.sp || { echo "op-points: no doc/hand_sizing/$(BLOCK)_op_points.sp" >&2; exit 1; }
+	@mkdir -p build/op_points/$(BLOCK)
 	@for corner in $(OP_CORNERS); do \
 	    set -- $$(echo $$corner | tr : ' '); \
-	    folder=build/op_points/$$1_$$2; mkdir -p $$folder; \
+	    folder=build/op_points/$(BLOCK)/$$1_$$2_$$3; mkdir -p $$folder; \
 	    { echo "* op points at $$1, $$2 C, $$3 V"; \
 	      echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1"; \
 	      echo ".temp $$2"; echo ".param vdd=$$3"; \
-	      sed 1d doc/hand_sizing/op_points.sp; } > $$folder/run.sp; \
+	      sed 1d doc/hand_sizing/$(BLOCK)_op_points.sp; } > $$folder/run.sp; \
 	    printf 'set ngbehavior=hsa\nset num_threads=1\n' > $$folder/.spiceinit; \
 	    echo "ngspice -b run.sp" > $$folder/run.cmd; \
 	    (cd $$folder && ngspice -b run.sp > run.log 2>&1) || { echo "op-points: ngspice failed, see $$folder/run.log" >&2; exit 1; }; \
-	    echo "$$1 $$2 C $$3 V:" $$(grep -E '^[a-z_]+ += ' $$folder/run.log | sed 's/ *= */=/'); \
+	    echo "$$1 $$2 C $$3 V:" $$(grep -E '^[a-z_0-9]+ += ' $$folder/run.log | sed 's/ *= */=/'); \
 	done

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import design, extracted, layoutcheck, montecarlo, netlist, pelgrom, plots, predict, prediction, size, tables, worst_step
+from . import blocks, design, extracted, layoutcheck, montecarlo, netlist, pelgrom, plots, predict, prediction, size, tables, worst_step
 
 
 RUNS = {
@@ -24,15 +24,15 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     render = commands.add_parser("netlist", help="render the block's SPICE netlist from a design file")
     render.add_argument("design")
-    render.add_argument("-o", "--output", default="build/netlist/fine_vga.spice")
+    render.add_argument("-o", "--output", help="the netlist (default: build/netlist/NAME.spice of the design's block)")
     layout = commands.add_parser("layout", help="draw the block's cells as GDS")
     layout.add_argument("design")
     layout.add_argument("-o", "--output", default="build/gds")
     layout.add_argument("--bbox", action="store_true", help="print each cell's bounding box and write no GDS")
     units = commands.add_parser("check-extracted", help="check that an extracted netlist keeps every unit a separate device")
     units.add_argument("design")
-    units.add_argument("cell", choices=extracted.CELLS)
-    units.add_argument("netlist")
+    units.add_argument("cell", nargs="?", help="a cell of the design's block (default: each checked cell of the last sign-off run)")
+    units.add_argument("netlist", nargs="?", help="the cell's extracted netlist (with a cell)")
     rings = commands.add_parser("check-layout", help="check guard rings and row dummies in GDS files")
     rings.add_argument("design")
     rings.add_argument("gds", nargs="+")
@@ -48,16 +48,29 @@ def main(argv=None):
 
     try:
         if arguments.command == "netlist":
-            print(netlist.write(arguments.design, arguments.output))
+            output = arguments.output or f"build/netlist/{blocks.of(design.load(arguments.design)).NAME}.spice"
+            print(netlist.write(arguments.design, output))
         elif arguments.command == "layout":
             from .layout import top
             top.main(arguments.design, arguments.output, arguments.bbox)
         elif arguments.command == "check-extracted":
-            problems, count = extracted.check_file(arguments.netlist, design.load(arguments.design), arguments.cell)
-            for problem in problems:
-                print(f"{arguments.netlist}: {problem}")
-            print(f"{arguments.cell}: {count} devices, {'fails' if problems else 'every unit a separate device of the unit size'}")
-            return 1 if problems else 0
+            sizing = design.load(arguments.design)
+            block = blocks.of(sizing)
+            if arguments.cell and not arguments.netlist:
+                raise extracted.ExtractedError(f"{arguments.cell}: name its extracted netlist too")
+            checked = blocks.part(block, "extracted").CELLS
+            if arguments.cell and arguments.cell not in checked:
+                raise extracted.ExtractedError(f"{arguments.cell}: not a checked cell of {block.NAME} ({', '.join(checked)})")
+            jobs = ([(arguments.cell, arguments.netlist)] if arguments.cell else
+                    [(cell, f"build/signoff/{block.NAME}/netlists/{cell}.spice") for cell in checked])
+            failed = False
+            for cell, path in jobs:
+                problems, count = extracted.check_file(path, sizing, cell)
+                for problem in problems:
+                    print(f"{path}: {problem}")
+                print(f"{cell}: {count} devices, {'fails' if problems else 'every unit a separate device of the unit size'}")
+                failed = failed or bool(problems)
+            return 1 if failed else 0
         elif arguments.command == "check-layout":
             sizing = design.load(arguments.design)
             failed = False
@@ -70,7 +83,7 @@ def main(argv=None):
             return 1 if failed else 0
         else:
             return RUNS[arguments.command](arguments)
-    except (design.DesignError, extracted.ExtractedError, layoutcheck.LayoutCheckError, montecarlo.MonteCarloError,
+    except (blocks.BlockError, design.DesignError, extracted.ExtractedError, layoutcheck.LayoutCheckError, montecarlo.MonteCarloError,
             prediction.PredictionError, predict.PredictError, plots.PlotError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1

@@ -1,73 +1,51 @@
-import math
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
-BRANCHES = 6
-SETTINGS = 7
-CODE_BITS = 3
-# the decoder's twelve gates: a NOR3, a NOR2, an AOI21, an OAI21 and a NAND2 with an inverter each, and one more inverter
-DECODER_DEVICES = 6 + 4 + 6 + 6 + 4 + 7 * 2
 MIN_NFET_W = 0.42
 MIN_PFET_W = 0.42
 MIN_L = 0.15
-KEYS = {
-    "unit": ("w", "l"),
-    "counts": ("nm",) + tuple(f"n{k}" for k in range(BRANCHES)),
-    "switch": ("unit_w", "l"),
-    "bias": ("iref_ua", "mb_units", "w", "l"),
-}
-# written by the sizer beside the design and not read back
-IGNORED = ("predicted",)
 
 
 class DesignError(Exception):
     pass
 
 
-def code(setting):
-    """The levels of g0, g1 and g2 (0 or 1) that select a setting: the setting in binary."""
-    return tuple((setting >> bit) & 1 for bit in range(CODE_BITS))
+def read(path):
+    """The tables of a TOML design file; a missing or garbled file raises naming it."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read the design file ({error.strerror})") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not a valid TOML design file ({error})") from None
 
 
-@dataclass(frozen=True)
-class Design:
-    name: str
-    unit_w: float
-    unit_l: float
-    nm: int
-    branches: tuple
-    switch_unit_w: float
-    switch_l: float
-    iref_ua: float
-    mb_units: int
-    bias_w: float
-    bias_l: float
-    path: str = ""
-
-    def cumulative(self, setting):
-        """Conducting input units at a setting: M1 and the asserted branches."""
-        return self.nm + sum(self.branches[:setting])
-
-    def ideal_gain(self, setting):
-        return self.nm / self.cumulative(setting)
-
-    def ideal_steps_db(self):
-        gains = [self.ideal_gain(s) for s in range(SETTINGS)]
-        return [20 * math.log10(gains[s] / gains[s + 1]) for s in range(SETTINGS - 1)]
-
-    def groups(self):
-        """(name, unit count) of every matched group of one half."""
-        return [("m1", self.nm), ("m2", self.nm)] + [(f"mc{k}", n) for k, n in enumerate(self.branches)]
-
-    def device_count(self):
-        units = 2 * (2 * self.nm + sum(self.branches))
-        switches = 2 * (2 + BRANCHES)
-        bias = 1 + 2 * self.mb_units
-        return units + switches + bias + DECODER_DEVICES
+def block_of(data, path):
+    """The block that a design file's name names."""
+    from . import blocks
+    name = data.get("name")
+    if not isinstance(name, str):
+        raise DesignError(f"{path}: no name of a block (one of {', '.join(blocks.names())})")
+    try:
+        return blocks.get(name)
+    except blocks.BlockError as error:
+        raise DesignError(f"{path}: {error}") from None
 
 
-def _number(table, key, where, integer=False):
+def load(path):
+    """A design file read by the loader of the block it names."""
+    data = read(path)
+    return block_of(data, path).parse(data, str(path))
+
+
+def parse(data, path="<design>"):
+    return block_of(data, path).parse(data, path)
+
+
+def number(table, key, where, integer=False):
     if key not in table:
         raise DesignError(f"{where}: missing key {key!r}")
     value = table[key]
@@ -77,67 +55,11 @@ def _number(table, key, where, integer=False):
     return value
 
 
-def _table(data, key, path):
-    table = data.get(key)
-    if not isinstance(table, dict):
+def table(data, key, path, keys):
+    found = data.get(key)
+    if not isinstance(found, dict):
         raise DesignError(f"{path}: missing table [{key}]")
-    unknown = sorted(set(table) - set(KEYS[key]))
+    unknown = sorted(set(found) - set(keys))
     if unknown:
         raise DesignError(f"{path} [{key}]: unknown key {unknown[0]!r}")
-    return table
-
-
-def load(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DesignError(f"{path}: cannot read the design file ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not a valid TOML design file ({error})") from None
-    return parse(data, str(path))
-
-
-def parse(data, path="<design>"):
-    unknown = sorted(set(data) - {"name", *KEYS, *IGNORED})
-    if unknown:
-        raise DesignError(f"{path}: unknown key {unknown[0]!r}")
-    for key in IGNORED:
-        if key in data and not isinstance(data[key], dict):
-            raise DesignError(f"{path}: {key} is not a table")
-    unit = _table(data, "unit", path)
-    counts = _table(data, "counts", path)
-    switch = _table(data, "switch", path)
-    bias = _table(data, "bias", path)
-    branch_counts = tuple(_number(counts, f"n{k}", f"{path} [counts]", integer=True) for k in range(BRANCHES))
-    design = Design(
-        name=str(data.get("name", "fine_vga")),
-        unit_w=float(_number(unit, "w", f"{path} [unit]")),
-        unit_l=float(_number(unit, "l", f"{path} [unit]")),
-        nm=_number(counts, "nm", f"{path} [counts]", integer=True),
-        branches=branch_counts,
-        switch_unit_w=float(_number(switch, "unit_w", f"{path} [switch]")),
-        switch_l=float(_number(switch, "l", f"{path} [switch]")),
-        iref_ua=float(_number(bias, "iref_ua", f"{path} [bias]")),
-        mb_units=_number(bias, "mb_units", f"{path} [bias]", integer=True),
-        bias_w=float(_number(bias, "w", f"{path} [bias]")),
-        bias_l=float(_number(bias, "l", f"{path} [bias]")),
-        path=path,
-    )
-    checks = [
-        (design.nm >= 1 and all(n >= 1 for n in design.branches), "every unit count must be at least 1"),
-        (design.unit_w >= MIN_NFET_W, f"unit w = {design.unit_w} um is below the kit's {MIN_NFET_W} um"),
-        (design.unit_l >= MIN_L, f"unit l = {design.unit_l} um is below the kit's {MIN_L} um"),
-        (design.switch_unit_w * min(design.branches + (design.nm,)) >= MIN_NFET_W,
-         "the narrowest group switch falls below the kit's 0.42 um"),
-        (design.switch_l >= MIN_L, f"switch l = {design.switch_l} um is below the kit's {MIN_L} um"),
-        (design.bias_w >= MIN_PFET_W and design.bias_l >= MIN_L, "bias device below the kit's minimum size"),
-        (design.mb_units >= 1, "mb_units must be at least 1"),
-        (design.iref_ua > 0, "iref_ua must be positive"),
-    ]
-    for held, message in checks:
-        if not held:
-            raise DesignError(f"{path}: {message}")
-    return design
+    return found

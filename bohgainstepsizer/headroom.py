@@ -4,12 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import design as design_module
-from . import netlist, signals
+from . import blocks, netlist
 
-SCHEMATIC = Path("netlist/fine_vga.spice")
-DRIVE = Path("benches/gain.sp")
-SETTINGS = design_module.SETTINGS
 MARGIN = re.compile(r"^margin (\d) (\S+) (\S+)\s*$")
 
 
@@ -44,35 +40,35 @@ def probe(device, quantity):
     return f"@m.xdut.{'.'.join(device[0])}.m{device[1]}[{quantity}]"
 
 
-def deck(header, cells, drive, devices):
-    lines = [f"* headroom of the fine-gain VGA", f".include {header}", f".include {cells}", drive, ".control", "op",
+def deck(block, header, cells, drive, devices):
+    lines = [f"* headroom of {block.NAME}", f".include {header}", f".include {cells}", drive, ".control", "op",
              "let level = v(vdd)", 'set high = "$&level"']
-    for setting in range(SETTINGS):
-        lines += code_lines(setting)
+    for setting in range(block.SETTINGS):
+        lines += code_lines(block, setting)
         lines.append("op")
         for name, device in devices:
-            if signals.excluded(name, setting) is None:
+            if block.signal(name, setting) is None:
                 lines.append(f"let margin = abs({probe(device, 'vds')}) - {probe(device, 'vdsat')}")
                 lines.append(f'echo "margin {setting} {name} $&margin"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def code_lines(setting):
-    """The control lines that set the code sources vg0 to vg2 of a bench for a setting, after
-    'set high' holds the supply's level."""
-    bits = design_module.code(setting)
-    return [f"alter vg{bit} dc = {'$high' if level else 0}" for bit, level in enumerate(bits)]
+def code_lines(block, setting):
+    """The control lines that set the code sources of a bench (the block's CODE_SOURCES) for a setting,
+    after 'set high' holds the supply's level."""
+    levels = block.code(setting)
+    return [f"alter {source} dc = {'$high' if level else 0}" for source, level in zip(block.CODE_SOURCES, levels, strict=True)]
 
 
-def drive_lines(path):
+def drive_lines(block, path):
     text = path.read_text()
     body = text.split("\n", 1)[1] if "\n" in text else ""
     if ".control" not in body:
         raise HeadroomError(f"{path}: no .control section, so the drive can't be read")
     drive = body.split(".control")[0]
-    if not re.search(r"(?mi)^xdut\s.*\sfine_vga\s*$", drive):
-        raise HeadroomError(f"{path}: no instance xdut of fine_vga")
+    if not re.search(rf"(?mi)^xdut\s.*\s{block.NAME}\s*$", drive):
+        raise HeadroomError(f"{path}: no instance xdut of {block.NAME}")
     return drive
 
 
@@ -91,20 +87,22 @@ def margins(log, expected):
     return found
 
 
-def run(header, cells, folder, schematic=SCHEMATIC, drive=DRIVE):
+def run(block, header, cells, folder, schematic=None, drive=None):
     folder = Path(folder)
+    schematic = schematic or block.SCHEMATIC
+    drive = drive or block.BENCHES / "gain.sp"
     for path in (header, cells, schematic, drive):
         if not Path(path).is_file():
             raise HeadroomError(f"{path}: no such file")
     try:
-        wanted = netlist.flatten(Path(schematic).read_text(), "fine_vga", str(schematic))
-        built = netlist.flatten(Path(cells).read_text(), "fine_vga", str(cells))
+        wanted = netlist.flatten(Path(schematic).read_text(), block.NAME, str(schematic))
+        built = netlist.flatten(Path(cells).read_text(), block.NAME, str(cells))
     except netlist.NetlistError as error:
         raise HeadroomError(str(error)) from None
-    signal = [device for device in wanted if any(signals.excluded("/".join(device[0]), setting) is None for setting in range(SETTINGS))]
+    signal = [device for device in wanted if any(block.signal("/".join(device[0]), setting) is None for setting in range(block.SETTINGS))]
     matched = match(signal, built)
     devices = [("/".join(device[0]), matched["/".join(device[0])]) for device in signal]
-    text = deck(Path(header).resolve(), Path(cells).resolve(), drive_lines(Path(drive)), devices)
+    text = deck(block, Path(header).resolve(), Path(cells).resolve(), drive_lines(block, Path(drive)), devices)
     (folder / "headroom.sp").write_text(text)
     (folder / "headroom.cmd").write_text("ngspice -b headroom.sp\n")
     done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True)
@@ -113,8 +111,8 @@ def run(header, cells, folder, schematic=SCHEMATIC, drive=DRIVE):
     errors = [line for line in log.splitlines() if re.match(r"^\s*(error|fatal)\b", line, re.I)]
     if done.returncode or errors:
         raise HeadroomError(f"ngspice failed on {folder / 'headroom.sp'}: {(errors or ['exit code %d' % done.returncode])[0].strip()}")
-    expected = [(setting, name) for setting in range(SETTINGS) for name, _ in devices
-                if signals.excluded(name, setting) is None]
+    expected = [(setting, name) for setting in range(block.SETTINGS) for name, _ in devices
+                if block.signal(name, setting) is None]
     found = margins(log, expected)
     rows = [(setting, name, matched[name][0], found[(setting, name)]) for setting, name in expected]
     (folder / "headroom.csv").write_text("setting,schematic,extracted,margin_mv\n" +
@@ -122,7 +120,11 @@ def run(header, cells, folder, schematic=SCHEMATIC, drive=DRIVE):
     return rows
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print(f"headroom: name the block, one of {', '.join(blocks.names())}", file=sys.stderr)
+        return 2
     try:
         header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -130,8 +132,8 @@ def main():
         print(f"headroom: {error.args[0]} is not set; run this bench from signoff", file=sys.stderr)
         return 2
     try:
-        rows = run(header, cells, folder)
-    except HeadroomError as error:
+        rows = run(blocks.get(argv[0]), header, cells, folder)
+    except (HeadroomError, blocks.BlockError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
     for setting, name, _, margin in rows:

@@ -3,14 +3,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .layout import bias, block, branches, mirror, sky130
+from . import blocks
+from .layout import sky130
 
 ROW_TOLERANCE = 0.05
 SIZE_TOLERANCE = 1e-3
 
 # Only the cells named here are judged on rows of matched units, so that a gate or the decoder, which holds
 # none, is judged on its rings alone, while a unit cell that has lost its rows still fails.
-MATCHED = (block.NAME, mirror.NAME, branches.NAME, bias.NAME)
 
 
 class LayoutCheckError(Exception):
@@ -108,14 +108,14 @@ def check(path, design, cell=None):
     if not outside.is_empty():
         box = outside.bbox()
         problems.append(f"{outside.count()} PMOS diffusions lie in no closed N-well ring, the first near ({box.left * layout.dbu:.2f}, {box.bottom * layout.dbu:.2f}) um")
-    if top.name not in MATCHED:
+    block = blocks.of(design)
+    if top.name not in block.cells.MATCHED:
         return problems, []
 
-    units = {"nmos": (design.unit_w, design.unit_l), "pmos": (design.bias_w, design.bias_l)}
+    units = block.unit_sizes(design)
     rows = defaultdict(list)
     for kind, w, l, x, y, dummy in transistors(layout, top, {"nsdm": nsdm, "psdm": psdm}):
-        unit_w, unit_l = units[kind]
-        if abs(w - unit_w) <= SIZE_TOLERANCE * unit_w and abs(l - unit_l) <= SIZE_TOLERANCE * unit_l:
+        if any(abs(w - unit_w) <= SIZE_TOLERANCE * unit_w and abs(l - unit_l) <= SIZE_TOLERANCE * unit_l for unit_w, unit_l in units[kind]):
             rows[(kind, round(y / ROW_TOLERANCE))].append((x, dummy))
     if not rows:
         problems.append("no row of matched units")

@@ -1,26 +1,17 @@
 import re
 from pathlib import Path
 
-import jinja2
-
 from . import design as design_module
 from . import files
-from .layout import gates
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-PORTS = "inp inn outp outn g0 g1 g2 iref vdd vss".split()
-HALVES = ("p", "n")
 
 
 def render(design, source):
-    environment = jinja2.Environment(
-        loader=jinja2.PackageLoader("bohgainstepsizer", "templates"),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    template = environment.get_template("fine_vga.spice.j2")
-    return template.render(d=design, source=source, halves=HALVES, nfet=NFET, pfet=PFET, gates=gates.spice_all())
+    """The netlist of a loaded design, from its block's template."""
+    from . import blocks
+    return blocks.of(design).render(design, source)
 
 
 def write(design_path, output):

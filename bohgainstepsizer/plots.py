@@ -1,4 +1,5 @@
 import csv
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -7,9 +8,8 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MultipleLocator
 
-from . import files
+from . import blocks, files
 
-VALUES = Path("build/signoff/fine_vga/spec/values.csv")
 FOLDER = Path("doc/figures")
 STAMP = "the sign-off run"
 TOOL = "bohgainstepsizer plots"
@@ -24,7 +24,24 @@ class PlotError(Exception):
     pass
 
 
-def read(path=VALUES):
+def values_path(block):
+    return Path(f"build/signoff/{block.NAME}/spec/values.csv")
+
+
+def step_limits(block):
+    """(min, max) of the block's step row."""
+
+    try:
+        data = tomllib.loads(Path(block.LIMITS).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"{block.LIMITS}: can't read the limits file ({error})") from None
+    rows = [row for row in data.get("spec", []) if row.get("figure") == "gain.step_db" and "min" in row and "max" in row]
+    if len(rows) != 1:
+        raise PlotError(f"{block.LIMITS}: no one step row (figure gain.step_db) with a min and a max")
+    return rows[0]["min"], rows[0]["max"]
+
+
+def read(path):
     """{row: {corner: [values in order]}} of the layout's figures in a sign-off run's values.csv."""
     path = Path(path)
     try:
@@ -157,7 +174,7 @@ def steps_figure(corners, series, stamp=STAMP, nominal=NOMINAL, low=LOW, high=HI
     return drawing
 
 
-def write(values=VALUES, folder=FOLDER, stamp=STAMP, nominal=NOMINAL, low=LOW, high=HIGH, tick=TICK):
+def write(values, folder=FOLDER, stamp=STAMP, nominal=NOMINAL, low=LOW, high=HIGH, tick=TICK):
     """gain.svg, steps.svg and bandwidth.svg of a sign-off run's values.csv, in folder."""
     found = read(values)
     try:
@@ -171,12 +188,18 @@ def write(values=VALUES, folder=FOLDER, stamp=STAMP, nominal=NOMINAL, low=LOW, h
 
 def add_command(commands):
     command = commands.add_parser("plots", help="draw gain, step deviation and bandwidth from a sign-off run's values")
-    command.add_argument("--values", default=str(VALUES))
+    command.add_argument("--block", default=blocks.DEFAULT)
+    command.add_argument("--values", help="the run's values.csv (default: the block's last sign-off run)")
     command.add_argument("-o", "--output", default=str(FOLDER))
     command.add_argument("--stamp", default=STAMP, help="the run to name in the figures")
 
 
 def command(arguments):
-    for path in write(arguments.values, arguments.output, arguments.stamp):
+    try:
+        block = blocks.get(arguments.block)
+    except blocks.BlockError as error:
+        raise PlotError(str(error)) from None
+    low, high = step_limits(block)
+    for path in write(arguments.values or values_path(block), arguments.output, arguments.stamp, block.TARGET_DB, low, high):
         print(path)
     return 0

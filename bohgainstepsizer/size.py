@@ -1,63 +1,29 @@
 import concurrent.futures
+import dataclasses
 import itertools
 import json
-import math
 import multiprocessing
 import os
 import sys
 import time
 import warnings
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
 import optuna
 
+from . import blocks, files, predict, tables
 from . import design as design_module
-from . import files, predict, tables
 
 TRIALS = 400
 SEED = 20261221
 STARTUP = 20
 PARALLEL = 4
-OUTPUT = Path("designs/fine_vga.toml")
 WORK = Path("build/size")
 FAILED_AREA = 1e9
-
-UNIT_W = (0.5, 1.0, 2.0)
-UNIT_L = (0.15, 0.5, 1.0, 2.0)
-NM = (4, 24, 4)
-OFFSETS = (-2, 2)
-SCREEN_DB = 0.25
-SWITCH_NM = (140, 1000, 20)
-MB_UNITS = (2, 32)
-BIAS_W = (0.5, 1.0, 2.0, 4.0, 6.0, 8.0)
-BIAS_L = (0.15, 0.5, 1.0, 2.0)
-SWITCH_L = 0.15
-IREF_UA = 10.0
-HEADROOM_CORNER = "ss_low_hot"
-DEVICES = 400
-# The source that feeds iref in the receiver needs room below MR, as much as the hand sizing leaves.
-IREF_COMPLIANCE = 200.0
-DUMMIES = 14
 AREA_SLACK = 0.01
 MOVES = 40
 STARTS = 12
-# a descent starts from the best feasible trial of each class of these variables, which a neighbour
-# step moves only one grid step at a time
-CLASSES = ("unit_w", "unit_l", "bias_w", "bias_l")
-
-OFFSET_NAMES = tuple(f"o{k}" for k in range(design_module.BRANCHES))
-# the block's share of the I/Q gain budget
-SHARE_DB = 0.05
-
-# the hand sizing of doc/fine_vga.rst, the study's first trial
-START = {"unit_w": 1.0, "unit_l": 1.0, "nm": 12, **{name: 0 for name in OFFSET_NAMES}, "switch_unit_w_nm": 1000,
-         "mb_units": 8, "bias_w": 4.0, "bias_l": 1.0}
-# The gain sigma falls with the units' L and with M2's current, a quarter of MB's at setting 6, so the
-# second trial takes long units and the most current that the supply row allows.
-SHARE_START = {**START, "unit_w": 2.0, "unit_l": 1.0, "nm": 24, "mb_units": 29, "switch_unit_w_nm": 600}
-ENQUEUED = (START, SHARE_START)
 
 
 class SizeError(Exception):
@@ -81,39 +47,27 @@ class Constraint:
         return f"{value:.{self.digits}f}{unit}"
 
 
-CONSTRAINTS = (
-    Constraint("step", "step_error", 0.15, True, "dB", 0.01, 4),
-    Constraint("yield", "yield_share", 0.99, False, "", 0.005, 5),
-    Constraint("headroom", "headroom", 80.0, False, "mV", 5.0, 1),
-    Constraint("bandwidth", "bandwidth", 200.0, False, "MHz", 10.0, 1),
-    Constraint("supply", "supply", 0.59, True, "mA", 0.005, 4),
-    Constraint("gain_sigma", "gain_sigma", SHARE_DB, True, "dB", 0.002, 4),
-    Constraint("devices", "devices", DEVICES, True, "", 2, 0),
-    Constraint("iref", "iref_pin", IREF_COMPLIANCE, False, "mV", 10.0, 1),
-)
-
-
 @dataclass
 class Figures:
-    """The study's figures of one candidate; each but area and devices as (worst value, where)."""
+    """The study's figures of one candidate: the area, the device count, and each other figure as
+    (worst value, where) under the name of its constraint's figure."""
     area: float
     devices: int
-    step_error: tuple = None
-    yield_share: tuple = None
-    headroom: tuple = None
-    bandwidth: tuple = None
-    supply: tuple = None
-    iref_pin: tuple = None
-    gain_sigma: tuple = None
+    values: dict = field(default_factory=dict)
     failure: str = ""
 
     def value(self, constraint):
-        found = getattr(self, constraint.figure)
-        return found[0] if isinstance(found, tuple) else found
+        if constraint.figure == "devices":
+            return self.devices
+        return self.values[constraint.figure][0]
 
     def where(self, constraint):
-        found = getattr(self, constraint.figure)
-        return found[1] if isinstance(found, tuple) else ("layout, dummies included" if constraint.figure == "devices" else "")
+        if constraint.figure == "devices":
+            return "layout, dummies included"
+        return self.values[constraint.figure][1]
+
+    def get(self, figure):
+        return self.values[figure]
 
 
 def violation(constraint, value):
@@ -122,158 +76,63 @@ def violation(constraint, value):
     return excess / abs(constraint.limit)
 
 
-def violations(figures):
+def violations(figures, constraints):
     if figures.failure:
-        return [1.0] * len(CONSTRAINTS)
-    return [violation(constraint, figures.value(constraint)) for constraint in CONSTRAINTS]
+        return [1.0] * len(constraints)
+    return [violation(constraint, figures.value(constraint)) for constraint in constraints]
 
 
-def feasible(figures):
-    return all(value <= 0 for value in violations(figures))
+def feasible(figures, constraints):
+    return all(value <= 0 for value in violations(figures, constraints))
 
 
-def binding(figures):
+def failing(figures, constraints):
+    return [constraint.name for constraint, value in zip(constraints, violations(figures, constraints)) if value > 0]
+
+
+def binding(figures, constraints):
     """Constraints whose figure lies within its margin of the limit."""
-    found = []
-    for constraint in CONSTRAINTS:
-        value = figures.value(constraint)
-        if abs(value - constraint.limit) <= constraint.near:
-            found.append(constraint)
-    return found
+    return [constraint for constraint in constraints if abs(figures.value(constraint) - constraint.limit) <= constraint.near]
 
 
-def base_branch(nm, k):
-    """The count nearest to branch k of nm units with ideal 2 dB steps."""
-    return max(1, round(nm * 10 ** (k / 10) * (10 ** 0.1 - 1)))
+def candidate(space, params):
+    """The design of a point, or the error that refuses it: a point outside the screen of the space or
+    a device under the kit's minimum."""
+    reason = space.screened(params)
+    if reason:
+        return design_module.DesignError(f"<candidate>: {reason}")
+    try:
+        return space.candidate(params)
+    except design_module.DesignError as error:
+        return error
 
 
-def ideal_error(nm, counts):
-    cumulative = [nm]
-    for count in counts:
-        cumulative.append(cumulative[-1] + count)
-    return max(abs(20 * math.log10(high / low) - predict.TARGET_DB) for low, high in zip(cumulative, cumulative[1:]))
-
-
-def fewest_devices(nm, counts):
-    """The block's devices with these counts and the fewest of everything else: the fewest MB units and
-    the layout's dummies."""
-    sizing = design_module.Design("fine_vga", 1.0, 1.0, nm, tuple(counts), 1.0, SWITCH_L, IREF_UA, MB_UNITS[0], 1.0, 1.0)
-    return sizing.device_count() + DUMMIES
-
-
-def counts_of(params):
-    """The branch counts n0 to n5 of a point: each its base count plus its offset."""
-    return [base_branch(params["nm"], k) + params[name] for k, name in enumerate(OFFSET_NAMES)]
-
-
-def screened(nm, counts):
-    """The reason a count set lies outside the search space, or None."""
-    if min(counts) < 1:
-        return f"a branch count of {min(counts)}"
-    if ideal_error(nm, counts) > SCREEN_DB:
-        return f"ideal steps {ideal_error(nm, counts):.3f} dB from 2 dB, past the screen's {SCREEN_DB:g} dB"
-    if fewest_devices(nm, counts) > DEVICES:
-        return f"at least {fewest_devices(nm, counts)} devices, past {DEVICES}"
-    return None
-
-
-def count_sets():
-    """(nm, (n0 to n5)) of every count set of the search space: every nm of NM and every count within
-    OFFSETS of base_branch, kept where the ideal steps lie within SCREEN_DB of 2 dB and the fewest
-    devices stay within the limit."""
-    found = []
-    for nm in range(NM[0], NM[1] + 1, NM[2]):
-        for offsets in itertools.product(range(OFFSETS[0], OFFSETS[1] + 1), repeat=len(OFFSET_NAMES)):
-            counts = counts_of({"nm": nm, **dict(zip(OFFSET_NAMES, offsets))})
-            if screened(nm, counts) is None:
-                found.append((nm, tuple(counts)))
-    return tuple(found)
-
-
-COUNT_SETS = count_sets()
-
-
-def design_data(params):
-    """The design file's tables of a point of the search space."""
-    counts = counts_of(params)
-    return {"name": "fine_vga",
-            "unit": {"w": float(params["unit_w"]), "l": float(params["unit_l"])},
-            "counts": {"nm": int(params["nm"]), **{f"n{k}": count for k, count in enumerate(counts)}},
-            "switch": {"unit_w": params["switch_unit_w_nm"] / 1000, "l": SWITCH_L},
-            "bias": {"iref_ua": IREF_UA, "mb_units": params["mb_units"], "w": float(params["bias_w"]), "l": float(params["bias_l"])}}
-
-
-def grid():
-    """The values of every variable of the search space, in order."""
-    offsets = tuple(range(OFFSETS[0], OFFSETS[1] + 1))
-    return {"unit_w": UNIT_W, "unit_l": UNIT_L, "nm": tuple(range(NM[0], NM[1] + 1, NM[2])),
-            **{name: offsets for name in OFFSET_NAMES},
-            "switch_unit_w_nm": tuple(range(SWITCH_NM[0], SWITCH_NM[1] + 1, SWITCH_NM[2])),
-            "mb_units": tuple(range(MB_UNITS[0], MB_UNITS[1] + 1)), "bias_w": BIAS_W, "bias_l": BIAS_L}
-
-
-def params_of(sizing):
-    """The point of the search space of a design, or None where the design lies outside it."""
-    nm = sizing.nm
-    params = {"unit_w": sizing.unit_w, "unit_l": sizing.unit_l, "nm": nm,
-              **{name: sizing.branches[k] - base_branch(nm, k) for k, name in enumerate(OFFSET_NAMES)},
-              "switch_unit_w_nm": round(sizing.switch_unit_w * 1000), "mb_units": sizing.mb_units,
-              "bias_w": sizing.bias_w, "bias_l": sizing.bias_l}
-    values = grid()
-    inside = (all(params[name] in values[name] for name in values) and sizing.switch_l == SWITCH_L and sizing.iref_ua == IREF_UA
-              and abs(params["switch_unit_w_nm"] - sizing.switch_unit_w * 1000) < 1e-6
-              and screened(nm, list(sizing.branches)) is None)
-    return params if inside else None
-
-
-def suggest(trial):
-    trial.suggest_categorical("unit_w", UNIT_W)
-    trial.suggest_categorical("unit_l", UNIT_L)
-    trial.suggest_int("nm", *NM[:2], step=NM[2])
-    for name in OFFSET_NAMES:
-        trial.suggest_int(name, *OFFSETS)
-    trial.suggest_int("switch_unit_w_nm", SWITCH_NM[0], SWITCH_NM[1], step=SWITCH_NM[2])
-    trial.suggest_int("mb_units", *MB_UNITS)
-    trial.suggest_categorical("bias_w", BIAS_W)
-    trial.suggest_categorical("bias_l", BIAS_L)
-    return dict(trial.params)
-
-
-def space_geometries():
-    """{device: [(w, l)]} of every switch width and bias geometry of the search space that the main grid lacks."""
-    grid = set(tables.GEOMETRIES)
-    counts = {count for nm, branches in COUNT_SETS for count in (nm, *branches)}
-    switches = {(predict.switch_width(count, unit / 1000), SWITCH_L) for count in counts
-                for unit in range(SWITCH_NM[0], SWITCH_NM[1] + 1, SWITCH_NM[2])}
-    switches = {geometry for geometry in switches if geometry[0] >= design_module.MIN_NFET_W}
-    bias = {(w, l) for w in BIAS_W for l in BIAS_L}
-    return {"nfet": sorted(switches - grid), "pfet": sorted(bias - grid)}
-
-
-def table_geometries(sizings=()):
+def table_geometries(space, sizings=()):
     """The design tables' geometries: the search space's and those of the given designs."""
-    found = space_geometries()
-    for device, geometries in predict.design_geometries(sizings).items():
-        found[device] = sorted(set(found[device]) | set(geometries))
+    found = space.space_geometries()
+    for device, geometries in space.design_geometries(sizings).items():
+        found[device] = sorted(set(found.get(device, ())) | set(geometries))
     return found
 
 
-def build_tables(sizings=(), folder=predict.DESIGN_TABLES, processes=tables.PROCESSES, temperatures=tables.TEMPERATURES,
+def build_tables(space, sizings=(), folder=predict.DESIGN_TABLES, processes=tables.PROCESSES, temperatures=tables.TEMPERATURES,
                  parallel=2, report=None):
     """Design tables of every switch and bias geometry of the search space and of the designs: switches on
     the switch axes, bias units on the main axes."""
     written = []
-    for device, geometries in table_geometries(sizings).items():
-        axes = predict.SWITCH_AXES if device == "nfet" else tables.MAIN
-        written += tables.build(folder, processes, temperatures, (device,), tuple(geometries), parallel=parallel,
-                                report=report, axes=axes)
+    for device, geometries in table_geometries(space, sizings).items():
+        if geometries:
+            axes = predict.SWITCH_AXES if device == "nfet" else tables.MAIN
+            written += tables.build(folder, processes, temperatures, (device,), tuple(geometries), parallel=parallel,
+                                    report=report, axes=axes)
     return written
 
 
 def drawn(sizing):
     """Bounding box area (um2) and transistor count of the whole block, from the layout generator."""
-    from .layout import block, top
-    whole = top.library(sizing)[block.NAME][block.NAME]
+    from .layout import top
+    name = blocks.of(sizing).NAME
+    whole = top.library(sizing)[name][name]
     width, height = top.bounding_box(whole)
     return width * height, transistors(whole)
 
@@ -291,57 +150,37 @@ def transistors(cell):
 class CornerFigures:
     name: str
     steps: list
-    bandwidth: tuple
-    supply: tuple
-    headroom: tuple
-    yield_share: float
-    iref_pin: tuple = None
-    gain_sigma: tuple = None
+    target: float
+    values: dict
 
 
-def summary(result):
-    settings = result.settings
-    bandwidth = min((setting.bandwidth / 1e6, f"{result.corner.name}, setting {setting.setting}") for setting in settings)
-    supply = max((setting.supply * 1e3, f"{result.corner.name}, setting {setting.setting}") for setting in settings)
-    (setting, device), margin = min(result.margins.items(), key=lambda item: item[1])
-    sigma = None
-    if result.yield_share is not None:
-        sigmas = np.sqrt(np.diag(result.gain_covariance))
-        sigma = (float(sigmas.max()), f"{result.corner.name}, setting {int(sigmas.argmax())}")
-    return CornerFigures(result.corner.name, list(result.steps), bandwidth, supply,
-                         (margin, f"{result.corner.name}, {device} at setting {setting}"), result.yield_share, pin_of(result), sigma)
+def summary(result, block):
+    return CornerFigures(result.corner.name, list(result.steps), block.TARGET_DB, block.space.summary(result))
 
 
-def combine(area, devices, corners, limits):
-    """The study's figures from each corner's summary, the worst first in the limits file's order."""
+def combine(area, devices, corners, limits, space):
+    """The study's figures from each corner's summary: the signed worst step, and the worst of every other
+    figure, the first in the limits file's order where two are equal."""
     order = [corner.name for corner in limits.corners]
     corners = sorted(corners, key=lambda found: order.index(found.name))
-    name, step, deviation = predict.worst({found.name: [value - predict.TARGET_DB for value in found.steps] for found in corners}, order)
-    shares = [(found.yield_share, found.name) for found in corners if found.yield_share is not None]
-    headroom = [found.headroom for found in corners if found.name == HEADROOM_CORNER]
-    if not shares or not headroom or any(found.iref_pin is None for found in corners):
-        raise SizeError(f"{limits.path}: the prediction gave no yield, no margins at {HEADROOM_CORNER} or no iref pin voltage")
-    return Figures(area, devices,
-                   step_error=(abs(deviation), f"{name}, step {step}"),
-                   yield_share=min(shares, key=lambda item: item[0]),
-                   headroom=headroom[0],
-                   bandwidth=min((found.bandwidth for found in corners), key=lambda item: item[0]),
-                   supply=max((found.supply for found in corners), key=lambda item: item[0]),
-                   iref_pin=min((found.iref_pin for found in corners), key=lambda item: item[0]),
-                   gain_sigma=max((found.gain_sigma for found in corners if found.gain_sigma is not None), key=lambda item: item[0]))
+    name, step, deviation = predict.worst({found.name: [value - found.target for value in found.steps] for found in corners}, order)
+    values = {"step_error": (abs(deviation), f"{name}, step {step}")}
+    for constraint in space.CONSTRAINTS:
+        if constraint.figure in ("step_error", "devices"):
+            continue
+        found = [corner.values[constraint.figure] for corner in corners if constraint.figure in corner.values]
+        if not found:
+            raise SizeError(f"{limits.path}: the prediction gave no {constraint.figure} at any corner")
+        values[constraint.figure] = (max if constraint.upper else min)(found, key=lambda item: item[0])
+    return Figures(area, devices, values)
 
 
-def breaks(found):
+def breaks(found, constraints):
     """Whether one corner's summary alone breaks a constraint; a summary of every corner is needed to
     show that none is broken."""
-    values = {"step": max(abs(value - predict.TARGET_DB) for value in found.steps), "bandwidth": found.bandwidth[0],
-              "supply": found.supply[0], "iref": found.iref_pin[0]}
-    if found.yield_share is not None:
-        values["yield"] = found.yield_share
-        values["gain_sigma"] = found.gain_sigma[0]
-    if found.name == HEADROOM_CORNER:
-        values["headroom"] = found.headroom[0]
-    return any(violation(constraint, values[constraint.name]) > 0 for constraint in CONSTRAINTS if constraint.name in values)
+    values = {"step_error": max(abs(value - found.target) for value in found.steps)}
+    values.update({figure: value[0] for figure, value in found.values.items()})
+    return any(violation(constraint, values[constraint.figure]) > 0 for constraint in constraints if constraint.figure in values)
 
 
 THREADS = ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS")
@@ -362,17 +201,24 @@ def _corner(sizing, name, setup):
         found = predict.predict(sizing, limits, source, setup[3], corners=[name], layout=False)
     except predict.PredictError as error:
         return str(error)
-    return summary(found.corners[name])
+    return summary(found.corners[name], blocks.of(sizing))
 
 
 def _whole(sizing, setup):
-    """Every row of the limits file, the study's figures and the bandwidth without wiring."""
+    """Every row of the limits file, the study's figures and the block's extras."""
     limits, source = _inputs(setup)
     try:
         prediction = predict.predict(sizing, limits, source, setup[3])
     except predict.PredictError as error:
         return str(error)
-    return rows(prediction), figures_of(prediction, limits), unwired(prediction), iref_pin(prediction)
+    return rows(prediction), figures_of(prediction, limits), prediction.block.space.extras(prediction)
+
+
+def _area(sizing):
+    try:
+        return drawn(sizing)[0]
+    except (design_module.DesignError, ValueError):
+        return None
 
 
 class Pool:
@@ -395,12 +241,13 @@ def setup_of(tables_folder, design_folder, limits, fit):
     return (str(tables_folder), str(design_folder), str(limits), str(fit))
 
 
-def check_inputs(tables_folder, design_folder, limits, fit):
+def check_inputs(space, tables_folder, design_folder, limits, fit):
     """The limits file, every main and design table of its corners with every geometry of the search
     space, and the Pelgrom fit, so a missing input stops the study instead of failing every trial."""
+    from . import lookup
     try:
         loaded = predict.load_limits(limits)
-        needed = space_geometries()
+        needed = space.space_geometries()
         checked = set()
         for corner in loaded.corners:
             predict.check_corner(corner, loaded.path)
@@ -412,11 +259,13 @@ def check_inputs(tables_folder, design_folder, limits, fit):
                 path = tables.table_path(tables_folder, device, *key)
                 if not path.is_file():
                     raise predict.PredictError(f"{path}: no table there; make tables writes them")
+                if not needed.get(device):
+                    continue
                 path = tables.table_path(design_folder, device, *key)
                 if not path.is_file():
                     raise predict.PredictError(f"{path}: no design table there; make design-tables writes them")
                 try:
-                    held = set(lookup_geometries(path))
+                    held = lookup.load(path).geometries
                 except tables.TableError as error:
                     raise predict.PredictError(str(error)) from None
                 missing = [geometry for geometry in needed[device] if not any(
@@ -430,18 +279,15 @@ def check_inputs(tables_folder, design_folder, limits, fit):
     return loaded
 
 
-def lookup_geometries(path):
-    from . import lookup
-    return lookup.load(path).geometries
-
-
 class Evaluator:
-    """Figures of candidates, each predicted with the tables of its own geometries, corner by corner in
-    the pool, each candidate once."""
+    """Figures of a block's candidates, each predicted with the tables of its own geometries, corner by
+    corner in the pool, each candidate once."""
 
-    def __init__(self, pool, tables_folder=predict.TABLES, limits=predict.LIMITS, fit=predict.PELGROM,
+    def __init__(self, pool, block, tables_folder=predict.TABLES, limits=None, fit=predict.PELGROM,
                  design_folder=predict.DESIGN_TABLES):
-        self.limits = check_inputs(tables_folder, design_folder, limits, fit)
+        limits = limits or block.LIMITS
+        self.block, self.space = block, blocks.part(block, "space")
+        self.limits = check_inputs(self.space, tables_folder, design_folder, limits, fit)
         self.pool = pool
         self.setup = setup_of(tables_folder, design_folder, limits, fit)
         self.found = {}
@@ -460,7 +306,7 @@ class Evaluator:
         found = []
         for _ in sizings:
             corners = [next(results) for _ in names]
-            found.append(any(isinstance(result, str) or breaks(result) for result in corners))
+            found.append(any(isinstance(result, str) or breaks(result, self.space.CONSTRAINTS) for result in corners))
         return found
 
     def many(self, sizings):
@@ -484,26 +330,17 @@ class Evaluator:
             area, devices = figures
             corners = [next(results) for _ in names]
             failures = [result for result in corners if isinstance(result, str)]
-            found.append(Figures(area, devices, failure=failures[0]) if failures else combine(area, devices, corners, self.limits))
+            found.append(Figures(area, devices, failure=failures[0]) if failures
+                         else combine(area, devices, corners, self.limits, self.space))
         return found
 
 
-def candidate(params):
-    """The design of a point, or the error that refuses it: a count set outside the screen or a device
-    under the kit's minimum."""
-    reason = screened(params["nm"], counts_of(params))
-    if reason:
-        return design_module.DesignError(f"<candidate>: {reason}")
-    try:
-        return design_module.parse(design_data(params), "<candidate>")
-    except design_module.DesignError as error:
-        return error
-
-
-def run_study(evaluator, trials=TRIALS, seed=SEED, startup=STARTUP, enqueued=ENQUEUED):
+def run_study(evaluator, trials=TRIALS, seed=SEED, startup=STARTUP, enqueued=None):
     """The study: TPE with a fixed seed over a fixed count of trials, the enqueued points first."""
     if trials < 1:
         raise SizeError(f"a study of {trials} trials tries nothing")
+    space = evaluator.space
+    enqueued = space.ENQUEUED if enqueued is None else enqueued
     warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=startup, multivariate=True)
@@ -512,12 +349,12 @@ def run_study(evaluator, trials=TRIALS, seed=SEED, startup=STARTUP, enqueued=ENQ
         study.enqueue_trial(point)
 
     def objective(trial):
-        sizing = candidate(suggest(trial))
+        sizing = candidate(space, space.suggest(trial))
         if isinstance(sizing, design_module.DesignError):
             figures = Figures(FAILED_AREA, 0, failure=str(sizing))
         else:
             figures = evaluator(sizing)
-        for constraint, value in zip(CONSTRAINTS, violations(figures)):
+        for constraint, value in zip(space.CONSTRAINTS, violations(figures, space.CONSTRAINTS)):
             trial.set_constraint(constraint.name, value)
         trial.set_user_attr("figures", figures)
         return figures.area
@@ -525,75 +362,137 @@ def run_study(evaluator, trials=TRIALS, seed=SEED, startup=STARTUP, enqueued=ENQ
     study.optimize(objective, n_trials=trials)
     first = study.trials[0].user_attrs["figures"]
     if first.failure:
-        raise SizeError(f"the hand sizing, the study's first trial, can't be predicted: {first.failure}")
+        raise SizeError(f"the study's first trial can't be predicted: {first.failure}")
     return study
 
 
 def ranking(trial):
-    return round(trial.value, 2), trial.user_attrs["figures"].step_error[0], trial.number
+    return round(trial.value, 2), trial.user_attrs["figures"].get("step_error")[0], trial.number
 
 
-def least_sigma(study):
+def least_sigma(study, constraints):
     """The least gain sigma of the trials that meet every other constraint, with its trial, or None."""
     found = []
     for trial in study.trials:
         figures = trial.user_attrs["figures"]
-        if not figures.failure and all(value <= 0 for constraint, value in zip(CONSTRAINTS, violations(figures))
+        if not figures.failure and all(value <= 0 for constraint, value in zip(constraints, violations(figures, constraints))
                                        if constraint.name != "gain_sigma"):
-            found.append((figures.gain_sigma[0], trial.number))
+            found.append((figures.get("gain_sigma")[0], trial.number))
     return min(found) if found else None
 
 
-def best(study):
+def best(study, constraints):
     """The feasible trial of least area; equal areas by the least step error, then the earliest trial."""
-    found = [trial for trial in study.trials if feasible(trial.user_attrs["figures"])]
+    found = [trial for trial in study.trials if feasible(trial.user_attrs["figures"], constraints)]
     if not found:
-        least = least_sigma(study)
+        least = least_sigma(study, constraints) if any(constraint.name == "gain_sigma" for constraint in constraints) else None
         reached = (f"; the least gain sigma of a trial that meets every other constraint is {least[0]:.4f} dB, at trial "
                    f"{least[1]}" if least else "; no trial meets the other constraints either")
         raise SizeError(f"none of the {len(study.trials)} trials meets every constraint{reached}")
     return min(found, key=ranking)
 
 
-def starts(study, count=STARTS):
-    """The best feasible trial of each class of CLASSES, the smallest first, at most count of them."""
+def starts(study, space, count=STARTS):
+    """The best feasible trial of each class of the space's CLASSES, the smallest first, at most count of them."""
     found, seen = [], set()
-    for trial in sorted((trial for trial in study.trials if feasible(trial.user_attrs["figures"])), key=ranking):
-        key = tuple(trial.params[name] for name in CLASSES)
+    for trial in sorted((trial for trial in study.trials if feasible(trial.user_attrs["figures"], space.CONSTRAINTS)), key=ranking):
+        key = tuple(trial.params[name] for name in space.CLASSES)
         if key not in seen:
             seen.add(key)
             found.append(trial)
     if not found:
-        best(study)
+        best(study, space.CONSTRAINTS)
     return found[:count]
 
 
+def neighbours(space, params, wide=False):
+    """Every point of the search space one grid step up or down in one variable or in two, with the
+    moves that made it; points outside the space are left out. Wide, the first variable of a move may
+    take any value of its grid, which lets a descent cross the steps that the rows of the layout put
+    into the area."""
+    values = space.grid()
+    steps, lines = [], []
+    for name, value in params.items():
+        position = values[name].index(value)
+        steps += [(name, values[name][position + delta]) for delta in (-1, 1) if 0 <= position + delta < len(values[name])]
+        lines += [(name, other) for other in values[name] if other != value] if wide else []
+    singles = lines if wide else steps
+    pairs = itertools.product(lines, steps) if wide else itertools.combinations(steps, 2)
+    found = {}
+    for chosen in itertools.chain(([move] for move in singles), (list(pair) for pair in pairs)):
+        if len({name for name, _ in chosen}) < len(chosen):
+            continue
+        point = {**params, **dict(chosen)}
+        if space.screened(point):
+            continue
+        found.setdefault(tuple(point.values()), (point, chosen))
+    return list(found.values())
+
+
+def smaller(evaluator, params, area, wide=False):
+    """[(point, moves, area, sizing)] of every neighbour of a point with less area, the smallest first,
+    and the count of neighbours in the search space."""
+    found = neighbours(evaluator.space, params, wide)
+    sizings = [candidate(evaluator.space, point) for point, _ in found]
+    kept = [(point, moves, sizing) for (point, moves), sizing in zip(found, sizings) if not isinstance(sizing, Exception)]
+    areas = evaluator.pool.executor.map(_area, [sizing for *_, sizing in kept], chunksize=16)
+    below = [(point, moves, drawn_area, sizing) for (point, moves, sizing), drawn_area in zip(kept, areas)
+             if drawn_area is not None and drawn_area < area - AREA_SLACK]
+    return sorted(below, key=lambda item: item[2]), len(found)
+
+
+def smaller_neighbours(evaluator, params, area):
+    """[(point, moves, area, figures)] of every neighbour of a point with less area, each predicted, and
+    the count of neighbours in the search space."""
+    below, total = smaller(evaluator, params, area)
+    predicted = evaluator.many([sizing for *_, sizing in below])
+    return [(point, moves, drawn_area, figures) for (point, moves, drawn_area, _), figures in zip(below, predicted)], total
+
+
+def worst_corners(figures, space):
+    """The corners where a point's figures lie worst, and the headroom corner: where a neighbour most
+    likely breaks a constraint."""
+    named = [figures.where(constraint).split(",")[0] for constraint in space.CONSTRAINTS if constraint.figure != "devices"]
+    return sorted(set(named) | {space.HEADROOM_CORNER})
+
+
+def descend(evaluator, params, figures, moves=MOVES):
+    """From a point, move to the smallest feasible wide neighbour of less area until none is left or the
+    count of moves is spent: [(params, figures)] of every point taken, the first the start. The
+    neighbours are taken smallest first, a batch of four times the pool at a time, so the first batch
+    that holds a feasible one holds the smallest. A neighbour is first predicted at the corners where
+    the point lies worst, and predicted whole only where none of them breaks a constraint."""
+    constraints = evaluator.space.CONSTRAINTS
+    path = [(params, figures)]
+    while len(path) <= moves:
+        below, _ = smaller(evaluator, params, figures.area, wide=True)
+        screen = worst_corners(figures, evaluator.space)
+        taken = None
+        for first in range(0, len(below), 4 * evaluator.pool.parallel):
+            batch = below[first:first + 4 * evaluator.pool.parallel]
+            failing_at = evaluator.fails_at([sizing for *_, sizing in batch], screen)
+            batch = [item for item, fails in zip(batch, failing_at) if not fails]
+            predicted = evaluator.many([sizing for *_, sizing in batch])
+            better = [(found, point) for (point, *_), found in zip(batch, predicted) if feasible(found, constraints)]
+            if better:
+                taken = min(better, key=lambda item: (round(item[0].area, 2), item[0].get("step_error")[0]))
+                break
+        if taken is None:
+            return path
+        figures, params = taken
+        path.append((params, figures))
+    return path
+
+
 def figures_of(prediction, limits):
+    block = prediction.block
     area, devices = drawn(prediction.sizing)
-    return combine(area, devices, [summary(result) for result in prediction.corners.values()], limits)
-
-
-def unwired(prediction):
-    """The least bandwidth of every setting and corner without the wiring allowance, in MHz."""
-    found = []
-    for name, result in prediction.corners.items():
-        model = result.model
-        for setting in result.settings:
-            found.append((model.bandwidth(setting.groups, setting.capacitance - model.wiring) / 1e6, f"{name}, setting {setting.setting}"))
-    return min(found, key=lambda item: item[0])
+    corners = [summary(result, block) for result in prediction.corners.values()]
+    return combine(area, devices, corners, limits, block.space)
 
 
 def precision(unit):
     return 4 if unit in ("dB", "mA", "") else 1
-
-
-def pin_of(result):
-    """The voltage that MR leaves the iref pin at one corner, vdd - VSG(MR) in mV, for the source that feeds it."""
-    return (result.corner.vdd - result.model.reference.vgs) * 1e3, result.corner.name
-
-
-def iref_pin(prediction):
-    return min(pin_of(result) for result in prediction.corners.values())
 
 
 def rows(prediction):
@@ -617,25 +516,26 @@ def toml_value(value):
     if isinstance(value, int):
         return str(value)
     if isinstance(value, float):
-        return repr(round(value, 6))
+        return repr(round(float(value), 6))
     return json.dumps(str(value))
 
 
-def design_text(params, whole, note):
+def design_text(space, params, whole, note):
     """The design file of a point of the search space, with the rows of its prediction."""
-    found, figures, unwired_bandwidth, pin = whole
-    data = design_data(params)
+    found, figures, extras = whole
+    data = space.design_data(params)
     lines = [f"# {note}", f"name = {toml_value(data['name'])}"]
-    for table in ("unit", "counts", "switch", "bias"):
-        lines += ["", f"[{table}]"] + [f"{key} = {toml_value(value)}" for key, value in data[table].items()]
-    lines += ["", f"# predicted with the tables of the design's own geometries; the bandwidth includes the "
-                  f"{predict.WIRING_F * 1e15:g} fF wiring allowance", "[predicted]"]
+    for table, entries in data.items():
+        if isinstance(entries, dict):
+            lines += ["", f"[{table}]"] + [f"{key} = {toml_value(value)}" for key, value in entries.items()]
+    note = f"; {space.PREDICTED_NOTE}" if space.PREDICTED_NOTE else ""
+    lines += ["", f"# predicted with the tables of the design's own geometries{note}", "[predicted]"]
     entries = [(spec["name"], value, unit, where, {"limit": predict.limit_text(spec), "status": status})
                for spec, value, unit, where, status in found]
-    entries += [("step_error", figures.step_error[0], "dB", figures.step_error[1], {}),
-                ("bandwidth_unwired", unwired_bandwidth[0], "MHz", unwired_bandwidth[1], {}),
-                ("iref_pin", pin[0], "mV", pin[1], {}),
-                ("devices", figures.devices, "", "layout, dummies included", {})]
+    step, where = figures.get("step_error")
+    entries.append(("step_error", step, "dB", where, {}))
+    entries += [(name, value, unit, where, {}) for name, value, where, unit in extras]
+    entries.append(("devices", figures.devices, "", "layout, dummies included", {}))
     for name, value, unit, where, extra in entries:
         value = value if isinstance(value, int) else round(value, precision(unit))
         entry = {"value": value, "unit": unit, "at": where, **extra}
@@ -643,15 +543,17 @@ def design_text(params, whole, note):
     return "\n".join(lines) + "\n"
 
 
-def trials_text(study):
+def trials_text(study, space):
     """Every trial's variables and figures, one line each."""
-    names = list(START)
-    header = ["trial", *names, "area_um2", *(constraint.name for constraint in CONSTRAINTS), "feasible", "failure"]
+    names = list(space.START)
+    constraints = space.CONSTRAINTS
+    header = ["trial", *names, "area_um2", *(constraint.name for constraint in constraints), "feasible", "failure"]
     lines = [",".join(header)]
     for trial in study.trials:
         figures = trial.user_attrs["figures"]
-        values = [figures.value(constraint) if not figures.failure else "" for constraint in CONSTRAINTS]
-        cells = [trial.number, *(trial.params[name] for name in names), round(figures.area, 2), *values, feasible(figures), figures.failure]
+        values = [figures.value(constraint) if not figures.failure else "" for constraint in constraints]
+        cells = [trial.number, *(trial.params[name] for name in names), round(figures.area, 2), *values,
+                 feasible(figures, constraints), figures.failure]
         lines.append(",".join(json.dumps(cell) if isinstance(cell, str) else str(cell) for cell in cells))
     return "\n".join(lines) + "\n"
 
@@ -665,54 +567,53 @@ def write_through(path, text, check=None):
     return Path(path)
 
 
-def verify(path, tables_folder=predict.TABLES, limits=predict.LIMITS, fit=predict.PELGROM, design_folder=predict.DESIGN_TABLES):
+def verify(path, tables_folder=predict.TABLES, limits=None, fit=predict.PELGROM, design_folder=predict.DESIGN_TABLES):
     """The study's figures of a written design file, predicted again from the file."""
     try:
         sizing = design_module.load(path)
-        loaded = predict.load_limits(limits)
+        loaded = predict.load_limits(limits or blocks.of(sizing).LIMITS)
         prediction = predict.predict(sizing, loaded, predict.Source(tables_folder, design_folder), fit)
     except (design_module.DesignError, predict.PredictError, tables.TableError) as error:
         raise SizeError(str(error)) from None
     return figures_of(prediction, loaded)
 
 
-def constraint_lines(figures):
+def constraint_lines(figures, constraints):
     lines = [f"{'constraint':<11} {'limit':<17} {'predicted':>12}  {'worst at':<46} binding"]
-    for constraint in CONSTRAINTS:
-        near = "yes" if constraint in binding(figures) else ""
+    near = binding(figures, constraints)
+    for constraint in constraints:
         lines.append(f"{constraint.name:<11} {constraint.text():<17} {constraint.text(figures.value(constraint)):>12}  "
-                     f"{figures.where(constraint):<46} {near}")
+                     f"{figures.where(constraint):<46} {'yes' if constraint in near else ''}")
     lines.append(f"{'area':<11} {'objective':<17} {figures.area:>8.1f} um2  bounding box")
     return lines
 
 
-def report(study, distinct, paths, trial, path, sizing, whole, seconds):
-    found, figures, unwired_bandwidth, _ = whole
-    feasible_count = sum(feasible(t.user_attrs["figures"]) for t in study.trials)
+def report(study, distinct, paths, trial, path, sizing, whole, seconds, space):
+    found, figures, extras = whole
+    constraints = space.CONSTRAINTS
+    feasible_count = sum(feasible(t.user_attrs["figures"], constraints) for t in study.trials)
     failed = sum(bool(t.user_attrs["figures"].failure) for t in study.trials)
+    first = best(study, constraints)
     lines = [f"size study: {len(study.trials)} trials, TPE sampler (multivariate, seed {SEED}, {STARTUP} start-up trials), "
-             "trial 0 the hand sizing",
+             f"{len(space.ENQUEUED)} enqueued first",
              f"distinct designs predicted: {distinct}; feasible trials: {feasible_count}; "
              f"trials that could not be drawn or predicted: {failed}",
-             f"best trial: {best(study).value:.1f} um2 at trial {best(study).number}",
-             f"descents from the best feasible trial of each class of {', '.join(CLASSES)}, at most {STARTS}:"]
+             f"best trial: {first.value:.1f} um2 at trial {first.number}",
+             f"descents from the best feasible trial of each class of {', '.join(space.CLASSES)}, at most {STARTS}:"]
     for start_trial, start_path in paths:
         lines.append(f"  trial {start_trial.number}: {start_trial.value:.1f} um2 to {start_path[-1][1].area:.1f} um2 in "
-                     f"{len(start_path) - 1} moves, " + ", ".join(f"{name} = {start_trial.params[name]}" for name in CLASSES))
+                     f"{len(start_path) - 1} moves, " + ", ".join(f"{name} = {start_trial.params[name]}" for name in space.CLASSES))
     lines.append(f"kept: the descent from trial {trial.number}")
     for params, found_figures in path[1:]:
         lines.append(f"  smaller neighbour: {found_figures.area:.1f} um2, " + ", ".join(f"{key} = {value}" for key, value in params.items()
                                                                                     if value != path[0][0][key]))
-    lines += [f"optimum: {figures.area:.1f} um2 (hand sizing 1999.2 um2, earlier optimum 1436.4 um2), "
-              f"{len(path) - 1} moves to smaller neighbours after trial {trial.number}",
-              "  " + ", ".join(f"{key} = {value}" for key, value in path[-1][0].items()),
-             f"  unit {sizing.unit_w:g}/{sizing.unit_l:g} um, nm = {sizing.nm}, branches {', '.join(map(str, sizing.branches))}, "
-             f"switch {sizing.switch_unit_w:g} um per unit, MB {sizing.mb_units} units of {sizing.bias_w:g}/{sizing.bias_l:g} um"]
-    lines += constraint_lines(figures)
+    lines += [f"optimum: {figures.area:.1f} um2, {len(path) - 1} moves to smaller neighbours after trial {trial.number}",
+              "  " + ", ".join(f"{key} = {value}" for key, value in path[-1][0].items())]
+    lines += constraint_lines(figures, constraints)
     margins = ", ".join(f"{constraint.near:g}{' ' + constraint.unit if constraint.unit else ''} of {constraint.name}"
-                        for constraint in CONSTRAINTS)
-    lines.append(f"binding, within {margins}: {', '.join(c.name for c in binding(figures)) or 'none'}")
-    lines.append(f"bandwidth without the wiring allowance: {unwired_bandwidth[0]:.1f} MHz at {unwired_bandwidth[1]}")
+                        for constraint in constraints)
+    lines.append(f"binding, within {margins}: {', '.join(c.name for c in binding(figures, constraints)) or 'none'}")
+    lines += [f"{name}: {value:.{precision(unit)}f} {unit} at {where}" for name, value, where, unit in extras]
     lines.append("rows of the limits file:")
     for spec, value, unit, where, status in found:
         lines.append(f"  {spec['name']:<13} {predict.limit_text(spec):<19} {value:>10.{precision(unit)}f} {unit:<4} {where:<44} {status}")
@@ -721,23 +622,26 @@ def report(study, distinct, paths, trial, path, sizing, whole, seconds):
     return "\n".join(lines) + "\n"
 
 
-def size(output=OUTPUT, trials=TRIALS, parallel=PARALLEL, work=WORK, report_path=None, tables_folder=predict.TABLES,
-         limits=predict.LIMITS, fit=predict.PELGROM, design_folder=predict.DESIGN_TABLES, moves=MOVES, enqueued=ENQUEUED):
-    """Run the study and write its feasible trial of least area; nothing is written unless one is feasible."""
+def size(block, output=None, trials=TRIALS, parallel=PARALLEL, work=WORK, report_path=None, tables_folder=predict.TABLES,
+         limits=None, fit=predict.PELGROM, design_folder=predict.DESIGN_TABLES, moves=MOVES, enqueued=None):
+    """Run the study of a block and write its feasible trial of least area; nothing is written unless
+    one is feasible."""
+    space = blocks.part(block, "space")
+    output = Path(output or block.DESIGN)
     work = Path(work)
     report_path = Path(report_path) if report_path else work / "report.txt"
     start = time.monotonic()
     pool = Pool(parallel)
     try:
-        evaluator = Evaluator(pool, tables_folder, limits, fit, design_folder)
+        evaluator = Evaluator(pool, block, tables_folder, limits, fit, design_folder)
         study = run_study(evaluator, trials, enqueued=enqueued)
-        write_through(work / "trials.csv", trials_text(study))
+        write_through(work / "trials.csv", trials_text(study, space))
         studied = time.monotonic()
-        paths = [(trial, descend(evaluator, dict(trial.params), trial.user_attrs["figures"], moves)) for trial in starts(study)]
-        trial, path = min(paths, key=lambda item: (round(item[1][-1][1].area, 2), item[1][-1][1].step_error[0], item[0].number))
+        paths = [(trial, descend(evaluator, dict(trial.params), trial.user_attrs["figures"], moves)) for trial in starts(study, space)]
+        trial, path = min(paths, key=lambda item: (round(item[1][-1][1].area, 2), item[1][-1][1].get("step_error")[0], item[0].number))
         params = path[-1][0]
-        sizing = candidate(params)
-        whole = _whole(sizing, setup_of(tables_folder, design_folder, limits, fit))
+        sizing = candidate(space, params)
+        whole = _whole(sizing, setup_of(tables_folder, design_folder, limits or block.LIMITS, fit))
     finally:
         pool.close()
     if isinstance(whole, str):
@@ -746,101 +650,16 @@ def size(output=OUTPUT, trials=TRIALS, parallel=PARALLEL, work=WORK, report_path
     note = f"optimum of bohgainstepsizer size: trial {trial.number} of {len(study.trials)}, TPE seed {SEED}{moved}"
 
     def same(written):
-        if design_module.load(written) != design_module.parse(design_data(params), str(written)):
+        if design_module.load(written) != dataclasses.replace(sizing, path=str(written)):
             raise SizeError(f"{written}: the written design does not read back as the optimum")
 
-    text = report(study, len(evaluator.found), paths, trial, path, sizing, whole, (studied - start, time.monotonic() - studied))
-    write_through(output, design_text(params, whole, note), same)
+    text = report(study, len(evaluator.found), paths, trial, path, sizing, whole, (studied - start, time.monotonic() - studied), space)
+    write_through(output, design_text(space, params, whole, note), same)
     write_through(report_path, text)
     return study, trial, whole, text
 
 
-def neighbours(params, wide=False):
-    """Every point of the search space one grid step up or down in one variable or in two, with the
-    moves that made it; points outside the space are left out. Wide, the first variable of a move may
-    take any value of its grid, which lets a descent cross the steps that the rows of the layout put
-    into the area."""
-    values = grid()
-    steps, lines = [], []
-    for name, value in params.items():
-        position = values[name].index(value)
-        steps += [(name, values[name][position + delta]) for delta in (-1, 1) if 0 <= position + delta < len(values[name])]
-        lines += [(name, other) for other in values[name] if other != value] if wide else []
-    singles = lines if wide else steps
-    pairs = itertools.product(lines, steps) if wide else itertools.combinations(steps, 2)
-    found = {}
-    for chosen in itertools.chain(([move] for move in singles), (list(pair) for pair in pairs)):
-        if len({name for name, _ in chosen}) < len(chosen):
-            continue
-        point = {**params, **dict(chosen)}
-        if screened(point["nm"], counts_of(point)):
-            continue
-        found.setdefault(tuple(point.values()), (point, chosen))
-    return list(found.values())
-
-
-def _area(sizing):
-    try:
-        return drawn(sizing)[0]
-    except (design_module.DesignError, ValueError):
-        return None
-
-
-def smaller(evaluator, params, area, wide=False):
-    """[(point, moves, area, sizing)] of every neighbour of a point with less area, the smallest first,
-    and the count of neighbours in the search space."""
-    found = neighbours(params, wide)
-    sizings = [candidate(point) for point, _ in found]
-    kept = [(point, moves, sizing) for (point, moves), sizing in zip(found, sizings) if not isinstance(sizing, Exception)]
-    areas = evaluator.pool.executor.map(_area, [sizing for *_, sizing in kept], chunksize=16)
-    below = [(point, moves, drawn_area, sizing) for (point, moves, sizing), drawn_area in zip(kept, areas)
-             if drawn_area is not None and drawn_area < area - AREA_SLACK]
-    return sorted(below, key=lambda item: item[2]), len(found)
-
-
-def smaller_neighbours(evaluator, params, area):
-    """[(point, moves, area, figures)] of every neighbour of a point with less area, each predicted, and
-    the count of neighbours in the search space."""
-    below, total = smaller(evaluator, params, area)
-    predicted = evaluator.many([sizing for *_, sizing in below])
-    return [(point, moves, drawn_area, figures) for (point, moves, drawn_area, _), figures in zip(below, predicted)], total
-
-
-def worst_corners(figures):
-    """The corners where a point's figures lie worst, and the headroom corner: where a neighbour most
-    likely breaks a constraint."""
-    named = [figures.where(constraint).split(",")[0] for constraint in CONSTRAINTS if constraint.figure != "devices"]
-    return sorted(set(named) | {HEADROOM_CORNER})
-
-
-def descend(evaluator, params, figures, moves=MOVES):
-    """From a point, move to the smallest feasible wide neighbour of less area until none is left or the
-    count of moves is spent: [(params, figures)] of every point taken, the first the start. The
-    neighbours are taken smallest first, a batch of four times the pool at a time, so the first batch
-    that holds a feasible one holds the smallest. A neighbour is first predicted at the corners where
-    the point lies worst, and predicted whole only where none of them breaks a constraint."""
-    path = [(params, figures)]
-    while len(path) <= moves:
-        below, _ = smaller(evaluator, params, figures.area, wide=True)
-        taken = None
-        screen = worst_corners(figures)
-        for first in range(0, len(below), 4 * evaluator.pool.parallel):
-            batch = below[first:first + 4 * evaluator.pool.parallel]
-            failing = evaluator.fails_at([sizing for *_, sizing in batch], screen)
-            batch = [item for item, fails in zip(batch, failing) if not fails]
-            predicted = evaluator.many([sizing for *_, sizing in batch])
-            better = [(found, point) for (point, *_), found in zip(batch, predicted) if feasible(found)]
-            if better:
-                taken = min(better, key=lambda item: (round(item[0].area, 2), item[0].step_error[0]))
-                break
-        if taken is None:
-            return path
-        figures, params = taken
-        path.append((params, figures))
-    return path
-
-
-def check_optimum(path=OUTPUT, parallel=PARALLEL, tables_folder=predict.TABLES, limits=predict.LIMITS, fit=predict.PELGROM,
+def check_optimum(path, parallel=PARALLEL, tables_folder=predict.TABLES, limits=None, fit=predict.PELGROM,
                   design_folder=predict.DESIGN_TABLES):
     """Problems and report lines of the neighbour check: the design must meet every constraint, and no
     neighbour of smaller area may."""
@@ -848,33 +667,35 @@ def check_optimum(path=OUTPUT, parallel=PARALLEL, tables_folder=predict.TABLES, 
         sizing = design_module.load(path)
     except design_module.DesignError as error:
         raise SizeError(str(error)) from None
-    params = params_of(sizing)
+    block = blocks.of(sizing)
+    space = blocks.part(block, "space")
+    params = space.params_of(sizing)
     if params is None:
         raise SizeError(f"{path}: the design is not a point of the study's search space, so it has no neighbours to check")
     pool = Pool(parallel)
     try:
-        evaluator = Evaluator(pool, tables_folder, limits, fit, design_folder)
+        evaluator = Evaluator(pool, block, tables_folder, limits, fit, design_folder)
         [own] = evaluator.many([sizing])
-        smaller, total = smaller_neighbours(evaluator, params, own.area)
+        found, total = smaller_neighbours(evaluator, params, own.area)
     finally:
         pool.close()
+    constraints = space.CONSTRAINTS
     problems = []
-    if not feasible(own):
-        failing = [constraint.name for constraint, value in zip(CONSTRAINTS, violations(own)) if value > 0]
-        problems.append(f"{path}: the design itself fails {', '.join(failing) or own.failure}")
-    lines = [f"neighbour check of {path}: {own.area:.1f} um2", *constraint_lines(own),
+    if not feasible(own, constraints):
+        problems.append(f"{path}: the design itself fails {', '.join(failing(own, constraints)) or own.failure}")
+    lines = [f"neighbour check of {path}: {own.area:.1f} um2", *(constraint_lines(own, constraints) if not own.failure else [own.failure]),
              f"{total} neighbours in the search space (one or two variables one grid step away), "
-             f"{len(smaller)} of smaller area, each predicted at every corner"]
+             f"{len(found)} of smaller area, each predicted at every corner"]
     refused = 0
-    for point, moves, area, figures in smaller:
+    for point, moves, area, figures in found:
         change = ", ".join(f"{name} {value}" for name, value in moves)
         if figures.failure:
             refused += 1
             lines.append(f"  {area:8.1f} um2  {change}: can't be predicted ({figures.failure})")
             continue
-        failing = [constraint.name for constraint, value in zip(CONSTRAINTS, violations(figures)) if value > 0]
-        lines.append(f"  {area:8.1f} um2  {change}: {'fails ' + ', '.join(failing) if failing else 'meets every constraint'}")
-        if not failing:
+        broken = failing(figures, constraints)
+        lines.append(f"  {area:8.1f} um2  {change}: {'fails ' + ', '.join(broken) if broken else 'meets every constraint'}")
+        if not broken:
             problems.append(f"the neighbour {change} ({area:.1f} um2) meets every constraint with less area than {own.area:.1f} um2")
     lines.append(f"{refused} smaller neighbours can't be predicted; each counts as failing")
     return problems, lines
@@ -882,9 +703,9 @@ def check_optimum(path=OUTPUT, parallel=PARALLEL, tables_folder=predict.TABLES, 
 
 def check_command(arguments):
     try:
-        problems, lines = check_optimum(arguments.design, arguments.parallel, arguments.tables, arguments.limits, arguments.pelgrom,
-                                        arguments.design_tables)
-    except SizeError as error:
+        problems, lines = check_optimum(arguments.design or blocks.get(arguments.block).DESIGN, arguments.parallel, arguments.tables,
+                                        arguments.limits, arguments.pelgrom, arguments.design_tables)
+    except (SizeError, blocks.BlockError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
@@ -896,47 +717,51 @@ def check_command(arguments):
 
 def command(arguments):
     try:
-        study, trial, whole, text = size(arguments.output, arguments.trials, arguments.parallel, arguments.work,
+        block = blocks.get(arguments.block)
+        study, trial, whole, text = size(block, arguments.output, arguments.trials, arguments.parallel, arguments.work,
                                          arguments.report, arguments.tables, arguments.limits, arguments.pelgrom,
                                          arguments.design_tables)
-    except (SizeError, design_module.DesignError) as error:
+    except (SizeError, design_module.DesignError, blocks.BlockError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
     print(text, end="")
-    print(f"{arguments.output} and {arguments.report or Path(arguments.work) / 'report.txt'}")
+    print(f"{arguments.output or block.DESIGN} and {arguments.report or Path(arguments.work) / 'report.txt'}")
     return 0
 
 
 def tables_command(arguments):
     try:
+        block = blocks.get(arguments.block)
         sizings = [predict.load_design(path) for path in arguments.designs]
-        written = build_tables(sizings, arguments.output, arguments.processes, arguments.temperatures, arguments.parallel)
-    except (predict.PredictError, tables.TableError) as error:
+        written = build_tables(blocks.part(block, "space"), sizings, arguments.output, arguments.processes, arguments.temperatures, arguments.parallel)
+    except (predict.PredictError, tables.TableError, blocks.BlockError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
-    counts = {device: len(found) for device, found in table_geometries(sizings).items()}
-    print(f"{len(written)} design tables in {arguments.output}: {counts['nfet']} switch geometries, {counts['pfet']} bias geometries")
+    counts = {device: len(found) for device, found in table_geometries(block.space, sizings).items()}
+    print(f"{len(written)} design tables in {arguments.output}: " + ", ".join(f"{count} {device} geometries" for device, count in counts.items()))
     return 0
 
 
 def add_command(commands):
-    parser = commands.add_parser("size", help="size the block with an optuna study on the predictions of the tables")
-    parser.add_argument("-o", "--output", default=str(OUTPUT))
+    parser = commands.add_parser("size", help="size a block with an optuna study on the predictions of the tables")
+    parser.add_argument("-o", "--output", help="the design file (default: the block's)")
     parser.add_argument("--trials", type=int, default=TRIALS, help="the study's trial count")
     parser.add_argument("--parallel", type=int, default=PARALLEL)
     parser.add_argument("--work", default=str(WORK), help="folder of the report and the trial record")
     parser.add_argument("--report")
     check = commands.add_parser("check-optimum", help="predict every neighbour of a sized design and fail where a smaller one meets every constraint")
-    check.add_argument("design", nargs="?", default=str(OUTPUT))
+    check.add_argument("design", nargs="?")
     check.add_argument("--parallel", type=int, default=2)
-    extra = commands.add_parser("design-tables", help="sweep every switch and bias geometry of the search space and of the designs")
+    extra = commands.add_parser("design-tables", help="sweep every switch and bias geometry of a block's search space and of the designs")
     extra.add_argument("designs", nargs="*")
     extra.add_argument("-o", "--output", default=str(predict.DESIGN_TABLES))
     extra.add_argument("--processes", nargs="+", default=list(tables.PROCESSES), choices=tables.PROCESSES)
     extra.add_argument("--temperatures", nargs="+", type=int, default=list(tables.TEMPERATURES))
     extra.add_argument("--parallel", type=int, default=2)
+    for command_parser in (parser, check, extra):
+        command_parser.add_argument("--block", default=blocks.DEFAULT)
     for command_parser in (parser, check):
         command_parser.add_argument("--tables", default=str(predict.TABLES))
         command_parser.add_argument("--design-tables", default=str(predict.DESIGN_TABLES))
-        command_parser.add_argument("--limits", default=str(predict.LIMITS))
+        command_parser.add_argument("--limits", help="the limits file (default: the block's)")
         command_parser.add_argument("--pelgrom", default=str(predict.PELGROM))

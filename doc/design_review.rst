@@ -54,7 +54,7 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - An off unit's source floats to 0.66 V at ss, 125 C, leaving a 119 mV margin that a smaller switch pushes below 50 mV.
      - The signal devices of a setting are MR, MB, M1, M2 and the asserted branch units, defined once for the tool and the bench.
-     - The definition is ``bohgainstepsizer/signals.py``, tested by ``test_signal_devices_are_defined_once``. ``test_headroom_against_the_headroom_bench`` holds all 522 margins within 10 mV at ss_low_hot, at the hand sizing (1.95 mV apart at most) and with a 0.14 um unit switch (2.52 mV).
+     - The definition is ``bohgainstepsizer/blocks/fine_vga/signals.py``, tested by ``test_signal_devices_are_defined_once``. ``test_headroom_against_the_headroom_bench`` holds all 522 margins within 10 mV at ss_low_hot, at the hand sizing (1.95 mV apart at most) and with a 0.14 um unit switch (2.52 mV).
    * - 8
      - The device tables stop above every switch's operating point
      - serious
@@ -154,12 +154,42 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
    * - 24
      - The committed counts do not hold setting 6
      - serious
-     - With 38 units at setting 5 and 49 at setting 6 the ideal step 5 is 2.208 dB, above the 2.2 dB limit, and the schematic gave 2.191 dB at fs_low_cold (``../shared/design-review.md``, finding 13).
+     - With 38 units at setting 5 and 49 at setting 6 the ideal step 5 is 2.208 dB, above the 2.2 dB limit, and the schematic gave 2.191 dB at fs_low_cold (the design review of the gain-code decoder, the I/Q budget and the coarse Gm plan, finding 13).
      - The block is sized again with branch 5 in the count sets: the screen holds the six ideal steps within 0.25 dB of 2 dB and the study holds every predicted step within 0.15 dB at the 21 corners.
      - The step row in sign-off and ``make check-worst-step`` (``doc/predict.rst``).
    * - 25
      - The fine VGA alone used up the I/Q gain budget
      - serious
-     - Setting 0's gain is M2 over M1, about 3.2 times as sensitive as step 0: 120 samples of the extracted block at ff_low_cold gave 0.107 dB, and the sized block of 1/0.5 um units 0.136 dB over 40 samples, against a share of 0.05 dB (``../shared/design-review.md``, finding 15). The gain sigma also grows with the setting, because M2 carries a quarter of MB's current at setting 6.
+     - Setting 0's gain is M2 over M1, about 3.2 times as sensitive as step 0: 120 samples of the extracted block at ff_low_cold gave 0.107 dB, and the sized block of 1/0.5 um units 0.136 dB over 40 samples, against a share of 0.05 dB (the design review of the gain-code decoder, the I/Q budget and the coarse Gm plan, finding 15). The gain sigma also grows with the setting, because M2 carries a quarter of MB's current at setting 6.
      - The prediction gives the sigma of the gain of every setting, checked against the Monte Carlo record, and the study holds it at 0.05 dB at every setting and mismatch corner. It falls with the units' L and M2's current, so the block was sized with units of 2/1 um and more bias current, and the study's supply constraint moved from 0.5 mA to 0.59 mA against the specification's 0.6 mA.
      - The ``gain_sigma`` stretch row in sign-off, ``make check-prediction`` (the setting-0 gain sigma of three sizings), ``test_gain_sigma_grows_with_the_units_that_set_it`` and ``test_a_case_just_past_each_limit_fails_and_just_inside_passes[gain_sigma-...]``.
+   * - 26
+     - The device tables could not look up the coarse Gm's input pair
+     - serious
+     - The tables' VSB axis held 0 and 0.2 V and the look-up raises outside it, while the input pair's source is the tail node, from 0.223 V at ss_low_cold to 0.313 V at ff_high_hot in the hand sizing's operating points (``doc/coarse_gm.rst``). A clamp at 0.2 V would lose the body effect that the headroom row judges (the design review of the gain-code decoder, the I/Q budget and the coarse Gm plan, finding 12).
+     - The VSB axis runs from 0 to 0.8 V in 0.1 V steps in the tables and the design tables.
+     - ``test_the_table_matches_a_direct_operating_point[nfet_body]`` (VSB = 0.4 V) and the axis check in ``test_a_table_holds_the_axes_and_every_quantity``.
+   * - 27
+     - A 50 ohm bench would hide the coarse Gm's output conductance
+     - serious
+     - Every unit that is on loads each output with its input device's and its load's output conductance, so the current into the filter's common-gate input of about 1 kohm is divided by 1 + G_out R, which grows 1, 2, 4 and 8 times with the setting. At about 6 uS a unit side step 2 would fall to about 5.72 dB against 5.82 dB, while a 50 ohm load shows 0.010 dB of it (finding 14 of the same review).
+     - Every coarse Gm bench loads each output with ``rload`` = 1 kohm to ``vocm``. The hand sizing takes L = 1 um inputs and L = 2 um loads, 2.5 uS a unit side at tt, so step 2 loses 0.086 dB by hand and 0.086 dB in the gain bench at tt. The sizer's output conductance term belongs to the next sizing issue.
+     - The step row at 1 kohm in ``signoff run signoff/coarse_gm.toml`` (on the schematic until the block is laid out) and the hand calculation in ``doc/coarse_gm.rst``. The output conductance term of the worst-step check comes with the block's equations, not built yet (``coarse_gm:spec:*`` on ``signoff/pending``).
+   * - 28
+     - The coarse Gm had no pin for the filter's common-mode loop
+     - serious
+     - The load gates were to be set inside by a PMOS diode, and the port table had no pin for them, so a replica error would reach the filter as DC and a pin added later would change the signed-off block (finding 16 of the same review).
+     - The load gates are pin ``vbp``. The benches feed it from ``coarse_gm_bias``, a cell of real devices with its own 10 uA reference, a PMOS diode of the load's geometry carrying half a tail's current.
+     - The bias cell's DRC and LVS as a cell in ``signoff run signoff/coarse_gm.toml``, and every coarse Gm bench, which instantiates it.
+   * - 29
+     - Lesser points on the coarse Gm plan
+     - minor
+     - A worst-step floor of 0.01 dB can pass a model of ideal steps. The tail carries no signal under balanced drive. The budget named two unit currents. THD at 50 mV from a weak-inversion pair is about -27 dB. One label survives the shorted-lines fault. A group of one device can't share a centroid.
+     - The unit current is one 50 uA tail throughout, and the unit's differential transconductance is one input device's at half of it. The hand sizing keeps the input pair at a gm/ID of 13 to 18 and holds the THD row at -40 dB. Each unit's tail and input device is two instances.
+     - The planted ideal-step patch of the worst-step check comes with the block's equations (``coarse_gm:spec:*``, next sizing issue). The THD stretch row in sign-off. ``designs/coarse_gm.toml`` refused with one tail instance in ``tests/test_coarse_gm.py``.
+   * - 30
+     - The prediction found the block's devices by parsing its own rendered netlist
+     - moderate
+     - ``predict`` rendered the netlist and parsed it back to find the devices of the design that it was predicting, six calls up and down in one walk, so a second block would have needed a parser of its own template.
+     - Each block's module lists its devices once (``devices(design)``), and both its template and its equations read that list. The shared steps know no block and reach one through ``blocks.get`` or ``blocks.of``.
+     - ``tests/test_blocks.py`` (the template writes exactly the listed devices in order, the shared steps import no block by name, every block offers the shared interface) and the fine VGA's netlist, GDS and sign-off table unchanged by the split.

@@ -58,7 +58,7 @@ The switches of M1 and M2 have their gates on ``vdd``. The switch of branch k is
 Hand sizing
 -----------
 
-The hand sizing starts from the budgets of the plan and is checked against the ngspice operating points below. They come from ``make op-points``, which runs ``doc/hand_sizing/op_points.sp`` on the kit's combined models at each listed corner (run on 2026-12-21 with ngspice 45).
+The hand sizing starts from the budgets of the plan and is checked against the ngspice operating points below. They come from ``make op-points``, which runs ``doc/hand_sizing/fine_vga_op_points.sp`` on the kit's combined models at each listed corner (run on 2026-12-21 with ngspice 45).
 
 ============== ========== =========== ======= ======== ============ ========== ========== =========== ===========
 Corner         VGS unit   Vdsat unit  gm/ID   Cgg unit VGS unit     gm/ID      VSG bias   Vdsat bias  switch drop
@@ -223,7 +223,7 @@ Bench     Stimulus                                                              
 
 The tests run each bench on an ideal stand-in of the block (``tests/cases/ideal_fine_vga.spice``) whose steps, pole, supply current, third-order term and output noise are known in closed form.
 
-The gain bench (``benches/gain.sp``) drives each input with half the differential AC current, holds each output through ``rload`` to ``vocm``, drives each code bit through 1 kohm from a source at 0 V or ``{vdd}`` and draws 10 uA out of ``iref``. It steps the code from 0 to 6, and prints ``step_db`` (six values), ``bw_mhz`` and ``idd_ma`` (seven values each) and ``gain0_db``. One run covers the seven settings at one corner. The stand-in of the tests decodes the code as the block does, code 7 as code 6.
+The gain bench (``benches/fine_vga/gain.sp``) drives each input with half the differential AC current, holds each output through ``rload`` to ``vocm``, drives each code bit through 1 kohm from a source at 0 V or ``{vdd}`` and draws 10 uA out of ``iref``. It steps the code from 0 to 6, and prints ``step_db`` (six values), ``bw_mhz`` and ``idd_ma`` (seven values each) and ``gain0_db``. One run covers the seven settings at one corner. The stand-in of the tests decodes the code as the block does, code 7 as code 6.
 
 Faults
 ------
@@ -301,4 +301,4 @@ units of branch k, setting <= k   excluded, because they carry no current and th
 group switches                    excluded, because they run in triode by design
 ================================= ===================================================================
 
-The definition is kept in ``bohgainstepsizer/signals.py``, for the bench and the sizer alike.
+The definition is kept in ``bohgainstepsizer/blocks/fine_vga/signals.py``, for the bench and the sizer alike.

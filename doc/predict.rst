@@ -65,7 +65,7 @@ The wiring allowance is the capacitance that brings the schematic's 446.7 MHz at
 Headroom, supply and area
 -------------------------
 
-The margin of a device is abs(vds) - vdsat at its DC point, as the headroom bench prints it. The signal devices of each setting are those of ``bohgainstepsizer/signals.py``, taken from the netlist that the design renders to, so the report names each device as the bench does (``xbias/xmbp_0``). The supply current is iref + 2 mb_units I(MB unit). The area is the bounding box of ``fine_vga`` from ``bohgainstepsizer.layout.top``, drawn in memory without writing GDS.
+The margin of a device is abs(vds) - vdsat at its DC point, as the headroom bench prints it. The signal devices of each setting are those of ``bohgainstepsizer/blocks/fine_vga/signals.py``, taken from the netlist that the design renders to, so the report names each device as the bench does (``xbias/xmbp_0``). The supply current is iref + 2 mb_units I(MB unit). The area is the bounding box of ``fine_vga`` from ``bohgainstepsizer.layout.top``, drawn in memory without writing GDS.
 
 Step sigma and yield
 --------------------
@@ -87,7 +87,7 @@ A first form of the model carried the shifts into the DC current ratio I(M2)/I(M
 Prediction check
 ----------------
 
-``make prediction-mc`` records 200 single-block Monte Carlo samples of the schematic each of the design and of copies with the unit area halved and doubled (unit W of 0.5 and 2 um at the design's L), at tt, 1.62 V and 27 C, in ``tests/cases/prediction_mc.csv``. Each sample is its own ngspice run of one block with its own fixed seed, run in parallel by ``bohgainstepsizer/montecarlo.py``. Each sizing draws seeds of its own (21001 to 21200, 22001 to 22200 and 23001 to 23200), so that one low draw can't show in all three, as it did when the three shared 60 seeds. A sample holds the six steps and the setting-0 gain. The record carries a SHA-256 hash of the design file, the netlist template and the ``mc`` bench, so a stale record fails.
+``make prediction-mc`` records 200 single-block Monte Carlo samples of the schematic each of the design and of copies with the unit area halved and doubled (unit W of 0.5 and 2 um at the design's L), at tt, 1.62 V and 27 C, in ``tests/cases/fine_vga_prediction_mc.csv``. Each sample is its own ngspice run of one block with its own fixed seed, run in parallel by ``bohgainstepsizer/montecarlo.py``. Each sizing draws seeds of its own (21001 to 21200, 22001 to 22200 and 23001 to 23200), so that one low draw can't show in all three, as it did when the three shared 60 seeds. A sample holds the six steps and the setting-0 gain. The record carries a SHA-256 hash of the design file, the rendered netlists of the three sizings and the block's ``mc`` bench, so a stale record fails.
 
 ``make check-prediction`` refits the Pelgrom law to the grid points of ``build/pelgrom.json`` with the law as ``pelgrom.py`` states it, holds every grid point within 1/1.5 to 1.5 of the refitted law, and holds every predicted step sigma and the predicted sigma of the setting-0 gain of the three sizings within 1/1.5 to 1.5 of the recorded ones. It prints ``prediction check passed`` or ``prediction check failed``. The planted law-patch fault (W for sqrt(WL) in ``pelgrom.sigma_vt``) fails the grid at 14 of the 24 points, by 0.58 to 4.2 times.
 

@@ -55,16 +55,16 @@ supply             at most 0.59 mA at every setting    at most 0.6 mA           
                                                                                   bench, and MB's current spreads by about 1% in
                                                                                   Monte Carlo
 gain_sigma         the gain sigma of every setting at  at most 0.05 dB, a stretch the block's share of the I/Q budget
-                   every mismatch corner at most       row over 40 samples        (``../shared/architecture.md``); no margin, as
-                   0.05 dB                                                        the prediction lies 0.96 to 1.08 times the
-                                                                                  sampled sigma
+                   every mismatch corner at most       row over 40 samples        (the plan, section I/Q gain budget); no margin,
+                   0.05 dB                                                        as the prediction lies 0.96 to 1.08 times
+                                                                                  the sampled sigma
 devices            at most 400                         400 in ``check-extracted`` none: the count is exact
 iref               vdd - VSG(MR) at least 200 mV at    none (the port table's     the current source that feeds ``iref`` in the
                    every corner                        10 uA reference)           receiver needs room below MR; the hand sizing
                                                                                   leaves 240 mV
 ================== =================================== ========================== ================================================
 
-The bandwidth is predict.py's with its wiring allowance. Without it a 200 MHz limit would not hold the specification: the hand sizing's signed-off block lost 44% of its bandwidth to wiring, 446.7 MHz to 249.1 MHz at ss_low_hot, and 200 MHz less 44% is 112 MHz. The allowance is one constant, so for a block smaller than the hand sizing it overstates the wiring.
+The bandwidth is the fine VGA's equations' (``bohgainstepsizer/blocks/fine_vga/equations.py``) with their wiring allowance. Without it a 200 MHz limit would not hold the specification: the hand sizing's signed-off block lost 44% of its bandwidth to wiring, 446.7 MHz to 249.1 MHz at ss_low_hot, and 200 MHz less 44% is 112 MHz. The allowance is one constant, so for a block smaller than the hand sizing it overstates the wiring.
 
 The gain-sigma constraint holds the block's share of the I/Q gain budget at every setting, not only setting 0. The sigma grows with the setting, because M2 carries the MB current over the conducting input units (a quarter of it at setting 6) and its gm in weaker inversion follows a threshold shift more. It falls with the units' L and with the current, so the share is bought with the supply. With the supply held at 0.57 mA and the share at 0.045 dB, no trial of the study met every constraint, and only the hand sizing met every constraint but the share; with the supply at 0.59 mA and the share at 0.045 dB, the least gain sigma of a trial that met every other constraint was 0.0465 dB, at 0.574 mA. The share is therefore held at 0.05 dB itself. Where no trial meets every constraint, ``make size`` writes nothing and names the least gain sigma of the trials that meet every other one.
 

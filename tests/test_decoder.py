@@ -1,19 +1,20 @@
 import pytest
 
-from bohgainstepsizer import design, spice
+from bohgainstepsizer import spice
+from bohgainstepsizer.blocks import fine_vga
 
 LINES = 6
 
 
 def expected(code):
     """The thermometer lines of a code: c0 to c(s-1) asserted for setting s, code 7 as code 6."""
-    setting = min(code, design.SETTINGS - 1)
+    setting = min(code, fine_vga.SETTINGS - 1)
     return [1 if line < setting else 0 for line in range(LINES)]
 
 
 def deck(root, code, analysis):
-    body = (root / "benches/gain.sp").read_text().split("\n", 1)[1].split(".control")[0]
-    bits = design.code(code)
+    body = (root / fine_vga.BENCHES / "gain.sp").read_text().split("\n", 1)[1].split(".control")[0]
+    bits = fine_vga.code(code)
     body = body.replace("vg0 d0 0 0", f"vg0 d0 0 {bits[0] * 1.8}").replace("vg1 d1 0 0", f"vg1 d1 0 {bits[1] * 1.8}")
     body = body.replace("vg2 d2 0 0", f"vg2 d2 0 {bits[2] * 1.8}")
     return (f"* decoder at code {code}\n{spice.models('tt')}.temp 27\n.param vdd=1.8 vocm=0.9 rload=50\n"

@@ -5,6 +5,7 @@ import tomllib
 import pytest
 
 from bohgainstepsizer import design, netlist, spice
+from bohgainstepsizer.blocks import fine_vga
 from bohgainstepsizer.design import MIN_NFET_W
 
 PATCHES = ("mc2_half_width", "output_drain_open", "controls_shorted")
@@ -51,7 +52,7 @@ def test_shorted_controls_fail_the_step_row_on_the_schematic(root, tmp_path):
     text = text.replace(".ends fine_vga\n", "vshort c4 c5 0\n.ends fine_vga\n")
     cell = tmp_path / "shorted.spice"
     cell.write_text(text)
-    body = (root / "benches/gain.sp").read_text().split("\n", 1)[1]
+    body = (root / fine_vga.BENCHES / "gain.sp").read_text().split("\n", 1)[1]
     deck = f"* gain bench, c4 and c5 joined\n{spice.models('tt')}.temp 27\n.param vdd=1.8 vocm=0.9 rload=50\n.include {cell}\n{body}"
     steps = spice.values(spice.run(deck, tmp_path / "run"))["step_db"]
     assert len(steps) == 6, steps

@@ -8,7 +8,7 @@ COUNTS = [3, 4, 5, 6, 8, 10]
 
 
 def bench_deck(root, bench, cell, counts=COUNTS, cubic=0, rnoise=1e15):
-    body = (root / "benches" / bench).read_text().split("\n", 1)[1]
+    body = (root / "benches/fine_vga" / bench).read_text().split("\n", 1)[1]
     weights = " ".join(f"n{k}={n}" for k, n in enumerate(counts))
     return (f"* bench on a stand-in\n.param vdd=1.8 vocm=0.9 rload=50 {weights} cubic={cubic} rnoise={rnoise}\n"
             f".include {cell}\n{body}")

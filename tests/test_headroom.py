@@ -5,7 +5,11 @@ import sys
 
 import pytest
 
-from bohgainstepsizer import design, headroom, netlist, signals, spice
+from bohgainstepsizer import design, headroom, netlist, spice
+from bohgainstepsizer.blocks import fine_vga
+from bohgainstepsizer.blocks.fine_vga import signals
+
+DRIVE = fine_vga.BENCHES / "gain.sp"
 
 
 def header(folder, process="ss", temp=125, vdd=1.62):
@@ -16,7 +20,7 @@ def header(folder, process="ss", temp=125, vdd=1.62):
 
 def margins(root, cells, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    rows = headroom.run(header(folder), cells, folder, root / headroom.SCHEMATIC, root / headroom.DRIVE)
+    rows = headroom.run(fine_vga, header(folder), cells, folder, root / fine_vga.SCHEMATIC, root / DRIVE)
     return {(setting, name): margin for setting, name, _, margin in rows}
 
 
@@ -38,10 +42,10 @@ def test_cases_differ_from_the_netlist_only_where_they_say(root, cases):
 
 def test_every_signal_device_of_every_setting(plain, root):
     devices = netlist.flatten((root / "netlist/fine_vga.spice").read_text(), "fine_vga", "x")
-    expected = sum(signals.excluded("/".join(device[0]), setting) is None for setting in range(design.SETTINGS) for device in devices)
+    expected = sum(signals.excluded("/".join(device[0]), setting) is None for setting in range(fine_vga.SETTINGS) for device in devices)
     sizing = design.load(root / "designs/fine_vga.toml")
-    asserted = sum(2 * sum(sizing.branches[:setting]) for setting in range(design.SETTINGS))
-    assert len(plain) == expected == design.SETTINGS * (1 + 2 * sizing.mb_units + 4 * sizing.nm) + asserted
+    asserted = sum(2 * sum(sizing.branches[:setting]) for setting in range(fine_vga.SETTINGS))
+    assert len(plain) == expected == fine_vga.SETTINGS * (1 + 2 * sizing.mb_units + 4 * sizing.nm) + asserted
     assert min(plain.values()) > 50
 
 
@@ -67,9 +71,9 @@ def test_one_margin_against_a_direct_operating_point(root, cases, tmp_path):
     shorter unit puts the kit's series resistance between the two (2.3 mV at 1/0.5 um)."""
     cell = tmp_path / "hand.spice"
     cell.write_text(netlist.render(design.load(cases / "hand_sizing.toml"), "tests/cases/hand_sizing.toml"))
-    rows = headroom.run(header(tmp_path), cell, tmp_path, cell, root / headroom.DRIVE)
+    rows = headroom.run(fine_vga, header(tmp_path), cell, tmp_path, cell, root / DRIVE)
     margin = {(setting, name): value for setting, name, _, value in rows}[(0, "xmirror/xm2p_0")]
-    drive = headroom.drive_lines(root / headroom.DRIVE)
+    drive = headroom.drive_lines(fine_vga, root / DRIVE)
     probe = "@m.xdut.xmirror.xm2p_0.msky130_fd_pr__nfet_01v8"
     deck = (f"* direct operating point\n.include {header(tmp_path)}\n.include {cell}\n{drive}\n"
             f".control\nop\nlet drain = v(outp)\nlet source = v(xdut.xmirror.s2p)\nlet saturation = {probe}[vdsat]\n"
@@ -82,19 +86,27 @@ def test_one_margin_against_a_direct_operating_point(root, cases, tmp_path):
 
 def test_missing_files_and_garbled_netlists_fail(root, cases, tmp_path):
     with pytest.raises(headroom.HeadroomError, match="nothing.spice"):
-        headroom.run(header(tmp_path), tmp_path / "nothing.spice", tmp_path)
+        headroom.run(fine_vga, header(tmp_path), tmp_path / "nothing.spice", tmp_path)
     garbled = tmp_path / "garbled.spice"
     garbled.write_text("* no block here\n.subckt other a b\n.ends\n")
     with pytest.raises(headroom.HeadroomError, match="no subcircuit fine_vga"):
-        headroom.run(header(tmp_path), garbled, tmp_path, root / headroom.SCHEMATIC, root / headroom.DRIVE)
+        headroom.run(fine_vga, header(tmp_path), garbled, tmp_path, root / fine_vga.SCHEMATIC, root / DRIVE)
     with pytest.raises(headroom.HeadroomError, match="no .control"):
-        headroom.drive_lines(cases / "garbled_design.toml")
+        headroom.drive_lines(fine_vga, cases / "garbled_design.toml")
 
 
 def test_command_without_signoff_fails(root):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, "-m", "bohgainstepsizer.headroom"], cwd=root, env=environment, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "bohgainstepsizer.headroom", "fine_vga"], cwd=root, env=environment, capture_output=True,
+                          text=True)
     assert done.returncode == 2 and "SIGNOFF_HEADER" in done.stderr
+
+
+@pytest.mark.parametrize("argv, message", [([], "name the block"), (["noblock"], "no block 'noblock'")])
+def test_command_without_a_known_block_fails(root, argv, message):
+    environment = {**os.environ, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    done = subprocess.run([sys.executable, "-m", "bohgainstepsizer.headroom", *argv], cwd=root, env=environment, capture_output=True, text=True)
+    assert done.returncode in (1, 2) and message in done.stderr
 
 
 def test_signal_devices_are_defined_once():

@@ -5,7 +5,8 @@ import gdstk
 import pytest
 
 from bohgainstepsizer import cli, design, netlist
-from bohgainstepsizer.layout import block, branches, decoder, gates, sky130, top
+from bohgainstepsizer.blocks.fine_vga.layout import block, branches, decoder
+from bohgainstepsizer.layout import gates, sky130, top
 
 
 def gate_regions(cell):

@@ -3,61 +3,65 @@ import argparse
 import pytest
 
 from bohgainstepsizer import montecarlo
+from bohgainstepsizer.blocks import fine_vga
+
+BENCH = montecarlo.bench(fine_vga)
 
 
 def test_a_generated_deck_holds_one_block(root):
-    entry = montecarlo.corner("tt_low_hot", root / montecarlo.LIMITS)
-    text = montecarlo.deck(root / "netlist/fine_vga.spice", entry, 1001, root / montecarlo.BENCH)
-    assert montecarlo.blocks(text) == 1
+    entry = montecarlo.corner("tt_low_hot", root / fine_vga.LIMITS)
+    text = montecarlo.deck(root / "netlist/fine_vga.spice", entry, 1001, root / BENCH)
+    assert montecarlo.copies(text, "fine_vga") == 1
     assert ".option seed=1001" in text and "tt_mm" in text
 
 
 def test_a_deck_with_two_blocks_fails(root, tmp_path):
     bench = tmp_path / "two.sp"
-    text = (root / montecarlo.BENCH).read_text()
+    text = (root / BENCH).read_text()
     bench.write_text(text.replace("\nxdut ", "\nxsecond inp inn outp outn g0 g1 g2 iref vdd vss fine_vga\nxdut ", 1))
-    entry = montecarlo.corner("tt_low_hot", root / montecarlo.LIMITS)
+    entry = montecarlo.corner("tt_low_hot", root / fine_vga.LIMITS)
     with pytest.raises(montecarlo.MonteCarloError, match="one block.*holds 2"):
-        montecarlo.sample(root / "netlist/fine_vga.spice", entry, 1001, tmp_path / "run", bench)
+        montecarlo.sample(fine_vga, root / "netlist/fine_vga.spice", entry, 1001, tmp_path / "run", bench_path=bench)
     assert not (tmp_path / "run").exists()
 
 
 def test_seeds_are_fixed_and_their_own(root, tmp_path):
-    entry = montecarlo.corner("tt_low_hot", root / montecarlo.LIMITS)
+    entry = montecarlo.corner("tt_low_hot", root / fine_vga.LIMITS)
     cell = root / "netlist/fine_vga.spice"
-    first = montecarlo.sample(cell, entry, 1001, tmp_path / "a", root / montecarlo.BENCH)
-    again = montecarlo.sample(cell, entry, 1001, tmp_path / "b", root / montecarlo.BENCH)
-    other = montecarlo.sample(cell, entry, 1002, tmp_path / "c", root / montecarlo.BENCH)
+    first = montecarlo.sample(fine_vga, cell, entry, 1001, tmp_path / "a")
+    again = montecarlo.sample(fine_vga, cell, entry, 1001, tmp_path / "b")
+    other = montecarlo.sample(fine_vga, cell, entry, 1002, tmp_path / "c")
     assert first == again
     assert first != other
     assert all(1.7 < step < 2.3 for step in first.steps + other.steps)
-    assert -0.5 < first.gain0 < 0.5 and first.gain0 != other.gain0
+    assert -0.5 < first.level < 0.5 and first.level != other.level
 
 
 def test_the_band_at_each_edge():
-    assert montecarlo.held([2.0, 2.2999, 1.7001, 2.0, 2.0])
-    assert not montecarlo.held([2.0, 2.0, 2.0, 2.0, 2.3001])
-    assert not montecarlo.held([1.6999, 2.0, 2.0, 2.0, 2.0])
+    assert montecarlo.held(fine_vga, [2.0, 2.2999, 1.7001, 2.0, 2.0])
+    assert not montecarlo.held(fine_vga, [2.0, 2.0, 2.0, 2.0, 2.3001])
+    assert not montecarlo.held(fine_vga, [1.6999, 2.0, 2.0, 2.0, 2.0])
 
 
 def test_report_counts_the_samples_that_hold():
     samples = [(1, montecarlo.Sample([2.0] * 6, -0.1)), (2, montecarlo.Sample([2.0, 2.0, 2.31, 2.0, 2.0, 2.0], -0.2)),
                (3, montecarlo.Sample([1.9] * 6, -0.3))]
-    text = montecarlo.report(samples, "tt_low_hot")
+    text = montecarlo.report(fine_vga, samples, "tt_low_hot")
     assert "held 2 +/- 0.3 dB at every step: 2 of 3" in text
-    assert "setting-0 gain: mean -0.2000 dB, sigma 0.1000 dB" in text
+    assert "setting-0 gain0_db: mean -0.2000, sigma 0.1000" in text
 
 
 def test_bad_inputs_fail(root, tmp_path):
     with pytest.raises(montecarlo.MonteCarloError, match="nothing.spice: no netlist"):
-        montecarlo.run(tmp_path / "nothing.spice", "tt_low_hot", 1, tmp_path)
+        montecarlo.run(fine_vga, tmp_path / "nothing.spice", "tt_low_hot", 1, tmp_path)
     with pytest.raises(montecarlo.MonteCarloError, match="no corner nocorner"):
-        montecarlo.corner("nocorner", root / montecarlo.LIMITS)
+        montecarlo.corner("nocorner", root / fine_vga.LIMITS)
     garbled = tmp_path / "limits.toml"
     garbled.write_text("[[corner]\nname = ")
     with pytest.raises(montecarlo.MonteCarloError, match="limits.toml: can't read"):
         montecarlo.corner("tt", garbled)
-    arguments = argparse.Namespace(corner="tt", netlist=str(root / "netlist/fine_vga.spice"), samples=1, output=str(tmp_path), parallel=1)
+    arguments = argparse.Namespace(corner="tt", block="fine_vga", netlist=str(root / "netlist/fine_vga.spice"), samples=1, output=str(tmp_path),
+                                   parallel=1, seed=1001)
     with pytest.raises(montecarlo.MonteCarloError, match="not a corner of the mismatch row"):
         montecarlo.mc500(arguments)
 
@@ -65,7 +69,7 @@ def test_bad_inputs_fail(root, tmp_path):
 def test_the_histogram_draws_each_step_and_the_band(tmp_path):
     samples = [(seed, montecarlo.Sample([1.8 + 0.1 * step + 0.002 * (seed % 9) for step in range(6)], -0.1))
                for seed in range(1001, 1041)]
-    drawing = montecarlo.histogram(samples, "ff_low_cold")
+    drawing = montecarlo.histogram(samples, "ff_low_cold", 2.0, 0.3)
     assert drawing.get_suptitle() == "40 samples at ff_low_cold, seeds 1001 to 1040"
     assert len(drawing.axes) == 6
     for step, axes in enumerate(drawing.axes):
@@ -76,12 +80,12 @@ def test_the_histogram_draws_each_step_and_the_band(tmp_path):
         assert bars[-1].get_x() + bars[-1].get_width() == pytest.approx(max(values))
         assert sorted(line.get_xdata()[0] for line in axes.lines) == pytest.approx([1.7, 2.3])
     with pytest.raises(montecarlo.MonteCarloError, match="no samples at tt"):
-        montecarlo.histogram([], "tt")
+        montecarlo.histogram([], "tt", 2.0, 0.3)
 
 
 def test_a_bench_that_prints_no_setting_0_gain_fails(root, tmp_path):
     bench = tmp_path / "mc.sp"
-    bench.write_text((root / montecarlo.BENCH).read_text().replace('echo "gain0_db = $gain0"\n', ""))
-    entry = montecarlo.corner("tt_low_hot", root / montecarlo.LIMITS)
-    with pytest.raises(montecarlo.MonteCarloError, match="6 steps and 0 setting-0 gains printed, not 6 and 1"):
-        montecarlo.sample(root / "netlist/fine_vga.spice", entry, 1001, tmp_path / "run", bench)
+    bench.write_text((root / BENCH).read_text().replace('echo "gain0_db = $gain0"\n', ""))
+    entry = montecarlo.corner("tt_low_hot", root / fine_vga.LIMITS)
+    with pytest.raises(montecarlo.MonteCarloError, match="6 steps and 0 setting-0 levels printed, not 6 and 1"):
+        montecarlo.sample(fine_vga, root / "netlist/fine_vga.spice", entry, 1001, tmp_path / "run", bench_path=bench)

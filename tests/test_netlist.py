@@ -5,6 +5,7 @@ import tomllib
 import pytest
 
 from bohgainstepsizer import cli, design, netlist
+from bohgainstepsizer.blocks import fine_vga
 
 
 def units(body, prefix):
@@ -36,7 +37,7 @@ def test_mirror_count_is_nm_not_n1(cases):
 def test_the_block_holds_the_decoder_and_the_gates(root):
     circuits = netlist.subcircuits(netlist.render(design.load(root / "designs/fine_vga.toml"), "x"))
     ports, body = circuits["fine_vga"]
-    assert ports == netlist.PORTS and ports[4:7] == ["g0", "g1", "g2"]
+    assert ports == fine_vga.PORTS and ports[4:7] == ["g0", "g1", "g2"]
     assert any(line.split()[0] == "xdecoder" and line.split()[4:10] == [f"c{k}" for k in range(6)] for line in body)
     assert any(line.split()[0] == "xbranches" and line.split()[3:9] == [f"c{k}" for k in range(6)] for line in body)
     decoder = circuits["fine_vga_decoder"][1]
@@ -45,13 +46,13 @@ def test_the_block_holds_the_decoder_and_the_gates(root):
     for gate in ("cmos_inv", "cmos_nand2", "cmos_nor2", "cmos_nor3", "cmos_aoi21", "cmos_oai21"):
         assert gate in circuits
     devices = netlist.flatten(netlist.render(design.load(root / "designs/fine_vga.toml"), "x"), "fine_vga", "x")
-    assert sum(device[0][0] == "xdecoder" for device in devices) == design.DECODER_DEVICES
+    assert sum(device[0][0] == "xdecoder" for device in devices) == fine_vga.DECODER_DEVICES
 
 
 def test_ideal_gains(cases):
     sizing = design.load(cases / "hand_sizing.toml")
     expected = [12 / 12, 12 / 15, 12 / 19, 12 / 24, 12 / 30, 12 / 38, 12 / 48]
-    assert [sizing.ideal_gain(s) for s in range(design.SETTINGS)] == pytest.approx(expected, rel=1e-12)
+    assert [sizing.ideal_gain(s) for s in range(fine_vga.SETTINGS)] == pytest.approx(expected, rel=1e-12)
     assert max(abs(step - 2) for step in sizing.ideal_steps_db()) == pytest.approx(0.0618, abs=1e-3)
 
 
@@ -62,9 +63,9 @@ def test_gains_from_the_rendered_netlist(cases):
     m1 = len(units(mirror, "m1p"))
     m2 = len(units(mirror, "m2p"))
     counts = [len(units(branches, f"mc{k}p")) for k in range(6)]
-    gains = [m2 / (m1 + sum(counts[:s])) for s in range(design.SETTINGS)]
+    gains = [m2 / (m1 + sum(counts[:s])) for s in range(fine_vga.SETTINGS)]
     assert gains == pytest.approx([12 / 12, 12 / 15, 12 / 19, 12 / 24, 12 / 30, 12 / 38, 12 / 48], rel=1e-12)
-    steps = [20 * math.log10(gains[s] / gains[s + 1]) for s in range(design.SETTINGS - 1)]
+    steps = [20 * math.log10(gains[s] / gains[s + 1]) for s in range(fine_vga.SETTINGS - 1)]
     assert all(1.9 < step < 2.1 for step in steps)
 
 
@@ -75,7 +76,7 @@ def test_every_unit_has_its_own_instance(root):
     sizing = design.load(root / "designs/fine_vga.toml")
     devices = netlist.flatten(text, "fine_vga", "x")
     assert len(devices) == sizing.device_count() == (2 * (2 * sizing.nm + sum(sizing.branches)) + 16 + 1 + 2 * sizing.mb_units
-                                                     + design.DECODER_DEVICES)
+                                                     + fine_vga.DECODER_DEVICES)
     for body in (lines for _, lines in netlist.subcircuits(text).values()):
         names = [line.split()[0] for line in body]
         assert len(names) == len(set(names))
@@ -83,7 +84,7 @@ def test_every_unit_has_its_own_instance(root):
 
 def test_port_order(root):
     text = netlist.render(design.load(root / "designs/fine_vga.toml"), "x")
-    assert netlist.subcircuits(text)["fine_vga"][0] == netlist.PORTS
+    assert netlist.subcircuits(text)["fine_vga"][0] == fine_vga.PORTS
 
 
 def test_committed_netlist_is_the_rendered_one(root):
@@ -139,3 +140,12 @@ def test_bad_design_overwrites_no_netlist(cases, tmp_path, capsys):
     assert cli.main(["netlist", str(cases / "garbled_design.toml"), "-o", str(output)]) == 1
     assert output.read_text() == "kept\n"
     assert "garbled_design.toml" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, message", [('name = "noblock"\n', "none.toml: no block 'noblock'"),
+                                           ("[unit]\nw = 1.0\n", "none.toml: no name of a block")])
+def test_a_design_of_no_known_block_fails_naming_the_file(tmp_path, text, message):
+    path = tmp_path / "none.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match=message):
+        design.load(path)

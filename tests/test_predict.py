@@ -10,17 +10,20 @@ import numpy as np
 import pytest
 
 from bohgainstepsizer import cli, design, headroom, netlist, pelgrom, predict, size, spice, tables, worst_step
+from bohgainstepsizer.blocks import fine_vga
+from bohgainstepsizer.blocks.fine_vga import equations, space
 
 FAULTS = ("predict_half_deviation", "predict_double_gds", "predict_flipped_sign")
 BANDWIDTH = 0.15
 SUPPLY = 0.01
 HEADROOM_MV = 10.0
 CAPACITANCE = 0.2
+DRIVE = fine_vga.BENCHES / "gain.sp"
 
 
 @pytest.fixture(scope="session")
 def limits(root):
-    return predict.load_limits(root / predict.LIMITS)
+    return predict.load_limits(root / fine_vga.LIMITS)
 
 
 @pytest.fixture(scope="session")
@@ -36,11 +39,11 @@ def small(root, tmp_path_factory):
     text = (root / "designs/fine_vga.toml").read_text()
     sizing = design.load(root / "designs/fine_vga.toml")
     narrowest = min(count for _, count in sizing.groups())
-    unit = max(size.SWITCH_NM[0] / 1000, float(f"{0.42 / narrowest:.4g}"))
+    unit = max(space.SWITCH_NM[0] / 1000, float(f"{0.42 / narrowest:.4g}"))
     path = tmp_path_factory.mktemp("small") / "fine_vga.toml"
     path.write_text(re.sub(r"(?m)^unit_w = .*$", f"unit_w = {unit}", text))
     small = design.load(path)
-    assert min(predict.switch_width(count, small.switch_unit_w) for _, count in small.groups()) == pytest.approx(max(0.42, narrowest * unit))
+    assert min(equations.switch_width(count, small.switch_unit_w) for _, count in small.groups()) == pytest.approx(max(0.42, narrowest * unit))
     return small
 
 
@@ -56,15 +59,15 @@ def source(root, limits, hand, small, tmp_path_factory):
         tables.build(main, parallel=2)
     extra = root / predict.DESIGN_TABLES
     try:
-        size.check_inputs(main, extra, limits.path, root / "tests/cases/pelgrom_test.json")
+        size.check_inputs(space, main, extra, limits.path, root / "tests/cases/pelgrom_test.json")
         found = predict.Source(main, extra)
         for sizing in (hand, small):
             for corner in limits.corners:
-                predict.Half(sizing, corner, found)
+                equations.Half(sizing, corner, found)
         return found
     except (size.SizeError, predict.PredictError):
         extra = tmp_path_factory.mktemp("design_tables")
-        size.build_tables([hand, small], extra, parallel=2)
+        size.build_tables(space, [hand, small], extra, parallel=2)
     return predict.Source(main, extra)
 
 
@@ -99,17 +102,17 @@ def test_the_report_names_every_row(root, prediction):
 
 
 def test_the_recorded_sweep_agrees_with_the_prediction(root, hand, limits, prediction):
-    swept = worst_step.read_record(root / worst_step.RECORD, hand, root / worst_step.SCHEMATIC, order(limits))
-    rows, mine, theirs, problems = worst_step.compare(predict.deviations(prediction), swept, order(limits))
-    assert len(rows) == 21 * predict.STEPS and not problems
+    swept = worst_step.read_record(root / fine_vga.WORST_STEP_RECORD, hand, root / fine_vga.SCHEMATIC, order(limits))
+    rows, mine, theirs, problems = worst_step.compare(fine_vga, predict.deviations(prediction), swept, order(limits))
+    assert len(rows) == 21 * fine_vga.STEPS and not problems
     assert mine[:2] == theirs[:2]
 
 
 def copy_tool(root, folder, fault=None):
-    for part in ("bohgainstepsizer", "designs", "netlist"):
+    for part in ("bohgainstepsizer", "designs", "netlist", "benches"):
         shutil.copytree(root / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
     (folder / "signoff").mkdir()
-    shutil.copy(root / predict.LIMITS, folder / predict.LIMITS)
+    shutil.copy(root / fine_vga.LIMITS, folder / fine_vga.LIMITS)
     if fault:
         done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(root / "tests/faults" / f"{fault}.patch")],
                               cwd=folder, capture_output=True, text=True)
@@ -119,7 +122,7 @@ def copy_tool(root, folder, fault=None):
 
 def run_check(folder, root, source):
     return subprocess.run([sys.executable, "-m", "bohgainstepsizer.cli", "check-worst-step", "designs/fine_vga.toml",
-                           "--sweep", str(root / worst_step.RECORD), "--tables", str(source.main.folder),
+                           "--sweep", str(root / fine_vga.WORST_STEP_RECORD), "--tables", str(source.main.folder),
                            "--design-tables", str(source.design.folder)],
                           cwd=folder, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(folder)})
 
@@ -154,14 +157,14 @@ def test_equal_worsts_go_to_the_first_corner_of_the_limits_file(swapped):
 @pytest.mark.parametrize("worse", ["tt", "ss_low_hot"])
 def test_unequal_worsts_in_either_order(worse):
     names = ["tt", "ss_low_hot"]
-    found = {name: [0.0] * predict.STEPS for name in names}
+    found = {name: [0.0] * fine_vga.STEPS for name in names}
     found[worse][2] = 0.08
     found[next(name for name in names if name != worse)][3] = -0.07
     assert predict.worst(found, names) == (worse, 2, 0.08)
 
 
 def sweep_of(deviations):
-    return {name: [predict.TARGET_DB + value for value in values] for name, values in deviations.items()}
+    return {name: [fine_vga.TARGET_DB + value for value in values] for name, values in deviations.items()}
 
 
 @pytest.mark.parametrize("swept, apart, held", [
@@ -170,32 +173,32 @@ def sweep_of(deviations):
 ])
 def test_agreement_just_inside_and_past_each_limit(swept, apart, held):
     names = ["tt"]
-    theirs = {"tt": [swept] + [0.0] * (predict.STEPS - 1)}
-    mine = {"tt": [swept + apart] + [0.0] * (predict.STEPS - 1)}
-    rows, _, _, problems = worst_step.compare(mine, sweep_of(theirs), names)
+    theirs = {"tt": [swept] + [0.0] * (fine_vga.STEPS - 1)}
+    mine = {"tt": [swept + apart] + [0.0] * (fine_vga.STEPS - 1)}
+    rows, _, _, problems = worst_step.compare(fine_vga, mine, sweep_of(theirs), names)
     assert rows[0][5] is held and bool(problems) is not held
 
 
 def test_a_worst_on_another_step_fails(limits):
     names = order(limits)
-    theirs = {name: [0.0] * predict.STEPS for name in names}
+    theirs = {name: [0.0] * fine_vga.STEPS for name in names}
     theirs["tt"][0], theirs["tt"][1] = -0.1, -0.098
     mine = {name: list(values) for name, values in theirs.items()}
     mine["tt"][0], mine["tt"][1] = -0.099, -0.1
-    _, _, _, problems = worst_step.compare(mine, sweep_of(theirs), names)
+    _, _, _, problems = worst_step.compare(fine_vga, mine, sweep_of(theirs), names)
     assert problems == ["the predicted worst is tt step 1 (-0.1000 dB), the swept worst tt step 0 (-0.1000 dB)"]
 
 
 def test_missing_and_garbled_sweep_output_fails(root, hand, limits, tmp_path):
-    good = "\n".join(f"gain_db = {-2.0 * s}" for s in range(predict.SETTINGS))
-    assert worst_step.steps_of(good, "run.log") == pytest.approx([2.0] * predict.STEPS)
-    with pytest.raises(worst_step.WorstStepError, match=f"printed {predict.SETTINGS - 1} gains"):
-        worst_step.steps_of(good.rsplit("\n", 1)[0], "run.log")
+    good = "\n".join(f"gain_db = {-2.0 * s}" for s in range(fine_vga.SETTINGS))
+    assert worst_step.steps_of(fine_vga, good, "run.log") == pytest.approx([2.0] * fine_vga.STEPS)
+    with pytest.raises(worst_step.WorstStepError, match=f"printed {fine_vga.SETTINGS - 1} gains"):
+        worst_step.steps_of(fine_vga, good.rsplit("\n", 1)[0], "run.log")
     with pytest.raises(worst_step.WorstStepError, match="gain_db has no number"):
-        worst_step.steps_of(good.replace("-2.0", "nan(x)", 1), "run.log")
+        worst_step.steps_of(fine_vga, good.replace("-2.0", "nan(x)", 1), "run.log")
     with pytest.raises(worst_step.WorstStepError, match="run.log: ngspice printed 0 gains"):
-        worst_step.steps_of("", "run.log")
-    record = (root / worst_step.RECORD).read_text()
+        worst_step.steps_of(fine_vga, "", "run.log")
+    record = (root / fine_vga.WORST_STEP_RECORD).read_text()
     names = order(limits)
     cases = {"missing": None, "garbled": record.replace("\ntt,", "\ntt,x", 1), "short": record.rsplit("\n", 2)[0] + "\n",
              "unstamped": "\n".join(line for line in record.splitlines() if "sha256" not in line) + "\n",
@@ -207,27 +210,27 @@ def test_missing_and_garbled_sweep_output_fails(root, hand, limits, tmp_path):
         if text is not None:
             path.write_text(text)
         with pytest.raises(worst_step.WorstStepError, match=messages[name]):
-            worst_step.read_record(path, hand, root / worst_step.SCHEMATIC, names)
+            worst_step.read_record(path, hand, root / fine_vga.SCHEMATIC, names)
 
 
 def test_a_changed_design_makes_the_record_stale(root, limits, tmp_path):
     path = tmp_path / "fine_vga.toml"
     path.write_text((root / "designs/fine_vga.toml").read_text() + "\n")
     with pytest.raises(worst_step.WorstStepError, match="stale"):
-        worst_step.read_record(root / worst_step.RECORD, design.load(path), root / worst_step.SCHEMATIC, order(limits))
+        worst_step.read_record(root / fine_vga.WORST_STEP_RECORD, design.load(path), root / fine_vga.SCHEMATIC, order(limits))
 
 
 @pytest.fixture(scope="module")
 def gain_bench(root, limits, tmp_path_factory):
     corner = limits.corner("ss_low_hot")
-    body = (root / "benches/gain.sp").read_text().split("\n", 1)[1]
+    body = (root / DRIVE).read_text().split("\n", 1)[1]
     deck = (f"* gain bench at {corner.name}\n{spice.models(corner.process)}.temp {corner.temp:g}\n"
-            f".param vdd={corner.vdd:g} vocm={corner.vocm:g} rload={corner.rload:g}\n.include {root / worst_step.SCHEMATIC}\n{body}")
+            f".param vdd={corner.vdd:g} vocm={corner.vocm:g} rload={corner.rload:g}\n.include {root / fine_vga.SCHEMATIC}\n{body}")
     return spice.values(spice.run(deck, tmp_path_factory.mktemp("gain")))
 
 
 def test_bandwidth_against_the_gain_bench(hand, limits, source, gain_bench):
-    model = predict.Half(hand, limits.corner("ss_low_hot"), source, wiring=0.0)
+    model = equations.Half(hand, limits.corner("ss_low_hot"), source, wiring=0.0)
     predicted = [setting.bandwidth / 1e6 for setting in model.settings]
     assert predicted == pytest.approx(gain_bench["bw_mhz"], rel=BANDWIDTH)
 
@@ -236,16 +239,16 @@ def test_node_capacitance_against_an_ac_run(root, hand, limits, source, tmp_path
     """The capacitance on g at setting 0 from the imaginary part of the input admittance at 10 MHz."""
     corner = limits.corner("ss_low_hot")
     deck = (f"* input admittance at {corner.name}\n{spice.models(corner.process)}.temp {corner.temp:g}\n"
-            f".param vdd={corner.vdd:g} vocm={corner.vocm:g} rload={corner.rload:g}\n.include {root / worst_step.SCHEMATIC}\n"
-            f"{headroom.drive_lines(root / headroom.DRIVE)}\n.control\nop\nac lin 1 10meg 10meg\n"
+            f".param vdd={corner.vdd:g} vocm={corner.vocm:g} rload={corner.rload:g}\n.include {root / fine_vga.SCHEMATIC}\n"
+            f"{headroom.drive_lines(fine_vga, root / DRIVE)}\n.control\nop\nac lin 1 10meg 10meg\n"
             "let node = imag(0.5 / v(inp)) / (2 * pi * 1e7)\nprint node\n.endc\n.end\n")
     measured = spice.values(spice.run(deck, tmp_path))["node"][0]
-    model = predict.Half(hand, corner, source, wiring=0.0)
+    model = equations.Half(hand, corner, source, wiring=0.0)
     assert model.settings[0].capacitance == pytest.approx(measured, rel=CAPACITANCE)
 
 
 def test_supply_against_the_gain_bench(hand, limits, source, gain_bench):
-    model = predict.Half(hand, limits.corner("ss_low_hot"), source)
+    model = equations.Half(hand, limits.corner("ss_low_hot"), source)
     assert [setting.supply * 1e3 for setting in model.settings] == pytest.approx(gain_bench["idd_ma"], rel=SUPPLY)
 
 
@@ -257,7 +260,7 @@ def test_headroom_against_the_headroom_bench(request, root, limits, source, tmp_
     header = tmp_path / "header.spice"
     header.write_text(f"* {corner.name}\n{spice.models(corner.process)}.temp {corner.temp:g}\n"
                       f".param vdd={corner.vdd:g}\n.param vocm={corner.vocm:g}\n.param rload={corner.rload:g}\n")
-    measured = {(setting, name): margin for setting, name, _, margin in headroom.run(header, cells, tmp_path, cells, root / headroom.DRIVE)}
+    measured = {(setting, name): margin for setting, name, _, margin in headroom.run(fine_vga, header, cells, tmp_path, cells, root / DRIVE)}
     predicted = predict.predict(sizing, limits, source, corners=[corner.name], mismatch=False, layout=False).corners[corner.name].margins
     assert predicted.keys() == measured.keys()
     worst = max(measured, key=lambda key: abs(predicted[key] - measured[key]))
@@ -292,7 +295,7 @@ def solved_gains(model, group, shift):
     """Gains in dB of every setting with every unit of one group shifted, the DC point solved again."""
     model.units = {**model.units, group: Shifted(model.unit, shift)}
     try:
-        return np.array([model._setting(setting).gain_db for setting in range(predict.SETTINGS)])
+        return np.array([model._setting(setting).gain_db for setting in range(fine_vga.SETTINGS)])
     finally:
         model.units = {name: model.unit for name in model.units}
 
@@ -303,9 +306,9 @@ def test_gain_sensitivities_against_a_solved_shift(hand, limits, source, cases, 
     +/- 2 mV, within 5% of the largest and 0.01 dB/V at every setting, so a lost source node, a factor of 2 or a
     flipped sign shows."""
     corner = limits.corner("ss_low_cold")
-    model = predict.Half(hand, corner, source)
-    names, _ = predict.variables(hand, pelgrom.load(cases / "pelgrom_test.json"))
-    rows = predict.relative_gains(model, names, "p")
+    model = equations.Half(hand, corner, source)
+    names, _ = equations.variables(hand, pelgrom.load(cases / "pelgrom_test.json"))
+    rows = equations.relative_gains(model, names, "p")
     linear = predict.DB * rows[:, names.index(("p", group, "vt"))] * model.counts[group]
     solved = (solved_gains(model, group, 0.002) - solved_gains(model, group, -0.002)) / 0.004
     assert np.abs(linear - solved).max() <= 0.05 * np.abs(solved).max() + 0.01, (linear, solved)
@@ -317,13 +320,13 @@ def test_step_sensitivity_against_an_ngspice_gate_offset(root, hand, limits, sou
     in two gain runs of the schematic at tt_low_cold: step 0 moves as the prediction's sensitivity says,
     within 10%."""
     corner = limits.corner("tt_low_cold")
-    names, _ = predict.variables(hand, pelgrom.load(cases / "pelgrom_test.json"))
-    model = predict.Half(hand, corner, source)
-    rows = sum(predict.relative_gains(model, names, side) for side in netlist.HALVES) / 2
+    names, _ = equations.variables(hand, pelgrom.load(cases / "pelgrom_test.json"))
+    model = equations.Half(hand, corner, source)
+    rows = sum(equations.relative_gains(model, names, side) for side in fine_vga.HALVES) / 2
     index = names.index(("p", "mc0", "vt"))
     predicted = predict.DB * (rows[0, index] - rows[1, index]) * hand.branches[0] * 0.008
     text = (root / "netlist/fine_vga.spice").read_text()
-    body = (root / "benches/gain.sp").read_text().split("\n", 1)[1]
+    body = (root / DRIVE).read_text().split("\n", 1)[1]
     steps = {}
     for offset in (0.004, -0.004):
         shifted = re.sub(r"(?m)^(xmc0p_\d+) gp gp ", r"\1 gp gshift ", text).replace(
@@ -344,37 +347,37 @@ def test_gain_sigma_grows_with_the_units_that_set_it(hand, limits, source, cases
     fit = pelgrom.load(cases / "pelgrom_test.json")
     corner = limits.corner("ss_low_cold")
     result = predict.predict(hand, limits, source, cases / "pelgrom_test.json", corners=[corner.name], layout=False).corners[corner.name]
-    names, variances = predict.variables(hand, fit)
-    rows = predict.DB * sum(predict.relative_gains(result.model, names, side) for side in netlist.HALVES) / 2
+    names, variances = equations.variables(hand, fit)
+    rows = predict.DB * sum(equations.relative_gains(result.model, names, side) for side in fine_vga.HALVES) / 2
     share = sum(rows[0, k] ** 2 * variances[k] for k, name in enumerate(names) if name[1] in ("m1", "m2"))
     assert math.sqrt(result.gain_covariance[0, 0]) == pytest.approx(math.sqrt(share), rel=0.1)
-    assert result.covariance.shape == (predict.STEPS, predict.STEPS)
-    difference = np.eye(predict.SETTINGS)[:-1] - np.eye(predict.SETTINGS)[1:]
+    assert result.covariance.shape == (fine_vga.STEPS, fine_vga.STEPS)
+    difference = np.eye(fine_vga.SETTINGS)[:-1] - np.eye(fine_vga.SETTINGS)[1:]
     assert np.allclose(result.covariance, difference @ result.gain_covariance @ difference.T)
     sigma = np.sqrt(np.diag(result.covariance))
     correlation = result.covariance / np.outer(sigma, sigma)
     assert np.linalg.eigvalsh(result.covariance).min() > 0
-    assert np.abs(correlation - np.eye(predict.STEPS)).max() > 0.01
+    assert np.abs(correlation - np.eye(fine_vga.STEPS)).max() > 0.01
 
 
 @pytest.mark.parametrize("mean, held", [(2.299, 1.0), (2.301, 0.0), (1.701, 1.0), (1.699, 0.0)])
 def test_yield_just_inside_and_past_the_band(mean, held):
     means = [2.0, 2.0, mean, 2.0, 2.0]
-    assert predict.step_yield(means, np.eye(5) * 1e-12) == held
+    assert predict.step_yield(means, np.eye(5) * 1e-12, 2.0, 0.3) == held
 
 
 def test_yield_of_a_known_spread():
     covariance = np.diag([0.1 ** 2, 1e-8, 1e-8, 1e-8, 1e-8])
-    found = predict.step_yield([2.0] * 5, covariance)
+    found = predict.step_yield([2.0] * 5, covariance, 2.0, 0.3)
     assert found == pytest.approx(math.erf(2 / math.sqrt(2)), abs=0.003)
-    assert predict.step_yield([2.0] * 5, covariance) == found
+    assert predict.step_yield([2.0] * 5, covariance, 2.0, 0.3) == found
 
 
 def test_bad_inputs_fail_naming_the_file(root, cases, source, tmp_path, capsys):
     tables_used = ["--tables", str(source.main.folder), "--design-tables", str(source.design.folder)]
     arguments = tables_used + ["--pelgrom", str(cases / "pelgrom_test.json")]
     design_file = str(root / "designs/fine_vga.toml")
-    limits_text = (root / predict.LIMITS).read_text()
+    limits_text = (root / fine_vga.LIMITS).read_text()
     off = tmp_path / "off.toml"
     off.write_text(limits_text.replace("temp = 125", "temp = 85", 1))
     nokit = tmp_path / "nokit.toml"
@@ -387,12 +390,12 @@ def test_bad_inputs_fail_naming_the_file(root, cases, source, tmp_path, capsys):
         (["predict", design_file, "--limits", str(off)] + arguments, "off.toml: corner tt_low_hot: 85 C is not a temperature of the tables"),
         (["predict", design_file, "--limits", str(nokit)] + arguments, "nokit.toml: corner tt: process 'nokit' is not one of the tables'"),
         (["predict", design_file] + tables_used + ["--pelgrom", str(tmp_path / "none.json")], "none.json: no Pelgrom fit"),
-        (["check-worst-step", design_file, "--sweep", str(tmp_path / "none.csv"), "--schematic", str(root / worst_step.SCHEMATIC)] + tables_used,
+        (["check-worst-step", design_file, "--sweep", str(tmp_path / "none.csv"), "--schematic", str(root / fine_vga.SCHEMATIC)] + tables_used,
          "none.csv: cannot read"),
     ]
     for argv, message in cases_run:
         if argv[0] == "predict" and "--limits" not in argv:
-            argv = argv + ["--limits", str(root / predict.LIMITS)]
+            argv = argv + ["--limits", str(root / fine_vga.LIMITS)]
         assert cli.main(argv) == 1, argv
         assert message in capsys.readouterr().err, argv
 
@@ -402,11 +405,11 @@ def test_a_unit_off_the_grid_and_a_missing_design_geometry_fail(root, hand, limi
     off = tmp_path / "off_grid.toml"
     off.write_text(re.sub(r"\[unit\]\nw = [\d.]+", "[unit]\nw = 1.5", text))
     with pytest.raises(predict.PredictError, match=rf"off_grid.toml: unit: w/l = 1.5/{hand.unit_l:g} um is off the tables' grid"):
-        predict.Half(design.load(off), limits.corner("tt"), source)
+        equations.Half(design.load(off), limits.corner("tt"), source)
     wide = tmp_path / "wide.toml"
     wide.write_text(re.sub(r"(?m)^unit_w = .*$", "unit_w = 1.013", text))
     with pytest.raises(predict.PredictError, match=r"switch of \w+: .*nfet_tt_27.npz holds no nfet of w/l = [\d.]+/0.15 um; make design-tables"):
-        predict.Half(design.load(wide), limits.corner("tt"), source)
+        equations.Half(design.load(wide), limits.corner("tt"), source)
 
 
 @pytest.mark.parametrize("corner_name", ["ss_low_hot", "ff_low_hot"])
@@ -416,9 +419,9 @@ def test_the_floating_source_of_an_off_branch_against_an_operating_point(root, h
     because at 27 C and below the leakage is under 1 pA, and ngspice's gmin of 1 pS on the node takes
     as much, so the operating point there shows gmin rather than the devices."""
     corner = limits.corner(corner_name)
-    model = predict.Half(hand, corner, source)
+    model = equations.Half(hand, corner, source)
     vg = model.settings[0].vg
-    body = (root / "benches/gain.sp").read_text().split("\n", 1)[1].split(".control")[0]
+    body = (root / DRIVE).read_text().split("\n", 1)[1].split(".control")[0]
     deck = (f"* floating sources\n{spice.models(corner.process)}.temp {corner.temp:g}\n"
             f".param vdd={corner.vdd:g} vocm={corner.vocm:g} rload={corner.rload:g}\n.include {root / 'netlist/fine_vga.spice'}\n"
             f"{body}.control\nop\nlet sc0 = v(xdut.xbranches.sc0p)\nlet sc4 = v(xdut.xbranches.sc4p)\nprint sc0 sc4\n.endc\n.end\n")

@@ -6,6 +6,9 @@ import subprocess
 import pytest
 
 from bohgainstepsizer import montecarlo, pelgrom, prediction
+from bohgainstepsizer.blocks import fine_vga
+
+RECORD = prediction.record_path_of(fine_vga)
 
 
 def samples_with_spread(sigma, count=60):
@@ -33,18 +36,18 @@ def kit_points(factor=1.0):
     return points
 
 
-@pytest.mark.parametrize("where, figure", [(3, "double step 3:"), (montecarlo.STEPS, "half setting-0 gain:")])
+@pytest.mark.parametrize("where, figure", [(3, "double step 3:"), (fine_vga.STEPS, "half setting-0 gain:")])
 @pytest.mark.parametrize("ratio, failing", [(1.5 * (1 + 1e-6), True), (1.5 * (1 - 1e-6), False),
                                             (1 / (1.5 * (1 + 1e-6)), True), (1 / (1.5 * (1 - 1e-6)), False)])
 def test_a_sigma_just_past_each_edge(ratio, failing, where, figure):
-    measured = {name: [0.02] * montecarlo.STEPS + [0.1] for name in prediction.SIZINGS}
-    predicted = {name: [0.02] * montecarlo.STEPS + [0.1] for name in prediction.SIZINGS}
+    measured = {name: [0.02] * fine_vga.STEPS + [0.1] for name in prediction.SIZINGS}
+    predicted = {name: [0.02] * fine_vga.STEPS + [0.1] for name in prediction.SIZINGS}
     sizing = figure.split()[0]
     predicted[sizing][where] *= ratio
     problems, rows = prediction.sigma_problems(predicted, record(measured))
     assert bool(problems) == failing
     assert all(problem.startswith(figure) for problem in problems)
-    assert len(rows) == 3 * (montecarlo.STEPS + 1)
+    assert len(rows) == 3 * (fine_vga.STEPS + 1)
 
 
 def test_the_law_against_the_grid():
@@ -96,18 +99,22 @@ def test_a_stale_missing_or_garbled_record_fails(root, tmp_path):
 
 
 def test_the_committed_record_is_of_this_design(root):
-    found = prediction.read(root / prediction.RECORD, root / prediction.DESIGN)
+    found = prediction.read(root / RECORD, root / fine_vga.DESIGN)
     assert all(len(found[name]) == prediction.SAMPLES for name in prediction.SIZINGS)
-    seeds = [int(line.split(",")[1]) for line in (root / prediction.RECORD).read_text().splitlines()[2:]]
+    seeds = [int(line.split(",")[1]) for line in (root / RECORD).read_text().splitlines()[2:]]
     assert len(set(seeds)) == len(seeds)
 
 
-def test_the_copies_halve_and_double_the_unit_area(root):
-    found = prediction.sizings(root / prediction.DESIGN)
+def test_the_copies_halve_and_double_the_unit_area(root, tmp_path):
+    found = prediction.sizings(root / fine_vga.DESIGN)
     area = {name: sizing.unit_w * sizing.unit_l for name, sizing in found.items()}
     assert area["half"] == pytest.approx(area["optimum"] / 2) and area["double"] == pytest.approx(area["optimum"] * 2)
-    with pytest.raises(prediction.PredictionError, match="can't be scaled"):
-        prediction.scaled(found["optimum"].__class__(**{**found["optimum"].__dict__, "unit_w": 0.5, "unit_l": 0.15}), 0.5)
+    small = tmp_path / "small.toml"
+    text = (root / fine_vga.DESIGN).read_text()
+    small.write_text(text.replace(f"[unit]\nw = {found['optimum'].unit_w}\nl = {found['optimum'].unit_l}\n", "[unit]\nw = 0.5\nl = 0.15\n"))
+    assert small.read_text() != text
+    with pytest.raises(prediction.PredictionError, match="small.toml: the matched unit can't be scaled 0.5 times"):
+        prediction.sizings(small)
 
 
 def test_the_law_patch_applies(root, tmp_path):

@@ -6,11 +6,14 @@ import types
 import pytest
 
 from bohgainstepsizer import design, montecarlo, pelgrom, predict, size, tables
+from bohgainstepsizer.blocks import fine_vga
+from bohgainstepsizer.blocks.fine_vga import equations, space
 
-INSIDE = size.Figures(1000.0, 150, step_error=(0.1, "tt, step 0"), yield_share=(0.999, "tt_low_hot"),
-                      headroom=(200.0, "ss_low_hot, xbias/xmbp_0 at setting 0"), bandwidth=(300.0, "ss_low_hot, setting 0"),
-                      supply=(0.3, "ff_high_hot, setting 5"), iref_pin=(300.0, "sf_low_cold"),
-                      gain_sigma=(0.04, "ff_low_cold, setting 6"))
+CONSTRAINTS = space.CONSTRAINTS
+INSIDE = size.Figures(1000.0, 150, {"step_error": (0.1, "tt, step 0"), "yield_share": (0.999, "tt_low_hot"),
+                                    "headroom": (200.0, "ss_low_hot, xbias/xmbp_0 at setting 0"),
+                                    "bandwidth": (300.0, "ss_low_hot, setting 0"), "supply": (0.3, "ff_high_hot, setting 5"),
+                                    "iref_pin": (300.0, "sf_low_cold"), "gain_sigma": (0.04, "ff_low_cold, setting 6")})
 EPSILON = 1e-6
 HAND = """name = "fine_vga"
 
@@ -43,7 +46,7 @@ l = 1.0
 def inputs(root, cases, tmp_path_factory):
     """Main tables, limits file, Pelgrom fit and design tables: the built tables when they are all there and
     hold the search space, else built here."""
-    limits = root / predict.LIMITS
+    limits = root / fine_vga.LIMITS
     loaded = predict.load_limits(limits)
     pairs = sorted({(corner.process, int(corner.temp)) for corner in loaded.corners})
     main = root / predict.TABLES
@@ -52,16 +55,23 @@ def inputs(root, cases, tmp_path_factory):
         tables.build(main, parallel=2)
     extra = root / predict.DESIGN_TABLES
     try:
-        size.check_inputs(main, extra, limits, cases / "pelgrom_test.json")
+        size.check_inputs(space, main, extra, limits, cases / "pelgrom_test.json")
     except size.SizeError:
         extra = tmp_path_factory.mktemp("design_tables")
-        size.build_tables((), extra, parallel=2)
+        size.build_tables(space, (), extra, parallel=2)
     return main, limits, cases / "pelgrom_test.json", extra
 
 
+def changed(figures, **values):
+    """The figures with some values replaced: devices as a count, the others as (value, where)."""
+    devices = values.pop("devices", figures.devices)
+    return dataclasses.replace(figures, devices=devices, values={**figures.values, **values})
+
+
 def moved(constraint, value):
-    found = getattr(INSIDE, constraint.figure)
-    return dataclasses.replace(INSIDE, **{constraint.figure: (value, found[1]) if isinstance(found, tuple) else value})
+    if constraint.figure == "devices":
+        return changed(INSIDE, devices=value)
+    return changed(INSIDE, **{constraint.figure: (value, INSIDE.get(constraint.figure)[1])})
 
 
 @pytest.mark.parametrize("name, past, inside", [
@@ -75,66 +85,76 @@ def moved(constraint, value):
     ("iref", 200 - EPSILON, 200), ("iref", 200 - EPSILON, 200 + EPSILON),
 ])
 def test_a_case_just_past_each_limit_fails_and_just_inside_passes(name, past, inside):
-    [constraint] = [constraint for constraint in size.CONSTRAINTS if constraint.name == name]
-    assert size.feasible(INSIDE)
-    assert not size.feasible(moved(constraint, past))
-    assert size.feasible(moved(constraint, inside))
-    assert size.violations(moved(constraint, past))[size.CONSTRAINTS.index(constraint)] > 0
+    [constraint] = [constraint for constraint in CONSTRAINTS if constraint.name == name]
+    assert size.feasible(INSIDE, CONSTRAINTS)
+    assert not size.feasible(moved(constraint, past), CONSTRAINTS)
+    assert size.feasible(moved(constraint, inside), CONSTRAINTS)
+    assert size.violations(moved(constraint, past), CONSTRAINTS)[CONSTRAINTS.index(constraint)] > 0
 
 
 def test_a_candidate_that_cannot_be_predicted_fails_every_constraint():
     failed = dataclasses.replace(INSIDE, failure="ss_low_hot: no input node voltage balances MB")
-    assert size.violations(failed) == [1.0] * len(size.CONSTRAINTS)
-    assert not size.feasible(failed)
+    assert size.violations(failed, CONSTRAINTS) == [1.0] * len(CONSTRAINTS)
+    assert not size.feasible(failed, CONSTRAINTS)
 
 
 def test_binding_constraints_are_those_near_their_limits():
-    near = dataclasses.replace(INSIDE, step_error=(0.145, "tt, step 0"), devices=399)
-    assert [constraint.name for constraint in size.binding(near)] == ["step", "devices"]
-    assert size.binding(INSIDE) == []
+    near = changed(INSIDE, step_error=(0.145, "tt, step 0"), devices=399)
+    assert [constraint.name for constraint in size.binding(near, CONSTRAINTS)] == ["step", "devices"]
+    assert size.binding(INSIDE, CONSTRAINTS) == []
 
 
 def corner_figures(name, step, share, bandwidth, supply, margin, sigma=0.03):
-    return size.CornerFigures(name, [2.0, 2.0 + step, 2.0, 2.0, 2.0, 2.0], (bandwidth, f"{name}, setting 0"), (supply, f"{name}, setting 5"),
-                              (margin, f"{name}, xbias/xmbp_0 at setting 0"), share, (margin, name),
-                              None if share is None else (sigma, f"{name}, setting 6"))
+    values = {"bandwidth": (bandwidth, f"{name}, setting 0"), "supply": (supply, f"{name}, setting 5"), "iref_pin": (300.0, name)}
+    if name == space.HEADROOM_CORNER:
+        values["headroom"] = (margin, f"{name}, xbias/xmbp_0 at setting 0")
+    if share is not None:
+        values.update(yield_share=(share, name), gain_sigma=(sigma, f"{name}, setting 6"))
+    return size.CornerFigures(name, [2.0, 2.0 + step, 2.0, 2.0, 2.0, 2.0], 2.0, values)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_the_worst_corner_is_picked_in_either_order(root, reverse):
-    limits = predict.load_limits(root / predict.LIMITS)
+    limits = predict.load_limits(root / fine_vga.LIMITS)
     found = [corner_figures("ss_low_hot", -0.12, 0.995, 250.0, 0.2, 300.0, 0.045), corner_figures("ff_low_cold", 0.13, 0.999, 240.0, 0.3, 400.0, 0.047),
              corner_figures("tt_low_cold", 0.01, 0.993, 260.0, 0.25, 500.0, 0.041)]
-    figures = size.combine(1000.0, 150, list(reversed(found)) if reverse else found, limits)
-    assert figures.step_error == pytest.approx((0.13, "ff_low_cold, step 1"))
-    assert figures.yield_share == (0.993, "tt_low_cold")
-    assert figures.bandwidth == (240.0, "ff_low_cold, setting 0")
-    assert figures.supply == (0.3, "ff_low_cold, setting 5")
-    assert figures.headroom == (300.0, "ss_low_hot, xbias/xmbp_0 at setting 0")
-    assert figures.gain_sigma == (0.047, "ff_low_cold, setting 6")
+    figures = size.combine(1000.0, 150, list(reversed(found)) if reverse else found, limits, space)
+    assert figures.get("step_error") == pytest.approx((0.13, "ff_low_cold, step 1"))
+    assert figures.get("yield_share") == (0.993, "tt_low_cold")
+    assert figures.get("bandwidth") == (240.0, "ff_low_cold, setting 0")
+    assert figures.get("supply") == (0.3, "ff_low_cold, setting 5")
+    assert figures.get("headroom") == (300.0, "ss_low_hot, xbias/xmbp_0 at setting 0")
+    assert figures.get("gain_sigma") == (0.047, "ff_low_cold, setting 6")
+
+
+def test_a_figure_that_no_corner_gives_fails(root):
+    limits = predict.load_limits(root / fine_vga.LIMITS)
+    found = [corner_figures("tt", 0.01, None, 250.0, 0.2, 300.0)]
+    with pytest.raises(size.SizeError, match="the prediction gave no yield_share at any corner"):
+        size.combine(1000.0, 150, found, limits, space)
 
 
 def test_the_count_sets_hold_the_hand_sizing_and_only_near_steps():
-    assert (12, (3, 4, 5, 6, 8, 10)) in size.COUNT_SETS
-    assert size.counts_of(size.START) == [3, 4, 5, 6, 8, 10]
-    for nm, counts in size.COUNT_SETS:
+    assert (12, (3, 4, 5, 6, 8, 10)) in space.COUNT_SETS
+    assert space.counts_of(space.START) == [3, 4, 5, 6, 8, 10]
+    for nm, counts in space.COUNT_SETS:
         assert nm % 4 == 0 and min(counts) >= 1
-        assert size.ideal_error(nm, counts) <= size.SCREEN_DB
-    assert size.ideal_error(12, [3, 4, 5, 6, 8]) == pytest.approx(0.0618, abs=1e-4)
-    assert {nm for nm, _ in size.COUNT_SETS} == {12, 16, 20, 24}
+        assert space.ideal_error(nm, counts) <= space.SCREEN_DB
+    assert space.ideal_error(12, [3, 4, 5, 6, 8]) == pytest.approx(0.0618, abs=1e-4)
+    assert {nm for nm, _ in space.COUNT_SETS} == {12, 16, 20, 24}
 
 
 @pytest.mark.parametrize("point, reason", [({"nm": 4, "o0": -1}, "a branch count of 0"), ({"o0": 2, "o1": -2}, "past the screen")])
 def test_a_count_set_outside_the_screen_is_refused(point, reason):
-    refused = size.candidate({**size.START, **point})
+    refused = size.candidate(space, {**space.START, **point})
     assert isinstance(refused, design.DesignError) and reason in str(refused)
 
 
 @pytest.mark.parametrize("o5, mb_units", [(0, 8), (-1, 3)])
 def test_the_layout_count_is_the_design_count_and_the_dummies(o5, mb_units):
-    sizing = size.candidate({**size.START, "o5": o5, "mb_units": mb_units})
+    sizing = size.candidate(space, {**space.START, "o5": o5, "mb_units": mb_units})
     area, devices = size.drawn(sizing)
-    assert devices == sizing.device_count() + size.DUMMIES
+    assert devices == sizing.device_count() + space.DUMMIES
     assert area > 0
     if (o5, mb_units) == (0, 8):
         assert devices == 207
@@ -144,7 +164,7 @@ def test_the_design_file_keeps_a_predicted_table_and_rejects_garbage(tmp_path):
     text = HAND
     kept = tmp_path / "kept.toml"
     kept.write_text(text + '\n[predicted]\nstep = {value = 1.9, unit = "dB", at = "tt, step 0"}\n')
-    assert dataclasses.replace(design.load(kept), path="") == dataclasses.replace(size.candidate(size.START), path="")
+    assert dataclasses.replace(design.load(kept), path="") == dataclasses.replace(size.candidate(space, space.START), path="")
     for name, edited, message in [("top.toml", "extra = 1\n" + text, "top.toml: unknown key 'extra'"),
                                   ("inner.toml", text.replace("mb_units = 8\n", 'mb_units = 8\nkind = "x"\n'),
                                    r"inner.toml \[bias\]: unknown key 'kind'"),
@@ -170,9 +190,9 @@ def test_a_failed_run_overwrites_nothing(inputs, tmp_path):
     output = tmp_path / "fine_vga.toml"
     output.write_text("old\n")
     with pytest.raises(size.SizeError, match="nfet_tt_27.npz: no table there"):
-        size.size(output, 2, 1, tmp_path / "work", tmp_path / "work/report.txt", tmp_path / "notables", limits, fit, extra)
+        size.size(fine_vga, output, 2, 1, tmp_path / "work", tmp_path / "work/report.txt", tmp_path / "notables", limits, fit, extra)
     with pytest.raises(size.SizeError, match="nfet_tt_27.npz: no design table there"):
-        size.size(output, 2, 1, tmp_path / "work", tmp_path / "work/report.txt", main, limits, fit, tmp_path / "notables")
+        size.size(fine_vga, output, 2, 1, tmp_path / "work", tmp_path / "work/report.txt", main, limits, fit, tmp_path / "notables")
     assert output.read_text() == "old\n"
     assert not (tmp_path / "work/report.txt").exists()
 
@@ -182,26 +202,26 @@ def test_design_tables_without_the_search_space_fail(inputs, tmp_path):
     limits = tmp_path / "tt.limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\nparams = {vocm = 0.9, rload = 50}\n\n'
                       '[[spec]]\nname = "step"\nfigure = "gain.step_db"\nmin = 1.8\nmax = 2.2\n')
-    sizing = size.candidate(size.START)
-    own = tables.build(tmp_path / "own", ["tt"], [27], ("nfet",), tuple(predict.design_geometries([sizing])["nfet"]),
+    sizing = size.candidate(space, space.START)
+    own = tables.build(tmp_path / "own", ["tt"], [27], ("nfet",), tuple(space.design_geometries([sizing])["nfet"]),
                        parallel=1, axes=tables.SWITCH)
     assert own
     with pytest.raises(size.SizeError, match=r"own/nfet_tt_27.npz: \d+ geometries of the search space are missing, the first"):
-        size.check_inputs(main, tmp_path / "own", limits, fit)
+        size.check_inputs(space, main, tmp_path / "own", limits, fit)
     with pytest.raises(size.SizeError, match=r"none/nfet_tt_27.npz: no design table there"):
-        size.check_inputs(main, tmp_path / "none", limits, fit)
+        size.check_inputs(space, main, tmp_path / "none", limits, fit)
 
 
 def test_two_short_studies_with_the_same_seed_agree(inputs):
     main, limits, fit, extra = inputs
     pool = size.Pool(2)
     try:
-        studies = [size.run_study(size.Evaluator(pool, main, limits, fit, extra), trials=5, startup=3) for _ in range(2)]
+        studies = [size.run_study(size.Evaluator(pool, fine_vga, main, limits, fit, extra), trials=5, startup=3) for _ in range(2)]
     finally:
         pool.close()
     first, second = ([(trial.params, trial.value, trial.constraints) for trial in study.trials] for study in studies)
     assert first == second
-    assert [trial.params for trial in studies[0].trials[:2]] == list(size.ENQUEUED)
+    assert [trial.params for trial in studies[0].trials[:2]] == list(space.ENQUEUED)
     assert not studies[0].trials[0].user_attrs["figures"].failure
 
 
@@ -209,37 +229,37 @@ def test_the_written_optimum_keeps_its_yield(inputs, cases, kit_fit, tmp_path):
     main, limits, _, extra = inputs
     fit = kit_fit
     output, work = tmp_path / "fine_vga.toml", tmp_path / "work"
-    sized = size.params_of(design.load(cases / "not_least.toml"))
-    study, trial, whole, text = size.size(output, 3, 2, work, None, main, limits, fit, extra, moves=0, enqueued=(sized,))
+    sized = space.params_of(design.load(cases / "not_least.toml"))
+    study, trial, whole, text = size.size(fine_vga, output, 3, 2, work, None, main, limits, fit, extra, moves=0, enqueued=(sized,))
     figures = size.verify(output, main, limits, fit, extra)
-    assert figures.yield_share[0] >= 0.99
-    assert size.feasible(figures)
+    assert figures.get("yield_share")[0] >= 0.99
+    assert size.feasible(figures, CONSTRAINTS)
     kept = tomllib.loads(output.read_text())["predicted"]
-    assert kept["mismatch"]["value"] == pytest.approx(figures.yield_share[0], abs=1e-4)
-    assert kept["step_error"]["value"] == pytest.approx(figures.step_error[0], abs=1e-4)
+    assert kept["mismatch"]["value"] == pytest.approx(figures.get("yield_share")[0], abs=1e-4)
+    assert kept["step_error"]["value"] == pytest.approx(figures.get("step_error")[0], abs=1e-4)
     assert "ngspice runs: 0 in the study" in text and (work / "report.txt").read_text() == text
 
 
 def test_a_point_of_the_space_reads_back():
-    sizing = size.candidate(size.START)
-    assert size.params_of(sizing) == size.START
-    assert size.params_of(size.candidate({**size.START, "nm": 16, "o3": 1})) == {**size.START, "nm": 16, "o3": 1}
-    assert size.params_of(dataclasses.replace(sizing, switch_unit_w=0.67)) is None
-    assert size.params_of(dataclasses.replace(sizing, bias_w=3.0)) is None
-    assert size.params_of(dataclasses.replace(sizing, branches=(1, 4, 5, 6, 8, 10))) is None
+    sizing = size.candidate(space, space.START)
+    assert space.params_of(sizing) == space.START
+    assert space.params_of(size.candidate(space, {**space.START, "nm": 16, "o3": 1})) == {**space.START, "nm": 16, "o3": 1}
+    assert space.params_of(dataclasses.replace(sizing, switch_unit_w=0.67)) is None
+    assert space.params_of(dataclasses.replace(sizing, bias_w=3.0)) is None
+    assert space.params_of(dataclasses.replace(sizing, branches=(1, 4, 5, 6, 8, 10))) is None
 
 
 @pytest.mark.parametrize("name, value, moves", [("mb_units", 2, 1), ("mb_units", 32, 1), ("mb_units", 8, 2), ("unit_l", 2.0, 1),
                                                 ("switch_unit_w_nm", 140, 1), ("o0", 0, 0), ("o4", -1, 1)])
 def test_neighbours_are_one_or_two_grid_steps_away(name, value, moves):
-    start = {**size.START, name: value}
-    assert size.params_of(size.candidate(start)) == start
-    values = size.grid()
-    found = size.neighbours(start)
+    start = {**space.START, name: value}
+    assert space.params_of(size.candidate(space, start)) == start
+    values = space.grid()
+    found = size.neighbours(space, start)
     singles = [changes for _, changes in found if len(changes) == 1 and changes[0][0] == name]
     assert len(singles) == moves
     for point, changes in found:
-        assert 1 <= len(changes) <= 2 and size.screened(point["nm"], size.counts_of(point)) is None
+        assert 1 <= len(changes) <= 2 and space.screened(point) is None
         assert {key for key in point if point[key] != start[key]} == {variable for variable, _ in changes}
         for variable, moved in changes:
             assert abs(values[variable].index(moved) - values[variable].index(start[variable])) == 1
@@ -248,18 +268,18 @@ def test_neighbours_are_one_or_two_grid_steps_away(name, value, moves):
 
 
 def test_the_space_geometries_hold_every_switch_of_a_candidate():
-    geometries = set(size.space_geometries()["nfet"]) | set(tables.GEOMETRIES)
+    geometries = set(space.space_geometries()["nfet"]) | set(tables.GEOMETRIES)
     checked = 0
-    for nm, counts in size.COUNT_SETS[::17]:
-        offsets = {name: count - size.base_branch(nm, k) for k, (name, count) in enumerate(zip(size.OFFSET_NAMES, counts))}
+    for nm, counts in space.COUNT_SETS[::17]:
+        offsets = {name: count - space.base_branch(nm, k) for k, (name, count) in enumerate(zip(space.OFFSET_NAMES, counts))}
         for unit in (140, 420, 1000):
-            for mb in size.MB_UNITS:
-                sizing = size.candidate({**size.START, "nm": nm, **offsets, "switch_unit_w_nm": unit, "mb_units": mb})
+            for mb in space.MB_UNITS:
+                sizing = size.candidate(space, {**space.START, "nm": nm, **offsets, "switch_unit_w_nm": unit, "mb_units": mb})
                 if isinstance(sizing, design.DesignError):
                     continue
                 checked += 1
                 for _, count in sizing.groups():
-                    assert (predict.switch_width(count, sizing.switch_unit_w), size.SWITCH_L) in geometries
+                    assert (equations.switch_width(count, sizing.switch_unit_w), space.SWITCH_L) in geometries
     assert checked > 20
 
 
@@ -268,20 +288,20 @@ class Rule:
     units, each of which adds area from 13 units on."""
 
     pool = types.SimpleNamespace(executor=concurrent.futures.ThreadPoolExecutor(2), parallel=1)
+    space = space
 
     def fails_at(self, sizings, names):
         return [False] * len(sizings)
 
     def many(self, sizings):
-        hand = size.candidate(size.START)
-        return [dataclasses.replace(INSIDE, area=size.drawn(sizing)[0],
-                                    iref_pin=(300.0 if dataclasses.replace(sizing, mb_units=8) == hand and sizing.mb_units >= 14
-                                              else 100.0, "tt")) for sizing in sizings]
+        hand = size.candidate(space, space.START)
+        return [dataclasses.replace(changed(INSIDE, iref_pin=(300.0 if dataclasses.replace(sizing, mb_units=8) == hand and sizing.mb_units >= 14
+                                                              else 100.0, "tt")), area=size.drawn(sizing)[0]) for sizing in sizings]
 
 
 def test_the_descent_stops_at_the_smallest_feasible_neighbour():
-    start = {**size.START, "mb_units": 16}
-    figures = Rule().many([size.candidate(start)])[0]
+    start = {**space.START, "mb_units": 16}
+    figures = Rule().many([size.candidate(space, start)])[0]
     path = size.descend(Rule(), start, figures)
     assert [params["mb_units"] for params, _ in path] == [16, 14]
     assert all(later.area < earlier.area for (_, earlier), (_, later) in zip(path, path[1:]))
@@ -314,30 +334,31 @@ def test_the_optimum_is_no_larger_than_a_design_that_meets_every_constraint(root
     for path in (cases / "earlier_optimum.toml", cases / "outside_the_draws.toml", cases / "first_descent.toml",
                  cases / "decoder_descent.toml", cases / "not_least.toml"):
         figures = size.verify(path, main, limits, fit, extra)
-        if size.feasible(figures):
+        if size.feasible(figures, CONSTRAINTS):
             assert optimum.area <= figures.area + size.AREA_SLACK, path.name
 
 
 def test_the_mismatch_factor_adds_one_line_only_when_set(root):
-    entry = montecarlo.corner("tt_low_hot", root / montecarlo.LIMITS)
+    entry = montecarlo.corner("tt_low_hot", root / fine_vga.LIMITS)
     cell = root / "netlist/fine_vga.spice"
-    plain = montecarlo.deck(cell, entry, 1001, root / montecarlo.BENCH)
-    assert plain == montecarlo.deck(cell, entry, 1001, root / montecarlo.BENCH, mismatch_factor=1)
+    bench = root / montecarlo.bench(fine_vga)
+    plain = montecarlo.deck(cell, entry, 1001, bench)
+    assert plain == montecarlo.deck(cell, entry, 1001, bench, mismatch_factor=1)
     assert "mismatch_factor" not in plain
-    scaled = montecarlo.deck(cell, entry, 1001, root / montecarlo.BENCH, mismatch_factor=1.5)
+    scaled = montecarlo.deck(cell, entry, 1001, bench, mismatch_factor=1.5)
     models = scaled.index("tt_mm\n") + len("tt_mm\n")
     assert scaled[models:].startswith(".param mismatch_factor=1.5\n")
     assert scaled.replace(".param mismatch_factor=1.5\n", "") == plain
 
 
 def test_wide_neighbours_hold_the_narrow_ones_and_every_value_of_one_variable():
-    narrow = {tuple(point.values()) for point, _ in size.neighbours(size.START)}
-    wide = size.neighbours(size.START, wide=True)
+    narrow = {tuple(point.values()) for point, _ in size.neighbours(space, space.START)}
+    wide = size.neighbours(space, space.START, wide=True)
     assert narrow <= {tuple(point.values()) for point, _ in wide}
     switches = {point["switch_unit_w_nm"] for point, changes in wide if len(changes) == 1 and changes[0][0] == "switch_unit_w_nm"}
-    assert switches == set(size.grid()["switch_unit_w_nm"]) - {size.START["switch_unit_w_nm"]}
+    assert switches == set(space.grid()["switch_unit_w_nm"]) - {space.START["switch_unit_w_nm"]}
     for point, changes in wide:
-        assert {key for key in point if point[key] != size.START[key]} == {variable for variable, _ in changes}
+        assert {key for key in point if point[key] != space.START[key]} == {variable for variable, _ in changes}
 
 
 @pytest.mark.parametrize("name, step, share, bandwidth, margin, sigma, breaks", [
@@ -346,24 +367,24 @@ def test_wide_neighbours_hold_the_narrow_ones_and_every_value_of_one_variable():
     ("tt_low_cold", 0.0, 0.995, 250.0, 300.0, 0.0501, True),
     ("tt", 0.0, None, 199.9, 300.0, 0.03, True), ("tt", 0.0, None, 250.0, 10.0, 0.03, False)])
 def test_one_corner_breaks_a_constraint_only_past_a_limit(name, step, share, bandwidth, margin, sigma, breaks):
-    found = dataclasses.replace(corner_figures(name, step, share, bandwidth, 0.2, margin, sigma), iref_pin=(300.0, name))
-    assert size.breaks(found) == breaks
-    assert size.breaks(dataclasses.replace(found, iref_pin=(199.9, name)))
+    found = corner_figures(name, step, share, bandwidth, 0.2, margin, sigma)
+    assert size.breaks(found, CONSTRAINTS) == breaks
+    assert size.breaks(dataclasses.replace(found, values={**found.values, "iref_pin": (199.9, name)}), CONSTRAINTS)
 
 
 def test_a_study_with_no_feasible_trial_names_the_least_sigma():
     def trial(number, figures):
         return types.SimpleNamespace(number=number, value=figures.area, user_attrs={"figures": figures})
 
-    over = [dataclasses.replace(INSIDE, gain_sigma=(sigma, "ff_low_cold, setting 6")) for sigma in (0.07, 0.06)]
-    broken = dataclasses.replace(INSIDE, gain_sigma=(0.03, "tt"), supply=(0.7, "ff_high_hot"))
+    over = [changed(INSIDE, gain_sigma=(sigma, "ff_low_cold, setting 6")) for sigma in (0.07, 0.06)]
+    broken = changed(INSIDE, gain_sigma=(0.03, "tt"), supply=(0.7, "ff_high_hot"))
     for order in (over, over[::-1]):
         study = types.SimpleNamespace(trials=[trial(k, figures) for k, figures in enumerate([*order, broken])])
-        assert size.least_sigma(study) == (0.06, [figures.gain_sigma[0] for figures in order].index(0.06))
+        assert size.least_sigma(study, CONSTRAINTS) == (0.06, [figures.get("gain_sigma")[0] for figures in order].index(0.06))
         with pytest.raises(size.SizeError, match="least gain sigma of a trial that meets every other constraint is 0.0600 dB"):
-            size.best(study)
+            size.best(study, CONSTRAINTS)
     with pytest.raises(size.SizeError, match="no trial meets the other constraints either"):
-        size.best(types.SimpleNamespace(trials=[trial(0, broken)]))
+        size.best(types.SimpleNamespace(trials=[trial(0, broken)]), CONSTRAINTS)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -374,7 +395,7 @@ def test_a_screen_of_several_candidates_keeps_each_to_its_own_corners(root, inpu
     sizings = [design.load(cases / "hand_sizing.toml"), design.load(root / "designs/fine_vga.toml")]
     pool = size.Pool(2)
     try:
-        evaluator = size.Evaluator(pool, main, limits, kit_fit, extra)
+        evaluator = size.Evaluator(pool, fine_vga, main, limits, kit_fit, extra)
         found = evaluator.fails_at(sizings[::-1] if reverse else sizings, ["ff_low_cold", "ss_low_hot", "tt"])
     finally:
         pool.close()

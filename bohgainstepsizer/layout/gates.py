@@ -7,7 +7,7 @@ import gdstk
 from . import rings
 from . import sky130 as kit
 from .device import STRAP, finger, nanometres, snap, spread, via_stack
-from .mirror import PIN_LENGTH, STRAP_END, Drawing
+from .drawing import PIN_LENGTH, STRAP_END, Drawing
 
 LENGTH = 0.15
 NFET_WIDTH = 0.42
@@ -70,12 +70,19 @@ GATES = {
                        nfets=(Device("a1", "y", "n1", 2), Device("a2", "n1", "y", 2), Device("b", "n1", "vss", 2)),
                        pfets=(Device("a1", "vdd", "p1", 2), Device("a2", "p1", "y", 2), Device("b", "vdd", "y"))),
 }
+# pass gates: y follows a while en is high and enb low, and floats otherwise
+PASS = {
+    "cmos_tgate": Gate(("a", "en", "enb", "y", "vdd", "vss"), lambda a, en, enb: a if en and not enb else None,
+                       nfets=(Device("en", "a", "y"),),
+                       pfets=(Device("enb", "a", "y"),)),
+}
 
 
 def lookup(name):
-    if name not in GATES:
-        raise GateError(f"no gate {name!r}; the gates are {', '.join(GATES)}")
-    return GATES[name]
+    found = GATES | PASS
+    if name not in found:
+        raise GateError(f"no gate {name!r}; the gates are {', '.join(found)}")
+    return found[name]
 
 
 def width(kind, stack):

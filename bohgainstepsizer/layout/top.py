@@ -4,34 +4,18 @@ import gdstk
 
 from .. import design as design_module
 from .. import files
-from . import bias, block, branches, decoder, gates, mirror
 
 
-def library(design):
-    """A gdstk library of each signed-off cell: {top cell name: library}."""
-    cells, tops, parts = {}, {}, []
-    for module in (mirror, branches, bias):
-        cell, below = module.build(design)
-        cells[cell.name] = _library(cell, *below)
-        tops[module] = cell
-        parts += [cell, *below]
-
-    # gates and the decoder
-    logic = [gates.cell(name) for name in gates.GATES]
-    for gate in logic:
-        cells[gate.name] = _library(gate, *gate.dependencies(True))
-    coder = decoder.build(design, logic)
-    cells[coder.name] = _library(coder, *coder.dependencies(True))
-
-    whole = block.build(tops[mirror], tops[branches], tops[bias], coder)
-    cells[whole.name] = _library(whole, *parts, coder, *coder.dependencies(True))
-    return cells
-
-
-def _library(*cells):
+def library_of(*cells):
     drawn = gdstk.Library(unit=1e-6, precision=1e-9)
     drawn.add(*cells)
     return drawn
+
+
+def library(design):
+    """A gdstk library of each cell of a design's block: {top cell name: library}."""
+    from .. import blocks
+    return blocks.of(design).cells.library(design)
 
 
 def bounding_box(cell):

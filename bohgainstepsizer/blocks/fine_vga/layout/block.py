@@ -1,45 +1,15 @@
 import gdstk
 
-from ..design import DesignError
-from . import rings
-from . import sky130 as kit
-from .device import STRAP, snap, via_stack
-from .mirror import PIN_LENGTH, STRAP_END, Drawing
+from bohgainstepsizer.design import DesignError
+from bohgainstepsizer.layout import rings
+from bohgainstepsizer.layout import sky130 as kit
+from bohgainstepsizer.layout.device import STRAP, snap, via_stack
+from bohgainstepsizer.layout.drawing import PIN_LENGTH, STRAP_END, Drawing, box, names, pins
 
 NAME = "fine_vga"
 INPUTS = {"gp": "inp", "gn": "inn"}
 SUPPLIES = ("vdd", "vss")
 TRACK_PITCH = STRAP + kit.MET1_SPACE
-
-
-def box(cell):
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    return tuple(round(value * 1000) for value in (x0, y0, x1, y1))
-
-
-def pins(cell, origin, flipped=False):
-    """The labelled met2 pins of cell placed at origin (nm), turned over about the x axis if flipped: {net: box}."""
-    shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == kit.MET2_PIN]
-    found = {}
-    for label in cell.labels:
-        if (label.layer, label.texttype) != kit.MET2_LABEL:
-            continue
-        [shape] = [polygon for polygon in shapes if polygon.contain(label.origin)]
-        (x0, y0), (x1, y1) = ((round(value * 1000) for value in corner) for corner in shape.bounding_box())
-        if flipped:
-            y0, y1 = -y1, -y0
-        found[label.text] = (x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1])
-    return found
-
-
-def names(cell, origin, prefix, flipped=False):
-    """The met1 labels of a placed cell's inner nets, under their flattened schematic names: [(name, x, y)] in nm."""
-    found = []
-    for label in cell.labels:
-        if (label.layer, label.texttype) == kit.MET1_LABEL:
-            x, y = (round(value * 1000) for value in label.origin)
-            found.append((prefix + label.text, x + origin[0], (-y if flipped else y) + origin[1]))
-    return found
 
 
 def control_levels(array, outputs):

@@ -1,12 +1,11 @@
 import gdstk
 
-from .. import netlist
-from ..design import DesignError
-from . import gates
-from . import sky130 as kit
-from .block import pins
-from .device import STRAP, via_stack
-from .mirror import PIN_LENGTH, STRAP_END, Drawing
+from bohgainstepsizer import netlist
+from bohgainstepsizer.design import DesignError
+from bohgainstepsizer.layout import gates
+from bohgainstepsizer.layout import sky130 as kit
+from bohgainstepsizer.layout.device import STRAP, via_stack
+from bohgainstepsizer.layout.drawing import PIN_LENGTH, STRAP_END, Drawing, pins
 
 NAME = "fine_vga_decoder"
 TRACK_PITCH = STRAP + kit.MET1_SPACE

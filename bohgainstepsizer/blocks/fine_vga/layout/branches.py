@@ -1,9 +1,11 @@
 import gdstk
 
-from . import rings
-from . import sky130 as kit
-from .device import STRAP, nfet, snap, spread, via_stack
-from .mirror import PIN_LENGTH, RING_CLEAR, STRAP_END, Drawing
+from bohgainstepsizer.layout import rings
+from bohgainstepsizer.layout import sky130 as kit
+from bohgainstepsizer.layout.device import STRAP, nfet, snap, spread, via_stack
+from bohgainstepsizer.layout.drawing import PIN_LENGTH, STRAP_END, Drawing
+
+from .mirror import RING_CLEAR
 
 NAME = "fine_vga_branches"
 HALVES = ("p", "n")

@@ -1,9 +1,10 @@
 import gdstk
 
-from ..design import DesignError
-from . import rings
-from . import sky130 as kit
-from .device import STRAP, nfet, rect, snap, spread, via_stack
+from bohgainstepsizer.design import DesignError
+from bohgainstepsizer.layout import rings
+from bohgainstepsizer.layout import sky130 as kit
+from bohgainstepsizer.layout.device import STRAP, nfet, snap, spread, via_stack
+from bohgainstepsizer.layout.drawing import PIN_LENGTH, STRAP_END, Drawing
 
 NAME = "fine_vga_mirror"
 ROWS = ("ABCDDCBA", "CDABBADC")
@@ -13,8 +14,6 @@ UPPER_BUSES = tuple(reversed(LOWER_BUSES))
 SWITCH_GAP = 500
 RING_CLEAR = 400
 BUS_PITCH = STRAP + kit.MET2_SPACE
-STRAP_END = kit.VIA_SIZE // 2 + kit.VIA_END_ENCLOSURE
-PIN_LENGTH = 600
 
 
 def nets(group, half):
@@ -28,35 +27,6 @@ def rows(design):
     if design.nm % 4:
         raise DesignError(f"{design.path}: nm = {design.nm}; the mirror's common-centroid rows need a multiple of 4")
     return [pattern * (design.nm // 4) for pattern in ROWS]
-
-
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-        self.vias = {}
-
-    def rect(self, layer, *box):
-        rect(self.cell, layer, *box)
-
-    def place(self, finger, x, y, flipped=False):
-        self.cell.add(gdstk.Reference(finger.cell, (x / 1000, y / 1000), x_reflection=flipped))
-
-    def strap(self, x, y0, y1):
-        self.rect(kit.MET1, x - STRAP // 2, y0, x + STRAP // 2, y1)
-
-    def via(self, net, x, y):
-        via_stack(self.cell, x, y)
-        self.vias.setdefault((net, y), []).append(x)
-
-    def name(self, net, x, y):
-        """A met1 label on an inner net, which keeps its name in the extracted netlist under a layout fault."""
-        self.cell.add(gdstk.Label(net, (x / 1000, y / 1000), layer=kit.MET1_LABEL[0], texttype=kit.MET1_LABEL[1]))
-
-    def pin(self, net, x0, y0, x1, y1):
-        self.rect(kit.MET2, x0, y0, x1, y1)
-        self.rect(kit.MET2_PIN, x0, y0, x1, y1)
-        self.cell.add(gdstk.Label(net, ((x0 + x1) / 2000, (y0 + y1) / 2000), layer=kit.MET2_LABEL[0],
-                                  texttype=kit.MET2_LABEL[1]))
 
 
 def build(design):

@@ -1,0 +1,19 @@
+from bohgainstepsizer.layout.top import library_of
+
+from . import bias, loads, pairs, reference, switch, tails
+
+MATCHED = (tails.NAME, pairs.NAME, loads.NAME, reference.NAME, bias.NAME)
+
+
+def library(design):
+    """A gdstk library of each signed-off cell that is drawn: {top cell name: library}."""
+    cells = {}
+    for module in (tails, pairs, loads, reference):
+        cell = module.build(design)
+        cells[cell.name] = library_of(cell, *cell.dependencies(True))
+    gates = switch.cells()
+    tgate = gates["cmos_tgate"]
+    cells[tgate.name] = library_of(tgate, *tgate.dependencies(True))
+    for cell in (switch.build(design, gates), bias.build(design)):
+        cells[cell.name] = library_of(cell, *cell.dependencies(True))
+    return cells

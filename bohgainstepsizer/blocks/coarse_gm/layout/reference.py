@@ -1,0 +1,12 @@
+from . import matched
+
+NAME = "coarse_gm_reference"
+ORDER = ("iref", "vbn")
+PINS = ("iref", "vbn", "vdd")
+
+
+def build(design):
+    """The reference mirror MR and MB in one row, in an N-well ring on vdd."""
+    unit = matched.unit_finger(f"{NAME}_unit", "p", design.reference.w, design.reference.l)
+    row = matched.named(matched.instances(design, NAME), ("mr", "mb"))
+    return matched.build(NAME, unit, "p", [row], ORDER, PINS).cell

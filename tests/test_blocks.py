@@ -1,0 +1,61 @@
+import re
+import types
+
+import pytest
+
+from bohgainstepsizer import blocks, design, netlist
+
+INTERFACE = ("NAME", "SETTINGS", "STEPS", "TARGET_DB", "BAND_DB", "LEVEL", "LEVEL_SPREAD", "PORTS", "CODE_SOURCES", "LIMITS", "DESIGN",
+             "SCHEMATIC", "BENCHES", "CELLS", "code", "signal", "devices", "render", "parse", "load", "cells")
+
+
+@pytest.mark.parametrize("name", blocks.names())
+def test_every_block_offers_the_shared_steps_their_interface(name):
+    block = blocks.get(name)
+    assert block.NAME == name
+    assert [item for item in INTERFACE if not hasattr(block, item)] == []
+    assert block.STEPS == block.SETTINGS - 1
+    assert len(block.code(0)) == len(block.CODE_SOURCES)
+
+
+@pytest.mark.parametrize("name", blocks.names())
+def test_the_committed_design_loads_as_its_block(root, name):
+    block = blocks.get(name)
+    sizing = design.load(root / block.DESIGN)
+    assert blocks.of(sizing) is block
+
+
+def test_an_unknown_block_and_a_foreign_design_fail():
+    with pytest.raises(blocks.BlockError, match="no block 'noblock'"):
+        blocks.get("noblock")
+    with pytest.raises(blocks.BlockError, match="is no design of a block"):
+        blocks.of(types.SimpleNamespace())
+
+
+def test_the_shared_steps_import_no_block_by_name(root):
+    shared = sorted((root / "bohgainstepsizer").glob("*.py")) + sorted((root / "bohgainstepsizer/layout").glob("*.py"))
+    found = [f"{path.name}: {line.strip()}" for path in shared for line in path.read_text().splitlines()
+             if re.search(r"blocks\.(%s)\b|from \.?blocks import (%s)\b" % ("|".join(blocks.names()), "|".join(blocks.names())), line)]
+    assert found == []
+
+
+@pytest.mark.parametrize("name", blocks.names())
+def test_the_template_writes_the_device_list(root, name):
+    """The template and the equations read one list: the rendered cells hold its devices, in order."""
+    block = blocks.get(name)
+    sizing = design.load(root / block.DESIGN)
+    circuits = netlist.subcircuits(netlist.render(sizing, "x"))
+    listed = block.devices(sizing)
+    assert listed
+    for cell in {device.cell for device in listed}:
+        written = [line.split() for line in circuits[cell][1] if line.split()[-1].startswith(("l=", "w="))]
+        expected = [[f"x{d.instance}", d.drain, d.gate, d.source, d.body, d.model, f"w={d.w:g}", f"l={d.l:g}"]
+                    for d in listed if d.cell == cell]
+        assert written == expected, cell
+
+
+def test_a_part_that_a_block_lacks_fails_by_name():
+    block = types.SimpleNamespace(NAME="noblock", equations=object())
+    assert blocks.part(block, "equations") is block.equations
+    with pytest.raises(blocks.BlockError, match="block noblock has no space module yet"):
+        blocks.part(block, "space")

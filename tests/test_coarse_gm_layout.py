@@ -1,0 +1,239 @@
+import dataclasses
+import re
+
+import gdstk
+import klayout.db as db
+import pytest
+
+from bohgainstepsizer import design, layoutcheck, netlist
+from bohgainstepsizer.blocks import coarse_gm
+from bohgainstepsizer.blocks.coarse_gm.layout import cells, matched, pairs, switch, tails
+from bohgainstepsizer.layout import gates, passgates, sky130, top
+from bohgainstepsizer.layout.drawing import PIN_LENGTH
+from bohgainstepsizer.layout.top import library_of
+
+CELLS = ("coarse_gm_tails", "coarse_gm_pairs", "coarse_gm_loads", "coarse_gm_reference", "cmos_tgate", "coarse_gm_switch",
+         "coarse_gm_bias")
+ARRAYS = ("coarse_gm_tails", "coarse_gm_pairs", "coarse_gm_loads")
+LOGIC = ("cmos_inv", "cmos_nand2", "cmos_nor2", "cmos_nor3", "cmos_aoi21", "cmos_oai21")
+# the group of the units that share a load gate
+LOAD_GROUPS = {"vbp": 1, "bp2": 2, "bp3": 3, "bp4": 4}
+SOURCE = re.compile(r"^s(\d+)$")
+
+
+@pytest.fixture(scope="module")
+def sizing(root):
+    return design.load(root / "designs/coarse_gm.toml")
+
+
+@pytest.fixture(scope="module")
+def drawn(sizing):
+    return top.library(sizing)
+
+
+@pytest.fixture(scope="module")
+def written(root, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    return dict(zip(CELLS, top.main(root / "designs/coarse_gm.toml", folder)))
+
+
+@pytest.fixture(scope="module")
+def schematic(sizing):
+    return netlist.subcircuits(coarse_gm.render(sizing, sizing.path))
+
+
+def on(cell, layer):
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+
+
+def gate_count(cell):
+    polygons = cell.get_polygons()
+    poly = [p for p in polygons if (p.layer, p.datatype) == sky130.POLY]
+    diff = [p for p in polygons if (p.layer, p.datatype) == sky130.DIFF]
+    return len(gdstk.boolean(poly, diff, "and"))
+
+
+def expected_counts(sizing):
+    """Devices of each cell with its shorted dummies: two a row in the arrays."""
+    found = {}
+    for device in coarse_gm.devices(sizing):
+        found[device.cell] = found.get(device.cell, 0) + 1
+    rows = {"coarse_gm_tails": 1, "coarse_gm_pairs": 2, "coarse_gm_loads": 2, "coarse_gm_reference": 1, "coarse_gm_bias": 2}
+    counts = {name: found[name] + 2 * rows[name] for name in rows}
+    tgate = len(gates.PASS["cmos_tgate"].nfets) + len(gates.PASS["cmos_tgate"].pfets)
+    inverter = len(gates.GATES["cmos_inv"].nfets) + len(gates.GATES["cmos_inv"].pfets)
+    return {**counts, "cmos_tgate": tgate, "coarse_gm_switch": inverter + 4 * tgate}
+
+
+def extracted(path):
+    """(x, y, {terminal: net}) in um of every transistor of a GDS, its nets named by the met2 labels."""
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.top_cell().flatten(-1, True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))
+    layers = {name: extractor.make_layer(layout.layer(*number), name) for name, number in (
+        ("tap", sky130.TAP), ("poly", sky130.POLY), ("licon", sky130.LICON), ("li", sky130.LI), ("mcon", sky130.MCON),
+        ("met1", sky130.MET1), ("via", sky130.VIA), ("met2", sky130.MET2))}
+    diff = extractor.make_layer(layout.layer(*sky130.DIFF), "diff")
+    nwell = extractor.make_layer(layout.layer(*sky130.NWELL), "nwell")
+    nsdm = extractor.make_layer(layout.layer(*sky130.NSDM), "nsdm")
+    psdm = extractor.make_layer(layout.layer(*sky130.PSDM), "psdm")
+    labels = extractor.make_text_layer(layout.layer(*sky130.MET2_LABEL), "labels")
+    poly = layers["poly"]
+    actives = {"nmos": (diff & nsdm) - nwell, "pmos": diff & psdm & nwell}
+    for kind, active in actives.items():
+        sd, gate = active - poly, active & poly
+        extractor.register(sd, f"{kind}_sd")
+        extractor.register(gate, f"{kind}_gate")
+        extractor.extract_devices(db.DeviceExtractorMOS3Transistor(kind.upper()), {"SD": sd, "G": gate, "P": poly})
+        extractor.connect(sd)
+        extractor.connect(sd, layers["licon"])
+        extractor.connect(gate, poly)
+    for lower, cut, upper in (("poly", "licon", "li"), ("tap", "licon", "li"), ("li", "mcon", "met1"), ("met1", "via", "met2")):
+        extractor.connect(layers[lower])
+        extractor.connect(layers[lower], layers[cut])
+        extractor.connect(layers[cut], layers[upper])
+    extractor.connect(layers["met2"], labels)
+    extractor.extract_netlist()
+    found = []
+    for circuit in extractor.netlist().each_circuit():
+        for device in circuit.each_device():
+            nets = {terminal.name: device.net_for_terminal(terminal.id()).name
+                    for terminal in device.device_class().terminal_definitions()}
+            found.append((device.trans.disp.x, device.trans.disp.y, nets))
+    return found
+
+
+def group(nets):
+    """The Gm group (1 to 4) of a unit device from its nets, else None (the diode, a dummy)."""
+    for net in (nets["S"], nets["D"]):
+        match = SOURCE.match(net or "")
+        if match:
+            return coarse_gm.UNIT_GROUP[int(match[1])]
+    return LOAD_GROUPS.get(nets["G"])
+
+
+def centroids(path, key=group):
+    places = {}
+    for x, y, nets in extracted(path):
+        chosen = key(nets)
+        if chosen is not None:
+            places.setdefault(chosen, []).append((x, y))
+    return {name: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+            for name, points in places.items()}
+
+
+def spread(centres):
+    """The largest distance in um between any two centroids."""
+    points = list(centres.values())
+    return max(((ax - bx) ** 2 + (ay - by) ** 2) ** 0.5 for ax, ay in points for bx, by in points)
+
+
+def test_each_cell_builds_and_is_written(drawn, written):
+    assert tuple(drawn) == CELLS
+    for name, path in written.items():
+        [cell] = gdstk.read_gds(path).top_level()
+        assert cell.name == name == path.stem
+
+
+def test_device_counts(sizing, drawn):
+    counts = expected_counts(sizing)
+    assert {name: gate_count(drawn[name][name]) for name in CELLS} == counts
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ports_are_labelled_met2_pins(drawn, schematic, name):
+    cell = drawn[name][name]
+    labels = [label for label in cell.labels if (label.layer, label.texttype) == sky130.MET2_LABEL]
+    assert sorted(label.text for label in labels) == sorted(schematic[name][0])
+    for label in labels:
+        for layer in (sky130.MET2, sky130.MET2_PIN):
+            assert any(gdstk.inside([label.origin], [shape])[0] for shape in on(cell, layer)), (label.text, layer)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_cell_is_on_the_grid(drawn, name):
+    values = [value * 1000 / sky130.GRID for polygon in drawn[name][name].get_polygons() for value in polygon.points.flat]
+    assert max(abs(value - round(value)) for value in values) < 1e-6
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_layout_check_passes(sizing, written, name):
+    problems, rows = layoutcheck.check(written[name], sizing)
+    assert problems == []
+    assert bool(rows) == (name in cells.MATCHED)
+
+
+@pytest.mark.parametrize("name", ARRAYS)
+def test_groups_share_a_centroid(written, name):
+    centres = centroids(written[name])
+    assert sorted(centres) == [1, 2, 3, 4]
+    assert spread(centres) <= sky130.GRID / 1000
+
+
+def test_each_input_side_shares_the_centroid(written):
+    centres = centroids(written["coarse_gm_pairs"], key=lambda nets: {"outn": "m1", "outp": "m2"}.get(nets["D"] or nets["S"]))
+    assert sorted(centres) == ["m1", "m2"]
+    assert spread(centres) <= sky130.GRID / 1000
+
+
+def test_tail_diode_sits_on_the_centroid(written):
+    groups_found = centroids(written["coarse_gm_tails"])
+    diode = centroids(written["coarse_gm_tails"], key=lambda nets: "md" if nets["D"] == nets["G"] == "vbn" else None)
+    assert abs(diode["md"][0] - groups_found[1][0]) <= sky130.GRID / 1000
+
+
+def shifted(sizing, index):
+    """The tail row with the device at index swapped with its right neighbour."""
+    row = tails.row(sizing)
+    row[index], row[index + 1] = row[index + 1], row[index]
+    return [row]
+
+
+def test_a_shifted_unit_fails_the_centroid(sizing, tmp_path):
+    row = tails.row(sizing)
+    index = next(k for k, device in enumerate(row) if device.instance == "m5_0_0")
+    cell = tails.build(sizing, shifted(sizing, index))
+    path = tmp_path / "coarse_gm_tails.gds"
+    library_of(cell, *cell.dependencies(True)).write_gds(str(path))
+    assert layoutcheck.check(path, sizing)[0] == []
+    assert spread(centroids(path)) > sky130.GRID / 1000
+
+
+def test_every_group_spreads_from_the_centre_outward():
+    order = matched.outward([[0], [1], [2, 3], [4, 5, 6, 7]])
+    assert order == [4, 2, 5, 0, 1, 6, 3, 7]
+
+
+def test_an_odd_instance_count_is_refused(sizing):
+    odd = dataclasses.replace(sizing, input=dataclasses.replace(sizing.input, instances=3))
+    with pytest.raises(design.DesignError, match="even count"):
+        pairs.build(odd)
+
+
+def test_logic_gates_stay_the_six():
+    assert tuple(gates.GATES) == LOGIC
+    assert "cmos_tgate" not in gates.spice_all()
+    with pytest.raises(gates.GateError):
+        gates.cell("cmos_tgate")
+
+
+def test_tgate_abuts_the_logic_gates(drawn):
+    tgate = drawn["cmos_tgate"]["cmos_tgate"]
+    inverter = gates.cell("cmos_inv")
+    assert tgate.bounding_box()[1][1] == inverter.bounding_box()[1][1]
+    height = tgate.bounding_box()[1][1]
+    signal = [label for label in tgate.labels if label.text not in gates.RAILS.values()]
+    assert sorted(label.text for label in signal) == ["a", "en", "enb", "y"]
+    assert all(abs(label.origin[1] - (height - PIN_LENGTH / 2000)) < 1e-6 for label in signal)
+
+
+def test_passgates_refuse_a_logic_gate():
+    with pytest.raises(gates.GateError):
+        passgates.cell("cmos_inv")
+
+
+def test_switch_takes_the_template_gates():
+    ports, placed = switch.instances()
+    assert ports == coarse_gm.SWITCH.split()
+    assert [name for _, name, _ in placed] == ["cmos_inv"] + ["cmos_tgate"] * 4
