@@ -22,26 +22,27 @@ Loading the models takes a fraction of a run. The plan's figure of 12 to 15 s a 
 Runs of CI
 ----------
 
-The counts below are those of ``.ci/run`` on a fresh clone of the sized design, pinned to 2 cores with ``taskset`` (2026-12-21), counted by the command files that each run leaves.
+The counts below are those of ``.ci/run`` on a fresh clone of commit 8d2e377 (both blocks), pinned to 2 cores with ``taskset`` and run with an empty HOME (2026-12-22), counted by the command files that each run leaves.
 
 ============================================ ============ ==========================================
 Part                                         ngspice runs Notes
 ============================================ ============ ==========================================
-tests (``make test``)                        166          benches on the stand-in, headroom cases,
+tests (``make test``)                        95           benches on the stand-ins, headroom cases,
                                                           table and fit checks, the Monte Carlo runner
 device tables (``make tables``)              30           5 processes, 3 temperatures, 2 devices
 mismatch fit (``make pelgrom``)              24           one geometry of 200 instances a deck
-design tables and worst-step sweep           51           30 tables of the design's own geometries
-                                                          and 21 corners of the schematic
-sign-off: gain and headroom, 21 corners each 42
-sign-off: mismatch row, 10 corners x 40      400
-sign-off: thd and noise, tt                  2
-sign-off: faults, each on its own row        22           run in copies of the project
+design tables and worst-step sweep           51           30 tables of the fine VGA's own geometries
+                                                          and 21 corners of its schematic
+fine VGA sign-off                            487          gain and headroom at 21 corners, 400
+                                                          mismatch samples, thd, noise, and the
+                                                          faults, each on its own row
+coarse Gm sign-off, on the schematic         444          gain and headroom at 21 corners, 400
+                                                          mismatch samples, thd and noise
 ============================================ ============ ==========================================
 
-That run reported 737 ngspice runs and 285 s of wall time on 2 cores; the same clone on 8 cores took 243 s. The plan budgeted about 560 runs; the tests and the sizer's own checks add the rest. ``make prediction-mc`` (180 runs), ``make size`` (no ngspice in the study, about 210 runs for the design tables of its candidates) and ``make mc500`` (500 runs) are run outside CI, and their records are committed.
+That run reported 1131 ngspice runs and 1661 s of wall time, and passed: 462 tests, the worst-step, prediction and optimum checks, SIGNOFF PASS for the fine VGA and SIGNOFF OPEN for the coarse Gm with every open item on ``signoff/pending``. Other jobs ran on the machine's remaining cores at the same time, so the wall time is an upper figure. The earlier run of the fine VGA alone (2026-12-21) reported 737 runs and 285 s. ``make prediction-mc`` (180 runs), ``make size`` (no ngspice in the study, about 210 runs for the design tables of its candidates) and ``make mc500`` (500 runs) are run outside CI, and their records are committed.
 
 Budget of the whole flow
 ------------------------
 
-CI now holds every check of the fine VGA and ends in under 5 minutes on 2 cores, against the 60 minutes allowed. The later blocks each get their own limits file; at about 1 s an ngspice run they leave room for several times the present count.
+CI holds every check of both blocks and ends in under 30 minutes on 2 cores, against the 60 minutes allowed. Once the coarse Gm's top cell is laid out, its rows run on the extracted netlist in place of the schematic, and its two faults add about 21 runs each. The later blocks each get their own limits file.
