@@ -52,7 +52,7 @@ def sizings(design_path):
     block = blocks.of(optimum)
     found = {"optimum": optimum}
     for name, factor in (("half", 0.5), ("double", 2.0)):
-        found[name] = block.scaled(optimum, factor)
+        found[name] = blocks.part(block, "scaled")(optimum, factor)
         if found[name] is None:
             raise PredictionError(f"{design_path}: the matched unit can't be scaled {factor:g} times on the table grid")
     return found
@@ -67,7 +67,7 @@ def record(output=None, design_path=None, folder="build/prediction_mc", samples=
         cell = Path(folder) / block.NAME / name / f"{block.NAME}.spice"
         cell.parent.mkdir(parents=True, exist_ok=True)
         cell.write_text(netlist.render(sizing, f"{design_path} ({name})"))
-        for seed, found in montecarlo.run_entry(block, cell, block.PREDICTION_CORNER, samples, cell.parent / "runs", parallel,
+        for seed, found in montecarlo.run_entry(block, cell, blocks.part(block, "PREDICTION_CORNER"), samples, cell.parent / "runs", parallel,
                                                 FIRST_SEEDS[name]):
             rows.append([name, seed, *(f"{value:.6f}" for value in (*found.steps, found.level))])
     with files.replacing(output) as temporary:
@@ -152,7 +152,7 @@ def predicted_sigmas(fit, design_path, limits=None):
     found = sizings(design_path)
     block = blocks.of(found["optimum"])
     loaded = predict.load_limits(limits or block.LIMITS)
-    corner = predict.corner_of(block.PREDICTION_CORNER)
+    corner = predict.corner_of(blocks.part(block, "PREDICTION_CORNER"))
     chosen = predict.Limits(loaded.path, (*loaded.corners, corner), loaded.specs)
     sigmas = {}
     with tempfile.TemporaryDirectory() as folder:

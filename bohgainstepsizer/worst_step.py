@@ -18,7 +18,7 @@ def header(block):
 
 
 def record_command(block):
-    return f"bohgainstepsizer check-worst-step {block.DESIGN.as_posix()} --record {block.WORST_STEP_RECORD.as_posix()}"
+    return f"bohgainstepsizer check-worst-step {block.DESIGN.as_posix()} --record {blocks.part(block, 'WORST_STEP_RECORD').as_posix()}"
 
 
 class WorstStepError(Exception):

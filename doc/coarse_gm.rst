@@ -84,7 +84,7 @@ Supply and size
 Layout
 ------
 
-Every cell below is drawn by the tool's own gdstk generators (``bohgainstepsizer/blocks/coarse_gm/layout/`` and, for the transmission gate, ``bohgainstepsizer/layout/passgates.py``) from ``nfet_01v8`` and ``pfet_01v8`` layers, and is DRC and LVS clean as a cell of its own in ``signoff run signoff/coarse_gm.toml``. ``make check-layout BLOCK=coarse_gm`` finds every ring closed and every row of matched units ending in dummies. The sizes are those of ``bohgainstepsizer layout designs/coarse_gm.toml --bbox``.
+Every cell below is drawn by the tool's own gdstk generators (``bohgainstepsizer/blocks/coarse_gm/layout/`` and, for the transmission gate, ``bohgainstepsizer/layout/passgates.py``) from ``nfet_01v8`` and ``pfet_01v8`` layers, and is DRC, LVS and extraction clean as a cell of its own in ``signoff run signoff/coarse_gm.toml``. ``make check-layout BLOCK=coarse_gm`` finds every ring closed and every row of matched units ending in dummies, and ``make check-extracted BLOCK=coarse_gm`` finds every unit a separate device of the unit size. The sizes are those of ``bohgainstepsizer layout designs/coarse_gm.toml --bbox``.
 
 ======================= =================== =========== ================= ==================================================
 Cell                    Size (um)           Area (um2)  Devices, dummies  Arrangement
@@ -98,33 +98,66 @@ Cell                    Size (um)           Area (um2)  Devices, dummies  Arrang
 ``coarse_gm_reference`` 27.630 x 10.665     294.7       7, 2              one row
 ``cmos_tgate``          3.265 x 8.725       28.5        2                 the logic gates' frame, so it abuts them
 ``coarse_gm_switch``    16.840 x 10.755     181.1       10                an inverter and four transmission gates abutted
+``coarse_gm``           73.040 x 73.085     5338.1      118, 12           the arrays in a column, a channel of met1 tracks
+                                                                          on their left and the three switches beyond it
 ``coarse_gm_bias``      34.140 x 33.555     1145.6      11, 4             the PMOS row over the NMOS sinks
 ======================= =================== =========== ================= ==================================================
 
-The groups of each array are spread from its centre outward, so the centroids of Gm1 to Gm4 coincide, which ``tests/test_coarse_gm_layout.py`` checks on the GDS to 5 nm. The centroid is exact for a linear gradient only. The top cell ``coarse_gm``, which joins the arrays, the reference and the three switches, is not drawn yet, so the block's area row is not measured. The arrays alone hold about 3940 um2 before the top level's routing, against 6000 um2.
+The groups of each array are spread from its centre outward, so the centroids of Gm1 to Gm4 coincide, which ``tests/test_coarse_gm_layout.py`` checks on the GDS to 5 nm. The centroid is exact for a linear gradient only. In the top cell the reference, tails, input pairs and loads are stacked from the bottom, which was the least of the 24 orders tried (5338 um2 to 5492 um2). The channel's met1 tracks, reached by met2 stubs, carry every inner net, and the three switches stand at the far left, turned a quarter so that their pins face the channel. The ``vss`` pin is the tails' rail plate and the ``vdd`` pin the loads', so no tail or load current passes through a channel track. ``c1`` and ``c2`` lie on the bottom edge, ``c3`` on the top edge and every other pin on the right edge. The inner nets ``s0`` to ``s7``, ``vbn``, ``bn2`` to ``bn4``, ``bp2`` to ``bp4`` and the switches' ``cb`` lines carry met1 labels under their flattened schematic names.
 
-Results on the schematic
-------------------------
+Results
+-------
 
-The top cell is not laid out yet, so its ``[[cell]]`` entry in ``signoff/coarse_gm.toml`` has no layout, and ``signoff run signoff/coarse_gm.toml`` holds every row to the schematic at the corners that the limits file gives it: all 21 for step, gm0, bandwidth, supply and headroom_all, ss_low_hot for headroom, the ten mismatch corners with 40 samples each for mismatch and gain_sigma, and tt for thd and noise. The figures below come from that run (2026-12-22, signoff 1.6c), which CI repeats. Each row stands on ``signoff/pending`` until it is met after extraction.
+The block was signed off with ``signoff run signoff/coarse_gm.toml`` (2026-12-22, signoff 1.6c), whose last line is SIGNOFF PASS. Each row was run on the netlist that Magic extracted from ``build/gds/coarse_gm.gds``, with wiring capacitance, at the corners that the limits file gives it: all 21 for step, gm0, bandwidth, supply and headroom_all, ss_low_hot for headroom, the ten mismatch corners with 40 samples each for mismatch and gain_sigma, and tt for thd and noise. Every row that gates is met. The schematic column is the same run's rows on ``netlist/coarse_gm.spice``, made before the top cell was drawn (the same day, with the top cell's ``[[cell]]`` entry given no layout).
 
-============ ======================= ================ ======================= =========================================
-Row          Limit                   Schematic        Worst corner            Notes
-============ ======================= ================ ======================= =========================================
-step         5.82 dB to 6.22 dB      5.9218 dB        ff_low_cold, step 2     63 values from 5.9218 dB to 6.0007 dB
-gm0          0.25 mS to 0.50 mS      0.3124 mS        ss_low_hot              greatest 0.4296 mS at ff_high_cold
-bandwidth    at least 150 MHz        361.1 MHz        ff_low_cold, setting 3  no wiring, before extraction
-supply       at most 0.8 mA          0.4381 mA        tt_high_hot, setting 3
-headroom     at least 50 mV          113.3 mV         ss_low_hot, M5 unit 0   loads 413 mV, input pairs 468 mV
-mismatch     at least 0.95           1.00             every mismatch corner   400 samples
-area         at most 6000 um2        not measured                             the top cell is not drawn yet
-headroom_all at least 50 mV          103.3 mV         fs_high_hot, M5
-thd          at most -40 dB          -41.5 dB         tt                      50 mV peak differential, 10 MHz
-noise        no limit                7.05 nV/rtHz     tt                      4.07 nV/rtHz of it from the two 500 ohm
-                                                                              sources
-gain_sigma   at most 0.46%           1.34%            ff_low_cold             0.96% at best, missed
-============ ======================= ================ ======================= =========================================
+============ ======================= ================ ================ ======================= ==========================
+Row          Limit                   Signed off       Schematic        Worst corner            Notes
+============ ======================= ================ ================ ======================= ==========================
+step         5.82 dB to 6.22 dB      5.9218 dB        5.9218 dB        ff_low_cold, step 2     greatest 5.9999 dB
+gm0          0.25 mS to 0.50 mS      0.3125 mS        0.3124 mS        ss_low_hot              greatest 0.4296 mS
+bandwidth    at least 150 MHz        258.5 MHz        361.1 MHz        fs_low_cold, setting 3  wiring of 1.13 pF in all
+supply       at most 0.8 mA          0.4381 mA        0.4381 mA        tt_high_hot, setting 3
+headroom     at least 50 mV          113.3 mV         113.3 mV         ss_low_hot, M5 unit 0   loads 413 mV, inputs
+                                                                                               468 mV
+mismatch     at least 0.95           1.00             1.00             every mismatch corner   400 samples
+area         at most 6000 um2        5338.1 um2       not drawn        bounding box
+headroom_all at least 50 mV          103.3 mV         103.3 mV         fs_high_hot, M5         stretch
+thd          at most -40 dB          -41.5 dB         -41.5 dB         tt                      stretch
+noise        no limit                7.05 nV/rtHz     7.05 nV/rtHz     tt                      stretch, 4.07 nV/rtHz of
+                                                                                               it from the sources
+gain_sigma   at most 0.46%           1.38%            1.34%            ff_low_cold             stretch, missed
+============ ======================= ================ ================ ======================= ==========================
 
-The steps fall short of 6.02 dB by the output conductance, most at step 2, and the least step lies 0.10 dB inside the limit. At ss_low_hot, 40 samples of the mismatch bench gave step sigmas of 0.018, 0.013 and 0.008 dB and a worst step error of 0.112 dB. THD holds its row with 1.5 dB to spare.
+The steps fall short of 6.02 dB by the output conductance, most at step 2, and the least step lies 0.10 dB inside the limit. At ss_low_hot, 40 samples of the mismatch bench on the schematic gave step sigmas of 0.018, 0.013 and 0.008 dB and a worst step error of 0.112 dB. The extracted wiring moves the bandwidth most, from 361 MHz to 259 MHz, because the outputs and the joined inputs run the height of the block. THD holds its row with 1.5 dB to spare.
 
-The gain_sigma row is the block's share of the I/Q gain budget, 0.04 dB. The setting-0 transconductance carries the spread of the reference mirror (MR against MB, 8/2 um units at a gm/ID near 9) and of MD against the tail, about 0.6% and 0.5% by hand, and the hand sizing does not buy the four times larger mirror and tail that would halve them. The share is left to the block's sizer and stands on ``signoff/pending`` as ``iq_match:coarse_gm_share`` with its figure.
+The gain_sigma row is the block's share of the I/Q gain budget, 0.04 dB. It is missed at every mismatch corner, 0.98% to 1.38% over 40 samples, highest at the cold corners. The setting-0 transconductance carries the spread of the reference mirror (MR against MB, 8/2 um units at a gm/ID near 9) and of MD against the tail, about 0.6% and 0.5% by hand, and the hand sizing does not buy the four times larger mirror and tail that would halve them. The share is left to the block's sizer and stands on ``signoff/pending`` as ``iq_match:coarse_gm_share`` with its figure.
+
+Faults
+------
+
+Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, rebuilds with ``make layout BLOCK=coarse_gm`` and runs on the one row it names. Both were caught in the sign-off run above.
+
+=================== ===================================================================== ================== ======================================
+Fault               Planted by                                                            Row                Faulty copy
+=================== ===================================================================== ================== ======================================
+``tail_open``       the vias of both tail drain straps of unit 7 (Gm4) to the ``s7`` bus ``spec:step``      4.784 dB at ff_low_cold, 4.80 dB at tt
+                    left out, so Gm4 holds three working units
+``load_drain_open`` the vias of both M3 drain straps of unit 0 to the ``outn`` bus left  ``spec:headroom``  -305.5 mV at ss_low_hot
+                    out, a via missed in a strap as a layout slip can miss it
+=================== ===================================================================== ================== ======================================
+
+A cut source via on M1 of unit 0, tried first as the second fault, left the gain bench's -3 dB measure without a crossing, so every run of the row gave no value, which sign-off does not count as a catch. It was dropped for the open load drain, which breaks a row that binds with a value.
+
+Crossing run
+------------
+
+The shortest bench (``mc``, four AC points at 1 MHz) and the gain bench were run once outside CI on the extracted netlist of the final layout at the two range crossings of the limits file, with ``signoff sim signoff/coarse_gm.toml mc gain --corner NAME --samples 0 --out FOLDER`` (2026-12-22).
+
+============= ======================= ================ ================ ===============
+Corner        Worst step error        Steps (dB)       Bandwidth        Supply
+============= ======================= ================ ================ ===============
+ss_low_cold   0.094 dB                5.926 to 5.997   258.7 MHz        0.4068 mA
+ff_low_hot    0.089 dB                5.931 to 5.996   279.7 MHz        0.4235 mA
+============= ======================= ================ ================ ===============
+
+Both meet every row. The kit's passive corners do not apply, because the block holds no kit resistor or capacitor, only ``nfet_01v8`` and ``pfet_01v8`` devices and the extracted wiring capacitance, which the kit's passive corners do not move.

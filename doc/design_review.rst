@@ -174,7 +174,7 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - serious
      - Every unit that is on loads each output with its input device's and its load's output conductance, so the current into the filter's common-gate input of about 1 kohm is divided by 1 + G_out R, which grows 1, 2, 4 and 8 times with the setting. At about 6 uS a unit side step 2 would fall to about 5.72 dB against 5.82 dB, while a 50 ohm load shows 0.010 dB of it (finding 14 of the same review).
      - Every coarse Gm bench loads each output with ``rload`` = 1 kohm to ``vocm``. The hand sizing takes L = 1 um inputs and L = 2 um loads, 2.5 uS a unit side at tt, so step 2 loses 0.086 dB by hand and 0.086 dB in the gain bench at tt. The sizer's output conductance term belongs to the next sizing issue.
-     - The step row at 1 kohm in ``signoff run signoff/coarse_gm.toml`` (on the schematic until the block is laid out) and the hand calculation in ``doc/coarse_gm.rst``. The output conductance term of the worst-step check comes with the block's equations, not built yet (``coarse_gm:spec:*`` on ``signoff/pending``).
+     - The step row at 1 kohm in ``signoff run signoff/coarse_gm.toml`` after extraction, and the hand calculation in ``doc/coarse_gm.rst``. The output conductance term of the worst-step check comes with the block's equations, not built yet (``coarse_gm:*`` on ``signoff/pending``).
    * - 28
      - The coarse Gm had no pin for the filter's common-mode loop
      - serious
@@ -186,7 +186,7 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - minor
      - A worst-step floor of 0.01 dB can pass a model of ideal steps. The tail carries no signal under balanced drive. The budget named two unit currents. THD at 50 mV from a weak-inversion pair is about -27 dB. One label survives the shorted-lines fault. A group of one device can't share a centroid.
      - The unit current is one 50 uA tail throughout, and the unit's differential transconductance is one input device's at half of it. The hand sizing keeps the input pair at a gm/ID of 13 to 18 and holds the THD row at -40 dB. Each unit's tail and input device is two instances.
-     - The planted ideal-step patch of the worst-step check comes with the block's equations (``coarse_gm:spec:*``, next sizing issue). The THD stretch row in sign-off. ``designs/coarse_gm.toml`` refused with one tail instance in ``tests/test_coarse_gm.py``.
+     - The planted ideal-step patch of the worst-step check comes with the block's equations (``coarse_gm:*`` on ``signoff/pending``). The THD stretch row in sign-off. ``designs/coarse_gm.toml`` refused with one tail instance in ``tests/test_coarse_gm.py``.
    * - 30
      - The prediction found the block's devices by parsing its own rendered netlist
      - moderate

@@ -57,5 +57,5 @@ def test_the_template_writes_the_device_list(root, name):
 def test_a_part_that_a_block_lacks_fails_by_name():
     block = types.SimpleNamespace(NAME="noblock", equations=object())
     assert blocks.part(block, "equations") is block.equations
-    with pytest.raises(blocks.BlockError, match="block noblock has no space module yet"):
+    with pytest.raises(blocks.BlockError, match="block noblock offers no space yet"):
         blocks.part(block, "space")

@@ -31,5 +31,5 @@ def part(block, name):
     """A part of a block that a later issue may still owe it: its equations, study space or extraction check."""
     found = getattr(block, name, None)
     if found is None:
-        raise BlockError(f"block {block.NAME} has no {name} module yet")
+        raise BlockError(f"block {block.NAME} offers no {name} yet")
     return found

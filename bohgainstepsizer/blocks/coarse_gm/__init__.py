@@ -7,6 +7,7 @@ import jinja2
 from bohgainstepsizer.layout import gates
 from bohgainstepsizer.netlist import NFET, PFET
 
+from . import extracted
 from .design import GROUPS, SETTINGS, Design, code, load, parse
 from .layout import cells
 

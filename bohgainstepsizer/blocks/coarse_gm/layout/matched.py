@@ -129,7 +129,7 @@ def build(name, units, kind, rows, order, pins=(), right=(), labelled=True):
     cross their bus, a strip on the rail a column of vias into the plate, and each gate runs a met1 strap
     down over its channel from its pad. A net in several rows joins on a met1 jumper right of the array.
     Each net of pins runs to the left edge on its lowest bus or plate and takes a pin there unless labelled
-    is false, and each net of right runs to the right edge on its lowest bus.
+    is false, and each net of right runs to the right edge on its lowest bus, or on every plate for the rail.
     """
     cell = gdstk.Cell(name)
     drawing = Drawing(cell)
@@ -192,7 +192,7 @@ def build(name, units, kind, rows, order, pins=(), right=(), labelled=True):
         for cut in found.cuts:
             via_stack(cell, x, y + cut)
     for low, high in plates:
-        drawing.rect(kit.MET2, edge[0] if rail in pins else ring[0], low, ring[2], high)
+        drawing.rect(kit.MET2, edge[0] if rail in pins else ring[0], low, edge[2] if rail in right else ring[2], high)
 
     # buses and pins
     for (net, y), xs in drawing.vias.items():

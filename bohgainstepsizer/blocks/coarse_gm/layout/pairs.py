@@ -4,6 +4,8 @@ from . import matched
 NAME = "coarse_gm_pairs"
 ORDER = ("inp", "inn", "outn", "outp", *(f"s{k}" for k in range(sum(GROUPS))))
 PINS = ("inp", "inn", "outp", "outn", *(f"s{k}" for k in range(sum(GROUPS))), "vss")
+# the signal lines that also leave on the right edge, toward the block's pins
+RIGHT = ("inp", "inn", "outp", "outn")
 
 
 def quads(design, cell, sides, count):
@@ -26,6 +28,6 @@ def rows(design):
 
 
 def build(design, pattern=None):
-    """The input pairs in two crossed rows, or in the rows of pattern."""
+    """The input pairs in two crossed rows, or in the rows of pattern, the signal lines out on both edges."""
     unit = matched.unit_finger(f"{NAME}_unit", "n", design.input.w, design.input.l)
-    return matched.build(NAME, unit, "n", pattern or rows(design), ORDER, PINS).cell
+    return matched.build(NAME, unit, "n", pattern or rows(design), ORDER, PINS, RIGHT).cell

@@ -46,7 +46,8 @@ def build(design, library=None):
     Every gate terminal rises on met2 to its net's track or to a pin on the top edge: c at the inverter's
     input, bn and bp at their pass gates' outputs, vbn and vbp at their pass gates' inputs. vss rises on
     met2 from the rail at the left end and vdd on met1 from the first gate's ring, further left, each to a pin
-    on the top edge; the gates that pass a rail take it on their tracks.
+    on the top edge; the gates that pass a rail take it on their tracks. An inner net's track carries a met1
+    label of its name, which the block names again in its own cell.
     """
     ports, placed = instances()
     library = library or cells()
@@ -87,6 +88,8 @@ def build(design, library=None):
     top = bottom + max(chosen.values(), default=0) * TRACK_PITCH + STRAP_END + kit.MET2_SPACE
     for net, (left, right) in spans.items():
         drawing.rect(kit.MET1, left, track_y[net] - half, right, track_y[net] + half)
+        if net not in ports:
+            drawing.name(net, (left + right) // 2, track_y[net])
 
     # terminals to tracks or pins
     for net, members in terminals.items():

@@ -4,6 +4,7 @@ from . import matched
 NAME = "coarse_gm_tails"
 ORDER = ("vbn", "bn2", "bn3", "bn4", *(f"s{k}" for k in range(sum(GROUPS))))
 PINS = (*ORDER, "vss")
+RIGHT = ("vss",)
 
 
 def row(design):
@@ -22,6 +23,6 @@ def row(design):
 
 
 def build(design, pattern=None):
-    """The tail array in one row, or in the rows of pattern."""
+    """The tail array in one row, or in the rows of pattern, its vss plate out on both edges."""
     unit = matched.unit_finger(f"{NAME}_unit", "n", design.tail.w, design.tail.l)
-    return matched.build(NAME, unit, "n", pattern or [row(design)], ORDER, PINS).cell
+    return matched.build(NAME, unit, "n", pattern or [row(design)], ORDER, PINS, RIGHT).cell
