@@ -5,6 +5,8 @@ TOOL = $(PYTHON) -m bohgainstepsizer.cli
 BLOCKS = fine_vga coarse_gm
 # the blocks that the sizer's study holds, whose design tables sign-off builds first
 STUDIED = fine_vga
+# the blocks whose prediction check sign-off runs as a fault, which needs their design tables too
+PREDICTED = coarse_gm
 
 .PHONY: all netlist layout check-layout signoff signoff-all check-extracted test clean op-points tables pelgrom design-tables predict check-worst-step mc500 prediction-mc check-prediction size check-optimum plots
 
@@ -25,7 +27,7 @@ layout: $(PYTHON)
 check-layout: layout
 	$(TOOL) check-layout $(DESIGN) build/gds/$(BLOCK)*.gds
 
-signoff: netlist layout tables pelgrom $(if $(filter $(BLOCK),$(STUDIED)),design-tables)
+signoff: netlist layout tables pelgrom $(if $(filter $(BLOCK),$(STUDIED) $(PREDICTED)),design-tables)
 	signoff run signoff/$(BLOCK).toml
 
 signoff-all: tables pelgrom

@@ -220,6 +220,27 @@ def coefficients(path=PELGROM):
         raise PredictError(str(error)) from None
 
 
+EDGE_DB = 3.0
+REFERENCE_HZ = 1e6
+HIGHEST_HZ = 1e11
+EDGE_BISECTIONS = 60
+
+
+def edge_frequency(response, where, what):
+    """The frequency at which a response falls EDGE_DB below its level at REFERENCE_HZ, bisected on a log scale."""
+    edge = response(REFERENCE_HZ) * 10 ** (-EDGE_DB / 20)
+    low, high = REFERENCE_HZ, HIGHEST_HZ
+    if response(high) > edge:
+        raise PredictError(f"{where}: the {what} does not fall by {EDGE_DB:g} dB below {high:g} Hz")
+    for _ in range(EDGE_BISECTIONS):
+        middle = math.sqrt(low * high)
+        if response(middle) > edge:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def partials(device, vgs, vds, vsb, quantities=("gm", "gds", "gmbs")):
     """{quantity: (d/dVGS, d/dVDS, d/dVSB)} of one device at a bias, by differences over the tables:
     central over SLOPE_STEP where the grid allows, one-sided at an edge of an axis."""
@@ -270,8 +291,11 @@ class CornerPrediction:
 
     @property
     def steps(self):
+        """Each step as the gain bench prints it: a setting's gain less the next one's, or the next one's
+        less its own in a block whose gain rises with the setting."""
         gains = [setting.gain_db for setting in self.settings]
-        return [gains[s] - gains[s + 1] for s in range(len(gains) - 1)]
+        sign = -1 if blocks.of(self.model.sizing).RISING else 1
+        return [sign * (gains[s] - gains[s + 1]) for s in range(len(gains) - 1)]
 
 
 @dataclass
@@ -415,7 +439,7 @@ def report(prediction):
         status = "meets" if slack(spec, value) >= 0 else "fails"
         if spec.get("stretch"):
             status += " (stretch)"
-        precision = 4 if unit in ("dB", "mA", "") else 1
+        precision = 4 if unit in ("dB", "mA", "mS", "") else 1
         lines.append(f"{spec['name']:<13} {limit_text(spec):<19} {value:>{12 - len(unit) - 1}.{precision}f} {unit}  {where:<44} {status}")
     order = [corner.name for corner in prediction.limits.corners]
     name, step, deviation = worst(deviations(prediction), order)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import optuna
 
-from . import blocks, files, predict, tables
+from . import blocks, files, predict, prediction, tables
 from . import design as design_module
 
 TRIALS = 400
@@ -729,12 +729,36 @@ def command(arguments):
     return 0
 
 
+def build_block_tables(block, sizings, folder=predict.DESIGN_TABLES, processes=tables.PROCESSES, temperatures=tables.TEMPERATURES,
+                       parallel=2, report=None):
+    """Design tables of a block without a study space: its designs' geometries off the grid, on the block's own
+    axes, in a folder of the block's own under the design tables."""
+    written = []
+    for device, geometries in block.design_geometries(sizings).items():
+        if geometries:
+            written += tables.build(Path(folder) / block.NAME, processes, temperatures, (device,), tuple(geometries),
+                                    parallel=parallel, report=report, axes=block.DESIGN_AXES)
+    return written
+
+
 def tables_command(arguments):
     try:
         block = blocks.get(arguments.block)
         sizings = [predict.load_design(path) for path in arguments.designs]
+        if getattr(block, "space", None) is None:
+            if not sizings:
+                raise blocks.BlockError(f"block {block.NAME} offers no space yet, so its design tables need the designs named")
+
+            # the prediction check's copies
+            if getattr(block, "scaled", None) is not None:
+                sizings += [copy for sizing in sizings for copy in prediction.copies(sizing).values()]
+            written = build_block_tables(block, sizings, arguments.output, arguments.processes, arguments.temperatures, arguments.parallel)
+            counts = {device: len(found) for device, found in block.design_geometries(sizings).items()}
+            print(f"{len(written)} design tables in {Path(arguments.output) / block.NAME}: "
+                  + ", ".join(f"{count} {device} geometries" for device, count in counts.items()))
+            return 0
         written = build_tables(blocks.part(block, "space"), sizings, arguments.output, arguments.processes, arguments.temperatures, arguments.parallel)
-    except (predict.PredictError, tables.TableError, blocks.BlockError) as error:
+    except (predict.PredictError, tables.TableError, blocks.BlockError, prediction.PredictionError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
     counts = {device: len(found) for device, found in table_geometries(block.space, sizings).items()}

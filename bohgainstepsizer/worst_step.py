@@ -62,7 +62,8 @@ def steps_of(block, log, where):
         raise WorstStepError(str(error)) from None
     if len(found) != block.SETTINGS:
         raise WorstStepError(f"{where}: ngspice printed {len(found)} gains, {block.SETTINGS} expected")
-    return [found[s] - found[s + 1] for s in range(block.STEPS)]
+    sign = -1 if block.RISING else 1
+    return [sign * (found[s] - found[s + 1]) for s in range(block.STEPS)]
 
 
 def sweep(block, corners, schematic=None, drive=None, folder=FOLDER, parallel=2):

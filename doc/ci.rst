@@ -22,7 +22,7 @@ Loading the models takes a fraction of a run. The plan's figure of 12 to 15 s a 
 Runs of CI
 ----------
 
-The counts below are those of ``.ci/run`` on a fresh clone of commit 8d2e377 (both blocks), pinned to 2 cores with ``taskset`` and run with an empty HOME (2026-12-22), counted by the command files that each run leaves.
+The counts below are those of ``.ci/run`` on a fresh clone of commit 012508f (both blocks laid out and signed off), pinned to 2 cores with ``taskset`` and run with an empty HOME (2026-12-22), counted by the command files that each run leaves.
 
 ============================================ ============ ==========================================
 Part                                         ngspice runs Notes
@@ -34,15 +34,16 @@ mismatch fit (``make pelgrom``)              24           one geometry of 200 in
 design tables and worst-step sweep           51           30 tables of the fine VGA's own geometries
                                                           and 21 corners of its schematic
 fine VGA sign-off                            487          gain and headroom at 21 corners, 400
-                                                          mismatch samples, thd, noise, and the
+                                                          mismatch samples, thd, noise, and the four
                                                           faults, each on its own row
-coarse Gm sign-off, on the schematic         444          gain and headroom at 21 corners, 400
-                                                          mismatch samples, thd and noise
+coarse Gm sign-off                           466          gain and headroom at 21 corners, 400
+                                                          mismatch samples, thd, noise, and the two
+                                                          faults, each on its own row
 ============================================ ============ ==========================================
 
-That run reported 1131 ngspice runs and 1661 s of wall time, and passed: 462 tests, the worst-step, prediction and optimum checks, SIGNOFF PASS for the fine VGA and SIGNOFF OPEN for the coarse Gm with every open item on ``signoff/pending``. Other jobs ran on the machine's remaining cores at the same time, so the wall time is an upper figure. The earlier run of the fine VGA alone (2026-12-21) reported 737 runs and 285 s. ``make prediction-mc`` (180 runs), ``make size`` (no ngspice in the study, about 210 runs for the design tables of its candidates) and ``make mc500`` (500 runs) are run outside CI, and their records are committed.
+That run reported 1153 ngspice runs and 1760 s of wall time, and passed: 492 tests, the fine VGA's worst-step, prediction and optimum checks, SIGNOFF PASS for both blocks, and the extraction check of both. Other jobs ran on the machine's remaining cores at the same time, so the wall time is an upper figure. The run of the split before the coarse Gm's top cell was drawn (commit 8d2e377) reported 1131 runs and 1661 s, and the fine VGA alone (2026-12-21) 737 runs and 285 s. ``make prediction-mc`` (180 runs), ``make size`` (no ngspice in the study, about 210 runs for the design tables of its candidates) and ``make mc500`` (500 runs) are run outside CI, and their records are committed.
 
 Budget of the whole flow
 ------------------------
 
-CI holds every check of both blocks and ends in under 30 minutes on 2 cores, against the 60 minutes allowed. Once the coarse Gm's top cell is laid out, its rows run on the extracted netlist in place of the schematic, and its two faults add about 21 runs each. The later blocks each get their own limits file.
+CI holds every check of both blocks and ends in about 30 minutes on 2 cores, against the 60 minutes allowed. The coarse Gm's design tables and worst-step sweep add about 51 runs more, as the fine VGA's do. The later blocks each get their own limits file.

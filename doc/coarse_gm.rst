@@ -15,8 +15,8 @@ Pin                  Direction Description
 ==================== ========= ===================================================================
 ``inp``, ``inn``     input     differential input voltage, common mode ``vicm``
 ``outp``, ``outn``   output    differential output current into the filter's common-gate input
-``c1``, ``c2``,      input     thermometer gain code, setting s asserts ``c1`` to ``cs``, CMOS
-``c3``                         levels
+``c1`` to ``c3``     input     thermometer gain code, setting s asserts ``c1`` to ``cs``, CMOS
+                               levels
 ``iref``             input     reference current drawn out of the block, 10 uA nominal
 ``vbp``              input     gate voltage of the PMOS loads
 ``vdd``, ``vss``     supply    1.62 V to 1.98 V
@@ -46,19 +46,16 @@ Hand sizing
 
 The hand sizing starts from the plan's budgets and was checked against ngspice operating points. Single devices were first swept at 25 uA and 50 uA at the corners below, then the whole block was run by ``make op-points BLOCK=coarse_gm``, which runs ``doc/hand_sizing/coarse_gm_op_points.sp`` on the committed netlist with the kit's combined models, inputs at ``vicm`` and outputs through ``rload`` to ``vocm`` (run on 2026-12-22 with ngspice 45). Margins are Vds - Vdsat of the unit-0 device at setting 0.
 
-============== ======= ====== ======== ======= ======= ====== ====== ======== ===== ===== ====== ==========
-Corner         gm unit gm/ID  g_o side tail    tail    margin margin margin   vbn   vbp   iref   supply
-               (mS)    input  (uS)     (uA)    node    M5     M1     M3       (V)   (V)   pin    setting 3
-                       (1/V)                   (V)     (mV)   (mV)   (mV)                 (V)    (mA)
-============== ======= ====== ======== ======= ======= ====== ====== ======== ===== ===== ====== ==========
-tt, 27 C, 1.8  0.374   15.6   2.53     47.8    0.264   131    524    636      0.687 0.477 0.591  0.426
-ss, 125 C,     0.314   13.0   2.50     48.1    0.287   113    468    414      0.660 0.398 0.532  0.423
-1.62
-ss, -40 C,     0.423   18.0   2.77     46.9    0.223   117    587    494      0.735 0.219 0.312  0.407
-1.62
-ff, 125 C,     0.320   13.2   2.40     48.7    0.313   141    443    773      0.630 0.779 0.916  0.438
-1.98
-============== ======= ====== ======== ======= ======= ====== ====== ======== ===== ===== ====== ==========
+================ ======= ====== ======== ======= ======= ====== ====== ======== ===== ===== ====== ==========
+Corner           gm unit gm/ID  g_o side tail    tail    margin margin margin   vbn   vbp   iref   supply
+                 (mS)    input  (uS)     (uA)    node    M5     M1     M3       (V)   (V)   pin    setting 3
+                         (1/V)                   (V)     (mV)   (mV)   (mV)                 (V)    (mA)
+================ ======= ====== ======== ======= ======= ====== ====== ======== ===== ===== ====== ==========
+tt, 27 C, 1.8    0.374   15.6   2.53     47.8    0.264   131    524    636      0.687 0.477 0.591  0.426
+ss, 125 C, 1.62  0.314   13.0   2.50     48.1    0.287   113    468    414      0.660 0.398 0.532  0.423
+ss, -40 C, 1.62  0.423   18.0   2.77     46.9    0.223   117    587    494      0.735 0.219 0.312  0.407
+ff, 125 C, 1.98  0.320   13.2   2.40     48.7    0.313   141    443    773      0.630 0.779 0.916  0.438
+================ ======= ====== ======== ======= ======= ====== ====== ======== ===== ===== ====== ==========
 
 Unit current
   A tail of 50 uA puts 25 uA in each input device. MR is 2 units and MB 5 units of a ``pfet_01v8`` of 8/2 um, so MD carries 10 uA x 5/2 = 25 uA, and each tail, two instances against MD's one, carries 50 uA. The tail sits at 0.22 V to 0.31 V against MD's 0.63 V to 0.74 V, so it carries 47 uA to 49 uA.
@@ -76,7 +73,7 @@ Output conductance
   The input device and the load give 2.40 uS to 2.77 uS a unit side. With 4 and 8 units on, step 2 is 20 log10(2 (1 + 4 g R)/(1 + 8 g R)), which at g = 2.53 uS and R = 1 kohm is 6.021 dB - 0.086 dB = 5.935 dB. The gain bench gives 5.9346 dB at tt. The plan's budget of 0.05 dB for this term would need about 1.4 uS a unit side, which longer inputs or cascodes would buy with gate capacitance or headroom. The hand sizing keeps the loss, 0.10 dB at its worst, because the step row holds it with 0.10 dB to spare.
 
 Mismatch
-  The fitted threshold spread of a 20/2 um ``nfet_01v8`` is 3.35 mV um / sqrt(40 um2) = 0.53 mV, so a unit's tail of two instances spreads by 0.37 mV, or 0.45% to 0.56% of its current at a gm/ID of 12 to 15. Step 0 compares one unit with one unit, and the unit's transconductance moves by about 0.6 times its current, so the sigma of step 0 is about 8.7 dB x 0.6 x 0.5% x sqrt(2) = 0.037 dB, against the band of 0.3 dB. The 40 samples of the mismatch bench at ss_low_hot gave 0.018 dB. The absolute transconductance of setting 0 also carries MR against MB and MD against the tail, which is why it misses the 0.46% share (see below).
+  The fitted threshold spread of a 20/2 um ``nfet_01v8`` is 3.35 mV um / sqrt(40 um2) = 0.53 mV, so a unit's tail of two instances spreads by 0.37 mV, or 0.45% to 0.56% of its current at a gm/ID of 12 to 15. Step 0 is the ratio of two units to one, so it moves by half the difference of the two units' transconductances, and a unit's transconductance moves by about 0.6 times its current. The sigma of step 0 is then about 8.7 dB x 0.6 x 0.5% / sqrt(2) = 0.018 dB, against the band of 0.3 dB. The 40 samples of the mismatch bench at ss_low_hot gave 0.018 dB. The absolute transconductance of setting 0 also carries MR against MB and MD against the tail, which is why it misses the 0.46% share (see below).
 
 Supply and size
   Eight tails of 48 uA, MD's 25 uA and the 10 uA reference give 0.42 mA to 0.44 mA at setting 3, against 0.8 mA. The block holds 16 tail, 32 input and 32 load instances, MD, 7 reference units and 30 switch devices, 118 devices, and the bias cell 11 more.
@@ -108,25 +105,27 @@ The groups of each array are spread from its centre outward, so the centroids of
 Results
 -------
 
-The block was signed off with ``signoff run signoff/coarse_gm.toml`` (2026-12-22, signoff 1.6c), whose last line is SIGNOFF PASS. Each row was run on the netlist that Magic extracted from ``build/gds/coarse_gm.gds``, with wiring capacitance, at the corners that the limits file gives it: all 21 for step, gm0, bandwidth, supply and headroom_all, ss_low_hot for headroom, the ten mismatch corners with 40 samples each for mismatch and gain_sigma, and tt for thd and noise. Every row that gates is met. The schematic column is the same run's rows on ``netlist/coarse_gm.spice``, made before the top cell was drawn (the same day, with the top cell's ``[[cell]]`` entry given no layout).
+The block was signed off with ``signoff run signoff/coarse_gm.toml`` (2026-12-22, signoff 1.6c), whose last line is SIGNOFF PASS. Each row was run on the netlist that Magic extracted from ``build/gds/coarse_gm.gds``, with wiring capacitance, at the corners that the limits file gives it: all 21 for step, gm0, bandwidth, supply and headroom_all, ss_low_hot for headroom, the ten mismatch corners with 40 samples each for mismatch and gain_sigma, and tt for thd and noise. Every row that gates is met. The schematic column is the same run's rows on ``netlist/coarse_gm.spice``, made before the top cell was drawn (the same day, with the top cell's ``[[cell]]`` entry given no layout). The predicted column is ``bohgainstepsizer predict designs/coarse_gm.toml`` from the block's equations, compared in full in ``doc/predict.rst``.
 
-============ ======================= ================ ================ ======================= ==========================
-Row          Limit                   Signed off       Schematic        Worst corner            Notes
-============ ======================= ================ ================ ======================= ==========================
-step         5.82 dB to 6.22 dB      5.9218 dB        5.9218 dB        ff_low_cold, step 2     greatest 5.9999 dB
-gm0          0.25 mS to 0.50 mS      0.3125 mS        0.3124 mS        ss_low_hot              greatest 0.4296 mS
-bandwidth    at least 150 MHz        258.5 MHz        361.1 MHz        fs_low_cold, setting 3  wiring of 1.13 pF in all
-supply       at most 0.8 mA          0.4381 mA        0.4381 mA        tt_high_hot, setting 3
-headroom     at least 50 mV          113.3 mV         113.3 mV         ss_low_hot, M5 unit 0   loads 413 mV, inputs
-                                                                                               468 mV
-mismatch     at least 0.95           1.00             1.00             every mismatch corner   400 samples
-area         at most 6000 um2        5338.1 um2       not drawn        bounding box
-headroom_all at least 50 mV          103.3 mV         103.3 mV         fs_high_hot, M5         stretch
-thd          at most -40 dB          -41.5 dB         -41.5 dB         tt                      stretch
-noise        no limit                7.05 nV/rtHz     7.05 nV/rtHz     tt                      stretch, 4.07 nV/rtHz of
-                                                                                               it from the sources
-gain_sigma   at most 0.46%           1.38%            1.34%            ff_low_cold             stretch, missed
-============ ======================= ================ ================ ======================= ==========================
+============ ======================= ============= ============== ============== ======================= ==========================
+Row          Limit                   Predicted     Signed off     Schematic      Worst corner            Notes
+============ ======================= ============= ============== ============== ======================= ==========================
+step         5.82 dB to 6.22 dB      5.9218 dB     5.9218 dB      5.9218 dB      ff_low_cold, step 2     greatest 5.9999 dB
+gm0          0.25 mS to 0.50 mS      0.3120 mS     0.3125 mS      0.3124 mS      ss_low_hot              greatest 0.4296 mS
+bandwidth    at least 150 MHz        258.5 MHz     258.5 MHz      361.1 MHz      fs_low_cold, setting 3  wiring of 1.13 pF in all;
+                                                                                                         the prediction's wiring
+                                                                                                         allowance is set here
+supply       at most 0.8 mA          0.4396 mA     0.4381 mA      0.4381 mA      tt_high_hot, setting 3  predicted at ff_high_hot
+headroom     at least 50 mV          113.8 mV      113.3 mV       113.3 mV       ss_low_hot, M5 unit 0   loads 413 mV, inputs
+                                                                                                         468 mV
+mismatch     at least 0.95           1.0000        1.00           1.00           every mismatch corner   400 samples
+area         at most 6000 um2        5338.1 um2    5338.1 um2     not drawn      bounding box
+headroom_all at least 50 mV          104.0 mV      103.3 mV       103.3 mV       fs_high_hot, M5         stretch
+thd          at most -40 dB          not predicted -41.5 dB       -41.5 dB       tt                      stretch
+noise        no limit                not predicted 7.05 nV/rtHz   7.05 nV/rtHz   tt                      stretch, 4.07 nV/rtHz of
+                                                                                                         it from the sources
+gain_sigma   at most 0.46%           1.17%         1.38%          1.34%          ff_low_cold             stretch, missed
+============ ======================= ============= ============== ============== ======================= ==========================
 
 The steps fall short of 6.02 dB by the output conductance, most at step 2, and the least step lies 0.10 dB inside the limit. At ss_low_hot, 40 samples of the mismatch bench on the schematic gave step sigmas of 0.018, 0.013 and 0.008 dB and a worst step error of 0.112 dB. The extracted wiring moves the bandwidth most, from 361 MHz to 259 MHz, because the outputs and the joined inputs run the height of the block. THD holds its row with 1.5 dB to spare.
 

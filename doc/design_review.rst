@@ -193,3 +193,21 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - ``predict`` rendered the netlist and parsed it back to find the devices of the design that it was predicting, six calls up and down in one walk, so a second block would have needed a parser of its own template.
      - Each block's module lists its devices once (``devices(design)``), and both its template and its equations read that list. The shared steps know no block and reach one through ``blocks.get`` or ``blocks.of``.
      - ``tests/test_blocks.py`` (the template writes exactly the listed devices in order, the shared steps import no block by name, every block offers the shared interface) and the fine VGA's netlist, GDS and sign-off table unchanged by the split.
+   * - 31
+     - The shared steps took every step as a setting's gain less the next one's
+     - serious
+     - The coarse Gm's transconductance rises with the setting, so the prediction and the worst-step sweep would have read its steps as -6.02 dB, against a gain bench that prints +6.02 dB, and every step row and deviation would have had the wrong sense.
+     - Each block states ``RISING``. A block whose gain rises takes each step as the higher setting's gain less the lower's, in the prediction and in the worst-step sweep alike.
+     - ``test_rising_steps_from_the_sweep_output`` and ``test_the_recorded_sweep_agrees_with_the_prediction`` in ``tests/test_coarse_gm_predict.py``, and the interface check in ``tests/test_blocks.py``.
+   * - 32
+     - The coarse Gm's tail sits where the main tables are coarse
+     - moderate
+     - The tail runs 0.1 V to 0.15 V above its knee, where the main tables' drain points lie 0.2 V apart, and the fine VGA's switch tables take the same file names with other axes, so the coarse Gm's geometries could neither be looked up finely nor share the design tables' folder.
+     - ``make design-tables BLOCK=coarse_gm`` writes the coarse Gm's own geometries with 10 mV gate and 50 mV drain points to a folder of the block's own.
+     - ``test_the_design_tables_go_to_the_block_folder_on_its_axes`` and the margins of M5, M1 and M3 against an operating point within 10 mV in ``test_unit_against_an_operating_point``.
+   * - 33
+     - The prediction check took every level's spread as a plain sigma
+     - serious
+     - The coarse Gm's gain_sigma row takes sigma over mean of gm0 in mS, while the check compared the predicted relative sigma with the samples' sigma in mS, so every setting-0 ratio came out the reciprocal of the mean gm0 in mS, near 2.7 at the prediction corner, whatever the model.
+     - The check reads the level's statistic from the block's gain_sigma row and divides the samples' sigma by their mean where the row says sigma/mean.
+     - ``test_the_level_is_taken_as_its_row_takes_it`` and ``test_the_level_taken_as_a_sigma_would_fail`` in ``tests/test_coarse_gm_prediction.py``, and ``make check-prediction BLOCK=coarse_gm`` in CI.

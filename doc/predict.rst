@@ -198,3 +198,80 @@ setting-0 gain sigma, ss_low_cold          gain covariance                  the 
 The bandwidth is low by up to 10% at setting 0, where the off units' share of the capacitance on g is largest. Their sources are solved where the units pass what the off switch leaks (0.60 V to 0.67 V at setting 0), which the VSB axis of 0.8 V allows; with the axis ending at 0.2 V the off units were looked up there and the bandwidth was 15% low. The rest of the difference is the off unit's gate capacitance into its floating source, which the model counts as to ground. The other capacitances of the hand sizing agreed within 2% in AC runs of single devices at the block's operating point (a diode unit 3.81 fF against 3.88 fF, an M2 unit 5.86 fF against 5.84 fF, an MB unit's drain 0.90 fF against 0.90 fF, at tt).
 
 The tests build the tables they need in their own folder when ``build/tables`` lacks one, and the design tables when ``build/tables/design`` lacks a geometry of the search space or of the test's two sizings. On this machine ``tests/test_predict.py`` (39 cases) took 72 s with both present.
+
+Coarse Gm stage
+---------------
+
+The coarse Gm stage's equations are ``bohgainstepsizer/blocks/coarse_gm/equations.py``. They read the block's device list, not its netlist.
+
+Operating point
+  MR carries ``iref`` and sets MB's gate; MB's current into the diode MD sets ``vbn``. The benches' bias cell is solved the same way: its MR, its MB into MN, and MS at ``vbp`` drawing from the PMOS diode of the load's geometry, so the load current carries the cell's mirror errors (at ss_low_cold MS sits 0.22 V above ground and passes 23.4 uA, not 25 uA). The tail node of a unit that is on is where its pair, sources on the node (body effect by the VSB axis), passes what its tail passes at ``vbn``. The output level is ``vocm`` plus ``rload`` times the units' load current less their pair current, solved with the tail node. A unit that is off has its tail node where its off tail leaks what its pair passes.
+
+Transconductance and steps
+  A unit's transconductance is one input device's gm: under balanced drive the tail node carries no signal. A setting of n units gives n gm / (1 + n g_o R) with g_o the input device's and the load's gds and R = ``rload``. The block's gain rises with the setting, so ``RISING`` turns the shared steps to the higher setting's gain less the lower's, as the gain bench prints them.
+
+Bandwidth
+  The nodal equations of one side's input (``rsrc`` against every input device's gate, cgg less cgd to ground and cgd to the output) and output (``rload`` and g_o against the drain junctions, the loads' cgd and ``WIRING_F``) give the -3 dB frequency. ``WIRING_F`` = 272.4 fF on each output node was calibrated once so that the least predicted bandwidth, fs_low_cold at setting 3, is the signed-off 258.5 MHz of the extracted block. Without it the prediction is 358.4 MHz against 363.1 MHz from the gain bench on the schematic. Settings 0 to 2 are predicted low (937, 706 and 530 MHz against 1845, 859 and 561 MHz) but never bind.
+
+Mismatch
+  Each unit's tail, its two input devices and its two loads, and MR, MB and MD, have a threshold and a current-factor shift of the fitted Pelgrom sigma, each the mean over the group's instances. A linear system of every tail node that is on and the two outputs carries them to each input device's gm and gds and each load's gds, by the tables' slopes; a unit's transconductance is the mean of its two input devices' gm and the output conductance the mean of the two sides'. ``spread`` turns the setting-0 variance in dB^2 into the relative sigma of gm0 (sigma in dB / 8.686).
+
+Design tables
+  Every device of the hand sizing lies off the grid. ``make design-tables BLOCK=coarse_gm`` (the block has no study space) writes the off-grid geometries of the designs and of their half- and double-area copies of the prediction check to ``build/tables/design/coarse_gm/``, 30 tables of 6 nfet and 3 pfet geometries in 28 s with ``PARALLEL=5``. They have 10 mV gate and 50 mV drain points, because the tail sits 0.1 V to 0.15 V above its knee, where the main tables' drain points lie 0.2 V apart. A folder of their own keeps them apart from the fine VGA's switch tables, whose axes differ.
+
+The hand sizing's report (``bohgainstepsizer predict designs/coarse_gm.toml``, 2026-12-22, the fit of ``make pelgrom``) against the signed-off figures of ``doc/coarse_gm.rst``:
+
+============ ===================== ========================================= ============================================
+Row          Limit                 Predicted                                 Signed off (extracted)
+============ ===================== ========================================= ============================================
+step         5.82 dB to 6.22 dB    5.9218 dB, ff_low_cold, step 2            5.9218 dB, ff_low_cold, step 2
+gm0          0.25 mS to 0.50 mS    0.3120 mS, ss_low_hot                     0.3125 mS, ss_low_hot
+bandwidth    at least 150 MHz      258.5 MHz, fs_low_cold, setting 3         258.5 MHz, fs_low_cold, setting 3 (the
+                                                                             calibration)
+supply       at most 0.8 mA        0.4396 mA, ff_high_hot, setting 3         0.4381 mA, tt_high_hot (the schematic
+                                   (tt_high_hot 0.4386 mA)                   gives 0.43791 mA at ff_high_hot)
+headroom     at least 50 mV        113.8 mV, ss_low_hot, M5 of unit 0        113.3 mV, ss_low_hot, M5 unit 0
+mismatch     at least 0.95         1.0000 at every mismatch corner           1.00 at every mismatch corner
+area         at most 6000 um2      5338.1 um2                                5338.1 um2
+headroom_all at least 50 mV        104.0 mV, fs_high_hot, M5                 103.3 mV, fs_high_hot, M5
+gain_sigma   at most 0.46%         0.82% (ss_low_hot) to 1.17% (ff_low_cold) 0.98% to 1.38%, ff_low_cold
+============ ===================== ========================================= ============================================
+
+The predicted step sigmas at ss_low_hot are 0.0178, 0.0126 and 0.0089 dB, against 0.018, 0.013 and 0.008 dB from 40 samples of the schematic in sign-off. The setting-0 variance is 45% MR's, 24% MD's, 18% MB's and 12% the unit's tail; the input devices and loads add under 0.01%. The gain_sigma row is predicted about 15% under the 40-sample figures, within about 1.5 times their standard error of 11%.
+
+``make check-worst-step BLOCK=coarse_gm`` compares the 63 signed deviations from 6.02 dB (three steps at 21 corners) with a sweep of ``netlist/coarse_gm.spice``, recorded in ``tests/cases/coarse_gm_worst_step_sweep.csv`` by ``bohgainstepsizer check-worst-step designs/coarse_gm.toml --record tests/cases/coarse_gm_worst_step_sweep.csv``. On 2026-12-22 it passed: the largest disagreement was 0.0010 dB at sf_high_hot, step 0 (0.0100 dB allowed), and both worsts were ff_low_cold, step 2 (-0.0982 dB predicted and swept). The swept deviations lie between -0.019 dB and -0.098 dB, above the 0.01 dB floor, so the block keeps the shared floor. The planted ``tests/faults/coarse_gm_ideal_steps.patch`` leaves g_o out of every setting and predicts steps of 6.0205 dB to 6.0211 dB; it fails all 63 deviations and the worst.
+
+``make prediction-mc BLOCK=coarse_gm`` records 200 samples each of the design and of its half- and double-area copies in ``tests/cases/coarse_gm_prediction_mc.csv``, at the block's ``PREDICTION_CORNER`` (tt, 1.62 V, 27 C, ``vicm`` = 1.0 V, ``rload`` = 1 kohm, ``rsrc`` = 500 ohm), with the seeds of ``PREDICTION_SEEDS`` (31001 to 31200, 32001 to 32200 and 33001 to 33200, apart from the fine VGA's). A sample is one ngspice run of the ``mc`` bench and holds the three steps and ``gm0_ms``. ``scaled`` multiplies by W the tail (and so MD), the input pair, the loads (and so the bias cell's PMOS diode) and the reference mirror MR and MB, at every L and count, so every ratio of the loader holds. MR and MB scale too because they carry about 62% of the setting-0 variance at this corner (MD 25%, the unit's tail 13%), so a copy without them would move that sigma by a third of the area's change. The bias cell's own mirror and sink stay, as the block's equations give them no mismatch.
+
+``make check-prediction BLOCK=coarse_gm`` compares each predicted step sigma with the samples' sigma, and the predicted ``spread`` with the samples' sigma over mean of ``gm0_ms``, because the block's ``gain_sigma`` row takes ``statistic = "sigma/mean"``; the check reads the statistic from the limits file. The record of 2026-12-22 (600 ngspice runs, 12 minutes with ``PARALLEL=5`` on 6 cores) gave these ratios of predicted to sampled sigma, and the check passed:
+
+=========== =========== =========== =========== ============== =============== ============
+Sizing      Step 0      Step 1      Step 2      Setting-0 gm0  Sampled step 0  Sampled gm0
+=========== =========== =========== =========== ============== =============== ============
+optimum     1.054       0.894       0.954       0.955          0.0204 dB       1.03%
+half area   0.905       0.957       0.955       0.962          0.0204 dB       0.86%
+double area 0.948       1.056       0.953       1.003          0.0225 dB       0.99%
+=========== =========== =========== =========== ============== =============== ============
+
+The half-area copy has a 10/2 um tail, 4/1 um inputs, 4/2 um loads and 4/2 um MR and MB units, the double-area copy twice the design's widths. The twelve ratios lie within 0.894 to 1.056, against a standard error of 5% for a sigma of 200 samples. The spread of the three sizings is narrow: at a fixed current a narrower tail runs at a lower gm/ID (9.7, 13.5 and 16.8 for the half, the design and the double), which offsets the larger sigma(VT), so the predicted step 0 is 0.0184, 0.0215 and 0.0213 dB and the sampled 0.0204, 0.0204 and 0.0225 dB. The copies therefore test the model's gm/ID against the area more than the area law alone. The planted law patch (W for sqrt(WL) in ``pelgrom.sigma_vt``) fails the grid at the same 14 points as for the fine VGA, and also every one of the twelve ratios of this block, at 0.18 to 0.51, because its devices are 4 um to 40 um wide. A trial sign-off of the fault alone (``signoff run --only faults`` on a copy of ``signoff/coarse_gm.toml`` with it, 2026-12-22) caught it, once its entry named in ``needs`` the main and design tables of tt at 27 C: the project is over 3 GB, and the copies that sign-off makes lack built files of over 1 MB unless a fault needs them. ``make signoff BLOCK=coarse_gm`` builds the block's design tables first (``PREDICTED`` in the Makefile).
+
+``tests/test_coarse_gm_predict.py`` compares the other figures with second simulations at the tolerances given:
+
+============================================ ================================ ================================ ===========
+Figure                                       Predicted                        Second simulation                Tolerance
+============================================ ================================ ================================ ===========
+unit gm, ss_low_hot, setting 0               0.3128 mS                        operating point, 0.3136 mS       3%
+tail node and output level, ss_low_hot       0.2868 V, 0.9002 V               0.2865 V, 0.9002 V               10 mV
+margins of M5, M1 and M3, ss_low_hot         113.8, 468.1, 414.6 mV           113.3, 468.1, 414.0 mV           10 mV
+supply, fs_low_cold, settings 0 to 3         0.08182 to 0.41039 mA            gain bench, 0.08183 to 0.41048   2%
+bandwidth without wiring, fs_low_cold, 3     358.4 MHz                        gain bench, 363.1 MHz            5%
+gm0, fs_low_cold                             0.4210 mS                        gain bench, 0.4219 mS            3%
+step 0 against unit 1's tail threshold,      -0.1914 dB for 4 mV              two gain runs with the tail's    10%
+tt_low_cold                                                                   gates 2 mV off either way,
+                                                                              -0.1923 dB
+gm0 against MR's and MD's thresholds,        +0.1962 dB and +0.2667 dB for    two gain runs each with the      10%
+ss_low_hot                                   4 mV                             gates 2 mV off either way,
+                                                                              +0.1964 dB and +0.2668 dB
+sigma of step 0, ss_low_hot                  0.0178 dB                        8.686 dB x a x gm/ID x sigma(VT) 10%
+                                                                              / sqrt(2), 0.0182 dB
+============================================ ================================ ================================ ===========

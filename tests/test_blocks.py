@@ -5,7 +5,7 @@ import pytest
 
 from bohgainstepsizer import blocks, design, netlist
 
-INTERFACE = ("NAME", "SETTINGS", "STEPS", "TARGET_DB", "BAND_DB", "LEVEL", "LEVEL_SPREAD", "PORTS", "CODE_SOURCES", "LIMITS", "DESIGN",
+INTERFACE = ("NAME", "SETTINGS", "STEPS", "TARGET_DB", "RISING", "BAND_DB", "LEVEL", "LEVEL_SPREAD", "PORTS", "CODE_SOURCES", "LIMITS", "DESIGN",
              "SCHEMATIC", "BENCHES", "CELLS", "code", "signal", "devices", "render", "parse", "load", "cells")
 
 

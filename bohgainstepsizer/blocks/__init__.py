@@ -1,5 +1,8 @@
 import importlib
 import pkgutil
+from dataclasses import dataclass
+
+import jinja2
 
 DEFAULT = "fine_vga"
 
@@ -33,3 +36,26 @@ def part(block, name):
     if found is None:
         raise BlockError(f"block {block.NAME} offers no {name} yet")
     return found
+
+
+@dataclass(frozen=True)
+class Device:
+    """One device of a block's own cells, as its template writes it and its equations count it."""
+    cell: str
+    instance: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    w: float
+    l: float
+    group: str
+    unit: int | None = None
+
+
+def template(path):
+    """A block's Jinja2 template, strict about undefined names."""
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(path.parent), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    return environment.get_template(path.name)

@@ -1,19 +1,21 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-import jinja2
-
+from bohgainstepsizer import blocks
 from bohgainstepsizer.layout import gates
 from bohgainstepsizer.netlist import NFET, PFET
+from bohgainstepsizer.predict import DB
 
 from . import extracted
-from .design import GROUPS, SETTINGS, Design, code, load, parse
+from .design import GROUPS, SETTINGS, Design, check, code, load, parse
 from .layout import cells
 
 NAME = "coarse_gm"
 STEPS = SETTINGS - 1
 TARGET_DB = 6.02
+# the transconductance rises with the setting, and the gain bench prints each step as the higher setting's less the lower's
+RISING = True
 BAND_DB = 0.3
 # the rows of the block's own level: the setting-0 transconductance and its relative sigma over the mismatch samples
 LEVEL = "gain.gm0_ms"
@@ -28,6 +30,12 @@ DESIGN = Path("designs/coarse_gm.toml")
 SCHEMATIC = Path("netlist/coarse_gm.spice")
 BENCHES = Path("benches/coarse_gm")
 TEMPLATE = Path(__file__).with_name("template.spice.j2")
+WORST_STEP_RECORD = Path("tests/cases/coarse_gm_worst_step_sweep.csv")
+# the corner of the prediction check's samples: typical, as the Pelgrom fit was measured
+PREDICTION_CORNER = {"name": "tt_1v62_27", "process": "tt", "vdd": 1.62, "temp": 27,
+                     "params": {"vicm": 1.0, "vocm": 0.9, "rload": 1000, "rsrc": 500}}
+# the first seed of each sizing's prediction samples, apart from the fine VGA's 21001 to 23200
+PREDICTION_SEEDS = {"optimum": 31001, "half": 32001, "double": 33001}
 UNITS = sum(GROUPS)
 # the Gm group (1 to 4) of each of the eight units
 UNIT_GROUP = tuple(group for group, count in enumerate(GROUPS, 1) for _ in range(count))
@@ -53,21 +61,7 @@ EXCLUDED = {
 }
 
 
-@dataclass(frozen=True)
-class Device:
-    """One device of the block's own cells, as the template writes it and the equations count it."""
-    cell: str
-    instance: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    model: str
-    w: float
-    l: float
-    group: str
-    unit: int | None = None
-
+class Device(blocks.Device):
     @property
     def path(self):
         return f"{INSTANCES[self.cell]}/x{self.instance}" if self.cell in INSTANCES else None
@@ -139,6 +133,17 @@ def signal(path, setting):
     raise ValueError(f"{path} is no device of the block's template")
 
 
+def level(setting):
+    """The setting's transconductance in mS, as the gain bench prints gm0_ms."""
+    return setting.gain * 1e3
+
+
+def spread(variance):
+    """The relative sigma of the transconductance from the variance of its level in dB^2, as the gain_sigma
+    row takes sigma over mean."""
+    return variance ** 0.5 / DB
+
+
 def unit_sizes(design):
     """{kind: [(w, l)]} of the matched units, whose rows the layout check judges."""
     reference, cell = design.reference, design.bias_cell
@@ -146,9 +151,26 @@ def unit_sizes(design):
             "pmos": [(design.load.w, design.load.l), (reference.w, reference.l), (cell.w, cell.l)]}
 
 
+def scaled(design, factor):
+    """The design with its matched unit area times factor, by W at every L and count: the tail (and MD, of
+    the tail's geometry), the input pair, the loads (and the bias cell's PMOS diode, of the load's geometry),
+    and the reference mirror MR and MB. The setting-0 level is the tail current that MR, MB and MD set, and
+    MR and MB alone carry about 62% of its variance, so a copy that left them would test the area law on
+    about a third of it. The bias cell's own mirror and sink feed vbp in the benches only and stay."""
+    copy = replace(design, tail=replace(design.tail, w=design.tail.w * factor), input=replace(design.input, w=design.input.w * factor),
+                   load=replace(design.load, w=design.load.w * factor),
+                   reference=replace(design.reference, w=design.reference.w * factor))
+    check(copy, f"{design.path} scaled {factor:g} times")
+    return copy
+
+
 def render(design, source):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE.parent), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    template = environment.get_template(TEMPLATE.name)
-    return template.render(d=design, source=source, cells=CELLS, devices=devices(design), switched=SWITCHED,
-                           switch=SWITCH, switch_gates=SWITCH_GATES, gates=gates.spice("cmos_inv") + gates.spice("cmos_tgate"))
+    return blocks.template(TEMPLATE).render(d=design, source=source, cells=CELLS, devices=devices(design), switched=SWITCHED,
+                                            switch=SWITCH, switch_gates=SWITCH_GATES,
+                                            gates=gates.spice("cmos_inv") + gates.spice("cmos_tgate"))
+
+
+from . import equations  # noqa: E402  the equations read the device list above
+
+design_geometries = equations.design_geometries
+DESIGN_AXES = equations.AXES

@@ -1,9 +1,7 @@
 import dataclasses
-from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
+from bohgainstepsizer import blocks
 from bohgainstepsizer.layout import gates
 from bohgainstepsizer.netlist import NFET, PFET
 
@@ -14,6 +12,8 @@ from .design import BRANCHES, CODE_BITS, DECODER_DEVICES, SETTINGS, Design, code
 NAME = "fine_vga"
 STEPS = SETTINGS - 1
 TARGET_DB = 2.0
+# the gain falls with the setting, so a step is a setting's gain less the next one's
+RISING = False
 BAND_DB = 0.3
 # the rows of the block's own level: the setting-0 gain and its sigma over the mismatch samples
 LEVEL = "gain.gain0_db"
@@ -41,20 +41,7 @@ signal = signals.excluded
 group = signals.group
 
 
-@dataclass(frozen=True)
-class Device:
-    """One device of the block's own cells, as the template writes it and the equations count it."""
-    cell: str
-    instance: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    model: str
-    w: float
-    l: float
-    group: str
-
+class Device(blocks.Device):
     @property
     def path(self):
         return f"{INSTANCES[self.cell]}/x{self.instance}"
@@ -109,10 +96,7 @@ def scaled(design, factor):
 
 
 def render(design, source):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE.parent), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    template = environment.get_template(TEMPLATE.name)
-    return template.render(d=design, source=source, cells=CELLS, devices=devices(design), gates=gates.spice_all())
+    return blocks.template(TEMPLATE).render(d=design, source=source, cells=CELLS, devices=devices(design), gates=gates.spice_all())
 
 
 from . import equations, space  # noqa: E402  the equations and the study read the device list above

@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from bohgainstepsizer import pelgrom, tables
-from bohgainstepsizer.predict import DB, SLACK, DropOffTable, PredictError, partials
+from bohgainstepsizer.predict import DB, SLACK, DropOffTable, PredictError, edge_frequency, partials
 
 from . import devices as block_devices
 from . import signals
@@ -13,9 +13,6 @@ from .design import BRANCHES, SETTINGS
 
 WIRING_F = 140e-15
 DRAIN_SHARE = 0.4
-EDGE_DB = 3.0
-REFERENCE_HZ = 1e6
-HIGHEST_HZ = 1e11
 BISECTIONS = 60
 ITERATIONS = 50
 INPUTS = ("m1",) + tuple(f"mc{k}" for k in range(BRANCHES))
@@ -268,17 +265,7 @@ class Half:
             voltages = np.linalg.solve(conductance + 2j * math.pi * frequency * capacitances, excitation)
             return abs(voltages[out]) / self.corner.rload
 
-        edge = response(REFERENCE_HZ) * 10 ** (-EDGE_DB / 20)
-        low, high = REFERENCE_HZ, HIGHEST_HZ
-        if response(high) > edge:
-            raise PredictError(f"{self.corner.name}: the gain does not fall by {EDGE_DB:g} dB below {high:g} Hz")
-        for _ in range(BISECTIONS):
-            middle = math.sqrt(low * high)
-            if response(middle) > edge:
-                low = middle
-            else:
-                high = middle
-        return math.sqrt(low * high)
+        return edge_frequency(response, self.corner.name, "gain")
 
 
 def design_geometries(sizings):
