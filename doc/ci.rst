@@ -41,7 +41,7 @@ coarse Gm sign-off                           466          gain and headroom at 2
                                                           faults, each on its own row
 ============================================ ============ ==========================================
 
-That run reported 1153 ngspice runs and 1760 s of wall time, and passed: 492 tests, the fine VGA's worst-step, prediction and optimum checks, SIGNOFF PASS for both blocks, and the extraction check of both. Other jobs ran on the machine's remaining cores at the same time, so the wall time is an upper figure. The run of the split before the coarse Gm's top cell was drawn (commit 8d2e377) reported 1131 runs and 1661 s, and the fine VGA alone (2026-12-21) 737 runs and 285 s. ``make prediction-mc`` (180 runs), ``make size`` (no ngspice in the study, about 210 runs for the design tables of its candidates) and ``make mc500`` (500 runs) are run outside CI, and their records are committed.
+The run of commit e19a11f (the coarse Gm's equations, design tables and checks, 2026-12-22) reported 2081 ngspice runs and 2718 s, and passed: 539 tests, both blocks' worst-step and prediction checks, the fine VGA's optimum check, SIGNOFF PASS for both blocks and the extraction check of both. The per-part counts in the table are those of commit 012508f. The run of commit 012508f reported 1153 ngspice runs and 1760 s of wall time, and passed: 492 tests, the fine VGA's worst-step, prediction and optimum checks, SIGNOFF PASS for both blocks, and the extraction check of both. Other jobs ran on the machine's remaining cores at the same time, so the wall time is an upper figure. The run of the split before the coarse Gm's top cell was drawn (commit 8d2e377) reported 1131 runs and 1661 s, and the fine VGA alone (2026-12-21) 737 runs and 285 s. ``make prediction-mc`` (180 runs), ``make size`` (no ngspice in the study, about 210 runs for the design tables of its candidates) and ``make mc500`` (500 runs) are run outside CI, and their records are committed.
 
 Budget of the whole flow
 ------------------------
