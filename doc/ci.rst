@@ -22,28 +22,30 @@ Loading the models takes a fraction of a run. The plan's figure of 12 to 15 s a 
 Runs of CI
 ----------
 
-The counts below are those of ``.ci/run`` on a fresh clone of commit 012508f (both blocks laid out and signed off), pinned to 2 cores with ``taskset`` and run with an empty HOME (2026-12-22), counted by the command files that each run leaves.
+The counts below are those of ``.ci/run`` on a fresh clone of commit e19a11f (the coarse Gm's equations, design tables and checks), pinned to 2 cores with ``taskset`` and run with an empty HOME (2026-12-22), counted by the command files that each run leaves.
 
 ============================================ ============ ==========================================
 Part                                         ngspice runs Notes
 ============================================ ============ ==========================================
-tests (``make test``)                        95           benches on the stand-ins, headroom cases,
+tests (``make test``)                        105          benches on the stand-ins, headroom cases,
                                                           table and fit checks, the Monte Carlo runner
 device tables (``make tables``)              30           5 processes, 3 temperatures, 2 devices
 mismatch fit (``make pelgrom``)              24           one geometry of 200 instances a deck
-design tables and worst-step sweep           51           30 tables of the fine VGA's own geometries
-                                                          and 21 corners of its schematic
-fine VGA sign-off                            487          gain and headroom at 21 corners, 400
-                                                          mismatch samples, thd, noise, and the four
-                                                          faults, each on its own row
-coarse Gm sign-off                           466          gain and headroom at 21 corners, 400
-                                                          mismatch samples, thd, noise, and the two
-                                                          faults, each on its own row
+design tables                                60           30 tables of each block's own geometries
+worst-step sweep                             21           21 corners of a schematic; both blocks write
+                                                          the same folder, so the first block's 21
+                                                          are not counted
+fine VGA sign-off                            931          gain and headroom at 21 corners, 400
+                                                          mismatch samples, thd, noise, the faults,
+                                                          and sign-off's 444-run clean copy that the
+                                                          faults are compared with
+coarse Gm sign-off                           910          the same benches and clean copy, and the
+                                                          coarse Gm's faults
 ============================================ ============ ==========================================
 
-The run of commit e19a11f (the coarse Gm's equations, design tables and checks, 2026-12-22) reported 2081 ngspice runs and 2718 s, and passed: 539 tests, both blocks' worst-step and prediction checks, the fine VGA's optimum check, SIGNOFF PASS for both blocks and the extraction check of both. The per-part counts in the table are those of commit 012508f. The run of commit 012508f reported 1153 ngspice runs and 1760 s of wall time, and passed: 492 tests, the fine VGA's worst-step, prediction and optimum checks, SIGNOFF PASS for both blocks, and the extraction check of both. Other jobs ran on the machine's remaining cores at the same time, so the wall time is an upper figure. The run of the split before the coarse Gm's top cell was drawn (commit 8d2e377) reported 1131 runs and 1661 s, and the fine VGA alone (2026-12-21) 737 runs and 285 s. ``make prediction-mc`` (180 runs), ``make size`` (no ngspice in the study, about 210 runs for the design tables of its candidates) and ``make mc500`` (500 runs) are run outside CI, and their records are committed.
+That run reported 2081 ngspice runs and 2718 s of wall time, and passed: 539 tests, both blocks' worst-step and prediction checks, the fine VGA's optimum check, SIGNOFF PASS for both blocks, and the extraction check of both. One sign-off run of the fine VGA's faults ran on 4 of the machine's other cores at the same time, so the wall time is an upper figure. The run of commit bcc3574 ended in SIGNOFF FAIL for the fine VGA: its faulty copies, from a project over 3 GB, lacked the tables of the law_patch fault, which e19a11f names in its ``needs``. Earlier runs: commit 012508f 1153 runs and 1760 s, commit 8d2e377 1131 runs and 1661 s, and the fine VGA alone (2026-12-21) 737 runs and 285 s. ``make prediction-mc`` (180 runs), ``make size`` (no ngspice in the study, about 210 runs for the design tables of its candidates) and ``make mc500`` (500 runs) are run outside CI, and their records are committed.
 
 Budget of the whole flow
 ------------------------
 
-CI holds every check of both blocks and ends in about 30 minutes on 2 cores, against the 60 minutes allowed. The coarse Gm's design tables and worst-step sweep add about 51 runs more, as the fine VGA's do. The later blocks each get their own limits file.
+CI holds every check of both blocks and ends in about 45 minutes on 2 cores, against the 60 minutes allowed; the two sign-offs take most of it. The coarse Gm's sized design will add its optimum check, which predicts from the tables and runs no ngspice. The later blocks each get their own limits file.
