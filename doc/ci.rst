@@ -43,9 +43,9 @@ coarse Gm sign-off                           910          the same benches and c
                                                           coarse Gm's faults
 ============================================ ============ ==========================================
 
-That run reported 2081 ngspice runs and 2718 s of wall time, and passed: 539 tests, both blocks' worst-step and prediction checks, the fine VGA's optimum check, SIGNOFF PASS for both blocks, and the extraction check of both. One sign-off run of the fine VGA's faults ran on 4 of the machine's other cores at the same time, so the wall time is an upper figure. The run of commit bcc3574 ended in SIGNOFF FAIL for the fine VGA: its faulty copies, from a project over 3 GB, lacked the tables of the law_patch fault, which e19a11f names in its ``needs``. Earlier runs: commit 012508f 1153 runs and 1760 s, commit 8d2e377 1131 runs and 1661 s, and the fine VGA alone (2026-12-21) 737 runs and 285 s. ``make prediction-mc`` (180 runs), ``make size`` (no ngspice in the study, about 210 runs for the design tables of its candidates) and ``make mc500`` (500 runs) are run outside CI, and their records are committed.
+That run reported 2081 ngspice runs and 2718 s of wall time, and passed: 539 tests, both blocks' worst-step and prediction checks, the fine VGA's optimum check, SIGNOFF PASS for both blocks, and the extraction check of both. One sign-off run of the fine VGA's faults ran on 4 of the machine's other cores at the same time. The run of commit 2a26b4f, which changed this record only, reported the same 2081 runs and 2920 s with no other job on the machine, so the wall time varies by about 10% between runs. The run of commit bcc3574 ended in SIGNOFF FAIL for the fine VGA: its faulty copies, from a project over 3 GB, lacked the tables of the law_patch fault, which e19a11f names in its ``needs``. Earlier runs: commit 012508f 1153 runs and 1760 s, commit 8d2e377 1131 runs and 1661 s, and the fine VGA alone (2026-12-21) 737 runs and 285 s. ``make prediction-mc`` (180 runs), ``make size`` (no ngspice in the study, about 210 runs for the design tables of its candidates) and ``make mc500`` (500 runs) are run outside CI, and their records are committed.
 
 Budget of the whole flow
 ------------------------
 
-CI holds every check of both blocks and ends in about 45 minutes on 2 cores, against the 60 minutes allowed; the two sign-offs take most of it. The coarse Gm's sized design will add its optimum check, which predicts from the tables and runs no ngspice. The later blocks each get their own limits file.
+CI holds every check of both blocks and ends in 45 to 49 minutes on 2 cores, against the 60 minutes allowed; the two sign-offs take most of it. The coarse Gm's sized design will add its optimum check, which predicts from the tables and runs no ngspice. The later blocks each get their own limits file.
