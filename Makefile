@@ -4,7 +4,7 @@ DESIGN ?= designs/$(BLOCK).toml
 TOOL = $(PYTHON) -m bohgainstepsizer.cli
 BLOCKS = fine_vga coarse_gm
 # the blocks that the sizer's study holds, whose design tables sign-off builds first
-STUDIED = fine_vga
+STUDIED = fine_vga coarse_gm
 # the blocks whose prediction check sign-off runs as a fault, which needs their design tables too
 PREDICTED = coarse_gm
 
@@ -27,7 +27,7 @@ layout: $(PYTHON)
 check-layout: layout
 	$(TOOL) check-layout $(DESIGN) build/gds/$(BLOCK)*.gds
 
-signoff: netlist layout tables pelgrom $(if $(filter $(BLOCK),$(STUDIED) $(PREDICTED)),design-tables)
+signoff: netlist layout tables pelgrom $(if $(filter $(BLOCK),$(STUDIED) $(PREDICTED)),$(BUILT))
 	signoff run signoff/$(BLOCK).toml
 
 signoff-all: tables pelgrom
@@ -42,13 +42,20 @@ tables: $(PYTHON)
 pelgrom: $(PYTHON)
 	$(TOOL) pelgrom -o build/pelgrom.json $(if $(PARALLEL),--parallel $(PARALLEL))
 
+# the checks build a block's design tables once for its design file; make design-tables builds them again
+BUILT = build/tables/design/.$(BLOCK).built
+
 design-tables: $(PYTHON)
 	$(TOOL) design-tables $(DESIGN) --block $(BLOCK) -o build/tables/design $(if $(PARALLEL),--parallel $(PARALLEL))
+	touch $(BUILT)
 
-predict: design-tables
+build/tables/design/.%.built: designs/%.toml $(PYTHON)
+	$(MAKE) --no-print-directory design-tables BLOCK=$*
+
+predict: $(BUILT)
 	$(TOOL) predict $(DESIGN)
 
-check-worst-step: design-tables
+check-worst-step: $(BUILT)
 	$(TOOL) check-worst-step $(DESIGN) $(if $(PARALLEL),--parallel $(PARALLEL))
 
 CORNER ?= tt_low_hot
@@ -65,9 +72,9 @@ check-prediction: $(PYTHON)
 SIZED ?= $(DESIGN)
 
 size: design-tables pelgrom
-	$(TOOL) size --block $(BLOCK) -o $(SIZED) $(if $(PARALLEL),--parallel $(PARALLEL))
+	$(TOOL) size --block $(BLOCK) -o $(SIZED) --work build/size/$(BLOCK) $(if $(PARALLEL),--parallel $(PARALLEL))
 
-check-optimum: design-tables
+check-optimum: $(BUILT)
 	$(TOOL) check-optimum $(DESIGN) $(if $(PARALLEL),--parallel $(PARALLEL))
 
 plots: $(PYTHON)

@@ -34,7 +34,14 @@ def level_name(block):
 
 
 def extracted(block):
-    return Path(f"build/signoff/{block.NAME}/netlists/{block.NAME}.spice")
+    """The extracted netlists of the last sign-off run that a sample includes: the block's, then those of the cells
+    that its benches place beside it."""
+    folder = Path(f"build/signoff/{block.NAME}/netlists")
+    return [folder / f"{name}.spice" for name in (block.NAME, *getattr(block, "BENCH_CELLS", ()))]
+
+
+def netlists(cell):
+    return [Path(cell)] if isinstance(cell, (str, Path)) else [Path(path) for path in cell]
 
 
 def corner(name, limits):
@@ -68,7 +75,7 @@ def deck(cell, entry, seed, bench, mismatch_factor=1):
     factor = f".param mismatch_factor={mismatch_factor:g}\n" if mismatch_factor != 1 else ""
     return (f"* mismatch sample {seed} at {entry['name']}\n{spice.models(entry['process'] + '_mm')}{factor}"
             f".option seed={seed}\n.temp {entry['temp']}\n.param vdd={entry['vdd']} {parameters}\n"
-            f".include {Path(cell).resolve()}\n{body}")
+            + "".join(f".include {path.resolve()}\n" for path in netlists(cell)) + body)
 
 
 def copies(text, name):
@@ -98,8 +105,9 @@ def run(block, cell, name, count, folder, parallel=None, first=FIRST_SEED, misma
 
 
 def run_entry(block, cell, entry, count, folder, parallel=None, first=FIRST_SEED, mismatch_factor=1):
-    if not Path(cell).is_file():
-        raise MonteCarloError(f"{cell}: no netlist")
+    for path in netlists(cell):
+        if not path.is_file():
+            raise MonteCarloError(f"{path}: no netlist")
     seeds = range(first, first + count)
     with concurrent.futures.ThreadPoolExecutor(parallel or os.cpu_count()) as pool:
         futures = [pool.submit(sample, block, cell, entry, seed, Path(folder) / f"seed_{seed}", mismatch_factor) for seed in seeds]

@@ -59,11 +59,15 @@ class Figures:
     def value(self, constraint):
         if constraint.figure == "devices":
             return self.devices
+        if constraint.figure == "area":
+            return self.area
         return self.values[constraint.figure][0]
 
     def where(self, constraint):
         if constraint.figure == "devices":
             return "layout, dummies included"
+        if constraint.figure == "area":
+            return "bounding box"
         return self.values[constraint.figure][1]
 
     def get(self, figure):
@@ -115,16 +119,30 @@ def table_geometries(space, sizings=()):
     return found
 
 
+def design_place(space, folder=predict.DESIGN_TABLES):
+    """The folder of a space's design tables: a space with axes of its own keeps them in a folder of its own."""
+    own = getattr(space, "TABLE_FOLDER", None)
+    return Path(folder) / own if own else Path(folder)
+
+
+def design_axes(space, device):
+    """The axes of a space's design tables of one device: its own, or switches on the switch axes and bias
+    units on the main axes."""
+    own = getattr(space, "TABLE_AXES", None)
+    if own is not None:
+        return own
+    return predict.SWITCH_AXES if device == "nfet" else tables.MAIN
+
+
 def build_tables(space, sizings=(), folder=predict.DESIGN_TABLES, processes=tables.PROCESSES, temperatures=tables.TEMPERATURES,
                  parallel=2, report=None):
-    """Design tables of every switch and bias geometry of the search space and of the designs: switches on
-    the switch axes, bias units on the main axes."""
+    """Design tables of every geometry of the search space and of the designs that the main grid lacks,
+    on the space's axes."""
     written = []
     for device, geometries in table_geometries(space, sizings).items():
         if geometries:
-            axes = predict.SWITCH_AXES if device == "nfet" else tables.MAIN
-            written += tables.build(folder, processes, temperatures, (device,), tuple(geometries), parallel=parallel,
-                                    report=report, axes=axes)
+            written += tables.build(design_place(space, folder), processes, temperatures, (device,), tuple(geometries),
+                                    parallel=parallel, report=report, axes=design_axes(space, device))
     return written
 
 
@@ -166,7 +184,7 @@ def combine(area, devices, corners, limits, space):
     name, step, deviation = predict.worst({found.name: [value - found.target for value in found.steps] for found in corners}, order)
     values = {"step_error": (abs(deviation), f"{name}, step {step}")}
     for constraint in space.CONSTRAINTS:
-        if constraint.figure in ("step_error", "devices"):
+        if constraint.figure in ("step_error", "devices", "area"):
             continue
         found = [corner.values[constraint.figure] for corner in corners if constraint.figure in corner.values]
         if not found:
@@ -261,7 +279,7 @@ def check_inputs(space, tables_folder, design_folder, limits, fit):
                     raise predict.PredictError(f"{path}: no table there; make tables writes them")
                 if not needed.get(device):
                     continue
-                path = tables.table_path(design_folder, device, *key)
+                path = tables.table_path(design_place(space, design_folder), device, *key)
                 if not path.is_file():
                     raise predict.PredictError(f"{path}: no design table there; make design-tables writes them")
                 try:
@@ -385,8 +403,9 @@ def best(study, constraints):
     """The feasible trial of least area; equal areas by the least step error, then the earliest trial."""
     found = [trial for trial in study.trials if feasible(trial.user_attrs["figures"], constraints)]
     if not found:
-        least = least_sigma(study, constraints) if any(constraint.name == "gain_sigma" for constraint in constraints) else None
-        reached = (f"; the least gain sigma of a trial that meets every other constraint is {least[0]:.4f} dB, at trial "
+        share = next((constraint for constraint in constraints if constraint.name == "gain_sigma"), None)
+        least = least_sigma(study, constraints) if share else None
+        reached = (f"; the least gain sigma of a trial that meets every other constraint is {share.text(least[0])}, at trial "
                    f"{least[1]}" if least else "; no trial meets the other constraints either")
         raise SizeError(f"none of the {len(study.trials)} trials meets every constraint{reached}")
     return min(found, key=ranking)
@@ -452,7 +471,7 @@ def smaller_neighbours(evaluator, params, area):
 def worst_corners(figures, space):
     """The corners where a point's figures lie worst, and the headroom corner: where a neighbour most
     likely breaks a constraint."""
-    named = [figures.where(constraint).split(",")[0] for constraint in space.CONSTRAINTS if constraint.figure != "devices"]
+    named = [figures.where(constraint).split(",")[0] for constraint in space.CONSTRAINTS if constraint.figure not in ("devices", "area")]
     return sorted(set(named) | {space.HEADROOM_CORNER})
 
 
@@ -492,7 +511,7 @@ def figures_of(prediction, limits):
 
 
 def precision(unit):
-    return 4 if unit in ("dB", "mA", "") else 1
+    return 4 if unit in ("dB", "mA", "mS", "") else 1
 
 
 def rows(prediction):
@@ -729,40 +748,21 @@ def command(arguments):
     return 0
 
 
-def build_block_tables(block, sizings, folder=predict.DESIGN_TABLES, processes=tables.PROCESSES, temperatures=tables.TEMPERATURES,
-                       parallel=2, report=None):
-    """Design tables of a block without a study space: its designs' geometries off the grid, on the block's own
-    axes, in a folder of the block's own under the design tables."""
-    written = []
-    for device, geometries in block.design_geometries(sizings).items():
-        if geometries:
-            written += tables.build(Path(folder) / block.NAME, processes, temperatures, (device,), tuple(geometries),
-                                    parallel=parallel, report=report, axes=block.DESIGN_AXES)
-    return written
-
-
 def tables_command(arguments):
     try:
         block = blocks.get(arguments.block)
         sizings = [predict.load_design(path) for path in arguments.designs]
-        if getattr(block, "space", None) is None:
-            if not sizings:
-                raise blocks.BlockError(f"block {block.NAME} offers no space yet, so its design tables need the designs named")
 
-            # the prediction check's copies
-            if getattr(block, "scaled", None) is not None:
-                sizings += [copy for sizing in sizings for copy in prediction.copies(sizing).values()]
-            written = build_block_tables(block, sizings, arguments.output, arguments.processes, arguments.temperatures, arguments.parallel)
-            counts = {device: len(found) for device, found in block.design_geometries(sizings).items()}
-            print(f"{len(written)} design tables in {Path(arguments.output) / block.NAME}: "
-                  + ", ".join(f"{count} {device} geometries" for device, count in counts.items()))
-            return 0
+        # the prediction check's copies
+        if getattr(block, "scaled", None) is not None:
+            sizings += [copy for sizing in sizings for copy in prediction.copies(sizing).values()]
         written = build_tables(blocks.part(block, "space"), sizings, arguments.output, arguments.processes, arguments.temperatures, arguments.parallel)
     except (predict.PredictError, tables.TableError, blocks.BlockError, prediction.PredictionError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
     counts = {device: len(found) for device, found in table_geometries(block.space, sizings).items()}
-    print(f"{len(written)} design tables in {arguments.output}: " + ", ".join(f"{count} {device} geometries" for device, count in counts.items()))
+    print(f"{len(written)} design tables in {design_place(block.space, arguments.output)}: "
+          + ", ".join(f"{count} {device} geometries" for device, count in counts.items()))
     return 0
 
 

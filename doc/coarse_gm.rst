@@ -5,7 +5,7 @@ The coarse Gm stage is the input stage of the chain. It converts the differentia
 
 Each unit is an NMOS differential pair (M1, M2) on an NMOS tail source (M5) with two PMOS current-source loads (M3, M4). The inputs of all units are joined, and so are their outputs. A unit is switched off at its gates: the tail gates of a group are pulled to ``vss`` and its load gates to ``vdd`` through the tool's own transmission gates, so no switch stands in the signal path or in the tail's headroom. The reference enters at ``iref`` into the PMOS diode MR, the PMOS mirror MB feeds the NMOS diode MD, and MD sets the tail gates on ``vbn``. The load gates are pin ``vbp``, which the filter's common-mode loop drives in the chain. The benches feed ``vbp`` from ``coarse_gm_bias``, a cell of real devices with its own 10 uA reference, whose PMOS diode of the load's geometry carries half a tail's current.
 
-The block is described by ``designs/coarse_gm.toml``, rendered into ``netlist/coarse_gm.spice`` by ``make netlist BLOCK=coarse_gm`` and drawn by ``make layout BLOCK=coarse_gm``. The committed design is the hand sizing below.
+The block is described by ``designs/coarse_gm.toml``, rendered into ``netlist/coarse_gm.spice`` by ``make netlist BLOCK=coarse_gm`` and drawn by ``make layout BLOCK=coarse_gm``. The committed design is the sizer's optimum (section Sizing). The hand sizing below was the study's first trial and is kept as ``tests/cases/coarse_gm_hand_sizing.toml``, whose layout and extraction cases the tests still use.
 
 Ports
 -----
@@ -44,7 +44,7 @@ The switch of group g passes ``vbn`` to ``bng`` and ``vbp`` to ``bpg`` while its
 Hand sizing
 -----------
 
-The hand sizing starts from the plan's budgets and was checked against ngspice operating points. Single devices were first swept at 25 uA and 50 uA at the corners below, then the whole block was run by ``make op-points BLOCK=coarse_gm``, which runs ``doc/hand_sizing/coarse_gm_op_points.sp`` on the committed netlist with the kit's combined models, inputs at ``vicm`` and outputs through ``rload`` to ``vocm`` (run on 2026-12-22 with ngspice 45). Margins are Vds - Vdsat of the unit-0 device at setting 0.
+This section works the hand sizing, which the sizer has since replaced. The hand sizing starts from the plan's budgets and was checked against ngspice operating points. Single devices were first swept at 25 uA and 50 uA at the corners below, then the whole block was run by ``make op-points BLOCK=coarse_gm``, which runs ``doc/hand_sizing/coarse_gm_op_points.sp`` on the committed netlist with the kit's combined models, inputs at ``vicm`` and outputs through ``rload`` to ``vocm`` (run on 2026-12-22 with ngspice 45). Margins are Vds - Vdsat of the unit-0 device at setting 0.
 
 ================ ======= ====== ======== ======= ======= ====== ====== ======== ===== ===== ====== ==========
 Corner           gm unit gm/ID  g_o side tail    tail    margin margin margin   vbn   vbp   iref   supply
@@ -78,70 +78,132 @@ Mismatch
 Supply and size
   Eight tails of 48 uA, MD's 25 uA and the 10 uA reference give 0.42 mA to 0.44 mA at setting 3, against 0.8 mA. The block holds 16 tail, 32 input and 32 load instances, MD, 7 reference units and 30 switch devices, 118 devices, and the bias cell 11 more.
 
+Sizing
+------
+
+``make size BLOCK=coarse_gm`` runs the study of ``doc/size.rst`` over the variables below and writes its optimum to ``designs/coarse_gm.toml`` with the predicted figures in a ``[predicted]`` table. Each candidate is predicted by the block's equations from the design tables of its own geometries, which ``make design-tables BLOCK=coarse_gm`` builds for every geometry of the space on the block's own axes (``build/tables/design/coarse_gm``). The code is ``bohgainstepsizer/blocks/coarse_gm/space.py``.
+
+==================== ============================== ==========================================================
+Variable             Values                         Note
+==================== ============================== ==========================================================
+tail W, L            10, 20, 40 um; 2, 4, 8 um      MD takes the tail's geometry
+input W, L           4, 8, 16 um; 0.5, 1 um
+load W, L            4, 8, 16 um; 2, 4 um           the bias cell's PMOS diode takes the load's geometry
+instances            2 or 4 for tail, input, load   each unit's devices, mirrored about the array's centre
+reference W, L       4, 8, 16 um; 2, 4, 8 um        MR and MB
+MR, MB, MD           1 to 4, 1 to 20, 1 to 4        the tail current is 10 uA x MB / MR x tail instances / MD,
+                                                    held to 20 uA to 100 uA
+==================== ============================== ==========================================================
+
+The bias cell keeps its 8/2 um mirror and 20/2 um sink, with the least counts that give its diode half a tail's current. The constraints and their margins follow the fine VGA's where the rows are alike.
+
+================== ========================================= ========================= ==========================================
+Constraint         Limit in the study                        Specification             Why the margin
+================== ========================================= ========================= ==========================================
+step               worst deviation from 6.02 dB at the 21    5.82 dB to 6.22 dB        0.05 dB for the model; the worst-step
+                   corners at most 0.15 dB                                             check agrees within 0.0011 dB
+gm0_low, gm0_high  0.27 mS to 0.48 mS at setting 0           0.25 mS to 0.50 mS        8% and 4% for the model and extraction
+yield              at least 0.99 at every mismatch corner,   at least 0.95, 40 samples as the fine VGA's
+                   every sigma times 1.5
+headroom           at least 80 mV at ss_low_hot              at least 50 mV            as the fine VGA's
+bandwidth          at least 170 MHz, every setting, wiring   at least 150 MHz after    the allowance is set on the hand
+                   allowance included                        extraction                sizing's extracted wiring
+supply             at most 0.78 mA                           at most 0.8 mA            20 uA for the model
+gain_sigma         relative sigma of every setting's         at most 0.46%, a stretch  the least share that the study met within
+                   transconductance at most 0.70% at every   row over 40 samples       the area row (below)
+                   mismatch corner
+iref               vdd - VSG(MR) at least 200 mV             none                      as the fine VGA's
+area               at most 6000 um2                          at most 6000 um2          none: the generators draw it exactly
+================== ========================================= ========================= ==========================================
+
+The block's share of the I/Q gain budget, 0.46%, is out of reach within the area row. The setting-0 transconductance follows the tail current of unit 0, which MR against MB, MD against the unit's tail and the tail's own two instances set. In strong inversion a mirror's current spread falls with its L and its current but not with its W, so the share is bought with long mirrors and more MD instances, and every MD and tail instance that is added lengthens the tail row that sets the block's width. Four runs of the study (2026-12-22, 400 trials each, seed 20261221) held the share at 0.46%, 0.60%, 0.65% and 0.70%. The first three met no trial, and the least sigma of a trial that met every other constraint was 0.666%, 0.632% and 0.658%. The fourth met it, so the study holds 0.70% and the share stands on ``signoff/pending`` with its figure. At 0.75% the optimum was 5130.6 um2 at 0.731%.
+
+The optimum of the 0.70% run is trial 202, 5514.7 um2, which no descent could shrink: tails of two 20/2 um instances, input devices of two 4/0.5 um instances, loads of two 4/2 um instances, one MR and nine MB units of 16/4 um and four MD instances, 45 uA a tail. Against the hand sizing it takes a quarter of the input and load area, puts four times the reference area and MD's count into the bias, and adds 176.6 um2 to the block. ``make check-optimum BLOCK=coarse_gm`` predicts the 24 of its 149 neighbours that are smaller and finds that each fails a constraint, and runs in CI. Constraints binding at the optimum are gain_sigma (0.691%) and iref (200.7 mV at sf_low_cold).
+
 Layout
 ------
 
-Every cell below is drawn by the tool's own gdstk generators (``bohgainstepsizer/blocks/coarse_gm/layout/`` and, for the transmission gate, ``bohgainstepsizer/layout/passgates.py``) from ``nfet_01v8`` and ``pfet_01v8`` layers, and is DRC, LVS and extraction clean as a cell of its own in ``signoff run signoff/coarse_gm.toml``. ``make check-layout BLOCK=coarse_gm`` finds every ring closed and every row of matched units ending in dummies, and ``make check-extracted BLOCK=coarse_gm`` finds every unit a separate device of the unit size. The sizes are those of ``bohgainstepsizer layout designs/coarse_gm.toml --bbox``.
+Every cell below is drawn by the tool's own gdstk generators (``bohgainstepsizer/blocks/coarse_gm/layout/`` and, for the transmission gate, ``bohgainstepsizer/layout/passgates.py``) from ``nfet_01v8`` and ``pfet_01v8`` layers, and is DRC, LVS and extraction clean as a cell of its own in ``signoff run signoff/coarse_gm.toml``. ``make check-layout BLOCK=coarse_gm`` finds every ring closed and every row of matched units ending in dummies, and ``make check-extracted BLOCK=coarse_gm`` finds every unit a separate device of the unit size. The sizes are those of ``bohgainstepsizer layout designs/coarse_gm.toml --bbox`` for the sized design. The hand sizing's top cell was 73.040 x 73.085 um (5338.1 um2), with 118 devices and 12 dummies.
 
 ======================= =================== =========== ================= ==================================================
 Cell                    Size (um)           Area (um2)  Devices, dummies  Arrangement
 ======================= =================== =========== ================= ==================================================
-``coarse_gm_tails``     55.810 x 22.510     1256.3      17, 2             one row, MD in the middle, each unit's two
+``coarse_gm_tails``     64.330 x 22.510     1448.1      20, 2             one row, MD in the middle, each unit's two
                                                                           instances mirrored about it
-``coarse_gm_pairs``     39.630 x 19.260     763.3       32, 4             two crossed rows, M1 and M2 of a unit on one
+``coarse_gm_pairs``     31.170 x 13.790     429.8       32, 4             two crossed rows, M1 and M2 of a unit on one
                                                                           centroid
-``coarse_gm_loads``     55.395 x 19.510     1080.8      32, 4             two crossed rows, M3 and M4 of a unit on one
+``coarse_gm_loads``     55.395 x 11.510     637.6       32, 4             two crossed rows, M3 and M4 of a unit on one
                                                                           centroid
-``coarse_gm_reference`` 27.630 x 10.665     294.7       7, 2              one row
+``coarse_gm_reference`` 60.150 x 18.665     1122.7      10, 2             one row
 ``cmos_tgate``          3.265 x 8.725       28.5        2                 the logic gates' frame, so it abuts them
 ``coarse_gm_switch``    16.840 x 10.755     181.1       10                an inverter and four transmission gates abutted
-``coarse_gm``           73.040 x 73.085     5338.1      118, 12           the arrays in a column, a channel of met1 tracks
+``coarse_gm``           81.560 x 67.615     5514.7      124, 12           the arrays in a column, a channel of met1 tracks
                                                                           on their left and the three switches beyond it
-``coarse_gm_bias``      34.140 x 33.555     1145.6      11, 4             the PMOS row over the NMOS sinks
+``coarse_gm_bias``      45.500 x 38.400     1747.2      17, 6             the mirror's PMOS row and the diode's row
+                                                                          over the NMOS sinks
 ======================= =================== =========== ================= ==================================================
 
-The groups of each array are spread from its centre outward, so the centroids of Gm1 to Gm4 coincide, which ``tests/test_coarse_gm_layout.py`` checks on the GDS to 5 nm. The centroid is exact for a linear gradient only. In the top cell the reference, tails, input pairs and loads are stacked from the bottom, which was the least of the 24 orders tried (5338 um2 to 5492 um2). The channel's met1 tracks, reached by met2 stubs, carry every inner net, and the three switches stand at the far left, turned a quarter so that their pins face the channel. The ``vss`` pin is the tails' rail plate and the ``vdd`` pin the loads', so no tail or load current passes through a channel track. ``c1`` and ``c2`` lie on the bottom edge, ``c3`` on the top edge and every other pin on the right edge. The inner nets ``s0`` to ``s7``, ``vbn``, ``bn2`` to ``bn4``, ``bp2`` to ``bp4`` and the switches' ``cb`` lines carry met1 labels under their flattened schematic names.
+The groups of each array are spread from its centre outward, so the centroids of Gm1 to Gm4 coincide, which ``tests/test_coarse_gm_layout.py`` checks on the GDS to 5 nm. The centroid is exact for a linear gradient only. In the top cell the reference, tails, input pairs and loads are stacked from the bottom, which was the least of the 24 orders tried on the hand sizing (5338 um2 to 5492 um2). The channel's met1 tracks, reached by met2 stubs, carry every inner net, and the three switches stand at the far left, turned a quarter so that their pins face the channel. The ``vss`` pin is the tails' rail plate and the ``vdd`` pin the loads', so no tail or load current passes through a channel track. ``c1`` and ``c2`` lie on the bottom edge, ``c3`` on the top edge and every other pin on the right edge. The inner nets ``s0`` to ``s7``, ``vbn``, ``bn2`` to ``bn4``, ``bp2`` to ``bp4`` and the switches' ``cb`` lines carry met1 labels under their flattened schematic names.
 
 Results
 -------
 
-The block was signed off with ``signoff run signoff/coarse_gm.toml`` (2026-12-22, signoff 1.6c), whose last line is SIGNOFF PASS. Each row was run on the netlist that Magic extracted from ``build/gds/coarse_gm.gds``, with wiring capacitance, at the corners that the limits file gives it: all 21 for step, gm0, bandwidth, supply and headroom_all, ss_low_hot for headroom, the ten mismatch corners with 40 samples each for mismatch and gain_sigma, and tt for thd and noise. Every row that gates is met. The schematic column is the same run's rows on ``netlist/coarse_gm.spice``, made before the top cell was drawn (the same day, with the top cell's ``[[cell]]`` entry given no layout). The predicted column is ``bohgainstepsizer predict designs/coarse_gm.toml`` from the block's equations, compared in full in ``doc/predict.rst``.
+The sized block was signed off with ``signoff run signoff/coarse_gm.toml`` (2026-12-22, signoff 1.6c), whose last line is SIGNOFF PASS. Each row was run on the netlist that Magic extracted from ``build/gds/coarse_gm.gds``, with wiring capacitance, at the corners that the limits file gives it: all 21 for step, gm0, bandwidth, supply and headroom_all, ss_low_hot for headroom, the ten mismatch corners with 40 samples each for mismatch and gain_sigma, and tt for thd and noise. Every row that gates is met. The predicted column is the ``[predicted]`` table that ``make size BLOCK=coarse_gm`` wrote into ``designs/coarse_gm.toml``. The hand sizing column is the sign-off run of the hand sizing on the same day, before the study was built.
 
-============ ======================= ============= ============== ============== ======================= ==========================
-Row          Limit                   Predicted     Signed off     Schematic      Worst corner            Notes
-============ ======================= ============= ============== ============== ======================= ==========================
-step         5.82 dB to 6.22 dB      5.9218 dB     5.9218 dB      5.9218 dB      ff_low_cold, step 2     greatest 5.9999 dB
-gm0          0.25 mS to 0.50 mS      0.3120 mS     0.3125 mS      0.3124 mS      ss_low_hot              greatest 0.4296 mS
-bandwidth    at least 150 MHz        258.5 MHz     258.5 MHz      361.1 MHz      fs_low_cold, setting 3  wiring of 1.13 pF in all;
-                                                                                                         the prediction's wiring
-                                                                                                         allowance is set here
-supply       at most 0.8 mA          0.4396 mA     0.4381 mA      0.4381 mA      tt_high_hot, setting 3  predicted at ff_high_hot
-headroom     at least 50 mV          113.8 mV      113.3 mV       113.3 mV       ss_low_hot, M5 unit 0   loads 413 mV, inputs
-                                                                                                         468 mV
-mismatch     at least 0.95           1.0000        1.00           1.00           every mismatch corner   400 samples
-area         at most 6000 um2        5338.1 um2    5338.1 um2     not drawn      bounding box
-headroom_all at least 50 mV          104.0 mV      103.3 mV       103.3 mV       fs_high_hot, M5         stretch
-thd          at most -40 dB          not predicted -41.5 dB       -41.5 dB       tt                      stretch
-noise        no limit                not predicted 7.05 nV/rtHz   7.05 nV/rtHz   tt                      stretch, 4.07 nV/rtHz of
-                                                                                                         it from the sources
-gain_sigma   at most 0.46%           1.17%         1.38%          1.34%          ff_low_cold             stretch, missed
-============ ======================= ============= ============== ============== ======================= ==========================
+============ ===================== ============= ============== ============== ======================= ==========================
+Row          Limit                 Predicted     Signed off     Hand sizing    Worst corner            Notes
+                                                                signed off
+============ ===================== ============= ============== ============== ======================= ==========================
+step         5.82 dB to 6.22 dB    5.8879 dB     5.8882 dB      5.9218 dB      ff_low_cold, step 2     greatest 5.9945 dB
+gm0          0.25 mS to 0.50 mS    0.2753 mS     0.2756 mS      0.3125 mS      ss_low_hot              greatest 0.3840 mS
+                                                                                                       (0.3833 mS predicted)
+bandwidth    at least 150 MHz      441.5 MHz     582.1 MHz      258.5 MHz      ss_low_cold, setting 3  predicted at fs_low_cold
+                                                                                                       with the allowance set on
+                                                                                                       the hand sizing's wiring
+supply       at most 0.8 mA        0.4614 mA     0.4600 mA      0.4381 mA      tt_high_hot, setting 3  predicted at ff_high_hot
+headroom     at least 50 mV        97.2 mV       96.6 mV        113.3 mV       ss_low_hot              predicted on M5 of unit 0
+                                                                                                       at setting 3
+mismatch     at least 0.95         1.0000        1.00           1.00           every mismatch corner   400 samples
+area         at most 6000 um2      5514.7 um2    5514.7 um2     5338.1 um2     bounding box
+headroom_all at least 50 mV        84.8 mV       84.1 mV        103.3 mV       fs_high_cold            stretch
+thd          at most -40 dB        not predicted -41.6 dB       -41.5 dB       tt                      stretch
+noise        no limit              not predicted 8.01 nV/rtHz   7.05 nV/rtHz   tt                      stretch
+gain_sigma   at most 0.46%         0.69%         0.62%          1.38%          ff_low_cold             stretch, missed at 5 of
+                                                                                                       the 10 corners, 0.43% to
+                                                                                                       0.62%
+============ ===================== ============= ============== ============== ======================= ==========================
 
-The steps fall short of 6.02 dB by the output conductance, most at step 2, and the least step lies 0.10 dB inside the limit. At ss_low_hot, 40 samples of the mismatch bench on the schematic gave step sigmas of 0.018, 0.013 and 0.008 dB and a worst step error of 0.112 dB. The extracted wiring moves the bandwidth most, from 361 MHz to 259 MHz, because the outputs and the joined inputs run the height of the block. THD holds its row with 1.5 dB to spare.
+The prediction lies within 0.0003 dB of the worst step, 0.7 uS of gm0, 0.7 mV of both headroom rows and 0.3% of the supply. The bandwidth is predicted 24% low. The wiring allowance was set on the hand sizing, whose taller input and load arrays likely carry more wiring; the sized block's wiring was not measured. The sized block keeps the share of the I/Q gain budget at five of the ten mismatch corners and misses it by up to 0.16 percentage points at the cold ones, against 0.98% to 1.38% for the hand sizing, so ``iq_match:coarse_gm_share`` stays on ``signoff/pending`` with its figure. The smaller input pair costs 0.95 nV/rtHz of input noise, which the specification does not limit.
 
-The gain_sigma row is the block's share of the I/Q gain budget, 0.04 dB. It is missed at every mismatch corner, 0.98% to 1.38% over 40 samples, highest at the cold corners. The setting-0 transconductance carries the spread of the reference mirror (MR against MB, 8/2 um units at a gm/ID near 9) and of MD against the tail, about 0.6% and 0.5% by hand, and the hand sizing does not buy the four times larger mirror and tail that would halve them. The share is left to the block's sizer and stands on ``signoff/pending`` as ``iq_match:coarse_gm_share`` with its figure.
+Prediction check
+----------------
+
+``make check-prediction BLOCK=coarse_gm`` compares the predicted sigmas with 200 mismatch samples of the schematic at each of three sizings, at tt, 1.62 V and 27 C, recorded by ``make prediction-mc BLOCK=coarse_gm`` in ``tests/cases/coarse_gm_prediction_mc.csv`` with the design's hash (2026-12-22, seeds 31001, 32001 and 33001). Half and double scale the W of the tail (with MD), input devices, loads and reference mirror. Every ratio lies within the check's 1/1.5 to 1.5.
+
+============ =============== =============== =============== ===============================
+Sizing       Step 0          Step 1          Step 2          Setting-0 transconductance
+============ =============== =============== =============== ===============================
+optimum      0.0226 / 0.0220 0.0159 / 0.0179 0.0112 / 0.0119 0.58% / 0.62%, ratio 0.930
+             dB, ratio 1.027 dB, ratio 0.888 dB, ratio 0.942
+half         0.0199 / 0.0228 0.0140 / 0.0151 0.0098 / 0.0105 0.48% / 0.57%, ratio 0.854
+             dB, ratio 0.873 dB, ratio 0.927 dB, ratio 0.936
+double       0.0224 / 0.0235 0.0158 / 0.0151 0.0111 / 0.0114 0.60% / 0.60%, ratio 0.997
+             dB, ratio 0.955 dB, ratio 1.044 dB, ratio 0.975
+============ =============== =============== =============== ===============================
+
+Each cell gives the predicted against the sampled sigma. The transconductance's spread does not fall with the W of its mirrors, as a strong-inversion mirror's should not, and both the prediction and the samples show the half sizing the lower, because the narrower reference runs at a lower gm/ID.
 
 Faults
 ------
 
-Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, rebuilds with ``make layout BLOCK=coarse_gm`` and runs on the one row it names. Both were caught in the sign-off run above.
+Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, rebuilds with ``make layout BLOCK=coarse_gm`` and runs on the one row it names. Both were caught in the sign-off run of the sized block above, as was ``law_patch``, the planted law of the prediction check (``doc/predict.rst``).
 
 =================== ===================================================================== ================== ======================================
 Fault               Planted by                                                            Row                Faulty copy
 =================== ===================================================================== ================== ======================================
-``tail_open``       the vias of both tail drain straps of unit 7 (Gm4) to the ``s7`` bus ``spec:step``      4.784 dB at ff_low_cold, 4.80 dB at tt
+``tail_open``       the vias of both tail drain straps of unit 7 (Gm4) to the ``s7`` bus ``spec:step``      4.760 dB at ff_low_cold
                     left out, so Gm4 holds three working units
-``load_drain_open`` the vias of both M3 drain straps of unit 0 to the ``outn`` bus left  ``spec:headroom``  -305.5 mV at ss_low_hot
+``load_drain_open`` the vias of both M3 drain straps of unit 0 to the ``outn`` bus left  ``spec:headroom``  -407.6 mV at ss_low_hot
                     out, a via missed in a strap as a layout slip can miss it
 =================== ===================================================================== ================== ======================================
 
@@ -150,13 +212,13 @@ A cut source via on M1 of unit 0, tried first as the second fault, left the gain
 Crossing run
 ------------
 
-The shortest bench (``mc``, four AC points at 1 MHz) and the gain bench were run once outside CI on the extracted netlist of the final layout at the two range crossings of the limits file, with ``signoff sim signoff/coarse_gm.toml mc gain --corner NAME --samples 0 --out FOLDER`` (2026-12-22).
+The shortest bench (``mc``, four AC points at 1 MHz) and the gain bench were run once outside CI on the extracted netlist of the sized block at the two range crossings of the limits file, with ``signoff sim signoff/coarse_gm.toml mc gain --corner NAME --samples 0 --out FOLDER`` (2026-12-22).
 
 ============= ======================= ================ ================ ===============
 Corner        Worst step error        Steps (dB)       Bandwidth        Supply
 ============= ======================= ================ ================ ===============
-ss_low_cold   0.094 dB                5.926 to 5.997   258.7 MHz        0.4068 mA
-ff_low_hot    0.089 dB                5.931 to 5.996   279.7 MHz        0.4235 mA
+ss_low_cold   0.111 dB                5.909 to 5.992   582.1 MHz        0.4234 mA
+ff_low_hot    0.128 dB                5.892 to 5.986   619.4 MHz        0.4434 mA
 ============= ======================= ================ ================ ===============
 
 Both meet every row. The kit's passive corners do not apply, because the block holds no kit resistor or capacitor, only ``nfet_01v8`` and ``pfet_01v8`` devices and the extracted wiring capacitance, which the kit's passive corners do not move.

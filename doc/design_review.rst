@@ -211,3 +211,33 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - The coarse Gm's gain_sigma row takes sigma over mean of gm0 in mS, while the check compared the predicted relative sigma with the samples' sigma in mS, so every setting-0 ratio came out the reciprocal of the mean gm0 in mS, near 2.7 at the prediction corner, whatever the model.
      - The check reads the level's statistic from the block's gain_sigma row and divides the samples' sigma by their mean where the row says sigma/mean.
      - ``test_the_level_is_taken_as_its_row_takes_it`` and ``test_the_level_taken_as_a_sigma_would_fail`` in ``tests/test_coarse_gm_prediction.py``, and ``make check-prediction BLOCK=coarse_gm`` in CI.
+   * - 34
+     - The coarse Gm's share of the I/Q gain budget can't be met within the area row
+     - moderate
+     - Studies holding the relative sigma of the transconductance at 0.46%, 0.60% and 0.65% met no trial; the least sigma of a trial that met every other constraint, the 6000 um2 area row among them, was 0.632%. The mirrors' spread falls with their L and current, and every tail and MD instance that buys it lengthens the row that sets the block's width.
+     - The study holds the area row as a constraint and the share at 0.70%, the least that it met. The sized block gives 0.43% to 0.62% over 40 samples a mismatch corner, against 0.98% to 1.38% for the hand sizing, and ``iq_match:coarse_gm_share`` stays on ``signoff/pending`` with its figure.
+     - ``make size BLOCK=coarse_gm`` (its report names the binding constraints), ``make check-optimum BLOCK=coarse_gm`` in CI, the gain_sigma stretch row in sign-off, and ``tests/test_coarse_gm_space.py``.
+   * - 35
+     - The schematic's setting-0 bandwidth lies past the gain bench's sweep
+     - moderate
+     - With 4/0.5 um input devices the sized block's schematic keeps its -3 dB point above 10 GHz at setting 0, so the gain bench's measure found no crossing and every gain run of the schematic failed, the sensitivity tests among them. Sign-off, on the extracted block, still found one.
+     - The gain bench sweeps to 100 GHz.
+     - ``test_gain_sensitivity_to_the_bias_against_ngspice`` and ``test_step_sensitivity_against_an_ngspice_gate_offset``, which run the schematic's gain bench.
+   * - 36
+     - ``make mc500 BLOCK=coarse_gm`` ran without the benches' bias cell
+     - serious
+     - The runner included only the block's extracted top cell, but the coarse Gm's benches place ``coarse_gm_bias`` beside it, whose netlist sign-off extracts apart, so every sample failed on an unknown subcircuit.
+     - A block names the cells that its benches place beside it (``BENCH_CELLS``), and the runner includes their extracted netlists after the block's.
+     - ``test_the_extracted_netlists_hold_the_cells_beside_the_block`` and ``test_a_missing_cell_beside_the_block_fails_naming_it`` in ``tests/test_montecarlo.py``, and the 500-sample run in ``doc/coarse_gm.rst``.
+   * - 37
+     - CI built each block's design tables up to three times
+     - minor
+     - ``check-worst-step`` and ``check-optimum`` depended on the ``design-tables`` target, which runs every time, so CI rebuilt the tables that it had just built.
+     - The checks depend on a file that ``make design-tables`` leaves for the block, which is rebuilt only when the block's design file changes. ``make size`` still rebuilds them, because its space may have changed.
+     - The CI run counts and wall time in ``doc/ci.rst``.
+   * - 38
+     - The bandwidth's wiring allowance was set on the hand sizing
+     - minor
+     - The sized coarse Gm's bandwidth is predicted at 441.5 MHz and signed off at 582.1 MHz. The allowance stands for the hand sizing's 1.13 pF of wiring. The sized block's wiring was not measured, and its shorter input and load arrays are the likely reason that it costs less.
+     - None: the prediction errs low, and the bandwidth constraint lies far from binding.
+     - The bandwidth row in sign-off; the predicted and signed-off figures in ``doc/coarse_gm.rst``.

@@ -217,9 +217,9 @@ Mismatch
   Each unit's tail, its two input devices and its two loads, and MR, MB and MD, have a threshold and a current-factor shift of the fitted Pelgrom sigma, each the mean over the group's instances. A linear system of every tail node that is on and the two outputs carries them to each input device's gm and gds and each load's gds, by the tables' slopes; a unit's transconductance is the mean of its two input devices' gm and the output conductance the mean of the two sides'. ``spread`` turns the setting-0 variance in dB^2 into the relative sigma of gm0 (sigma in dB / 8.686).
 
 Design tables
-  Every device of the hand sizing lies off the grid. ``make design-tables BLOCK=coarse_gm`` (the block has no study space) writes the off-grid geometries of the designs and of their half- and double-area copies of the prediction check to ``build/tables/design/coarse_gm/``, 30 tables of 6 nfet and 3 pfet geometries in 28 s with ``PARALLEL=5``. They have 10 mV gate and 50 mV drain points, because the tail sits 0.1 V to 0.15 V above its knee, where the main tables' drain points lie 0.2 V apart. A folder of their own keeps them apart from the fine VGA's switch tables, whose axes differ.
+  Every geometry of the block lies off the grid. ``make design-tables BLOCK=coarse_gm`` writes every geometry of the study's space (``doc/coarse_gm.rst``, section Sizing), of the design and of its half- and double-area copies of the prediction check to ``build/tables/design/coarse_gm/``, 30 tables of 15 nfet and 10 pfet geometries in 72 s with ``PARALLEL=6`` (2026-12-22). They have 10 mV gate and 50 mV drain points, because the tail sits 0.1 V to 0.15 V above its knee, where the main tables' drain points lie 0.2 V apart. A folder of their own keeps them apart from the fine VGA's switch tables, whose axes differ.
 
-The hand sizing's report (``bohgainstepsizer predict designs/coarse_gm.toml``, 2026-12-22, the fit of ``make pelgrom``) against the signed-off figures of ``doc/coarse_gm.rst``:
+The hand sizing's report (``bohgainstepsizer predict tests/cases/coarse_gm_hand_sizing.toml``, 2026-12-22, the fit of ``make pelgrom``) against its signed-off figures, from the run before the study was built. The sized design's predicted and signed-off figures are compared in ``doc/coarse_gm.rst``, section Results.
 
 ============ ===================== ========================================= ============================================
 Row          Limit                 Predicted                                 Signed off (extracted)
@@ -239,21 +239,23 @@ gain_sigma   at most 0.46%         0.82% (ss_low_hot) to 1.17% (ff_low_cold) 0.9
 
 The predicted step sigmas at ss_low_hot are 0.0178, 0.0126 and 0.0089 dB, against 0.018, 0.013 and 0.008 dB from 40 samples of the schematic in sign-off. The setting-0 variance is 45% MR's, 24% MD's, 18% MB's and 12% the unit's tail; the input devices and loads add under 0.01%. The gain_sigma row is predicted about 15% under the 40-sample figures, within about 1.5 times their standard error of 11%.
 
-``make check-worst-step BLOCK=coarse_gm`` compares the 63 signed deviations from 6.02 dB (three steps at 21 corners) with a sweep of ``netlist/coarse_gm.spice``, recorded in ``tests/cases/coarse_gm_worst_step_sweep.csv`` by ``bohgainstepsizer check-worst-step designs/coarse_gm.toml --record tests/cases/coarse_gm_worst_step_sweep.csv``. On 2026-12-22 it passed: the largest disagreement was 0.0010 dB at sf_high_hot, step 0 (0.0100 dB allowed), and both worsts were ff_low_cold, step 2 (-0.0982 dB predicted and swept). The swept deviations lie between -0.019 dB and -0.098 dB, above the 0.01 dB floor, so the block keeps the shared floor. The planted ``tests/faults/coarse_gm_ideal_steps.patch`` leaves g_o out of every setting and predicts steps of 6.0205 dB to 6.0211 dB; it fails all 63 deviations and the worst.
+``make check-worst-step BLOCK=coarse_gm`` compares the 63 signed deviations from 6.02 dB (three steps at 21 corners) with a sweep of ``netlist/coarse_gm.spice``, recorded in ``tests/cases/coarse_gm_worst_step_sweep.csv`` by ``bohgainstepsizer check-worst-step designs/coarse_gm.toml --record tests/cases/coarse_gm_worst_step_sweep.csv``. For the sized design it passed on 2026-12-22: the largest disagreement was 0.0011 dB at sf_high_hot, step 0 (0.0100 dB allowed), and both worsts were ff_low_cold, step 2 (-0.1321 dB predicted, -0.1318 dB swept). The swept deviations lie between -0.025 dB and -0.132 dB, above the 0.01 dB floor, so the block keeps the shared floor. The hand sizing's sweep had given -0.019 dB to -0.098 dB and the same worst. The planted ``tests/faults/coarse_gm_ideal_steps.patch`` leaves g_o out of every setting and predicts steps of 6.0205 dB to 6.0211 dB; it fails all 63 deviations and the worst.
 
 ``make prediction-mc BLOCK=coarse_gm`` records 200 samples each of the design and of its half- and double-area copies in ``tests/cases/coarse_gm_prediction_mc.csv``, at the block's ``PREDICTION_CORNER`` (tt, 1.62 V, 27 C, ``vicm`` = 1.0 V, ``rload`` = 1 kohm, ``rsrc`` = 500 ohm), with the seeds of ``PREDICTION_SEEDS`` (31001 to 31200, 32001 to 32200 and 33001 to 33200, apart from the fine VGA's). A sample is one ngspice run of the ``mc`` bench and holds the three steps and ``gm0_ms``. ``scaled`` multiplies by W the tail (and so MD), the input pair, the loads (and so the bias cell's PMOS diode) and the reference mirror MR and MB, at every L and count, so every ratio of the loader holds. MR and MB scale too because they carry about 62% of the setting-0 variance at this corner (MD 25%, the unit's tail 13%), so a copy without them would move that sigma by a third of the area's change. The bias cell's own mirror and sink stay, as the block's equations give them no mismatch.
 
-``make check-prediction BLOCK=coarse_gm`` compares each predicted step sigma with the samples' sigma, and the predicted ``spread`` with the samples' sigma over mean of ``gm0_ms``, because the block's ``gain_sigma`` row takes ``statistic = "sigma/mean"``; the check reads the statistic from the limits file. The record of 2026-12-22 (600 ngspice runs, 12 minutes with ``PARALLEL=5`` on 6 cores) gave these ratios of predicted to sampled sigma, and the check passed:
+``make check-prediction BLOCK=coarse_gm`` compares each predicted step sigma with the samples' sigma, and the predicted ``spread`` with the samples' sigma over mean of ``gm0_ms``, because the block's ``gain_sigma`` row takes ``statistic = "sigma/mean"``; the check reads the statistic from the limits file. The record of the sized design (2026-12-22, 600 ngspice runs, 6 minutes with ``PARALLEL=6``) gave these ratios of predicted to sampled sigma, and the check passed:
 
 =========== =========== =========== =========== ============== =============== ============
 Sizing      Step 0      Step 1      Step 2      Setting-0 gm0  Sampled step 0  Sampled gm0
 =========== =========== =========== =========== ============== =============== ============
-optimum     1.054       0.894       0.954       0.955          0.0204 dB       1.03%
-half area   0.905       0.957       0.955       0.962          0.0204 dB       0.86%
-double area 0.948       1.056       0.953       1.003          0.0225 dB       0.99%
+optimum     1.027       0.888       0.942       0.930          0.0220 dB       0.62%
+half area   0.873       0.927       0.936       0.854          0.0228 dB       0.57%
+double area 0.955       1.044       0.975       0.997          0.0235 dB       0.60%
 =========== =========== =========== =========== ============== =============== ============
 
-The half-area copy has a 10/2 um tail, 4/1 um inputs, 4/2 um loads and 4/2 um MR and MB units, the double-area copy twice the design's widths. The twelve ratios lie within 0.894 to 1.056, against a standard error of 5% for a sigma of 200 samples. The spread of the three sizings is narrow: at a fixed current a narrower tail runs at a lower gm/ID (9.7, 13.5 and 16.8 for the half, the design and the double), which offsets the larger sigma(VT), so the predicted step 0 is 0.0184, 0.0215 and 0.0213 dB and the sampled 0.0204, 0.0204 and 0.0225 dB. The copies therefore test the model's gm/ID against the area more than the area law alone. The planted law patch (W for sqrt(WL) in ``pelgrom.sigma_vt``) fails the grid at the same 14 points as for the fine VGA, and also every one of the twelve ratios of this block, at 0.18 to 0.51, because its devices are 4 um to 40 um wide. A trial sign-off of the fault alone (``signoff run --only faults`` on a copy of ``signoff/coarse_gm.toml`` with it, 2026-12-22) caught it, once its entry named in ``needs`` the main and design tables of tt at 27 C: the project is over 3 GB, and the copies that sign-off makes lack built files of over 1 MB unless a fault needs them. ``make signoff BLOCK=coarse_gm`` builds the block's design tables first (``PREDICTED`` in the Makefile).
+The record of the hand sizing gave ratios of 0.894 to 1.056, and a sampled gm0 sigma of 0.86% to 1.03%. The paragraph below describes the copies of the hand sizing.
+
+The half-area copy has a 10/2 um tail, 4/1 um inputs, 4/2 um loads and 4/2 um MR and MB units, the double-area copy twice the design's widths. The twelve ratios lie within 0.894 to 1.056, against a standard error of 5% for a sigma of 200 samples. The spread of the three sizings is narrow: at a fixed current a narrower tail runs at a lower gm/ID (9.7, 13.5 and 16.8 for the half, the design and the double), which offsets the larger sigma(VT), so the predicted step 0 is 0.0184, 0.0215 and 0.0213 dB and the sampled 0.0204, 0.0204 and 0.0225 dB. The copies therefore test the model's gm/ID against the area more than the area law alone. The planted law patch (W for sqrt(WL) in ``pelgrom.sigma_vt``) fails the grid at the same 14 points as for the fine VGA, and also every one of the twelve ratios of this block, at 0.18 to 0.51, because its devices are 4 um to 40 um wide. A trial sign-off of the fault alone (``signoff run --only faults`` on a copy of ``signoff/coarse_gm.toml`` with it, 2026-12-22) caught it, once its entry named in ``needs`` the main and design tables of tt at 27 C: the project is over 3 GB, and the copies that sign-off makes lack built files of over 1 MB unless a fault needs them. ``make signoff BLOCK=coarse_gm`` builds the block's design tables first (``STUDIED`` and ``PREDICTED`` in the Makefile).
 
 ``tests/test_coarse_gm_predict.py`` compares the other figures with second simulations at the tolerances given:
 

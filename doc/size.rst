@@ -1,20 +1,21 @@
 Sizer
 =====
 
-``make size`` runs an optuna study over the block's sizing, with every figure of every candidate from the prediction step (``doc/predict.rst``), and writes the smallest candidate that meets every constraint as a design file. The code is ``bohgainstepsizer/size.py``.
+``make size`` runs an optuna study over the block's sizing, with every figure of every candidate from the prediction step (``doc/predict.rst``), and writes the smallest candidate that meets every constraint as a design file. The code is ``bohgainstepsizer/size.py``, and each block's search space, constraints and first trials are its own (``space.py`` in the block's folder). This page describes the fine VGA's study; the coarse Gm's is in ``doc/coarse_gm.rst``, section Sizing.
 
 =============================================================== ===================================================================
 Command                                                         Does
 =============================================================== ===================================================================
-``make size``                                                   the study; writes ``$(SIZED)``, by default ``designs/fine_vga.toml``
+``make size``                                                   the study of ``BLOCK``; writes ``$(SIZED)``, by default ``designs/BLOCK.toml``
 ``make check-optimum``                                          the neighbour check of ``$(DESIGN)``, in CI
 ``bohgainstepsizer size``                                       the same; ``-o`` names the design file, ``--work`` the folder of
-                                                                the report and the trial record (``build/size``),
+                                                                the report and the trial record (``build/size``; ``make size``
+                                                                gives ``build/size/BLOCK``),
                                                                 ``--parallel`` the worker processes (4), ``--trials`` a shorter
                                                                 count for tests, ``--tables``, ``--limits``, ``--pelgrom`` the inputs
 =============================================================== ===================================================================
 
-It needs ``build/tables`` (``make tables``), ``build/tables/design`` (``make design-tables``) and ``build/pelgrom.json`` (``make pelgrom``); a missing table, a design table without every geometry of the search space, a missing fit or limits file stops it before the first trial with a message naming the file. The design file and the report are written through a temporary file and renamed, and the design file is read back before the rename, so a failed run overwrites nothing. The report goes to ``build/size/report.txt`` and is printed; every trial's variables and figures go to ``build/size/trials.csv``.
+It needs ``build/tables`` (``make tables``), ``build/tables/design`` (``make design-tables``) and ``build/pelgrom.json`` (``make pelgrom``); a missing table, a design table without every geometry of the search space, a missing fit or limits file stops it before the first trial with a message naming the file. The design file and the report are written through a temporary file and renamed, and the design file is read back before the rename, so a failed run overwrites nothing. The report goes to ``report.txt`` in the work folder and is printed; every trial's variables and figures go to ``trials.csv`` beside it.
 
 Variables
 ---------

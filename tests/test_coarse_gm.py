@@ -182,8 +182,8 @@ def test_a_bad_design_file_fails_naming_it(cases, loader, name, reason):
         loader(path)
 
 
-def test_the_bad_designs_differ_from_the_committed_one_only_where_they_say(root, cases):
-    base = (root / coarse_gm.DESIGN).read_text().split("\n", 1)[1]
+def test_the_bad_designs_differ_from_the_hand_sizing_only_where_they_say(root, cases):
+    base = (cases / "coarse_gm_hand_sizing.toml").read_text().split("\n", 1)[1]
     assert (cases / "coarse_gm_one_tail.toml").read_text() == base.replace("[tail]\nw = 20.0\nl = 2.0\ninstances = 2",
                                                                            "[tail]\nw = 20.0\nl = 2.0\ninstances = 1")
     assert (cases / "coarse_gm_tail_ratio.toml").read_text() == base.replace("tail_ua = 50.0", "tail_ua = 40.0")

@@ -13,7 +13,7 @@ DUMMY = "X999 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=2.28 pd=16.57 as=2.28 p
 
 @pytest.fixture(scope="module")
 def sizing(root):
-    return design.load(root / "designs/coarse_gm.toml")
+    return design.load(root / "tests/cases/coarse_gm_hand_sizing.toml")
 
 
 def text(cases, name=CLEAN):
@@ -119,7 +119,7 @@ def test_a_cell_of_another_block_is_refused(cases, sizing):
 
 
 def test_command_fails_on_a_merged_unit(cases, root, capsys):
-    sizing_path = str(root / "designs/coarse_gm.toml")
+    sizing_path = str(root / "tests/cases/coarse_gm_hand_sizing.toml")
     assert cli.main(["check-extracted", sizing_path, "coarse_gm", str(cases / "coarse_gm_extracted_merged.spice")]) == 1
     assert "is an nfet of 16/1 um" in capsys.readouterr().out
     assert cli.main(["check-extracted", sizing_path, "coarse_gm", str(cases / CLEAN)]) == 0

@@ -67,7 +67,9 @@ def expected_counts(sizing):
     found = {}
     for device in coarse_gm.devices(sizing):
         found[device.cell] = found.get(device.cell, 0) + 1
-    rows = {"coarse_gm_tails": 1, "coarse_gm_pairs": 2, "coarse_gm_loads": 2, "coarse_gm_reference": 1, "coarse_gm_bias": 2}
+    cell = sizing.bias_cell
+    diode_rows = 1 if (sizing.load.w, sizing.load.l) == (cell.w, cell.l) else 2
+    rows = {"coarse_gm_tails": 1, "coarse_gm_pairs": 2, "coarse_gm_loads": 2, "coarse_gm_reference": 1, "coarse_gm_bias": 1 + diode_rows}
     counts = {name: found[name] + 2 * rows[name] for name in rows}
     tgate = len(gates.PASS["cmos_tgate"].nfets) + len(gates.PASS["cmos_tgate"].pfets)
     inverter = len(gates.GATES["cmos_inv"].nfets) + len(gates.GATES["cmos_inv"].pfets)

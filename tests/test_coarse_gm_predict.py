@@ -49,7 +49,7 @@ def source(root, limits, sizing, tmp_path_factory):
         return found
     except predict.PredictError:
         extra = tmp_path_factory.mktemp("design_tables")
-        size.build_block_tables(coarse_gm, [sizing], extra, parallel=2)
+        size.build_tables(coarse_gm.space, [sizing], extra, parallel=2)
     return predict.Source(main, extra)
 
 
@@ -123,7 +123,7 @@ def test_the_recorded_sweep_agrees_with_the_prediction(root, sizing, limits, sou
     rows, mine, theirs, problems = worst_step.compare(coarse_gm, predict.deviations(found), swept, order(limits))
     assert len(rows) == 21 * coarse_gm.STEPS and not problems
     assert mine[:2] == theirs[:2] == ("ff_low_cold", 2)
-    assert all(-0.12 < row[3] < -0.015 for row in rows)
+    assert all(-0.14 < row[3] < -0.015 for row in rows)
 
 
 def copy_tool(root, folder, fault=None):
@@ -156,7 +156,7 @@ def test_the_ideal_steps_fail_the_check(root, source, tmp_path):
     done = run_check(copy_tool(root, tmp_path, FAULT), root, source)
     assert done.returncode == 1, done.stdout + done.stderr
     assert "worst-step check fails" in done.stdout
-    assert "the swept worst ff_low_cold step 2 (-0.0982 dB)" in done.stdout
+    assert "the swept worst ff_low_cold step 2 (-0.1318 dB)" in done.stdout
     assert int(done.stdout.rsplit("fails: ", 1)[1].split()[0]) > 21
 
 
@@ -192,7 +192,7 @@ def test_rising_steps_from_the_sweep_output():
         worst_step.steps_of(coarse_gm, good.rsplit("\n", 1)[0], "run.log")
 
 
-@pytest.mark.parametrize("row, worst", [("step", "ff_low_cold, step 2"), ("headroom", f"{CORNER}, xtails/xm5_0_0 at setting 0"),
+@pytest.mark.parametrize("row, worst", [("step", "ff_low_cold, step 2"), ("headroom", f"{CORNER}, xtails/xm5_0_0 at setting 3"),
                                         ("gm0", CORNER), ("supply", "ff_high_hot, setting 3")])
 def test_each_row_just_past_its_limit_fails_at_its_worst(prediction, row, worst):
     """The report's worst of a row, with the row's limit moved just inside it and just past it."""
@@ -262,8 +262,8 @@ def test_missing_and_garbled_inputs_fail_naming_the_file(root, cases, source, tm
          "garbled.csv: row 2 holds a step that is not a number"),
         (["check-worst-step", design_file, "--sweep", str(tmp_path / "none.csv"), "--schematic", str(root / coarse_gm.SCHEMATIC)]
          + tables_used, "none.csv: cannot read"),
-        (["design-tables", "--block", "coarse_gm", "-o", str(tmp_path)],
-         "block coarse_gm offers no space yet, so its design tables need the designs named"),
+        (["design-tables", str(cases / "coarse_gm_garbled.toml"), "--block", "coarse_gm", "-o", str(tmp_path)],
+         "coarse_gm_garbled.toml: not a valid TOML design file"),
     ]
     for argv, message in runs:
         assert cli.main(argv) == 1, argv
@@ -272,7 +272,7 @@ def test_missing_and_garbled_inputs_fail_naming_the_file(root, cases, source, tm
 
 def test_design_geometries_are_those_off_the_grid(sizing):
     found = equations.design_geometries([sizing])
-    assert found == {"nfet": [(8.0, 1.0), (20.0, 2.0)], "pfet": [(8.0, 2.0)]}
+    assert found == {"nfet": [(4.0, 0.5), (20.0, 2.0)], "pfet": [(4.0, 2.0), (8.0, 2.0), (16.0, 4.0)]}
     assert coarse_gm.design_geometries is equations.design_geometries
 
 
@@ -300,12 +300,14 @@ def test_step_sensitivity_against_an_ngspice_gate_offset(root, sizing, limits, s
 
 
 def test_the_design_tables_go_to_the_block_folder_on_its_axes(sizing, tmp_path):
-    written = size.build_block_tables(coarse_gm, [sizing], tmp_path, processes=("tt",), temperatures=(27,), parallel=2)
+    written = size.build_tables(coarse_gm.space, [sizing], tmp_path, processes=("tt",), temperatures=(27,), parallel=2)
     assert sorted(path.name for path in written) == ["nfet_tt_27.npz", "pfet_tt_27.npz"]
     for path in written:
         assert path.parent == tmp_path / "coarse_gm"
-        table = predict.Tables(tmp_path / "coarse_gm")(path.name.split("_")[0], predict.Corner("tt", "tt", 1.8, 27))
-        assert table.geometries == equations.design_geometries([sizing])[path.name.split("_")[0]]
+        device = path.name.split("_")[0]
+        table = predict.Tables(tmp_path / "coarse_gm")(device, predict.Corner("tt", "tt", 1.8, 27))
+        assert table.geometries == size.table_geometries(coarse_gm.space, [sizing])[device]
+        assert set(equations.design_geometries([sizing])[device]) <= set(table.geometries)
         for axis, values in equations.AXES.items():
             assert np.array_equal(table.axes[axis], values)
 
@@ -317,7 +319,9 @@ def test_margins_are_those_of_every_signal_device_the_headroom_bench_judges(root
               if coarse_gm.signal("/".join(device[0]), setting) is None}
     for result in prediction.corners.values():
         assert set(result.margins) == judged
-    assert len(judged) == sum(8 + 10 * units for units in (1, 2, 4, 8))
+    reference = prediction.sizing.reference
+    bias = reference.mr_units + reference.mb_units + reference.md_instances
+    assert len(judged) == sum(bias + 10 * units for units in (1, 2, 4, 8))
 
 
 def shift_gates(text, cell, devices, net, offset):
@@ -335,11 +339,11 @@ def shift_gates(text, cell, devices, net, offset):
     return f"{head}.subckt {cell} {body}{source}\n.ends {cell}{tail}"
 
 
-@pytest.mark.parametrize("name, cell, devices, net", [
-    ("mr", "coarse_gm_reference", ("xmr_0", "xmr_1"), "iref"),
-    ("md", "coarse_gm_tails", ("xmd_0",), "vbn"),
+@pytest.mark.parametrize("name, cell, count, net", [
+    ("mr", "coarse_gm_reference", lambda sizing: sizing.reference.mr_units, "iref"),
+    ("md", "coarse_gm_tails", lambda sizing: sizing.reference.md_instances, "vbn"),
 ])
-def test_gain_sensitivity_to_the_bias_against_ngspice(root, sizing, limits, source, cases, tmp_path, name, cell, devices, net):
+def test_gain_sensitivity_to_the_bias_against_ngspice(root, sizing, limits, source, cases, tmp_path, name, cell, count, net):
     """MR and MD set every tail and most of the setting-0 gain's variance: their thresholds 2 mV up and down in two
     gain runs of the schematic at ss_low_hot move gm0 as the prediction's sensitivity says, within 10%."""
     corner = limits.corner(CORNER)
@@ -350,7 +354,7 @@ def test_gain_sensitivity_to_the_bias_against_ngspice(root, sizing, limits, sour
     levels = {}
     for offset in (0.002, -0.002):
         cell_file = tmp_path / f"shifted_{offset}.spice"
-        cell_file.write_text(shift_gates(text, cell, devices, net, offset))
+        cell_file.write_text(shift_gates(text, cell, [f"x{name}_{k}" for k in range(count(sizing))], net, offset))
         deck = f"* gain bench, {name} offset\n{header(corner)}.include {cell_file}\n{bench_body(root)}"
         levels[offset] = spice.values(spice.run(deck, tmp_path / f"run_{offset}"))["gm0_ms"][0]
     measured = predict.DB * math.log(levels[0.002] / levels[-0.002])

@@ -58,7 +58,7 @@ def test_scaled_keeps_the_loaders_checks_and_scales_the_matched_area(optimum, fa
 
 def test_a_copy_the_loader_refuses_fails_with_the_design_file(root, tmp_path):
     narrow = tmp_path / "narrow.toml"
-    narrow.write_text((root / coarse_gm.DESIGN).read_text().replace("[input]\nw = 8.0\n", "[input]\nw = 0.6\n"))
+    narrow.write_text((root / coarse_gm.DESIGN).read_text().replace("[input]\nw = 4.0\n", "[input]\nw = 0.6\n"))
     assert design.load(narrow).input.w == 0.6
     with pytest.raises(prediction.PredictionError, match=r"narrow.toml scaled 0.5 times: input w = 0.3 um is below"):
         prediction.sizings(narrow)
@@ -67,7 +67,7 @@ def test_a_copy_the_loader_refuses_fails_with_the_design_file(root, tmp_path):
 def test_the_design_tables_hold_the_copies(root, optimum, capsys, monkeypatch, tmp_path):
     monkeypatch.chdir(root)
     built = []
-    monkeypatch.setattr(cli.size, "build_block_tables", lambda block, sizings, *rest: built.extend(sizings) or [])
+    monkeypatch.setattr(cli.size, "build_tables", lambda space, sizings, *rest: built.extend(sizings) or [])
     assert cli.main(["design-tables", str(coarse_gm.DESIGN), "--block", "coarse_gm", "-o", str(tmp_path)]) == 0
     assert [sizing.tail.w for sizing in built] == [optimum.tail.w, optimum.tail.w / 2, optimum.tail.w * 2]
     geometries = coarse_gm.design_geometries(built)
@@ -75,8 +75,8 @@ def test_the_design_tables_hold_the_copies(root, optimum, capsys, monkeypatch, t
     assert "in " + str(tmp_path / "coarse_gm") in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("change", [("[tail]\nw = 20.0\n", "[tail]\nw = 24.0\n"), ("[reference]\niref_ua = 10.0\ntail_ua = 50.0\nw = 8.0\n",
-                                                                                      "[reference]\niref_ua = 10.0\ntail_ua = 50.0\nw = 6.0\n")])
+@pytest.mark.parametrize("change", [("[tail]\nw = 20.0\n", "[tail]\nw = 24.0\n"), ("[reference]\niref_ua = 10.0\ntail_ua = 45.0\nw = 16.0\n",
+                                                                                      "[reference]\niref_ua = 10.0\ntail_ua = 45.0\nw = 12.0\n")])
 def test_the_records_hash_changes_with_the_design(root, tmp_path, monkeypatch, change):
     monkeypatch.chdir(root)
     path = tmp_path / "coarse_gm.toml"

@@ -89,3 +89,23 @@ def test_a_bench_that_prints_no_setting_0_gain_fails(root, tmp_path):
     entry = montecarlo.corner("tt_low_hot", root / fine_vga.LIMITS)
     with pytest.raises(montecarlo.MonteCarloError, match="6 steps and 0 setting-0 levels printed, not 6 and 1"):
         montecarlo.sample(fine_vga, root / "netlist/fine_vga.spice", entry, 1001, tmp_path / "run", bench_path=bench)
+
+
+def test_the_extracted_netlists_hold_the_cells_beside_the_block(root, tmp_path):
+    from bohgainstepsizer.blocks import coarse_gm
+    assert [path.name for path in montecarlo.extracted(fine_vga)] == ["fine_vga.spice"]
+    found = montecarlo.extracted(coarse_gm)
+    assert [path.name for path in found] == ["coarse_gm.spice", "coarse_gm_bias.spice"]
+    assert len({path.parent for path in found}) == 1
+    entry = montecarlo.corner("ff_low_cold", root / coarse_gm.LIMITS)
+    text = montecarlo.deck([tmp_path / "top.spice", tmp_path / "bias.spice"], entry, 1001, root / montecarlo.bench(coarse_gm))
+    includes = [line for line in text.splitlines() if line.startswith(".include")]
+    assert includes == [f".include {tmp_path / 'top.spice'}", f".include {tmp_path / 'bias.spice'}"]
+
+
+def test_a_missing_cell_beside_the_block_fails_naming_it(root, tmp_path):
+    from bohgainstepsizer.blocks import coarse_gm
+    top = tmp_path / "coarse_gm.spice"
+    top.write_text((root / coarse_gm.SCHEMATIC).read_text())
+    with pytest.raises(montecarlo.MonteCarloError, match=f"{tmp_path / 'coarse_gm_bias.spice'}: no netlist"):
+        montecarlo.run(coarse_gm, [top, tmp_path / "coarse_gm_bias.spice"], "ff_low_cold", 1, tmp_path / "runs")

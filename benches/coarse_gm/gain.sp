@@ -41,7 +41,7 @@ foreach setting 0 1 2 3
   op
   let idd = -i(vdd) * 1e3
   echo "idd_ma = $&idd"
-  ac dec 40 100k 10g
+  ac dec 40 100k 100g
   let gain = db(i(vln) - i(vlp))
   meas ac g1m find gain at=1meg
   let edge = g1m - 3

@@ -21,6 +21,8 @@ BAND_DB = 0.3
 LEVEL = "gain.gm0_ms"
 LEVEL_SPREAD = "mc.gm0_ms"
 PORTS = "inp inn outp outn c1 c2 c3 iref vbp vdd vss".split()
+# the cell that the benches place beside the block to feed vbp
+BENCH_CELLS = ("coarse_gm_bias",)
 # the benches' sources of c1, c2 and c3
 CODE_SOURCES = ("vc1", "vc2", "vc3")
 # the worst-step sweep's transconductance, from the load currents of the gain bench
@@ -170,7 +172,7 @@ def render(design, source):
                                             gates=gates.spice("cmos_inv") + gates.spice("cmos_tgate"))
 
 
-from . import equations  # noqa: E402  the equations read the device list above
+from . import equations, space  # noqa: E402  the equations and the study read the device list above
 
 design_geometries = equations.design_geometries
 DESIGN_AXES = equations.AXES

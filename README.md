@@ -5,7 +5,7 @@ bohgainstepsizer sizes the gain stages of a SKY130 receiver baseband for step ac
 | Block | Circuit | Status | Document |
 |---|---|---|---|
 | `fine_vga` | current-mode fine-gain VGA, settings 0 dB to -12 dB in 2 dB steps | sized by the tool, laid out, SIGNOFF PASS | `doc/fine_vga.rst` |
-| `coarse_gm` | coarse Gm stage of eight units grouped 1:1:2:4, steps of 6.02 dB | hand-sized, laid out, SIGNOFF PASS; its equations, worst-step and prediction checks are built, its study not yet | `doc/coarse_gm.rst` |
+| `coarse_gm` | coarse Gm stage of eight units grouped 1:1:2:4, steps of 6.02 dB | sized by the tool, laid out, SIGNOFF PASS | `doc/coarse_gm.rst` |
 
 The fine VGA's halves are NMOS current mirrors. The input side is a diode M1 of `nm` unit devices in parallel with six switched shunt branches of `n0` to `n5` units, and the output device M2 holds `nm` units. A 3-bit gain code on `g2 g1 g0` is decoded inside the block, by CMOS gates of the tool's own, into the thermometer lines that switch the branches in. The coarse Gm stage holds eight identical units, each an NMOS differential pair on an NMOS tail with two PMOS loads, switched off at their gates through the tool's own transmission gates by a thermometer code on `c1 c2 c3`; its load gates are pin `vbp`, which the benches feed from the bias cell `coarse_gm_bias`. The review findings are in `doc/design_review.rst`.
 
@@ -24,11 +24,11 @@ Every target below takes `BLOCK=NAME` (default `fine_vga`). `.ci/run` installs w
 |---|---|
 | `make tables` | `build/tables/{nfet,pfet}_{process}_{temp}.npz`, the sizer's device tables (`doc/tables.rst`) |
 | `make pelgrom` | `build/pelgrom.json` and `build/pelgrom.txt`, the Pelgrom fit (`doc/pelgrom.rst`) |
-| `make design-tables` | tables of every switch and bias geometry of the sizer's search space and of the design, under `build/tables/design/` |
+| `make design-tables` | tables of every geometry of the block's search space and of the design that the main tables lack, under `build/tables/design/` (the coarse Gm's in `coarse_gm/`, on its own axes); the checks that need them build them once for each design file |
 | `make predict` | the sizer's prediction of every row for `designs/NAME.toml` (`doc/predict.rst`) |
 | `make check-worst-step` | the predicted step deviations against a direct sweep of the schematic at 21 corners |
 | `make mc500 CORNER=name` | 500 single-block Monte Carlo samples on the extracted netlist, with step histograms, under `build/mc500/`; `SEED=n` sets the first seed (1001) |
-| `make size` | the sizer's optimum, written to `designs/NAME.toml` with its predicted figures (`doc/size.rst`); fine VGA only for now |
+| `make size` | the sizer's optimum, written to `designs/NAME.toml` with its predicted figures (`doc/size.rst`), its report under `build/size/NAME/` |
 | `make check-optimum` | every neighbour of the design predicted; fails where a smaller one meets every constraint |
 | `make prediction-mc` | 200 Monte Carlo samples each of the design and its half- and double-area copies, in `tests/cases/NAME_prediction_mc.csv` |
 | `make check-prediction` | the predicted step and gain sigmas and the Pelgrom law against that record and the fit |
@@ -51,4 +51,4 @@ The Python package needs numpy, scipy, optuna, jinja2, gdstk, pytest, spicelib, 
 
 ## Status
 
-The fine VGA carries the sizer's optimum in `designs/fine_vga.toml`: units of 2/1 um, `nm` = 16, branches 4, 5, 7, 8, 10 and 13, and 26 MB units, 3932.3 um2. It takes the binary gain code through its own decoder, gives settings 0 to 6 (0 dB to -12 dB), and holds its share of the I/Q gain budget at every setting, which costs three times the area and current of the block without it. It is laid out and meets every row of its limits file after extraction, the stretch rows too, at every corner that the file names, and `signoff run signoff/fine_vga.toml` ends in SIGNOFF PASS with all four planted faults caught (`doc/fine_vga.rst`, from the sign-off run of 2026-12-22). The coarse Gm stage is hand-sized in `designs/coarse_gm.toml`: units of a 40/2 um tail, 16/1 um input devices and 16/2 um loads, each split into two instances, with 50 uA a tail. It is laid out in 5338.1 um2 and meets every row of its limits file after extraction at every corner that the file names, and `signoff run signoff/coarse_gm.toml` ends in SIGNOFF PASS with both planted faults caught (`doc/coarse_gm.rst`, from the sign-off run of 2026-12-22). Its stretch row for the share of the I/Q gain budget is missed (1.38% against 0.46% at ff_low_cold) and stands on `signoff/pending`, The block's equations predict every signed-off row within 1%, the bandwidth through a wiring allowance set on it and the gain sigma 15% under, and its worst-step and prediction checks pass (`doc/predict.rst`), but its study is not built yet, so it is not sized by the tool. The later blocks (the TIA, the filter and I/Q matching) are not built yet either, so their rows stand on `signoff/pending`, and no release is cut.
+The fine VGA carries the sizer's optimum in `designs/fine_vga.toml`: units of 2/1 um, `nm` = 16, branches 4, 5, 7, 8, 10 and 13, and 26 MB units, 3932.3 um2. It takes the binary gain code through its own decoder, gives settings 0 to 6 (0 dB to -12 dB), and holds its share of the I/Q gain budget at every setting, which costs three times the area and current of the block without it. It is laid out and meets every row of its limits file after extraction, the stretch rows too, at every corner that the file names, and `signoff run signoff/fine_vga.toml` ends in SIGNOFF PASS with all four planted faults caught (`doc/fine_vga.rst`, from the sign-off run of 2026-12-22). The coarse Gm stage carries the sizer's optimum in `designs/coarse_gm.toml`: units of a 40/2 um tail, 8/0.5 um input devices and 8/2 um loads, each split into two instances, 45 uA a tail, and a reference of one MR and nine MB units of 16/4 um into four MD instances, 5514.7 um2 against the hand sizing's 5338.1 um2. It is laid out and meets every row of its limits file after extraction at every corner that the file names, and `signoff run signoff/coarse_gm.toml` ends in SIGNOFF PASS with all three planted faults caught (`doc/coarse_gm.rst`, from the sign-off run of 2026-12-22). Its stretch row for the share of the I/Q gain budget is met at five of the ten mismatch corners and missed at the others (0.62% against 0.46% at ff_low_cold, 1.38% for the hand sizing); no trial of the study met the share within the area row, so it stands on `signoff/pending` with its figure. The later blocks (the TIA, the filter and I/Q matching) are not built yet either, so their rows stand on `signoff/pending`, and no release is cut.
