@@ -120,6 +120,26 @@ The block's share of the I/Q gain budget, 0.46%, is out of reach within the area
 
 The optimum of the 0.70% run is trial 202, 5514.7 um2, which no descent could shrink: tails of two 20/2 um instances, input devices of two 4/0.5 um instances, loads of two 4/2 um instances, one MR and nine MB units of 16/4 um and four MD instances, 45 uA a tail. Against the hand sizing it takes a quarter of the input and load area, puts four times the reference area and MD's count into the bias, and adds 176.6 um2 to the block. ``make check-optimum BLOCK=coarse_gm`` predicts the 24 of its 149 neighbours that are smaller and finds that each fails a constraint, and runs in CI. Constraints binding at the optimum are gain_sigma (0.691%) and iref (200.7 mV at sf_low_cold).
 
+Monte Carlo at the lowest predicted yield
+-----------------------------------------
+
+The sizer predicts a yield of 1.0000 at every mismatch corner (at 1.5 times sigma), so the corner of least margin stands in for that of least yield: ff_low_cold, where the worst step error (0.132 dB) and the step and transconductance sigmas are largest. ``make mc500 BLOCK=coarse_gm CORNER=ff_low_cold`` ran 500 single-block samples there on the extracted netlists of the sized design's sign-off run (the block and the benches' bias cell), each its own ngspice run with its own seed (1001 to 1500), five at a time (2026-12-22, 7 minutes). All 500 held every step within 6.02 +/- 0.3 dB.
+
+================== ========== =========== =================== ==================
+Figure             Mean       Sigma       Range               Predicted sigma
+================== ========== =========== =================== ==================
+step 0             5.987 dB   0.0279 dB   5.894 to 6.064 dB   0.0272 dB
+step 1             5.953 dB   0.0205 dB   5.897 to 6.015 dB   0.0192 dB
+step 2             5.889 dB   0.0138 dB   5.849 to 5.933 dB   0.0135 dB
+setting-0 gm0      0.3828 mS  0.69%       0.375 to 0.391 mS   0.69%
+================== ========== =========== =================== ==================
+
+Over 500 samples the setting-0 transconductance spreads by 0.69%, against the 0.62% of the 40 samples in sign-off at this corner, about 1.5 times the share of 0.46%. The predicted sigmas lie within 7% of the sampled ones (step 1 the furthest).
+
+.. figure:: figures/coarse_gm_mc500_ff_low_cold.svg
+
+   Histograms of the three steps of the 500 samples at ff_low_cold on the extracted netlists of the sign-off run of 2026-12-22, with the band's edges in red.
+
 Layout
 ------
 
