@@ -130,3 +130,13 @@ def test_design_tables_without_the_search_space_fail(root, cases, tmp_path):
     main = root / predict.TABLES
     with pytest.raises(size.SizeError, match="coarse_gm/nfet_tt_27.npz: no design table there"):
         size.check_inputs(space, main, tmp_path, root / coarse_gm.LIMITS, cases / "pelgrom_test.json")
+
+
+def test_a_feasible_design_with_a_smaller_feasible_neighbour_fails_the_neighbour_check(root, cases):
+    main, extra = root / predict.TABLES, root / predict.DESIGN_TABLES
+    fit = root / predict.PELGROM
+    if not fit.is_file():
+        pytest.fail(f"{fit}: no Pelgrom fit; make pelgrom writes it")
+    problems, lines = size.check_optimum(cases / "coarse_gm_not_least.toml", 2, main, root / coarse_gm.LIMITS, fit, extra)
+    assert not any("the design itself fails" in problem for problem in problems), problems
+    assert any("mb_units 9" in problem and "meets every constraint" in problem for problem in problems), problems
