@@ -116,9 +116,9 @@ iref               vdd - VSG(MR) at least 200 mV             none               
 area               at most 6000 um2                          at most 6000 um2          none: the generators draw it exactly
 ================== ========================================= ========================= ==========================================
 
-The block's share of the I/Q gain budget, 0.46%, is out of reach within the area row. The setting-0 transconductance follows the tail current of unit 0, which MR against MB, MD against the unit's tail and the tail's own two instances set. In strong inversion a mirror's current spread falls with its L and its current but not with its W, so the share is bought with long mirrors and more MD instances, and every MD and tail instance that is added lengthens the tail row that sets the block's width. Four runs of the study (2026-12-22, 400 trials each, seed 20261221) held the share at 0.46%, 0.60%, 0.65% and 0.70%. The first three met no trial, and the least sigma of a trial that met every other constraint was 0.666%, 0.632% and 0.658%. The fourth met it, so the study holds 0.70% and the share stands on ``signoff/pending`` with its figure. At 0.75% the optimum was 5130.6 um2 at 0.731%.
+The block's share of the I/Q gain budget, 0.46%, is out of reach within the area row. The setting-0 transconductance follows the tail current of unit 0, which MR against MB, MD against the unit's tail and the tail's own two instances set. In strong inversion a mirror's current spread falls with its L and its current but not with its W, so the share is bought with long mirrors and more MD instances, and every MD and tail instance that is added lengthens the tail row that sets the block's width. Four runs of the study (2026-12-22, 400 trials each, seed 20261221), each through ``size.size`` with only the gain_sigma constraint's limit set by a driver script that is not committed, held the share at 0.46%, 0.60%, 0.65% and 0.70%. The first three met no trial, and the least sigma of a trial that met every other constraint was 0.666%, 0.632% and 0.658%. The fourth met it, so the study holds 0.70% and the share stands on ``signoff/pending`` with its figure. At 0.75% the optimum was 5130.6 um2 at 0.731%.
 
-The optimum of the 0.70% run is trial 202, 5514.7 um2, which no descent could shrink: tails of two 20/2 um instances, input devices of two 4/0.5 um instances, loads of two 4/2 um instances, one MR and nine MB units of 16/4 um and four MD instances, 45 uA a tail. Against the hand sizing it takes a quarter of the input and load area, puts four times the reference area and MD's count into the bias, and adds 176.6 um2 to the block. ``make check-optimum BLOCK=coarse_gm`` predicts the 24 of its 149 neighbours that are smaller and finds that each fails a constraint, and runs in CI. Planted on ``tests/cases/coarse_gm_not_least.toml``, the optimum with ten MB units and 50 uA a tail, which meets every constraint at 5559.3 um2, it fails on the smaller neighbour of nine MB units (``tests/test_coarse_gm_space.py``). Constraints binding at the optimum are gain_sigma (0.691%) and iref (200.7 mV at sf_low_cold).
+The optimum of the 0.70% run is trial 202, 5514.7 um2, which no descent could shrink: tails of two 20/2 um instances, input devices of two 4/0.5 um instances, loads of two 4/2 um instances, one MR and nine MB units of 16/4 um and four MD instances, 45 uA a tail. Against the hand sizing it takes a quarter of the input area and half the load area, puts nearly six times the reference area and four times MD's count into the bias, and adds 176.6 um2 to the block. ``make check-optimum BLOCK=coarse_gm`` predicts the 24 of its 149 neighbours that are smaller and finds that each fails a constraint, and runs in CI. Planted on ``tests/cases/coarse_gm_not_least.toml``, the optimum with ten MB units and 50 uA a tail, which meets every constraint at 5559.3 um2, it fails on the smaller neighbour of nine MB units (``tests/test_coarse_gm_space.py``). Constraints binding at the optimum are gain_sigma (0.691%) and iref (200.7 mV at sf_low_cold).
 
 Monte Carlo at the lowest predicted yield
 -----------------------------------------
