@@ -42,12 +42,13 @@ tables: $(PYTHON)
 pelgrom: $(PYTHON)
 	$(TOOL) pelgrom -o build/pelgrom.json $(if $(PARALLEL),--parallel $(PARALLEL))
 
-# the checks build a block's design tables once for its design file; make design-tables builds them again
+# the checks build a block's design tables once for its design file; make design-tables builds them again,
+# and marks them built only for the block's own design file
 BUILT = build/tables/design/.$(BLOCK).built
 
 design-tables: $(PYTHON)
 	$(TOOL) design-tables $(DESIGN) --block $(BLOCK) -o build/tables/design $(if $(PARALLEL),--parallel $(PARALLEL))
-	touch $(BUILT)
+	$(if $(filter designs/$(BLOCK).toml,$(DESIGN)),touch $(BUILT))
 
 build/tables/design/.%.built: designs/%.toml $(PYTHON)
 	$(MAKE) --no-print-directory design-tables BLOCK=$*

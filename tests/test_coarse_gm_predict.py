@@ -273,7 +273,7 @@ def test_missing_and_garbled_inputs_fail_naming_the_file(root, cases, source, tm
 def test_design_geometries_are_those_off_the_grid(sizing):
     found = equations.design_geometries([sizing])
     assert found == {"nfet": [(4.0, 0.5), (20.0, 2.0)], "pfet": [(4.0, 2.0), (8.0, 2.0), (16.0, 4.0)]}
-    assert coarse_gm.design_geometries is equations.design_geometries
+    assert coarse_gm.space.design_geometries is equations.design_geometries
 
 
 def test_step_sensitivity_against_an_ngspice_gate_offset(root, sizing, limits, source, cases, tmp_path):

@@ -70,7 +70,7 @@ def test_the_design_tables_hold_the_copies(root, optimum, capsys, monkeypatch, t
     monkeypatch.setattr(cli.size, "build_tables", lambda space, sizings, *rest: built.extend(sizings) or [])
     assert cli.main(["design-tables", str(coarse_gm.DESIGN), "--block", "coarse_gm", "-o", str(tmp_path)]) == 0
     assert [sizing.tail.w for sizing in built] == [optimum.tail.w, optimum.tail.w / 2, optimum.tail.w * 2]
-    geometries = coarse_gm.design_geometries(built)
+    geometries = coarse_gm.space.design_geometries(built)
     assert (optimum.tail.w / 2, optimum.tail.l) in geometries["nfet"] and (optimum.reference.w * 2, optimum.reference.l) in geometries["pfet"]
     assert "in " + str(tmp_path / "coarse_gm") in capsys.readouterr().out
 

@@ -123,7 +123,7 @@ def test_the_design_tables_hold_the_space(root, cases):
     loaded = size.check_inputs(space, main, extra, root / coarse_gm.LIMITS, cases / "pelgrom_test.json")
     assert loaded.path == str(root / coarse_gm.LIMITS)
     assert size.design_place(space, extra) == extra / "coarse_gm"
-    assert size.design_axes(space, "pfet") is coarse_gm.DESIGN_AXES
+    assert size.design_axes(space, "pfet") is coarse_gm.equations.AXES
 
 
 def test_design_tables_without_the_search_space_fail(root, cases, tmp_path):

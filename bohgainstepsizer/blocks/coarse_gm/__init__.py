@@ -173,6 +173,3 @@ def render(design, source):
 
 
 from . import equations, space  # noqa: E402  the equations and the study read the device list above
-
-design_geometries = equations.design_geometries
-DESIGN_AXES = equations.AXES

@@ -33,7 +33,6 @@ TABLE_AXES = AXES
 IREF_COMPLIANCE = 200.0
 # The block's share of the I/Q gain budget is 0.46% (0.04 dB). Within the area row no trial of the study met
 # it, nor 0.60% or 0.65%, so the study holds the least share that it met, and the share row stays unmet.
-SHARE_BUDGET = 0.46
 SHARE = 0.70
 # the area row of the specification, which the generators draw exactly
 AREA = 6000.0
