@@ -7,8 +7,10 @@ BLOCKS = fine_vga coarse_gm
 STUDIED = fine_vga coarse_gm
 # the blocks whose prediction check sign-off runs as a fault, which needs their design tables too
 PREDICTED = coarse_gm
+# the design tables of the block's own design, its prediction copies and its neighbours, which the checks need
+BUILT = build/tables/design/.$(BLOCK).built
 
-.PHONY: all netlist layout check-layout signoff signoff-all check-extracted test clean op-points tables pelgrom design-tables predict check-worst-step mc500 prediction-mc check-prediction size check-optimum plots
+.PHONY: all netlist layout check-layout signoff signoff-all check-extracted test clean op-points tables pelgrom design-tables neighbour-tables predict check-worst-step mc500 prediction-mc check-prediction size check-optimum plots
 
 all: signoff-all
 
@@ -42,16 +44,17 @@ tables: $(PYTHON)
 pelgrom: $(PYTHON)
 	$(TOOL) pelgrom -o build/pelgrom.json $(if $(PARALLEL),--parallel $(PARALLEL))
 
-# the checks build a block's design tables once for its design file; make design-tables builds them again,
-# and marks them built only for the block's own design file
-BUILT = build/tables/design/.$(BLOCK).built
-
+# neighbour-tables builds them once for each design file; design-tables builds the whole search space for make size,
+# which holds them too, and marks them built only for the block's own design file
 design-tables: $(PYTHON)
 	$(TOOL) design-tables $(DESIGN) --block $(BLOCK) -o build/tables/design $(if $(PARALLEL),--parallel $(PARALLEL))
 	$(if $(filter designs/$(BLOCK).toml,$(DESIGN)),touch $(BUILT))
 
+neighbour-tables: $(BUILT)
+
 build/tables/design/.%.built: designs/%.toml $(PYTHON)
-	$(MAKE) --no-print-directory design-tables BLOCK=$*
+	$(TOOL) design-tables designs/$*.toml --block $* --neighbours -o build/tables/design $(if $(PARALLEL),--parallel $(PARALLEL))
+	touch $@
 
 predict: $(BUILT)
 	$(TOOL) predict $(DESIGN)
@@ -81,31 +84,15 @@ check-optimum: $(BUILT)
 plots: $(PYTHON)
 	$(TOOL) plots --block $(BLOCK) $(if $(STAMP),--stamp "$(STAMP)")
 
+# the tests run side by side, one worker a core, each test in a folder of its own
+TEST_JOBS ?= $(shell nproc)
+
 test: $(PYTHON)
 	mkdir -p build
-	$(PYTHON) -m pytest -q --basetemp=build/pytest
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist worksteal --basetemp=build/pytest
 
 clean:
 	rm -rf build
 
-# corners of the hand sizing's operating points, process:temperature:supply
-OP_CORNERS_fine_vga = tt:27:1.8 ss:-40:1.62 ss:125:1.62 ff:-40:1.62 ff:125:1.62
-OP_CORNERS_coarse_gm = tt:27:1.8 ss:125:1.62 ss:-40:1.62 ff:125:1.98
-OP_CORNERS = $(OP_CORNERS_$(BLOCK))
-
-op-points:
-	@test -n "$(OP_CORNERS)" || { echo "op-points: no corners for block $(BLOCK)" >&2; exit 1; }
-	@test -f doc/hand_sizing/$(BLOCK)_op_points.sp || { echo "op-points: no doc/hand_sizing/$(BLOCK)_op_points.sp" >&2; exit 1; }
-	@mkdir -p build/op_points/$(BLOCK)
-	@for corner in $(OP_CORNERS); do \
-	    set -- $$(echo $$corner | tr : ' '); \
-	    folder=build/op_points/$(BLOCK)/$$1_$$2_$$3; mkdir -p $$folder; \
-	    { echo "* op points at $$1, $$2 C, $$3 V"; \
-	      echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1"; \
-	      echo ".temp $$2"; echo ".param vdd=$$3"; \
-	      sed 1d doc/hand_sizing/$(BLOCK)_op_points.sp; } > $$folder/run.sp; \
-	    printf 'set ngbehavior=hsa\nset num_threads=1\n' > $$folder/.spiceinit; \
-	    echo "ngspice -b run.sp" > $$folder/run.cmd; \
-	    (cd $$folder && ngspice -b run.sp > run.log 2>&1) || { echo "op-points: ngspice failed, see $$folder/run.log" >&2; exit 1; }; \
-	    echo "$$1 $$2 C $$3 V:" $$(grep -E '^[a-z_0-9]+ += ' $$folder/run.log | sed 's/ *= */=/'); \
-	done
+op-points: $(PYTHON)
+	$(TOOL) op-points --block $(BLOCK)

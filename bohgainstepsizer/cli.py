@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import blocks, design, extracted, layoutcheck, montecarlo, netlist, pelgrom, plots, predict, prediction, size, tables, worst_step
+from . import blocks, design, extracted, layoutcheck, montecarlo, netlist, oppoints, pelgrom, plots, predict, prediction, size, tables, worst_step
 
 
 RUNS = {
@@ -12,6 +12,7 @@ RUNS = {
     "check-optimum": size.check_command,
     "check-worst-step": worst_step.command,
     "mc500": montecarlo.mc500,
+    "op-points": oppoints.command,
     "size": size.command,
     "plots": plots.command,
     "prediction-mc": prediction.record_command,
@@ -41,6 +42,7 @@ def main(argv=None):
     predict.add_commands(commands)
     worst_step.add_command(commands)
     montecarlo.add_command(commands)
+    oppoints.add_command(commands)
     prediction.add_commands(commands)
     size.add_command(commands)
     plots.add_command(commands)

@@ -4,6 +4,8 @@ from pathlib import Path
 MIN_NFET_W = 0.42
 MIN_PFET_W = 0.42
 MIN_L = 0.15
+# written by the sizer beside the design and not read back
+IGNORED = ("predicted",)
 
 
 class DesignError(Exception):
@@ -62,4 +64,24 @@ def table(data, key, path, keys):
     unknown = sorted(set(found) - set(keys))
     if unknown:
         raise DesignError(f"{path} [{key}]: unknown key {unknown[0]!r}")
+    return found
+
+
+def sections(data, path, keys, integers=(), name=None):
+    """{table: {key: value}} of a design file's tables, as keys names them: each value a float, or an int where
+    integers names the key. An unknown table, a table of the wrong kind, a missing or unknown key, or a name
+    other than the block's raises naming the file."""
+    unknown = sorted(set(data) - {"name", *keys, *IGNORED})
+    if unknown:
+        raise DesignError(f"{path}: unknown key {unknown[0]!r}")
+    if name is not None and data.get("name") != name:
+        raise DesignError(f"{path}: name = {data.get('name')!r} is not {name!r}")
+    for key in IGNORED:
+        if key in data and not isinstance(data[key], dict):
+            raise DesignError(f"{path}: {key} is not a table")
+    found = {}
+    for key, entries in keys.items():
+        given = table(data, key, path, entries)
+        values = {entry: number(given, entry, f"{path} [{key}]", integer=entry in integers) for entry in entries}
+        found[key] = {entry: value if entry in integers else float(value) for entry, value in values.items()}
     return found

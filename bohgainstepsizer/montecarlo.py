@@ -1,4 +1,3 @@
-import argparse
 import concurrent.futures
 import os
 import re
@@ -73,7 +72,8 @@ def deck(cell, entry, seed, bench, mismatch_factor=1):
     body = text.split("\n", 1)[1] if "\n" in text else ""
     parameters = " ".join(f"{key}={value}" for key, value in entry.get("params", {}).items())
     factor = f".param mismatch_factor={mismatch_factor:g}\n" if mismatch_factor != 1 else ""
-    return (f"* mismatch sample {seed} at {entry['name']}\n{spice.models(entry['process'] + '_mm')}{factor}"
+    models = spice.models(entry["process"] + "_mm", entry.get("res"), entry.get("cap"))
+    return (f"* mismatch sample {seed} at {entry['name']}\n{models}{factor}"
             f".option seed={seed}\n.temp {entry['temp']}\n.param vdd={entry['vdd']} {parameters}\n"
             + "".join(f".include {path.resolve()}\n" for path in netlists(cell)) + body)
 

@@ -253,18 +253,15 @@ def simulate(folder, jobs, count=SAMPLES, parallel=None, kit=KIT):
     """Run one deck per (device, w, l) job in a folder of its own under folder/runs. Returns
     {job: arrays} and the failures."""
     folder = Path(folder)
-    path = tables.library(kit)
+    text = tables.models(PROCESS, kit)
     parallel = parallel or os.cpu_count() or 1
     if parallel < 1:
         raise PelgromError(f"a parallel count of {parallel} runs nothing")
-    texts = {}
     for device, w, l in jobs:
         if device not in DEVICES:
             raise PelgromError(f"device {device!r} is not one of {', '.join(DEVICES)}")
         if (w, l) not in GEOMETRIES:
             raise PelgromError(f"W/L {w:g}/{l:g} um is not a geometry of the grid")
-        if device not in texts:
-            texts[device] = tables.models(path, device, PROCESS)
 
     # decks
     folders = []
@@ -273,7 +270,7 @@ def simulate(folder, jobs, count=SAMPLES, parallel=None, kit=KIT):
         run_folder.mkdir(parents=True, exist_ok=True)
         for stale in ("run.raw", "run.log", "run.fail", "run.exe.log"):
             (run_folder / stale).unlink(missing_ok=True)
-        (run_folder / "models.spice").write_text(texts[device])
+        (run_folder / "models.spice").write_text(text)
         (run_folder / "deck.sp").write_text(deck(device, w, l, count))
         (run_folder / ".spiceinit").write_text(spice.SPICEINIT)
         (run_folder / "run.cmd").write_text("ngspice -b -o run.log -r run.raw run.sp\n")

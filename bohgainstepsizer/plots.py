@@ -1,12 +1,13 @@
 import csv
 import tomllib
 from collections import defaultdict
+from dataclasses import dataclass
 from pathlib import Path
 
 import matplotlib
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
-from matplotlib.ticker import MultipleLocator
+from matplotlib.ticker import MultipleLocator, ScalarFormatter
 
 from . import blocks, files
 
@@ -15,6 +16,10 @@ STAMP = "the sign-off run"
 TOOL = "bohgainstepsizer plots"
 NOMINAL, LOW, HIGH = 2.0, 1.8, 2.2
 TICK = 2
+STEP_FIGURE = "gain.step_db"
+BANDWIDTH_FIGURE = "gain.bw_mhz"
+# the block's level: a gain in dB, or a transconductance in mS whose steps multiply it
+LABELS = {"dB": ("Gain", "gain (dB)"), "mS": ("Transconductance", "transconductance (mS)")}
 TYPICAL = "tt"
 HIGHLIGHT, OTHERS = "#c03030", "#8fa8c8"
 MARKERS = "osD^v<>ph*"
@@ -28,17 +33,35 @@ def values_path(block):
     return Path(f"build/signoff/{block.NAME}/spec/values.csv")
 
 
-def step_limits(block):
-    """(min, max) of the block's step row."""
+@dataclass(frozen=True)
+class Rows:
+    """The names of the rows that the figures draw, with the step row's band and the level's unit."""
+    level: str
+    step: str
+    bandwidth: str
+    low: float
+    high: float
+    unit: str
 
+
+def rows_of(block):
+    """The level, step and bandwidth rows of the block's limits file."""
     try:
         data = tomllib.loads(Path(block.LIMITS).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise PlotError(f"{block.LIMITS}: can't read the limits file ({error})") from None
-    rows = [row for row in data.get("spec", []) if row.get("figure") == "gain.step_db" and "min" in row and "max" in row]
-    if len(rows) != 1:
-        raise PlotError(f"{block.LIMITS}: no one step row (figure gain.step_db) with a min and a max")
-    return rows[0]["min"], rows[0]["max"]
+    found = {}
+    for figure in (block.LEVEL, STEP_FIGURE, BANDWIDTH_FIGURE):
+        rows = [row for row in data.get("spec", []) if row.get("figure") == figure]
+        if len(rows) != 1:
+            raise PlotError(f"{block.LIMITS}: no one row of figure {figure}")
+        found[figure] = rows[0]
+    step, level = found[STEP_FIGURE], found[block.LEVEL]
+    if "min" not in step or "max" not in step:
+        raise PlotError(f"{block.LIMITS}: the step row {step['name']} has no min and max")
+    if level.get("unit") not in LABELS:
+        raise PlotError(f"{block.LIMITS}: the level row {level['name']} is in {level.get('unit')!r}, not one of {', '.join(LABELS)}")
+    return Rows(level["name"], step["name"], found[BANDWIDTH_FIGURE]["name"], step["min"], step["max"], level["unit"])
 
 
 def read(path):
@@ -58,9 +81,9 @@ def read(path):
     return found
 
 
-def steps(found):
+def steps(found, row="step"):
     """{corner: [steps in order]}, with as many steps at every corner as at the fullest one."""
-    table = dict(found.get("step", {}))
+    table = dict(found.get(row, {}))
     if not table:
         raise PlotError("the run holds no steps of the layout")
     fullest = max(table, key=lambda corner: len(table[corner]))
@@ -82,30 +105,33 @@ def per_setting(found, row, corners, settings):
     return {corner: table[corner] for corner in corners}
 
 
-def gains(found):
-    """Gain of every setting at every corner: gain0, then each step taken off in order."""
-    table = steps(found)
-    starts = per_setting(found, "gain0", table, 1)
+def gains(found, level="gain0", step="step", unit="dB", rising=False):
+    """The level of every setting at every corner: setting 0's, then each step taken in order. A level in dB
+    moves by each step; any other is multiplied by the step's ratio. A falling block's steps are the lower
+    setting's level less the higher one's, a rising block's the reverse."""
+    table = steps(found, step)
+    starts = per_setting(found, level, table, 1)
+    sign = 1 if rising else -1
     curves = {}
     for corner, values in table.items():
         curve = starts[corner][:1]
-        for step in values:
-            curve.append(curve[-1] - step)
+        for value in values:
+            curve.append(curve[-1] + sign * value if unit == "dB" else curve[-1] * 10 ** (sign * value / 20))
         curves[corner] = curve
     return curves
 
 
-def bandwidths(found):
+def bandwidths(found, step="step", bandwidth="bandwidth"):
     """Bandwidth of every setting at every corner."""
-    table = steps(found)
-    return per_setting(found, "bandwidth", table, len(next(iter(table.values()))) + 1)
+    table = steps(found, step)
+    return per_setting(found, bandwidth, table, len(next(iter(table.values()))) + 1)
 
 
-def deviations(found, nominal=NOMINAL):
+def deviations(found, nominal=NOMINAL, step="step"):
     """The corners in the run's order, and for each step its deviation from the nominal step at each corner."""
-    table = steps(found)
+    table = steps(found, step)
     corners = list(table)
-    return corners, [[table[corner][step] - nominal for corner in corners] for step in range(len(table[corners[0]]))]
+    return corners, [[table[corner][k] - nominal for corner in corners] for k in range(len(table[corners[0]]))]
 
 
 def figure(title, stamp, size=(6.4, 4.2)):
@@ -141,9 +167,14 @@ def curves_figure(curves, title, unit, stamp):
     return drawing, axes
 
 
-def gain_figure(curves, stamp=STAMP, tick=TICK):
-    drawing, axes = curves_figure(curves, "Gain against setting", "gain (dB)", stamp)
-    axes.yaxis.set_major_locator(MultipleLocator(tick))
+def gain_figure(curves, stamp=STAMP, tick=TICK, unit="dB"):
+    title, label = LABELS[unit]
+    drawing, axes = curves_figure(curves, f"{title} against setting", label, stamp)
+    if unit == "dB":
+        axes.yaxis.set_major_locator(MultipleLocator(tick))
+    else:
+        axes.set_yscale("log", base=2)
+        axes.yaxis.set_major_formatter(ScalarFormatter())
     return drawing
 
 
@@ -174,16 +205,17 @@ def steps_figure(corners, series, stamp=STAMP, nominal=NOMINAL, low=LOW, high=HI
     return drawing
 
 
-def write(values, folder=FOLDER, stamp=STAMP, nominal=NOMINAL, low=LOW, high=HIGH, tick=TICK):
-    """gain.svg, steps.svg and bandwidth.svg of a sign-off run's values.csv, in folder."""
+def write(values, folder=FOLDER, stamp=STAMP, nominal=NOMINAL, low=LOW, high=HIGH, tick=TICK, name="fine_vga", rows=None, rising=False):
+    """NAME_gain.svg, NAME_steps.svg and NAME_bandwidth.svg of a sign-off run's values.csv, in folder."""
+    rows = rows or Rows("gain0", "step", "bandwidth", low, high, "dB")
     found = read(values)
     try:
-        drawings = {"gain.svg": gain_figure(gains(found), stamp, tick),
-                    "steps.svg": steps_figure(*deviations(found, nominal), stamp, nominal, low, high),
-                    "bandwidth.svg": bandwidth_figure(bandwidths(found), stamp)}
+        drawings = {"gain": gain_figure(gains(found, rows.level, rows.step, rows.unit, rising), stamp, tick, rows.unit),
+                    "steps": steps_figure(*deviations(found, nominal, rows.step), stamp, nominal, rows.low, rows.high),
+                    "bandwidth": bandwidth_figure(bandwidths(found, rows.step, rows.bandwidth), stamp)}
     except PlotError as error:
         raise PlotError(f"{values}: {error}") from None
-    return [save(drawing, Path(folder) / name, f"generated by {TOOL} from {stamp}") for name, drawing in drawings.items()]
+    return [save(drawing, Path(folder) / f"{name}_{kind}.svg", f"generated by {TOOL} from {stamp}") for kind, drawing in drawings.items()]
 
 
 def add_command(commands):
@@ -199,7 +231,8 @@ def command(arguments):
         block = blocks.get(arguments.block)
     except blocks.BlockError as error:
         raise PlotError(str(error)) from None
-    low, high = step_limits(block)
-    for path in write(arguments.values or values_path(block), arguments.output, arguments.stamp, block.TARGET_DB, low, high):
+    rows = rows_of(block)
+    for path in write(arguments.values or values_path(block), arguments.output, arguments.stamp, block.TARGET_DB,
+                      name=block.NAME, rows=rows, rising=block.RISING):
         print(path)
     return 0

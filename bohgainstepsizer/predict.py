@@ -2,13 +2,12 @@ import bisect
 import math
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
 
-from . import blocks, lookup, pelgrom, tables
+from . import blocks, lookup, pelgrom, spice, tables
 from . import design as design_module
 
 TABLES = Path("build/tables")
@@ -39,6 +38,8 @@ class Corner:
     vdd: float
     temp: float
     params: tuple = ()
+    res: str | None = None
+    cap: str | None = None
 
     def param(self, key):
         for name, value in self.params:
@@ -58,12 +59,17 @@ class Corner:
         """The corner's .param line, as sign-off writes it."""
         return f".param vdd={self.vdd:g} " + " ".join(f"{name}={value:g}" for name, value in self.params)
 
+    def models(self, mismatch=False):
+        """The kit's section of the corner, with its resistor and capacitor corners."""
+        return spice.models(self.process + ("_mm" if mismatch else ""), self.res, self.cap)
+
 
 def corner_of(entry):
     """A corner of a limits file's [[corner]] table."""
     params = entry.get("params", {})
+    passive = {key: str(entry[key]) for key in ("res", "cap") if key in entry}
     return Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]),
-                  tuple((str(name), float(value)) for name, value in params.items()))
+                  tuple((str(name), float(value)) for name, value in params.items()), **passive)
 
 
 @dataclass(frozen=True)

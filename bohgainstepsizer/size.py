@@ -119,6 +119,20 @@ def table_geometries(space, sizings=()):
     return found
 
 
+def around(space, sizings, copies=True):
+    """The designs with every neighbour of each in the search space and, with copies, the prediction check's
+    copies of each: every design that the checks of committed designs predict."""
+    found = list(sizings)
+    for sizing in sizings:
+        params = space.params_of(sizing)
+        if params is not None:
+            designs = [candidate(space, point) for point, _ in neighbours(space, params)]
+            found += [design for design in designs if not isinstance(design, Exception)]
+        if copies and getattr(blocks.of(sizing), "scaled", None) is not None:
+            found += list(prediction.copies(sizing).values())
+    return found
+
+
 def design_place(space, folder=predict.DESIGN_TABLES):
     """The folder of a space's design tables: a space with axes of its own keeps them in a folder of its own."""
     own = getattr(space, "TABLE_FOLDER", None)
@@ -135,11 +149,12 @@ def design_axes(space, device):
 
 
 def build_tables(space, sizings=(), folder=predict.DESIGN_TABLES, processes=tables.PROCESSES, temperatures=tables.TEMPERATURES,
-                 parallel=2, report=None):
-    """Design tables of every geometry of the search space and of the designs that the main grid lacks,
-    on the space's axes."""
+                 parallel=None, report=None, whole=True):
+    """Design tables of every geometry of the search space (unless whole is false) and of the designs that the
+    main grid lacks, on the space's axes."""
     written = []
-    for device, geometries in table_geometries(space, sizings).items():
+    chosen = table_geometries(space, sizings) if whole else space.design_geometries(sizings)
+    for device, geometries in chosen.items():
         if geometries:
             written += tables.build(design_place(space, folder), processes, temperatures, (device,), tuple(geometries),
                                     parallel=parallel, report=report, axes=design_axes(space, device))
@@ -259,13 +274,15 @@ def setup_of(tables_folder, design_folder, limits, fit):
     return (str(tables_folder), str(design_folder), str(limits), str(fit))
 
 
-def check_inputs(space, tables_folder, design_folder, limits, fit):
+def check_inputs(space, tables_folder, design_folder, limits, fit, needed=None):
     """The limits file, every main and design table of its corners with every geometry of the search
-    space, and the Pelgrom fit, so a missing input stops the study instead of failing every trial."""
+    space (or of the needed designs), and the Pelgrom fit, so a missing input stops the study instead of
+    failing every trial."""
     from . import lookup
+    what = "the search space" if needed is None else "the design and its neighbours"
     try:
         loaded = predict.load_limits(limits)
-        needed = space.space_geometries()
+        needed = space.space_geometries() if needed is None else needed
         checked = set()
         for corner in loaded.corners:
             predict.check_corner(corner, loaded.path)
@@ -289,7 +306,7 @@ def check_inputs(space, tables_folder, design_folder, limits, fit):
                 missing = [geometry for geometry in needed[device] if not any(
                     abs(geometry[0] - w) <= predict.SLACK and abs(geometry[1] - l) <= predict.SLACK for w, l in held)]
                 if missing:
-                    raise predict.PredictError(f"{path}: {len(missing)} geometries of the search space are missing, the first "
+                    raise predict.PredictError(f"{path}: {len(missing)} geometries of {what} are missing, the first "
                                                f"{missing[0][0]:g}/{missing[0][1]:g} um; make design-tables writes them")
         predict.coefficients(fit)
     except predict.PredictError as error:
@@ -302,10 +319,10 @@ class Evaluator:
     corner in the pool, each candidate once."""
 
     def __init__(self, pool, block, tables_folder=predict.TABLES, limits=None, fit=predict.PELGROM,
-                 design_folder=predict.DESIGN_TABLES):
+                 design_folder=predict.DESIGN_TABLES, needed=None):
         limits = limits or block.LIMITS
         self.block, self.space = block, blocks.part(block, "space")
-        self.limits = check_inputs(self.space, tables_folder, design_folder, limits, fit)
+        self.limits = check_inputs(self.space, tables_folder, design_folder, limits, fit, needed)
         self.pool = pool
         self.setup = setup_of(tables_folder, design_folder, limits, fit)
         self.found = {}
@@ -691,9 +708,10 @@ def check_optimum(path, parallel=PARALLEL, tables_folder=predict.TABLES, limits=
     params = space.params_of(sizing)
     if params is None:
         raise SizeError(f"{path}: the design is not a point of the study's search space, so it has no neighbours to check")
+    needed = space.design_geometries(around(space, [sizing], copies=False))
     pool = Pool(parallel)
     try:
-        evaluator = Evaluator(pool, block, tables_folder, limits, fit, design_folder)
+        evaluator = Evaluator(pool, block, tables_folder, limits, fit, design_folder, needed)
         [own] = evaluator.many([sizing])
         found, total = smaller_neighbours(evaluator, params, own.area)
     finally:
@@ -751,16 +769,21 @@ def command(arguments):
 def tables_command(arguments):
     try:
         block = blocks.get(arguments.block)
+        space = blocks.part(block, "space")
         sizings = [predict.load_design(path) for path in arguments.designs]
-
-        # the prediction check's copies
-        if getattr(block, "scaled", None) is not None:
-            sizings += [copy for sizing in sizings for copy in prediction.copies(sizing).values()]
-        written = build_tables(blocks.part(block, "space"), sizings, arguments.output, arguments.processes, arguments.temperatures, arguments.parallel)
+        if arguments.neighbours:
+            sizings = around(space, sizings)
+            written = build_tables(space, sizings, arguments.output, arguments.processes, arguments.temperatures, arguments.parallel,
+                                   whole=False)
+        else:
+            if getattr(block, "scaled", None) is not None:
+                sizings += [copy for sizing in sizings for copy in prediction.copies(sizing).values()]
+            written = build_tables(space, sizings, arguments.output, arguments.processes, arguments.temperatures, arguments.parallel)
     except (predict.PredictError, tables.TableError, blocks.BlockError, prediction.PredictionError) as error:
         print(f"bohgainstepsizer: {error}", file=sys.stderr)
         return 1
-    counts = {device: len(found) for device, found in table_geometries(block.space, sizings).items()}
+    geometries = block.space.design_geometries(sizings) if arguments.neighbours else table_geometries(block.space, sizings)
+    counts = {device: len(found) for device, found in geometries.items()}
     print(f"{len(written)} design tables in {design_place(block.space, arguments.output)}: "
           + ", ".join(f"{count} {device} geometries" for device, count in counts.items()))
     return 0
@@ -775,13 +798,15 @@ def add_command(commands):
     parser.add_argument("--report")
     check = commands.add_parser("check-optimum", help="predict every neighbour of a sized design and fail where a smaller one meets every constraint")
     check.add_argument("design", nargs="?")
-    check.add_argument("--parallel", type=int, default=2)
+    check.add_argument("--parallel", type=int, default=os.cpu_count(), help="worker processes (default: the machine's cores)")
     extra = commands.add_parser("design-tables", help="sweep every switch and bias geometry of a block's search space and of the designs")
     extra.add_argument("designs", nargs="*")
     extra.add_argument("-o", "--output", default=str(predict.DESIGN_TABLES))
     extra.add_argument("--processes", nargs="+", default=list(tables.PROCESSES), choices=tables.PROCESSES)
     extra.add_argument("--temperatures", nargs="+", type=int, default=list(tables.TEMPERATURES))
-    extra.add_argument("--parallel", type=int, default=2)
+    extra.add_argument("--parallel", type=int, default=os.cpu_count(), help="ngspice runs at once (default: the machine's cores)")
+    extra.add_argument("--neighbours", action="store_true",
+                       help="the designs, their prediction copies and their neighbours only, not the whole search space")
     for command_parser in (parser, check, extra):
         command_parser.add_argument("--block", default=blocks.DEFAULT)
     for command_parser in (parser, check):

@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,6 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 from . import files, spice
 
 KIT = "sky130"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
@@ -38,45 +36,14 @@ class TableError(Exception):
     pass
 
 
-def library(kit=KIT):
-    """The kit's combined model library, checked to exist."""
+def models(process, kit=KIT):
+    """The lines of the kit's section of a process, each include written out in full."""
     if kit != KIT:
         raise TableError(f"kit {kit!r} is not supported: the tables are made for {KIT} only")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TableError("PDK_ROOT is not set, so the kit's models can't be found")
-    path = Path(root, LIBRARY)
-    if not path.is_file():
-        raise TableError(f"{path}: the kit's model library is missing")
-    return path
-
-
-def models(path, device, process):
-    """The part of the library's process section that the device needs: its parameters, the global
-    model functions and the device's own sub-circuit, cut from the FET model file."""
-    text = path.read_text()
-    section = re.search(rf"(?ms)^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl\s+{re.escape(process)}\b", text)
-    if not section:
-        raise TableError(f"{path}: no section {process!r} in the model library")
-    lines = [f"* {DEVICES[device]} of the {process} section of {path}"]
-    fet = None
-    for line in section[1].splitlines():
-        words = line.split()
-        if words[:1] == [".param"]:
-            lines.append(line)
-        elif words[:1] == [".include"] and len(words) == 2:
-            included = words[1].strip("'\"")
-            if included.startswith("continuous/parameters_") or included == "continuous/models_global.spice":
-                lines.append(f".include {path.parent / included}")
-            elif included == "continuous/models_fet.spice":
-                fet = path.parent / included
-    if fet is None or not fet.is_file():
-        raise TableError(f"{path}: section {process!r} includes no FET model file that can be read")
-    model = re.escape(DEVICES[device])
-    subcircuit = re.search(rf"(?ms)^\.subckt\s+{model}\s.*?^\.ends\s+{model}\b[^\n]*$", fet.read_text())
-    if not subcircuit:
-        raise TableError(f"{fet}: no sub-circuit {DEVICES[device]}")
-    return "\n".join(lines + [subcircuit[0], ""])
+    try:
+        return spice.models(process)
+    except spice.SpiceError as error:
+        raise TableError(str(error)) from None
 
 
 def instance(device, number):
@@ -221,7 +188,6 @@ def build(folder="build/tables", processes=PROCESSES, temperatures=TEMPERATURES,
     """Run one deck per device, process and temperature and write a table of each. Tables of the
     decks that ran are written even when others fail; the failures are raised together at the end."""
     folder = Path(folder)
-    path = library(kit)
     for device in devices:
         if device not in DEVICES:
             raise TableError(f"device {device!r} is not one of {', '.join(DEVICES)}")
@@ -231,15 +197,15 @@ def build(folder="build/tables", processes=PROCESSES, temperatures=TEMPERATURES,
 
     # decks
     jobs = []
+    texts = {process: models(process, kit) for process in processes}
     for device in devices:
         for process in processes:
-            model_text = models(path, device, process)
             for temperature in temperatures:
                 run_folder = folder / "runs" / stem(device, process, temperature)
                 run_folder.mkdir(parents=True, exist_ok=True)
                 for stale in ("run.raw", "run.log", "run.fail", "run.exe.log"):
                     (run_folder / stale).unlink(missing_ok=True)
-                (run_folder / "models.spice").write_text(model_text)
+                (run_folder / "models.spice").write_text(texts[process])
                 (run_folder / "deck.sp").write_text(deck(device, process, temperature, geometries, axes))
                 (run_folder / ".spiceinit").write_text(spice.SPICEINIT)
                 (run_folder / "run.cmd").write_text("ngspice -b -o run.log -r run.raw run.sp\n")

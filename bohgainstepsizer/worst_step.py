@@ -2,6 +2,7 @@ import csv
 import hashlib
 import io
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -43,7 +44,7 @@ def check_schematic(sizing, schematic):
 
 
 def deck(block, corner, schematic, drive):
-    lines = [f"* worst-step sweep of {block.NAME} at {corner.name}", spice.models(corner.process).rstrip("\n"),
+    lines = [f"* worst-step sweep of {block.NAME} at {corner.name}", corner.models().rstrip("\n"),
              f".temp {corner.temp:g}", corner.param_line(),
              f".include {Path(schematic).resolve()}", drive.strip("\n"), ".control", "op",
              "let level = v(vdd)", 'set high = "$&level"']
@@ -66,8 +67,10 @@ def steps_of(block, log, where):
     return [sign * (found[s] - found[s + 1]) for s in range(block.STEPS)]
 
 
-def sweep(block, corners, schematic=None, drive=None, folder=FOLDER, parallel=2):
-    """{corner: [steps in dB]}, one single-thread ngspice run per corner in a folder of its own."""
+def sweep(block, corners, schematic=None, drive=None, folder=None, parallel=2):
+    """{corner: [steps in dB]}, one single-thread ngspice run per corner in a folder of its own, under the
+    block's own folder unless a folder is given."""
+    folder = folder or FOLDER / block.NAME
     schematic = schematic or block.SCHEMATIC
     drive = drive or block.BENCHES / "gain.sp"
     if parallel < 1:
@@ -200,9 +203,10 @@ def command(arguments):
         source = predict.Source(arguments.tables, arguments.design_tables)
         prediction = predict.predict(sizing, limits, source, mismatch=False, layout=False)
         if not arguments.sweep:
-            swept = sweep(block, list(limits.corners), schematic, arguments.drive, arguments.folder, arguments.parallel)
-            origin = f"a sweep of {schematic} in {arguments.folder}"
-            write_record(Path(arguments.folder) / "sweep.csv", swept, sizing, schematic)
+            folder = Path(arguments.folder or FOLDER / block.NAME)
+            swept = sweep(block, list(limits.corners), schematic, arguments.drive, folder, arguments.parallel)
+            origin = f"a sweep of {schematic} in {folder}"
+            write_record(folder / "sweep.csv", swept, sizing, schematic)
             if arguments.record:
                 write_record(arguments.record, swept, sizing, schematic)
         rows, mine, theirs, problems = compare(block, predict.deviations(prediction), swept, order)
@@ -222,8 +226,8 @@ def add_command(commands):
     parser.add_argument("--limits", help="the limits file (default: the block's)")
     parser.add_argument("--tables", default=str(predict.TABLES))
     parser.add_argument("--design-tables", default=str(predict.DESIGN_TABLES))
-    parser.add_argument("--folder", default=str(FOLDER), help="where each corner's run gets its folder")
-    parser.add_argument("--parallel", type=int, default=2)
+    parser.add_argument("--folder", help=f"where each corner's run gets its folder (default: {FOLDER}/NAME)")
+    parser.add_argument("--parallel", type=int, default=os.cpu_count(), help="ngspice runs at once (default: the machine's cores)")
     source = parser.add_mutually_exclusive_group()
     source.add_argument("--sweep", help="compare with a recorded sweep instead of running one")
     source.add_argument("--record", help="run the sweep and record it here as well")

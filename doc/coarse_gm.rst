@@ -118,7 +118,7 @@ area               at most 6000 um2                          at most 6000 um2   
 
 The block's share of the I/Q gain budget, 0.46%, is out of reach within the area row. The setting-0 transconductance follows the tail current of unit 0, which MR against MB, MD against the unit's tail and the tail's own two instances set. In strong inversion a mirror's current spread falls with its L and its current but not with its W, so the share is bought with long mirrors and more MD instances, and every MD and tail instance that is added lengthens the tail row that sets the block's width. Four runs of the study (2026-12-22, 400 trials each, seed 20261221), each through ``size.size`` with only the gain_sigma constraint's limit set by a driver script that is not committed, held the share at 0.46%, 0.60%, 0.65% and 0.70%. The first three met no trial, and the least sigma of a trial that met every other constraint was 0.666%, 0.632% and 0.658%. The fourth met it, so the study holds 0.70% and the share stands on ``signoff/pending`` with its figure. At 0.75% the optimum was 5130.6 um2 at 0.731%.
 
-The optimum of the 0.70% run is trial 202, 5514.7 um2, which no descent could shrink: tails of two 20/2 um instances, input devices of two 4/0.5 um instances, loads of two 4/2 um instances, one MR and nine MB units of 16/4 um and four MD instances, 45 uA a tail. Against the hand sizing it takes a quarter of the input area and half the load area, puts nearly six times the reference area and four times MD's count into the bias, and adds 176.6 um2 to the block. ``make check-optimum BLOCK=coarse_gm`` predicts the 24 of its 149 neighbours that are smaller and finds that each fails a constraint, and runs in CI. Planted on ``tests/cases/coarse_gm_not_least.toml``, the optimum with ten MB units and 50 uA a tail, which meets every constraint at 5559.3 um2, it fails on the smaller neighbour of nine MB units (``tests/test_coarse_gm_space.py``). Constraints binding at the optimum are gain_sigma (0.691%) and iref (200.7 mV at sf_low_cold).
+The optimum of the 0.70% run is trial 202, 5514.7 um2, which no descent could shrink: tails of two 20/2 um instances, input devices of two 4/0.5 um instances, loads of two 4/2 um instances, one MR and nine MB units of 16/4 um and four MD instances, 45 uA a tail. Against the hand sizing it takes a quarter of the input area and half the load area, puts nearly six times the reference area and four times MD's count into the bias, and adds 176.6 um2 to the block. ``make check-optimum BLOCK=coarse_gm`` predicts the 24 of its 149 neighbours that are smaller and finds that each fails a constraint, and runs in CI. Planted on ``tests/cases/coarse_gm_not_least.toml``, the optimum with ten MB units and 50 uA a tail, which meets every constraint at 5559.3 um2, it fails on the smaller neighbour of nine MB units (``tests/test_coarse_gm_space.py``, on a search space of the committed geometries in which only the counts move, so that the test builds the design tables of five geometries and not the 3.8 GB of the whole space). Constraints binding at the optimum are gain_sigma (0.691%) and iref (200.7 mV at sf_low_cold).
 
 Monte Carlo at the lowest predicted yield
 -----------------------------------------
@@ -194,6 +194,20 @@ gain_sigma   at most 0.46%         0.69%         0.62%          1.38%          f
 ============ ===================== ============= ============== ============== ======================= ==========================
 
 The prediction lies within 0.0003 dB of the worst step, 0.7 uS of gm0, 0.7 mV of both headroom rows and 0.3% of the supply. The bandwidth is predicted 24% low. The wiring allowance was set on the hand sizing, whose taller input and load arrays likely carry more wiring; the sized block's wiring was not measured. The sized block keeps the share of the I/Q gain budget at five of the ten mismatch corners and misses it by up to 0.16 percentage points at the cold ones, against 0.98% to 1.38% for the hand sizing, so ``iq_match:coarse_gm_share`` stays on ``signoff/pending`` with its figure. The smaller input pair costs 0.95 nV/rtHz of input noise, which the specification does not limit.
+
+.. figure:: figures/coarse_gm_gain.svg
+
+   Transconductance against setting at the 21 corners, on a log scale, from the sign-off run of 2026-12-23, tt in red.
+
+.. figure:: figures/coarse_gm_steps.svg
+
+   Each step's deviation from 6.02 dB at the 21 corners, with the band of the step row, from the same run.
+
+.. figure:: figures/coarse_gm_bandwidth.svg
+
+   -3 dB bandwidth against setting at the 21 corners, from the same run.
+
+The figures are drawn by ``make plots BLOCK=coarse_gm`` from ``build/signoff/coarse_gm/spec/values.csv`` of the sign-off run of 2026-12-23, with matplotlib; each names the run in its title. The transconductance of each setting is gm0 times the ratio of each step taken in turn. That run, the first with the THD bench of two windowed periods (``doc/ci.rst``), ended in SIGNOFF PASS with every figure of the table above to the digits given there, and -41.58 dB of THD. Step 2 lies lowest at every corner, 0.10 dB to 0.13 dB under 6.02 dB, where four more units load the outputs; steps 0 and 1 lie within 0.07 dB.
 
 Prediction check
 ----------------

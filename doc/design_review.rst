@@ -241,3 +241,39 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - The sized coarse Gm's bandwidth is predicted at 441.5 MHz and signed off at 582.1 MHz. The allowance stands for the hand sizing's 1.13 pF of wiring. The sized block's wiring was not measured, and its shorter input and load arrays are the likely reason that it costs less.
      - None: the prediction errs low, and the bandwidth constraint lies far from binding.
      - The bandwidth row in sign-off; the predicted and signed-off figures in ``doc/coarse_gm.rst``.
+   * - 39
+     - The project's own decks loaded the kit through ``.lib``
+     - serious
+     - ngspice reads ``.lib .../sky130.lib.spice tt`` about twenty times slower than the same section's files included one by one: an operating point of one ``nfet_01v8`` took 4.28 s against 0.23 s, and a mismatch sample of the fine VGA's schematic 4.6 s against 0.85 s. With the TIA's decks to come, the loading alone would use most of CI's hour.
+     - Every deck of the project's own steps (tables, mismatch fit, tests, worst-step sweep, Monte Carlo runner, operating points) takes ``spice.models``, which reads the process's section from the kit's library and writes its ``.param`` lines and its includes out in full, with a corner's resistor and capacitor files where its limits file names them, as sign-off's decks do.
+     - ``tests/test_spice.py`` (the section in its own order, the passive corners, a missing kit, section or file, and the same drain current through ``.lib`` and through the includes), and the figures before and after in ``doc/ci.rst``.
+   * - 40
+     - The THD benches read the fundamental into the harmonics at the ends of their integrals
+     - serious
+     - Each harmonic was integrated over whole periods that start and end between time points, and the error at the ends stood at about -100 dB of the fundamental. Only a 0.02 ns step over five periods (a transient of 69 s on the fine VGA's schematic, over 80 s extracted) read the fine VGA's -111.7 dB; a 0.1 ns step over two periods read -98.8 dB.
+     - A Hann window over the two analysed periods takes each integrand to zero at both ends and scales every harmonic alike. A 0.1 ns step over 300 ns reads -111.69 dB on the schematic in 4.4 s, and the coarse Gm's bench -41.568 dB against -41.569 dB.
+     - ``test_thd_bench_against_a_cubic`` for both blocks' benches on their stand-ins, and the THD row's figures before and after in ``doc/ci.rst``.
+   * - 41
+     - ``make signoff`` did not build the design tables that the law-patch fault reads
+     - minor
+     - The ``signoff`` rule named the design tables through a variable defined further down the Makefile, and make expands a rule's prerequisites when it reads the rule, so the list was empty. CI built the tables before sign-off and hid it.
+     - The variable is defined before the first rule that names it.
+     - ``test_signoff_builds_the_design_tables_of_the_committed_design_first`` in ``tests/test_make.py``.
+   * - 42
+     - CI's run count missed one block's worst-step sweep
+     - minor
+     - Both blocks' sweeps ran in ``build/worst_step/CORNER``, so the second block's runs rewrote the first block's folders and CI, which counts the command files that runs leave, counted 21 of the 42 runs.
+     - Each block sweeps in ``build/worst_step/NAME/``, and ``.ci/run`` counts each part's runs by the command files that the part wrote or rewrote.
+     - ``test_each_block_sweeps_in_a_folder_of_its_own``, and the counts in ``doc/ci.rst``.
+   * - 43
+     - A test held the coarse Gm's whole design tables
+     - minor
+     - The neighbour check's test of the coarse Gm read the design tables of the block's whole search space, 3.8 GB, and the fine VGA's study tests those of its 461 geometries. Tests run side by side would multiply that memory.
+     - The tests of the study and the optimum check run on small search spaces around the designs that they check and build those tables once a run (five geometries for the coarse Gm); CI builds the tables of the committed designs, their prediction copies and their neighbours only, and ``make design-tables`` still builds the whole space for ``make size``.
+     - ``test_the_design_tables_of_the_whole_space_are_missing_from_the_committed_designs`` and ``test_the_checks_take_the_neighbour_tables_and_the_study_the_whole_space``.
+   * - 44
+     - The Monte Carlo runner and the worst-step sweep dropped a corner's resistor and capacitor corners
+     - minor
+     - Both loaded the process's section alone, so a corner of the limits file with ``res = "high"`` ran its resistors at their typical values, where sign-off runs them high. The coarse Gm holds no kit resistor, so no figure moved; the TIA's transimpedance follows its resistors.
+     - A limits file's corner carries its ``res`` and ``cap``, and the runner and the sweep load the section with those files.
+     - ``test_the_corner_of_a_limits_file_carries_its_passive_corner`` and ``test_the_extracted_netlists_hold_the_cells_beside_the_block``.

@@ -119,19 +119,19 @@ The predicted mismatch figure is the yield at 1.5 times the predicted sigma; the
 
 The gain_sigma row measures the block's share of the I/Q gain budget at setting 0, 0.016 dB (ss_low_hot) to 0.025 dB (ff_low_cold) over 40 samples. The share holds at every setting: the sizer predicts the gain sigma of each setting and holds the largest, 0.0496 dB at setting 6 and ff_low_cold, to 0.05 dB. The prediction of the setting-0 gain sigma lies at 0.92 times the recorded samples (``doc/predict.rst``).
 
-.. figure:: figures/gain.svg
+.. figure:: figures/fine_vga_gain.svg
 
-   Gain against setting at the 21 corners, from the sign-off run of the sized design (2026-12-22), tt in red.
+   Gain against setting at the 21 corners, from the sign-off run of 2026-12-23, tt in red.
 
-.. figure:: figures/steps.svg
+.. figure:: figures/fine_vga_steps.svg
 
    Each step's deviation from 2 dB at the 21 corners, with the band of the step row, from the same run.
 
-.. figure:: figures/bandwidth.svg
+.. figure:: figures/fine_vga_bandwidth.svg
 
    -3 dB bandwidth against setting at the 21 corners, from the same run.
 
-The figures are drawn by ``bohgainstepsizer plots`` (``make plots``) from ``build/signoff/fine_vga/spec/values.csv`` of that run, with matplotlib; each names the run in its title.
+The figures are drawn by ``bohgainstepsizer plots`` (``make plots``) from ``build/signoff/fine_vga/spec/values.csv`` of the sign-off run of 2026-12-23, with matplotlib; each names the run in its title. That run, the first with the THD bench of two windowed periods (``doc/ci.rst``), ended in SIGNOFF PASS with every figure of the table above to the digits given there, and -108.18 dB of THD.
 
 Monte Carlo at the lowest predicted yield
 -----------------------------------------
@@ -150,7 +150,7 @@ step 5         1.991 dB   0.0110 dB   1.957 to 2.023 dB   0.0116 dB
 setting-0 gain -0.157 dB  0.0234 dB                       0.0259 dB
 ============== ========== =========== =================== =========================
 
-.. figure:: figures/mc500_ff_low_cold.svg
+.. figure:: figures/fine_vga_mc500_ff_low_cold.svg
 
    Histograms of the six steps of the 500 samples at ff_low_cold on the extracted netlist of the sign-off run of 2026-12-22, with the band's edges in red.
 
@@ -217,7 +217,7 @@ Bench     Stimulus                                                              
 ========= ======================================================================== ==========================================
 ``gain``  AC, half the differential current into each input, settings 0 to 6       ``step_db``, ``bw_mhz``, ``idd_ma``, ``gain0_db``
 ``mc``    AC at 1 MHz, settings 0 to 6, one mismatch sample a run                  ``steps_held``, ``worst_step_err_db``, ``step_db``, ``gain0_db``
-``thd``   20 uA peak differential sine at 10 MHz, setting 0, five periods analysed ``thd_db`` from the first five harmonics
+``thd``   20 uA peak differential sine at 10 MHz, setting 0, two periods analysed ``thd_db`` from the first five harmonics
 ``noise`` noise analysis at 10 MHz, setting 0                                      ``out_noise_pa``, differential output current
 ========= ======================================================================== ==========================================
 

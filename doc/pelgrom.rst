@@ -39,7 +39,7 @@ Decks
 
 One deck per device and geometry, 24 in all, each in its own folder with ``.spiceinit`` (``set ngbehavior=hsa``, ``set num_threads=1``). A deck holds 200 diode-connected instances of W x L, each fed from one gate-drain node ``g`` through its own zero-volt sense source, with source and body grounded, at 27 C. A single ``.dc`` sweeps ``g`` from 0 to 1.8 V (a pfet's to -1.8 V) in 5 mV steps and saves every instance's sense current and its BSIM4 ``gm``, ``gds`` and ``delvto``. The seed of a deck is 100 plus the geometry's place in the grid for the nfet (101 to 112) and 200 plus it for the pfet (201 to 212), so no two decks share a sequence.
 
-The deck loads only the device's part of the ``tt_mm`` section through the device tables' ``models`` function (the section's ``.param`` lines and parameter files, ``models_global.spice`` and the device's sub-circuit), and the decks run through the same spicelib ``SimRunner`` as the tables. A deck takes 0.84 s and 31 MB in ngspice (the mean of the 2-way run below).
+The deck includes the ``tt_mm`` section of the kit's library with each ``.include`` written out in full (``spice.models``, as for the device tables), and the decks run through the same spicelib ``SimRunner`` as the tables. The ``nfet_0.5_0.15`` deck took 1.23 s this way against 4.91 s through ``.lib``, with the same raw data and the same sigma(VT) of 44.1354 mV (run alone on 2026-12-23); the earlier form, which cut the device's sub-circuit out of the model file, gave the same fit to the last digit. A deck takes 0.84 s and 31 MB in ngspice (the mean of the 2-way run below).
 
 A missing ``$PDK_ROOT`` or library, another kit, an ngspice run that fails, a missing, truncated or garbled raw file, a sweep that does not match, a current or ``gm`` of the wrong sign, repeated draws, or an instance whose current does not cross the forced current inside the sweep each stop the command with a message naming the file.
 

@@ -8,9 +8,13 @@ Command                                                         Does
 =============================================================== ===================================================================
 ``make design-tables``                                          ``build/tables/design/{nfet,pfet}_{process}_{temp}.npz``, every
                                                                 switch and bias geometry of the study's search space and of the
-                                                                design that the main grid lacks
-``make predict``                                                the report of ``$(DESIGN)``, after ``make design-tables``
-``make check-worst-step``                                       the worst-step check, 21 ngspice runs under ``build/worst_step/``
+                                                                design that the main grid lacks, for ``make size``
+``make neighbour-tables``                                       the same tables of the committed design's geometries, of its
+                                                                prediction copies and of every neighbour in the search space
+                                                                only, which the checks read; CI builds these
+``make predict``                                                the report of ``$(DESIGN)``, after ``make neighbour-tables``
+``make check-worst-step``                                       the worst-step check, 21 ngspice runs under
+                                                                ``build/worst_step/NAME/``
 ``bohgainstepsizer predict DESIGN``                             the report; ``--tables``, ``--design-tables``, ``--pelgrom``,
                                                                 ``--limits`` name other inputs
 ``bohgainstepsizer check-worst-step DESIGN``                    the check; ``--sweep CSV`` compares with a recorded sweep instead,
@@ -148,7 +152,7 @@ The predicted signed worst step is -0.1123 dB at ff_low_cold, step 0. With the l
 Worst-step check
 ----------------
 
-``make check-worst-step`` runs the schematic ``netlist/fine_vga.spice`` at the 21 corners of the limits file, one ngspice run per corner in ``build/worst_step/CORNER/`` with one thread each, two at a time (``PARALLEL`` sets the count). Each deck takes the gain bench's drive lines (``headroom.drive_lines``) and prints the gain of each setting at 1 MHz. The check first refuses a schematic that is not the rendering of the design. It compares every one of the 126 signed deviations from 2 dB (six steps at 21 corners) with the sweep's. Each must agree within 0.01 dB or 25% of the swept deviation, whichever is larger, and the worst predicted deviation must fall on the same corner and step as the swept one.
+``make check-worst-step`` runs the schematic ``netlist/fine_vga.spice`` at the 21 corners of the limits file, one ngspice run per corner in ``build/worst_step/fine_vga/CORNER/`` with one thread each, as many at a time as the machine has cores (``PARALLEL`` sets the count). Each deck includes the kit's section of the corner with its includes written out in full, with the corner's resistor and capacitor files where the limits file names them, as sign-off's decks do. Each deck takes the gain bench's drive lines (``headroom.drive_lines``) and prints the gain of each setting at 1 MHz. The check first refuses a schematic that is not the rendering of the design. It compares every one of the 126 signed deviations from 2 dB (six steps at 21 corners) with the sweep's. Each must agree within 0.01 dB or 25% of the swept deviation, whichever is larger, and the worst predicted deviation must fall on the same corner and step as the swept one.
 
 The worst is the largest magnitude of deviation. Magnitudes equal to the sweep's printed resolution of 1e-5 dB are a tie, which goes to the corner that comes first in the limits file and then to the lower step, whatever the order the values come in. A sweep that prints other than seven gains, or a gain that is not a number, fails the run.
 

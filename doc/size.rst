@@ -15,7 +15,7 @@ Command                                                         Does
                                                                 count for tests, ``--tables``, ``--limits``, ``--pelgrom`` the inputs
 =============================================================== ===================================================================
 
-It needs ``build/tables`` (``make tables``), ``build/tables/design`` (``make design-tables``) and ``build/pelgrom.json`` (``make pelgrom``); a missing table, a design table without every geometry of the search space, a missing fit or limits file stops it before the first trial with a message naming the file. The design file and the report are written through a temporary file and renamed, and the design file is read back before the rename, so a failed run overwrites nothing. The report goes to ``report.txt`` in the work folder and is printed; every trial's variables and figures go to ``trials.csv`` beside it.
+It needs ``build/tables`` (``make tables``), ``build/tables/design`` (``make design-tables``) and ``build/pelgrom.json`` (``make pelgrom``); a missing table, a design table without every geometry of the search space, a missing fit or limits file stops it before the first trial with a message naming the file. ``make check-optimum`` needs only the design tables of the design and its neighbours, which ``make neighbour-tables`` builds and CI reads. The design file and the report are written through a temporary file and renamed, and the design file is read back before the rename, so a failed run overwrites nothing. The report goes to ``report.txt`` in the work folder and is printed; every trial's variables and figures go to ``trials.csv`` beside it.
 
 Variables
 ---------
@@ -159,4 +159,4 @@ Both hold the 38 of 40 that the check asks for. The factor was checked on the ea
 Tests
 -----
 
-``tests/test_size.py`` (54 cases, about 3 minutes on this machine with ``build/tables`` and ``build/tables/design`` present) checks a value just past and just inside each constraint (0.15 dB, 0.99, 80 mV, 200 MHz, 0.59 mA, 0.05 dB, 401 and 400 devices, 200 mV), a corner that alone breaks a constraint only past its limit, that a refused candidate fails every constraint, the binding margins, the worst corner of each figure picked with the corners in either order, the count sets and a count set outside the screen, the layout's device count against ``Design.device_count()`` and the dummies, the ``[predicted]`` table and unknown keys in a design file, a missing and a garbled design file, that a failed run overwrites nothing, design tables that miss a geometry of the space, that two studies of five trials with the same seed agree trial by trial, that the optimum of a three-trial study keeps a yield of at least 0.99 at every mismatch corner, that a study with no feasible trial names the least gain sigma of the trials that meet every other constraint (with the trials in either order), and that a screen of several candidates keeps each to its own corners in either order. It checks the neighbours (one or two grid steps, the edges of a grid, the screen) and the wide neighbours of the descent, that a design reads back as its point of the space and one outside it does not, that the design tables hold every switch of a sample of candidates, and a descent on a stand-in evaluator, with and without a limit on its moves. ``make check-optimum`` is run on ``not_least.toml``, which must fail on its smaller neighbour, and on the earlier optimum, which must fail the share itself, and the committed optimum must be no larger than any case design that meets every constraint (``earlier_optimum.toml``, ``outside_the_draws.toml``, ``first_descent.toml``, ``decoder_descent.toml`` and ``not_least.toml``). It also checks that ``montecarlo.deck`` adds ``.param mismatch_factor=1.5`` right after the models when asked and nothing at the default of 1. The tests use ``tests/cases/pelgrom_test.json`` as the fit, and the fit of ``make pelgrom`` where they judge the committed optimum.
+``tests/test_size.py`` (57 cases) checks a value just past and just inside each constraint (0.15 dB, 0.99, 80 mV, 200 MHz, 0.59 mA, 0.05 dB, 401 and 400 devices, 200 mV), a corner that alone breaks a constraint only past its limit, that a refused candidate fails every constraint, the binding margins, the worst corner of each figure picked with the corners in either order, the count sets and a count set outside the screen, the layout's device count against ``Design.device_count()`` and the dummies, the ``[predicted]`` table and unknown keys in a design file, a missing and a garbled design file, that a failed run overwrites nothing, design tables that miss a geometry of the space, that two studies of five trials with the same seed agree trial by trial, that the optimum of a three-trial study keeps a yield of at least 0.99 at every mismatch corner, that a study with no feasible trial names the least gain sigma of the trials that meet every other constraint (with the trials in either order), and that a screen of several candidates keeps each to its own corners in either order. It checks the neighbours (one or two grid steps, the edges of a grid, the screen) and the wide neighbours of the descent, that a design reads back as its point of the space and one outside it does not, that the design tables hold every switch of a sample of candidates, and a descent on a stand-in evaluator, with and without a limit on its moves. The studies, the screen and the neighbour checks run on two small search spaces of the fine VGA, whose grids hold the designs that the tests check and whose design tables the tests build once a run (``STUDIED`` and ``EARLIER``); no test reads the tables of the whole space. ``make check-optimum`` is run on ``not_least.toml``, which must fail on its smaller neighbour, and on the earlier optimum, which must fail the share itself, and the committed optimum must be no larger than any case design that meets every constraint (``earlier_optimum.toml``, ``outside_the_draws.toml``, ``first_descent.toml``, ``decoder_descent.toml`` and ``not_least.toml``). It also checks that ``montecarlo.deck`` adds ``.param mismatch_factor=1.5`` right after the models when asked and nothing at the default of 1. The tests use ``tests/cases/pelgrom_test.json`` as the fit, and the fit of ``make pelgrom`` where they judge the committed optimum.

@@ -68,7 +68,7 @@ Each deck holds the twelve geometries as separate instances on one gate, drain a
 
 The design tables of switches use axes of their own, because a group switch has its gate on vdd and its source and body on vss and drops a few mV, or is off with its gate at 0 V under a floating source: VGS of 0 V and 1.58 V to 2.00 V in 20 mV steps, VDS of 0 V to 0.9 V (the ten lowest points of the main axis) and VSB of 0 and 0.1 V. No look-up falls between 0 V and 1.58 V of a switch's gate. The deck saves the ten BSIM4 operating-point parameters and ``cgso``, ``cgdo``, ``cgbo`` and ``capbd`` of every instance as ``@m.xN.msky130_fd_pr__nfet_01v8[gm]`` and so on.
 
-The deck loads only what the device needs: the ``.param`` lines and parameter files of the process's section of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, ``models_global.spice`` and the device's own sub-circuit cut from ``continuous/models_fet.spice``, written to ``models.spice`` in the deck's folder. On this machine a deck then takes 0.32 s and 15 MB alone, against 2.2 to 3.1 s and 79 MB with the whole ``.lib`` section, and gives the same raw file to the last bit (``nfet_tt_27``, run alone under ``/usr/bin/time`` on 2026-12-21).
+The deck includes ``models.spice``, which holds the lines of the process's section of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` with each ``.include`` written out as a full path, as sign-off writes its decks (``spice.models``). ngspice reads these in a fraction of the time that it takes over the same section through ``.lib``: the ``nfet_tt_27`` deck took 1.69 s and 29 MB with the includes against 5.35 s and 79 MB through ``.lib``, and both wrote the same raw data (run alone under ``/usr/bin/time`` on 2026-12-23). An earlier form of the deck cut the device's own sub-circuit out of ``continuous/models_fet.spice`` into ``models.spice``. It took 1.66 s on the same deck and gave the same tables to the last bit (``make tables`` of both forms compared array by array on 2026-12-23).
 
 spicelib 1.6.4 runs the decks: a ``SimRunner`` with ``parallel_sims`` set to the parallel count and a subclass of its ``NGspiceSimulator`` that starts ngspice in the deck's folder, so that ngspice reads the ``.spiceinit`` there (``set ngbehavior=hsa``, ``set num_threads=1``), and that leaves the compatibility mode to it. spicelib's own time-outs are switched off. ``RawRead`` reads the raw files; the reader checks the swept gate, drain and body voltages against the axes and the point count, so a truncated or foreign raw file stops with its name.
 

@@ -59,3 +59,27 @@ def test_a_part_that_a_block_lacks_fails_by_name():
     assert blocks.part(block, "equations") is block.equations
     with pytest.raises(blocks.BlockError, match="block noblock offers no space yet"):
         blocks.part(block, "space")
+
+
+KEYS = {"unit": ("w", "count")}
+
+
+@pytest.mark.parametrize("data, message", [
+    ({"name": "other", "unit": {"w": 1.0, "count": 2}}, "nokit.toml: name = 'other' is not 'nokit'"),
+    ({"name": "nokit", "unit": {"w": 1.0, "count": 2}, "extra": {}}, "nokit.toml: unknown key 'extra'"),
+    ({"name": "nokit", "unit": {"w": 1.0, "count": 2}, "predicted": 1}, "nokit.toml: predicted is not a table"),
+    ({"name": "nokit"}, r"nokit.toml: missing table \[unit\]"),
+    ({"name": "nokit", "unit": {"w": 1.0}}, "nokit.toml \\[unit\\]: missing key 'count'"),
+    ({"name": "nokit", "unit": {"w": 1.0, "count": 2.0}}, "count = 2.0 is not an integer"),
+    ({"name": "nokit", "unit": {"w": "wide", "count": 2}}, "w = 'wide' is not a number"),
+    ({"name": "nokit", "unit": {"w": 1.0, "count": 2, "l": 1.0}}, "nokit.toml \\[unit\\]: unknown key 'l'"),
+])
+def test_a_bad_table_of_a_design_file_fails_naming_it(data, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.sections(data, "nokit.toml", KEYS, {"count"}, name="nokit")
+
+
+def test_the_tables_of_a_design_file_keep_their_kinds():
+    found = design.sections({"name": "nokit", "unit": {"w": 2, "count": 3}, "predicted": {}}, "nokit.toml", KEYS, {"count"}, name="nokit")
+    assert found == {"unit": {"w": 2.0, "count": 3}}
+    assert isinstance(found["unit"]["w"], float) and isinstance(found["unit"]["count"], int)

@@ -12,7 +12,7 @@ import pytest
 from bohgainstepsizer import design, layoutcheck, netlist
 from bohgainstepsizer.blocks import coarse_gm
 from bohgainstepsizer.blocks.coarse_gm.layout import block, cells, matched, pairs, switch, tails
-from bohgainstepsizer.layout import gates, passgates, sky130, top
+from bohgainstepsizer.layout import gaterow, gates, passgates, sky130, top
 from bohgainstepsizer.layout.drawing import PIN_LENGTH, pins
 from bohgainstepsizer.layout.top import library_of
 
@@ -321,8 +321,14 @@ def test_switches_turn_their_pins_to_the_channel(drawn):
 
 
 def test_levels_take_the_lowest_free_track():
-    chosen = block.levels({"a": (0, 1000), "b": (500, 2000), "c": (1140, 3000), "d": (1100, 1200)})
+    chosen = gaterow.levels({"a": (0, 1000), "b": (500, 2000), "c": (1140, 3000), "d": (1100, 1200)})
     assert chosen == {"a": 0, "b": 1, "d": 2, "c": 0}
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_equal_spans_keep_the_order_they_are_given_in(order):
+    chosen = gaterow.levels({name: (0, 1000) for name in order})
+    assert chosen == {order[0]: 0, order[1]: 1}
 
 
 def test_a_switch_stub_clashes_with_a_near_array_stub():

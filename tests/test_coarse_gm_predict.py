@@ -19,6 +19,9 @@ MARGIN_MV = 10.0
 SUPPLY = 0.02
 BANDWIDTH = 0.05
 HAND = 0.1
+# a search space of the committed design's geometries and one more tail length, whose tables take seconds
+SMALL_SPACE = {"TAIL_W": (20.0,), "TAIL_L": (2.0, 4.0), "INPUT_W": (4.0,), "INPUT_L": (0.5,), "LOAD_W": (4.0,), "LOAD_L": (2.0,),
+               "REFERENCE_W": (16.0,), "REFERENCE_L": (4.0,)}
 
 
 @pytest.fixture(scope="module")
@@ -32,25 +35,9 @@ def sizing(root):
 
 
 @pytest.fixture(scope="module")
-def source(root, limits, sizing, tmp_path_factory):
-    """The main tables and the block's design tables of every corner: the built ones when they are all there,
-    else built here."""
-    pairs = sorted({(corner.process, int(corner.temp)) for corner in limits.corners})
-    built = root / predict.TABLES
-    main = built if all(tables.table_path(built, device, process, temp).is_file()
-                        for device in tables.DEVICES for process, temp in pairs) else tmp_path_factory.mktemp("tables")
-    if main != built:
-        tables.build(main, parallel=2)
-    extra = root / predict.DESIGN_TABLES
-    try:
-        found = predict.Source(main, extra)
-        for corner in limits.corners:
-            equations.Stage(sizing, corner, found)
-        return found
-    except predict.PredictError:
-        extra = tmp_path_factory.mktemp("design_tables")
-        size.build_tables(coarse_gm.space, [sizing], extra, parallel=2)
-    return predict.Source(main, extra)
+def source(main_tables, coarse_gm_design_tables):
+    """The main tables and the block's design tables of the committed design's own geometries."""
+    return predict.Source(main_tables, coarse_gm_design_tables)
 
 
 @pytest.fixture(scope="module")
@@ -299,7 +286,9 @@ def test_step_sensitivity_against_an_ngspice_gate_offset(root, sizing, limits, s
     assert predicted == pytest.approx(measured, rel=0.1), (predicted, measured)
 
 
-def test_the_design_tables_go_to_the_block_folder_on_its_axes(sizing, tmp_path):
+def test_the_design_tables_go_to_the_block_folder_on_its_axes(sizing, tmp_path, monkeypatch):
+    for name, value in SMALL_SPACE.items():
+        monkeypatch.setattr(coarse_gm.space, name, value)
     written = size.build_tables(coarse_gm.space, [sizing], tmp_path, processes=("tt",), temperatures=(27,), parallel=2)
     assert sorted(path.name for path in written) == ["nfet_tt_27.npz", "pfet_tt_27.npz"]
     for path in written:
@@ -308,6 +297,7 @@ def test_the_design_tables_go_to_the_block_folder_on_its_axes(sizing, tmp_path):
         table = predict.Tables(tmp_path / "coarse_gm")(device, predict.Corner("tt", "tt", 1.8, 27))
         assert table.geometries == size.table_geometries(coarse_gm.space, [sizing])[device]
         assert set(equations.design_geometries([sizing])[device]) <= set(table.geometries)
+        assert set(coarse_gm.space.space_geometries()[device]) <= set(table.geometries)
         for axis, values in equations.AXES.items():
             assert np.array_equal(table.axes[axis], values)
 

@@ -118,25 +118,35 @@ def test_the_headroom_is_read_at_its_corner_only():
     assert "headroom" not in space.summary(Result("tt_low_cold", (0.01,) * 4))
 
 
-def test_the_design_tables_hold_the_space(root, cases):
-    main, extra = root / predict.TABLES, root / predict.DESIGN_TABLES
-    loaded = size.check_inputs(space, main, extra, root / coarse_gm.LIMITS, cases / "pelgrom_test.json")
+@pytest.fixture
+def small(monkeypatch):
+    """A search space of the committed design's geometries, in which only the counts move."""
+    for name, value in {"TAIL_W": (20.0,), "TAIL_L": (2.0,), "INPUT_W": (4.0,), "INPUT_L": (0.5,), "LOAD_W": (4.0,), "LOAD_L": (2.0,),
+                        "REFERENCE_W": (16.0,), "REFERENCE_L": (4.0,)}.items():
+        monkeypatch.setattr(space, name, value)
+    return space
+
+
+def test_the_design_tables_hold_the_space(root, cases, small, main_tables, coarse_gm_design_tables):
+    loaded = size.check_inputs(small, main_tables, coarse_gm_design_tables, root / coarse_gm.LIMITS, cases / "pelgrom_test.json")
     assert loaded.path == str(root / coarse_gm.LIMITS)
-    assert size.design_place(space, extra) == extra / "coarse_gm"
+    assert size.design_place(space, coarse_gm_design_tables) == coarse_gm_design_tables / "coarse_gm"
     assert size.design_axes(space, "pfet") is coarse_gm.equations.AXES
 
 
-def test_design_tables_without_the_search_space_fail(root, cases, tmp_path):
-    main = root / predict.TABLES
+def test_design_tables_without_the_search_space_fail(root, cases, tmp_path, main_tables):
     with pytest.raises(size.SizeError, match="coarse_gm/nfet_tt_27.npz: no design table there"):
-        size.check_inputs(space, main, tmp_path, root / coarse_gm.LIMITS, cases / "pelgrom_test.json")
+        size.check_inputs(space, main_tables, tmp_path, root / coarse_gm.LIMITS, cases / "pelgrom_test.json")
 
 
-def test_a_feasible_design_with_a_smaller_feasible_neighbour_fails_the_neighbour_check(root, cases):
-    main, extra = root / predict.TABLES, root / predict.DESIGN_TABLES
-    fit = root / predict.PELGROM
-    if not fit.is_file():
-        pytest.fail(f"{fit}: no Pelgrom fit; make pelgrom writes it")
-    problems, lines = size.check_optimum(cases / "coarse_gm_not_least.toml", 2, main, root / coarse_gm.LIMITS, fit, extra)
+def test_the_design_tables_of_the_whole_space_are_missing_from_the_committed_designs(root, cases, main_tables, coarse_gm_design_tables):
+    with pytest.raises(size.SizeError, match=r"coarse_gm/nfet_tt_27.npz: \d+ geometries of the search space are missing"):
+        size.check_inputs(space, main_tables, coarse_gm_design_tables, root / coarse_gm.LIMITS, cases / "pelgrom_test.json")
+
+
+def test_a_feasible_design_with_a_smaller_feasible_neighbour_fails_the_neighbour_check(root, cases, small, main_tables, kit_fit,
+                                                                                    coarse_gm_design_tables):
+    problems, lines = size.check_optimum(cases / "coarse_gm_not_least.toml", 2, main_tables, root / coarse_gm.LIMITS, kit_fit,
+                                         coarse_gm_design_tables)
     assert not any("the design itself fails" in problem for problem in problems), problems
     assert any("mb_units 9" in problem and "meets every constraint" in problem for problem in problems), problems

@@ -2,7 +2,7 @@ import argparse
 
 import pytest
 
-from bohgainstepsizer import montecarlo
+from bohgainstepsizer import montecarlo, spice
 from bohgainstepsizer.blocks import fine_vga
 
 BENCH = montecarlo.bench(fine_vga)
@@ -99,7 +99,9 @@ def test_the_extracted_netlists_hold_the_cells_beside_the_block(root, tmp_path):
     assert len({path.parent for path in found}) == 1
     entry = montecarlo.corner("ff_low_cold", root / coarse_gm.LIMITS)
     text = montecarlo.deck([tmp_path / "top.spice", tmp_path / "bias.spice"], entry, 1001, root / montecarlo.bench(coarse_gm))
-    includes = [line for line in text.splitlines() if line.startswith(".include")]
+    models = spice.models("ff_mm", "low", "low")
+    assert text.split("\n", 1)[1].startswith(models)
+    includes = [line for line in text.splitlines() if line.startswith(".include") and line not in models.splitlines()]
     assert includes == [f".include {tmp_path / 'top.spice'}", f".include {tmp_path / 'bias.spice'}"]
 
 

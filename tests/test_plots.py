@@ -112,7 +112,7 @@ def test_written_figures_hold_the_stamp_and_repeat_byte_for_byte(tmp_path):
     values = table(tmp_path, corner("tt", STEPS) + corner("ss_low_hot", SLOW))
     first = plots.write(values, tmp_path / "first", "sign-off run of 2026-12-21")
     again = plots.write(values, tmp_path / "again", "sign-off run of 2026-12-21")
-    assert [path.name for path in first] == ["gain.svg", "steps.svg", "bandwidth.svg"]
+    assert [path.name for path in first] == ["fine_vga_gain.svg", "fine_vga_steps.svg", "fine_vga_bandwidth.svg"]
     for path, other in zip(first, again):
         text = path.read_text()
         assert "sign-off run of 2026-12-21" in text
@@ -120,3 +120,41 @@ def test_written_figures_hold_the_stamp_and_repeat_byte_for_byte(tmp_path):
         assert path.read_bytes() == other.read_bytes()
     assert plots.write(values, tmp_path / "first", "sign-off run of 2026-12-21") == first
     assert [path.read_bytes() for path in first] == [path.read_bytes() for path in again]
+
+
+def test_a_rising_transconductance_multiplies_by_each_step(tmp_path):
+    rows = ([("gm0", "tt", 0.3, "layout")] + [("step", "tt", step, "layout") for step in (6.0206, 6.0, 5.9)]
+            + [("bandwidth", "tt", 400 - 10 * setting, "layout") for setting in range(4)])
+    found = plots.read(table(tmp_path, rows))
+    curve = plots.gains(found, "gm0", "step", "mS", rising=True)["tt"]
+    assert curve == pytest.approx([0.3, 0.6, 0.3 * 2 * 10 ** (6.0 / 20), 0.3 * 2 * 10 ** (11.9 / 20)], rel=1e-4)
+    assert plots.gains(found, "gm0", "step", "dB", rising=True)["tt"] == pytest.approx([0.3, 6.3206, 12.3206, 18.2206])
+    axes = plots.gain_figure({"tt": curve}, "run of test", unit="mS").axes[0]
+    assert axes.get_yscale() == "log" and "Transconductance against setting" in axes.get_title()
+    paths = plots.write(table(tmp_path, rows), tmp_path / "figures", "run of test", 6.02, name="coarse_gm",
+                        rows=plots.Rows("gm0", "step", "bandwidth", 5.82, 6.22, "mS"), rising=True)
+    assert [path.name for path in paths] == ["coarse_gm_gain.svg", "coarse_gm_steps.svg", "coarse_gm_bandwidth.svg"]
+
+
+def test_each_block_names_its_own_rows(root, monkeypatch):
+    from bohgainstepsizer import blocks
+    monkeypatch.chdir(root)
+    assert plots.rows_of(blocks.get("fine_vga")) == plots.Rows("gain0", "step", "bandwidth", 1.8, 2.2, "dB")
+    assert plots.rows_of(blocks.get("coarse_gm")) == plots.Rows("gm0", "step", "bandwidth", 5.82, 6.22, "mS")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]\nname = ", "can't read the limits file"),
+    ('[[spec]]\nname = "step"\nfigure = "gain.step_db"\nmin = 1.8\nmax = 2.2\n', "no one row of figure gain.gain0_db"),
+    ('[[spec]]\nname = "gain0"\nfigure = "gain.gain0_db"\nunit = "V"\n[[spec]]\nname = "step"\nfigure = "gain.step_db"\nmin = 1.8\n'
+     'max = 2.2\n[[spec]]\nname = "bandwidth"\nfigure = "gain.bw_mhz"\n', "the level row gain0 is in 'V'"),
+    ('[[spec]]\nname = "gain0"\nfigure = "gain.gain0_db"\nunit = "dB"\n[[spec]]\nname = "step"\nfigure = "gain.step_db"\nmin = 1.8\n'
+     '[[spec]]\nname = "bandwidth"\nfigure = "gain.bw_mhz"\n', "the step row step has no min and max"),
+])
+def test_a_limits_file_without_the_rows_fails_naming_it(tmp_path, text, message):
+    from bohgainstepsizer.blocks import fine_vga
+    limits = tmp_path / "nokit.limits.toml"
+    limits.write_text(text)
+    block = type("Block", (), {"LIMITS": limits, "LEVEL": fine_vga.LEVEL})
+    with pytest.raises(plots.PlotError, match=f"nokit.limits.toml: {message}"):
+        plots.rows_of(block)

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -48,27 +49,10 @@ def small(root, tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def source(root, limits, hand, small, tmp_path_factory):
-    """Tables of every corner of the limits file and design tables of the search space and both sizings:
-    the built ones when they are all there, else built here."""
-    pairs = sorted({(corner.process, int(corner.temp)) for corner in limits.corners})
-    built = root / predict.TABLES
-    main = built if all(tables.table_path(built, device, process, temp).is_file()
-                        for device in tables.DEVICES for process, temp in pairs) else tmp_path_factory.mktemp("tables")
-    if main != built:
-        tables.build(main, parallel=2)
-    extra = root / predict.DESIGN_TABLES
-    try:
-        size.check_inputs(space, main, extra, limits.path, root / "tests/cases/pelgrom_test.json")
-        found = predict.Source(main, extra)
-        for sizing in (hand, small):
-            for corner in limits.corners:
-                equations.Half(sizing, corner, found)
-        return found
-    except (size.SizeError, predict.PredictError):
-        extra = tmp_path_factory.mktemp("design_tables")
-        size.build_tables(space, [hand, small], extra, parallel=2)
-    return predict.Source(main, extra)
+def source(main_tables, hand, small, built_once):
+    """The main tables and design tables of both sizings' own geometries."""
+    extra = built_once("fine_vga_design_tables", lambda folder: size.build_tables(space, [hand, small], folder, parallel=2, whole=False))
+    return predict.Source(main_tables, extra)
 
 
 @pytest.fixture(scope="session")
@@ -187,6 +171,19 @@ def test_a_worst_on_another_step_fails(limits):
     mine["tt"][0], mine["tt"][1] = -0.099, -0.1
     _, _, _, problems = worst_step.compare(fine_vga, mine, sweep_of(theirs), names)
     assert problems == ["the predicted worst is tt step 1 (-0.1000 dB), the swept worst tt step 0 (-0.1000 dB)"]
+
+
+@pytest.mark.parametrize("name", ["fine_vga", "coarse_gm"])
+def test_each_block_sweeps_in_a_folder_of_its_own(root, monkeypatch, name):
+    from bohgainstepsizer import blocks
+    block = blocks.get(name)
+    monkeypatch.chdir(root)
+    limits = predict.load_limits(block.LIMITS)
+    folders = []
+    monkeypatch.setattr(worst_step.spice, "run", lambda deck, folder: folders.append(Path(folder)) or "gain_db = 1\n" * block.SETTINGS)
+    swept = worst_step.sweep(block, list(limits.corners[:2]), parallel=1)
+    assert folders == [worst_step.FOLDER / name / corner.name for corner in limits.corners[:2]]
+    assert list(swept) == [corner.name for corner in limits.corners[:2]]
 
 
 def test_missing_and_garbled_sweep_output_fails(root, hand, limits, tmp_path):

@@ -1,4 +1,3 @@
-import json
 import math
 import shutil
 import subprocess

@@ -2,10 +2,11 @@ import concurrent.futures
 import dataclasses
 import tomllib
 import types
+from pathlib import Path
 
 import pytest
 
-from bohgainstepsizer import design, montecarlo, pelgrom, predict, size, tables
+from bohgainstepsizer import cli, design, lookup, montecarlo, predict, size, spice, tables
 from bohgainstepsizer.blocks import fine_vga
 from bohgainstepsizer.blocks.fine_vga import equations, space
 
@@ -15,6 +16,7 @@ INSIDE = size.Figures(1000.0, 150, {"step_error": (0.1, "tt, step 0"), "yield_sh
                                     "bandwidth": (300.0, "ss_low_hot, setting 0"), "supply": (0.3, "ff_high_hot, setting 5"),
                                     "iref_pin": (300.0, "sf_low_cold"), "gain_sigma": (0.04, "ff_low_cold, setting 6")})
 EPSILON = 1e-6
+CASE_FOLDER = Path(__file__).parent / "cases"
 HAND = """name = "fine_vga"
 
 [unit]
@@ -42,24 +44,53 @@ l = 1.0
 """
 
 
+# small search spaces around the designs that the tests check, whose design tables take seconds: one holds the
+# hand sizing and the committed design, the other the earlier optimum
+STUDIED = {"UNIT_W": (1.0, 2.0), "UNIT_L": (1.0,), "NM": (12, 16, 4), "OFFSETS": (0, 0), "SWITCH_NM": (920, 1000, 20),
+           "MB_UNITS": (8, 27), "BIAS_W": (2.0, 4.0), "BIAS_L": (0.5, 1.0)}
+EARLIER = {"UNIT_W": (1.0,), "UNIT_L": (0.5,), "NM": (12, 12, 4), "OFFSETS": (0, 1), "SWITCH_NM": (660, 700, 20),
+           "MB_UNITS": (8, 10), "BIAS_W": (4.0,), "BIAS_L": (1.0,)}
+CASES = ("hand_sizing", "not_least", "earlier_optimum", "outside_the_draws", "first_descent", "decoder_descent")
+
+
+def narrow(patcher, values):
+    """The fine VGA's search space narrowed to the grids of values, with its count sets and its first trials."""
+    for name, value in values.items():
+        patcher.setattr(space, name, value)
+    patcher.setattr(space, "COUNT_SETS", space.count_sets())
+    inside = tuple(point for point in (space.START, space.params_of(design.load(CASE_FOLDER / "not_least.toml")))
+                   if point is not None and space.params_of(space.candidate(point)) == point)
+    patcher.setattr(space, "ENQUEUED", inside)
+    return space
+
+
+@pytest.fixture
+def studied(monkeypatch):
+    return narrow(monkeypatch, STUDIED)
+
+
+@pytest.fixture
+def earlier(monkeypatch):
+    return narrow(monkeypatch, EARLIER)
+
+
 @pytest.fixture(scope="session")
-def inputs(root, cases, tmp_path_factory):
-    """Main tables, limits file, Pelgrom fit and design tables: the built tables when they are all there and
-    hold the search space, else built here."""
-    limits = root / fine_vga.LIMITS
-    loaded = predict.load_limits(limits)
-    pairs = sorted({(corner.process, int(corner.temp)) for corner in loaded.corners})
-    main = root / predict.TABLES
-    if not all(tables.table_path(main, device, process, temp).is_file() for device in tables.DEVICES for process, temp in pairs):
-        main = tmp_path_factory.mktemp("tables")
-        tables.build(main, parallel=2)
-    extra = root / predict.DESIGN_TABLES
-    try:
-        size.check_inputs(space, main, extra, limits, cases / "pelgrom_test.json")
-    except size.SizeError:
-        extra = tmp_path_factory.mktemp("design_tables")
-        size.build_tables(space, (), extra, parallel=2)
-    return main, limits, cases / "pelgrom_test.json", extra
+def inputs(root, cases, main_tables, built_once):
+    """Main tables, limits file, test Pelgrom fit and the design tables of both small spaces and of every design
+    that the tests predict."""
+    sizings = [design.load(root / fine_vga.DESIGN)] + [design.load(cases / f"{name}.toml") for name in CASES]
+    geometries = {device: set(found) for device, found in space.design_geometries(sizings).items()}
+    for values in (STUDIED, EARLIER):
+        with pytest.MonkeyPatch.context() as patcher:
+            for device, found in narrow(patcher, values).space_geometries().items():
+                geometries[device] |= set(found)
+
+    def build(folder):
+        for device, found in geometries.items():
+            tables.build(folder, devices=(device,), geometries=tuple(sorted(found)), parallel=2, axes=size.design_axes(space, device))
+
+    extra = built_once("fine_vga_study_tables", build)
+    return main_tables, root / fine_vga.LIMITS, cases / "pelgrom_test.json", extra
 
 
 def changed(figures, **values):
@@ -212,7 +243,7 @@ def test_design_tables_without_the_search_space_fail(inputs, tmp_path):
         size.check_inputs(space, main, tmp_path / "none", limits, fit)
 
 
-def test_two_short_studies_with_the_same_seed_agree(inputs):
+def test_two_short_studies_with_the_same_seed_agree(inputs, studied):
     main, limits, fit, extra = inputs
     pool = size.Pool(2)
     try:
@@ -225,7 +256,7 @@ def test_two_short_studies_with_the_same_seed_agree(inputs):
     assert not studies[0].trials[0].user_attrs["figures"].failure
 
 
-def test_the_written_optimum_keeps_its_yield(inputs, cases, kit_fit, tmp_path):
+def test_the_written_optimum_keeps_its_yield(inputs, cases, kit_fit, studied, tmp_path):
     main, limits, _, extra = inputs
     fit = kit_fit
     output, work = tmp_path / "fine_vga.toml", tmp_path / "work"
@@ -299,7 +330,7 @@ class Rule:
                                                               else 100.0, "tt")), area=size.drawn(sizing)[0]) for sizing in sizings]
 
 
-def test_the_descent_stops_at_the_smallest_feasible_neighbour():
+def test_the_descent_stops_at_the_smallest_feasible_neighbour(studied):
     start = {**space.START, "mb_units": 16}
     figures = Rule().many([size.candidate(space, start)])[0]
     path = size.descend(Rule(), start, figures)
@@ -308,21 +339,14 @@ def test_the_descent_stops_at_the_smallest_feasible_neighbour():
     assert [params["mb_units"] for params, _ in size.descend(Rule(), start, figures, moves=0)] == [16]
 
 
-@pytest.fixture(scope="session")
-def kit_fit(root, tmp_path_factory):
-    """The Pelgrom fit of the kit that make pelgrom writes, or one made here with its fixed seeds."""
-    built = root / predict.PELGROM
-    if built.is_file():
-        return built
-    path = tmp_path_factory.mktemp("pelgrom") / "pelgrom.json"
-    pelgrom.build(path, parallel=2)
-    return path
-
-
-def test_a_design_with_a_smaller_feasible_neighbour_fails_the_neighbour_check(inputs, cases, kit_fit):
+def test_a_design_with_a_smaller_feasible_neighbour_fails_the_neighbour_check(inputs, cases, kit_fit, studied):
     main, limits, _, extra = inputs
     problems, lines = size.check_optimum(cases / "not_least.toml", 2, main, limits, kit_fit, extra)
     assert any("bias_w 2.0" in problem and "meets every constraint" in problem for problem in problems), problems
+
+
+def test_a_design_that_breaks_a_constraint_fails_the_neighbour_check(inputs, cases, kit_fit, earlier):
+    main, limits, _, extra = inputs
     problems, lines = size.check_optimum(cases / "earlier_optimum.toml", 2, main, limits, kit_fit, extra)
     assert any("the design itself fails" in problem and "gain_sigma" in problem for problem in problems), problems
 
@@ -344,9 +368,9 @@ def test_the_mismatch_factor_adds_one_line_only_when_set(root):
     bench = root / montecarlo.bench(fine_vga)
     plain = montecarlo.deck(cell, entry, 1001, bench)
     assert plain == montecarlo.deck(cell, entry, 1001, bench, mismatch_factor=1)
-    assert "mismatch_factor" not in plain
+    assert "mismatch_factor" not in plain.replace(spice.models("tt_mm"), "")
     scaled = montecarlo.deck(cell, entry, 1001, bench, mismatch_factor=1.5)
-    models = scaled.index("tt_mm\n") + len("tt_mm\n")
+    models = scaled.index(spice.models("tt_mm")) + len(spice.models("tt_mm"))
     assert scaled[models:].startswith(".param mismatch_factor=1.5\n")
     assert scaled.replace(".param mismatch_factor=1.5\n", "") == plain
 
@@ -388,7 +412,7 @@ def test_a_study_with_no_feasible_trial_names_the_least_sigma():
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_a_screen_of_several_candidates_keeps_each_to_its_own_corners(root, inputs, cases, kit_fit, reverse):
+def test_a_screen_of_several_candidates_keeps_each_to_its_own_corners(root, inputs, cases, kit_fit, studied, reverse):
     """The hand sizing breaks the gain-sigma share at ff_low_cold, the first corner asked, and the
     committed design breaks nothing; in either order each keeps its own verdict."""
     main, limits, _, extra = inputs
@@ -400,3 +424,18 @@ def test_a_screen_of_several_candidates_keeps_each_to_its_own_corners(root, inpu
     finally:
         pool.close()
     assert found == ([False, True] if reverse else [True, False])
+
+
+def test_the_neighbour_tables_hold_the_design_its_neighbours_and_nothing_more(root, tmp_path, capsys):
+    sizing = design.load(root / fine_vga.DESIGN)
+    designs = size.around(space, [sizing])
+    neighbours = size.neighbours(space, space.params_of(sizing))
+    assert designs[0] == sizing and len(designs) == 1 + len(neighbours) + 2
+    assert size.around(space, [sizing], copies=False) == designs[:-2]
+    wanted = space.design_geometries(designs)
+    assert cli.main(["design-tables", str(root / fine_vga.DESIGN), "--block", "fine_vga", "--neighbours", "--processes", "tt",
+                     "--temperatures", "27", "-o", str(tmp_path), "--parallel", "2"]) == 0
+    assert f"{len(wanted['nfet'])} nfet geometries" in capsys.readouterr().out
+    for device in tables.DEVICES:
+        held = lookup.corner(tmp_path, device, "tt", 27).geometries
+        assert held == wanted[device] and len(held) < len(space.space_geometries()[device])

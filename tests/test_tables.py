@@ -132,7 +132,7 @@ def test_a_missing_kit_names_what_is_missing(tmp_path, monkeypatch):
     with pytest.raises(tables.TableError, match="PDK_ROOT is not set"):
         tables.build(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(tables.TableError, match=rf"{tmp_path / tables.LIBRARY}: the kit's model library is missing"):
+    with pytest.raises(tables.TableError, match=rf"{tmp_path / spice.LIBRARY}: the kit's model library is missing"):
         tables.build(tmp_path)
 
 

@@ -33,6 +33,8 @@ SCHEMATIC = Path("netlist/coarse_gm.spice")
 BENCHES = Path("benches/coarse_gm")
 TEMPLATE = Path(__file__).with_name("template.spice.j2")
 WORST_STEP_RECORD = Path("tests/cases/coarse_gm_worst_step_sweep.csv")
+# the corners of the hand sizing's operating points: process, temperature, supply
+OP_CORNERS = (("tt", 27, 1.8), ("ss", 125, 1.62), ("ss", -40, 1.62), ("ff", 125, 1.98))
 # the corner of the prediction check's samples: typical, as the Pelgrom fit was measured
 PREDICTION_CORNER = {"name": "tt_1v62_27", "process": "tt", "vdd": 1.62, "temp": 27,
                      "params": {"vicm": 1.0, "vocm": 0.9, "rload": 1000, "rsrc": 500}}

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from bohgainstepsizer.design import MIN_L, MIN_NFET_W, MIN_PFET_W, DesignError, number, read, table
+from bohgainstepsizer.design import MIN_L, MIN_NFET_W, MIN_PFET_W, DesignError, read, sections
 
 # units in Gm1 to Gm4
 GROUPS = (1, 1, 2, 4)
@@ -15,8 +15,6 @@ KEYS = {
     "bias_cell": ("iref_ua",) + MIRROR + ("sink_w", "sink_l", "mn_instances", "ms_instances"),
 }
 INTEGERS = {"instances", "mr_units", "mb_units", "md_instances", "mn_instances", "ms_instances"}
-# written by the sizer beside the design and not read back
-IGNORED = ("predicted",)
 RATIO_SLACK = 1e-6
 
 
@@ -83,26 +81,12 @@ class Design:
         return cell.iref_ua * cell.mb_units / cell.mr_units * cell.ms_instances / cell.mn_instances
 
 
-def section(data, key, where):
-    found = table(data, key, where, KEYS[key])
-    values = {name: number(found, name, f"{where} [{key}]", integer=name in INTEGERS) for name in KEYS[key]}
-    return {name: value if name in INTEGERS else float(value) for name, value in values.items()}
-
-
 def load(path):
     return parse(read(path), str(path))
 
 
 def parse(data, path="<design>"):
-    unknown = sorted(set(data) - {"name", *KEYS, *IGNORED})
-    if unknown:
-        raise DesignError(f"{path}: unknown key {unknown[0]!r}")
-    if data.get("name") != "coarse_gm":
-        raise DesignError(f"{path}: name = {data.get('name')!r} is not 'coarse_gm'")
-    for key in IGNORED:
-        if key in data and not isinstance(data[key], dict):
-            raise DesignError(f"{path}: {key} is not a table")
-    values = {key: section(data, key, path) for key in KEYS}
+    values = sections(data, path, KEYS, INTEGERS, name="coarse_gm")
     design = Design(name="coarse_gm", tail=Unit(**values["tail"]), input=Unit(**values["input"]), load=Unit(**values["load"]),
                     reference=Reference(**values["reference"]), bias_cell=BiasCell(**values["bias_cell"]), path=path)
     check(design, path)

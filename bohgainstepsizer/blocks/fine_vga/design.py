@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from bohgainstepsizer.design import MIN_L, MIN_NFET_W, MIN_PFET_W, DesignError, number, read, table
+from bohgainstepsizer.design import MIN_L, MIN_NFET_W, MIN_PFET_W, DesignError, read, sections
 
 BRANCHES = 6
 SETTINGS = 7
@@ -14,8 +14,7 @@ KEYS = {
     "switch": ("unit_w", "l"),
     "bias": ("iref_ua", "mb_units", "w", "l"),
 }
-# written by the sizer beside the design and not read back
-IGNORED = ("predicted",)
+INTEGERS = {"nm", "mb_units", *(f"n{k}" for k in range(BRANCHES))}
 
 
 def code(setting):
@@ -65,26 +64,20 @@ def load(path):
 
 
 def parse(data, path="<design>"):
-    unknown = sorted(set(data) - {"name", *KEYS, *IGNORED})
-    if unknown:
-        raise DesignError(f"{path}: unknown key {unknown[0]!r}")
-    for key in IGNORED:
-        if key in data and not isinstance(data[key], dict):
-            raise DesignError(f"{path}: {key} is not a table")
-    unit, counts, switch, bias = (table(data, key, path, KEYS[key]) for key in ("unit", "counts", "switch", "bias"))
-    branch_counts = tuple(number(counts, f"n{k}", f"{path} [counts]", integer=True) for k in range(BRANCHES))
+    values = sections(data, path, KEYS, INTEGERS, name="fine_vga")
+    unit, counts, switch, bias = (values[key] for key in ("unit", "counts", "switch", "bias"))
     design = Design(
-        name=str(data.get("name", "fine_vga")),
-        unit_w=float(number(unit, "w", f"{path} [unit]")),
-        unit_l=float(number(unit, "l", f"{path} [unit]")),
-        nm=number(counts, "nm", f"{path} [counts]", integer=True),
-        branches=branch_counts,
-        switch_unit_w=float(number(switch, "unit_w", f"{path} [switch]")),
-        switch_l=float(number(switch, "l", f"{path} [switch]")),
-        iref_ua=float(number(bias, "iref_ua", f"{path} [bias]")),
-        mb_units=number(bias, "mb_units", f"{path} [bias]", integer=True),
-        bias_w=float(number(bias, "w", f"{path} [bias]")),
-        bias_l=float(number(bias, "l", f"{path} [bias]")),
+        name="fine_vga",
+        unit_w=unit["w"],
+        unit_l=unit["l"],
+        nm=counts["nm"],
+        branches=tuple(counts[f"n{k}"] for k in range(BRANCHES)),
+        switch_unit_w=switch["unit_w"],
+        switch_l=switch["l"],
+        iref_ua=bias["iref_ua"],
+        mb_units=bias["mb_units"],
+        bias_w=bias["w"],
+        bias_l=bias["l"],
         path=path,
     )
     checks = [

@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from bohgainstepsizer import pelgrom, tables
-from bohgainstepsizer.predict import DB, SLACK, DropOffTable, PredictError, edge_frequency, partials
+from bohgainstepsizer.predict import DB, DropOffTable, PredictError, edge_frequency, partials
 
 from . import devices as block_devices
 from . import signals

@@ -8,7 +8,7 @@ from bohgainstepsizer.design import MIN_NFET_W
 from bohgainstepsizer.size import Constraint
 
 from .design import BRANCHES, Design, parse
-from .equations import switch_width
+from .equations import design_geometries, switch_width  # noqa: F401  the study reads design_geometries from the space
 
 UNIT_W = (0.5, 1.0, 2.0)
 UNIT_L = (0.15, 0.5, 1.0, 2.0)
@@ -161,17 +161,6 @@ def suggest(trial):
 def candidate(params):
     """The design of a point; a device under the kit's minimum raises."""
     return parse(design_data(params), "<candidate>")
-
-
-def design_geometries(sizings):
-    """{device: [(w, l)]} of the designs' switches and bias units that are not geometries of the grid."""
-    grid_geometries = set(tables.GEOMETRIES)
-    found = {"nfet": set(), "pfet": set()}
-    for sizing in sizings:
-        for _, count in sizing.groups():
-            found["nfet"].add((switch_width(count, sizing.switch_unit_w), sizing.switch_l))
-        found["pfet"].add((sizing.bias_w, sizing.bias_l))
-    return {device: sorted(geometry for geometry in geometries if geometry not in grid_geometries) for device, geometries in found.items()}
 
 
 def space_geometries():

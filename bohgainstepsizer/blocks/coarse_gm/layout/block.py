@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from bohgainstepsizer.design import DesignError
+from bohgainstepsizer.layout import gaterow
 from bohgainstepsizer.layout import sky130 as kit
 from bohgainstepsizer.layout.device import STRAP, via_stack
 from bohgainstepsizer.layout.drawing import PIN_LENGTH, STRAP_END, Drawing, box, pins
@@ -145,18 +146,6 @@ def chosen_plates(plates, stubs):
     return found
 
 
-def levels(spans):
-    """A track level for each net's (bottom, top) span, first fit from the bottom, a met1 space apart."""
-    ends, chosen = [], {}
-    for net, (bottom, top) in sorted(spans.items(), key=lambda item: (item[1], item[0])):
-        level = next((k for k, end in enumerate(ends) if end + kit.MET1_SPACE <= bottom), len(ends))
-        if level == len(ends):
-            ends.append(top)
-        ends[level] = top
-        chosen[net] = level
-    return chosen
-
-
 def plan(fixed, plates, switch, height):
     """The plan of one placement of the switches, whose stubs are switch, or None where a switch's stub would
     meet an array's stub on a switch track."""
@@ -186,7 +175,7 @@ def plan(fixed, plates, switch, height):
         spans[net] = (bottom, top)
     found = Plan(stubs, exits, spans)
     for zone, members in (("switch", switch_nets), ("array", set(spans) - switch_nets)):
-        chosen = levels({net: spans[net] for net in members})
+        chosen = gaterow.levels({net: spans[net] for net in sorted(members)})
         found.levels.update({net: (zone, level) for net, level in chosen.items()})
         found.zones[zone] = max(chosen.values(), default=-1) + 1
     return found

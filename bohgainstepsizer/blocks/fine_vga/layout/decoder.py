@@ -2,14 +2,13 @@ import gdstk
 
 from bohgainstepsizer import netlist
 from bohgainstepsizer.design import DesignError
-from bohgainstepsizer.layout import gates
+from bohgainstepsizer.layout import gates, gaterow
 from bohgainstepsizer.layout import sky130 as kit
 from bohgainstepsizer.layout.device import STRAP, via_stack
-from bohgainstepsizer.layout.drawing import PIN_LENGTH, STRAP_END, Drawing, pins
+from bohgainstepsizer.layout.drawing import PIN_LENGTH, STRAP_END, Drawing
+from bohgainstepsizer.layout.gaterow import EDGE_CLEAR, TRACK_PITCH, middle
 
 NAME = "fine_vga_decoder"
-TRACK_PITCH = STRAP + kit.MET1_SPACE
-EDGE_CLEAR = STRAP // 2 + kit.MET2_SPACE
 
 
 def instances(design):
@@ -28,18 +27,6 @@ def instances(design):
     return ports, placed
 
 
-def levels(spans):
-    """A track level for each net's (left, right) span, first fit from the left, a met1 space apart."""
-    ends, chosen = [], {}
-    for net, (left, right) in sorted(spans.items(), key=lambda item: item[1]):
-        level = next((k for k, end in enumerate(ends) if end + kit.MET1_SPACE <= left), len(ends))
-        if level == len(ends):
-            ends.append(right)
-        ends[level] = right
-        chosen[net] = level
-    return chosen
-
-
 def build(design, cells):
     """The decoder: its gates in one row in the schematic's order, abutting so that they share their rails,
     with a met1 track channel above them.
@@ -54,23 +41,10 @@ def build(design, cells):
     drawing = Drawing(cell)
 
     # gates, left to right
-    x = 0
-    terminals, supplies, gate_pins = {}, {}, []
-    for _, name, nets in placed:
-        gate = library[name]
-        cell.add(gdstk.Reference(gate, (x / 1000, 0)))
-        found = pins(gate, (x, 0))
-        gate_pins.append(found)
-        for port, net in nets.items():
-            if port in gates.RAILS.values():
-                supplies.setdefault(port, set()).add(net)
-            else:
-                terminals.setdefault(net, []).append((port, found[port]))
-        x += round(gate.bounding_box()[1][0] * 1000)
-    row_width = x
-    height = max(round(library[name].bounding_box()[1][1] * 1000) for _, name, _ in placed)
-    rails = {port: nets.pop() for port, nets in supplies.items() if len(nets) == 1}
-    if len(rails) != len(supplies) or not set(rails.values()) <= set(ports):
+    row = gaterow.place(cell, library, placed)
+    terminals = row.terminals
+    rails = {port: nets.pop() for port, nets in row.supplies.items() if len(nets) == 1}
+    if len(rails) != len(row.supplies) or not set(rails.values()) <= set(ports):
         raise DesignError(f"{NAME}: every gate must take its rails from the decoder's supply ports")
     outputs = [net for net in ports if any(port == gates.OUTPUT for port, _ in terminals.get(net, []))]
     inputs = [net for net in ports if net not in outputs and net not in rails.values()]
@@ -79,24 +53,14 @@ def build(design, cells):
         raise DesignError(f"{NAME}: no gate takes the port {missing[0]}")
 
     # tracks above the row
-    exits = {net: row_width + EDGE_CLEAR + k * TRACK_PITCH for k, net in enumerate(inputs)}
-    spans = {}
-    for net, members in terminals.items():
-        xs = [(pin[0] + pin[2]) // 2 for _, pin in members] + ([exits[net]] if net in exits else [])
-        if len(xs) > 1:
-            spans[net] = (min(xs) - STRAP_END, max(xs) + STRAP_END)
-    chosen = levels(spans)
-    first = height + STRAP // 2
-    track_y = {net: first + level * TRACK_PITCH for net, level in chosen.items()}
-    top = first + max(chosen.values(), default=0) * TRACK_PITCH + STRAP_END + kit.MET2_SPACE
-    for net, (left, right) in spans.items():
-        drawing.rect(kit.MET1, left, track_y[net] - STRAP // 2, right, track_y[net] + STRAP // 2)
+    exits = {net: row.width + EDGE_CLEAR + k * TRACK_PITCH for k, net in enumerate(inputs)}
+    track_y, spans, top = gaterow.tracks(drawing, row, exits)
 
     # pins up to their tracks or the top edge
     half = STRAP // 2
     for net, members in terminals.items():
         for port, pin in members:
-            x = (pin[0] + pin[2]) // 2
+            x = middle(pin)
             end = track_y[net] + STRAP_END if net in track_y else top
             if net in outputs and port == gates.OUTPUT:
                 end = top
@@ -105,7 +69,7 @@ def build(design, cells):
                 via_stack(cell, x, track_y[net])
         if net in outputs:
             [driver] = [pin for port, pin in members if port == gates.OUTPUT]
-            x = (driver[0] + driver[2]) // 2
+            x = middle(driver)
             drawing.pin(net, x - half, top - PIN_LENGTH, x + half, top)
         elif net not in inputs and net in spans:
             drawing.name(net, (spans[net][0] + spans[net][1]) // 2, track_y[net])
@@ -116,18 +80,6 @@ def build(design, cells):
         drawing.rect(kit.MET2, x - half, 0, x + half, track_y[net] + STRAP_END)
         drawing.pin(net, x - half, 0, x + half, PIN_LENGTH)
 
-    # vss riser
-    vss_x = -EDGE_CLEAR
-    rail = gate_pins[0]["vss"]
-    drawing.rect(kit.MET2, vss_x - half, rail[1], 0, rail[3])
-    drawing.rect(kit.MET2, vss_x - half, rail[1], vss_x + half, top)
-    drawing.pin(rails["vss"], vss_x - half, top - PIN_LENGTH, vss_x + half, top)
-
-    # vdd riser
-    vdd_x = vss_x - TRACK_PITCH
-    pad = gate_pins[0]["vdd"]
-    drawing.rect(kit.MET1, vdd_x - half, pad[1], pad[2], pad[3])
-    drawing.rect(kit.MET1, vdd_x - half, pad[1], vdd_x + half, top)
-    via_stack(cell, vdd_x, top - STRAP_END)
-    drawing.pin(rails["vdd"], vdd_x - half, top - PIN_LENGTH, vdd_x + half, top)
+    # rail risers
+    gaterow.risers(drawing, row, top, track_y, -EDGE_CLEAR, -EDGE_CLEAR - TRACK_PITCH, (rails["vss"], rails["vdd"]))
     return cell

@@ -1,0 +1,31 @@
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+
+def planned(*arguments):
+    """The commands that make would run, every target taken as out of date."""
+    done = subprocess.run(["make", "-n", "-B", *arguments], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return done.stdout.splitlines()
+
+
+def place(lines, start):
+    found = [k for k, line in enumerate(lines) if line.startswith(start)]
+    assert found, f"no command starts with {start!r}"
+    return found[0]
+
+
+@pytest.mark.parametrize("block", ["fine_vga", "coarse_gm"])
+def test_signoff_builds_the_design_tables_of_the_committed_design_first(block):
+    lines = planned("signoff", f"BLOCK={block}")
+    tables = place(lines, f".venv/bin/python -m bohgainstepsizer.cli design-tables designs/{block}.toml --block {block} --neighbours")
+    assert tables < place(lines, f"signoff run signoff/{block}.toml")
+
+
+def test_the_checks_take_the_neighbour_tables_and_the_study_the_whole_space():
+    assert any("--neighbours" in line for line in planned("check-optimum", "BLOCK=coarse_gm"))
+    whole = [line for line in planned("design-tables", "BLOCK=coarse_gm") if "design-tables" in line]
+    assert whole and not any("--neighbours" in line for line in whole)

@@ -18,13 +18,14 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 | `make` | the main job: builds the Python environment, the device tables and the mismatch fit, renders each block's netlist, draws its layout and runs its sign-off (`make signoff-all`) |
 | `make test` | builds the Python environment and runs the tests |
 
-Every target below takes `BLOCK=NAME` (default `fine_vga`). `.ci/run` installs what it needs, builds the tables and the mismatch fit, runs `make test`, each block's worst-step and prediction checks and the fine VGA's optimum check, builds every block's netlist and layout from source, runs `signoff run signoff/NAME.toml` whole and the extraction check for each block, prints `signoff/pending`, and ends with the ngspice run count and its wall time.
+Every target below takes `BLOCK=NAME` (default `fine_vga`). `.ci/run` installs what it needs, builds the tables, the mismatch fit and each block's neighbour tables, runs `make test`, each block's worst-step, prediction and optimum checks, builds every block's netlist and layout from source, runs `signoff run signoff/NAME.toml` whole for each block (side by side where the machine has four cores or more) and the extraction check, prints `signoff/pending`, and ends with each part's time and ngspice run count, the project's own time before the first sign-off, the whole run count and the wall time (`doc/ci.rst`).
 
 | Target | Writes |
 |---|---|
 | `make tables` | `build/tables/{nfet,pfet}_{process}_{temp}.npz`, the sizer's device tables (`doc/tables.rst`) |
 | `make pelgrom` | `build/pelgrom.json` and `build/pelgrom.txt`, the Pelgrom fit (`doc/pelgrom.rst`) |
-| `make design-tables` | tables of every geometry of the block's search space and of the design that the main tables lack, under `build/tables/design/` (the coarse Gm's in `coarse_gm/`, on its own axes); the checks that need them build them once for each design file |
+| `make design-tables` | tables of every geometry of the block's search space and of the design that the main tables lack, under `build/tables/design/` (the coarse Gm's in `coarse_gm/`, on its own axes), for `make size` |
+| `make neighbour-tables` | the same tables of the committed design, its prediction copies and its neighbours only, which the checks read; they build them once for each design file |
 | `make predict` | the sizer's prediction of every row for `designs/NAME.toml` (`doc/predict.rst`) |
 | `make check-worst-step` | the predicted step deviations against a direct sweep of the schematic at 21 corners |
 | `make mc500 CORNER=name` | 500 single-block Monte Carlo samples on the extracted netlist, with step histograms, under `build/mc500/`; `SEED=n` sets the first seed (1001) |
@@ -37,9 +38,9 @@ Every target below takes `BLOCK=NAME` (default `fine_vga`). `.ci/run` installs w
 | `make check-layout` | the guard ring and dummy report of every GDS of the block under `build/gds/` |
 | `make signoff` | `build/signoff/NAME/report.json`; `make signoff-all` runs every block |
 | `make check-extracted` | the unit and device count report of each extracted cell of the block, after `make signoff` |
-| `make op-points` | the operating points of the block's hand sizing, under `build/op_points/NAME/` |
-| `make plots` | the figures of `doc/figures/` from the last sign-off run's `values.csv`; `STAMP="..."` names the run in them |
-| `make test` | the test report |
+| `make op-points` | the operating points of the block's hand sizing at the block's corners, one ngspice run a corner, under `build/op_points/NAME/` |
+| `make plots` | `doc/figures/NAME_gain.svg`, `NAME_steps.svg` and `NAME_bandwidth.svg` from the block's last sign-off run's `values.csv`: the gain or transconductance against setting at every corner, each step's deviation with the band, and the bandwidth against setting; `STAMP="..."` names the run in them |
+| `make test` | the test report; the tests run side by side with pytest-xdist, one worker a core (`TEST_JOBS=n` sets the count), each in a folder of its own |
 
 `bohgainstepsizer layout designs/NAME.toml --bbox` prints the bounding box of each cell and writes no GDS.
 
@@ -47,7 +48,7 @@ Every target below takes `BLOCK=NAME` (default `fine_vga`). `.ci/run` installs w
 
 The project needs the sign-off command `signoff`, with ngspice 45, Magic, netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. Only a sign-off whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending` with its reason, and the block is not signed off.
 
-The Python package needs numpy, scipy, optuna, jinja2, gdstk, pytest, spicelib, klayout (for the layout check) and matplotlib (for the figures), all installed from PyPI by `make`. The tests stop before the first case, with a message naming what is missing, when ngspice, `signoff`, Magic or netgen is not on PATH, the KLayout module can't be imported or the kit is not under `$PDK_ROOT`.
+The Python package needs numpy, scipy, optuna, jinja2, gdstk, pytest, pytest-xdist (for the tests side by side), spicelib, klayout (for the layout check) and matplotlib (for the figures), all installed from PyPI by `make`. Every deck of the project's own steps includes the kit's library section with its files written out in full, as sign-off's decks do, rather than through `.lib`, which ngspice reads about twenty times slower. The tests stop before the first case, with a message naming what is missing, when ngspice, `signoff`, Magic or netgen is not on PATH, the KLayout module can't be imported or the kit is not under `$PDK_ROOT`.
 
 ## Status
 
