@@ -1,52 +1,88 @@
 CI budget
 =========
 
-CI must end within 60 minutes on 2 cores. ``.ci/run`` prints its ngspice run count and its wall time at the end, and the count is compared below with the plan's budget of about 560 runs.
+CI must end within 60 minutes with every block signed off whole. The project's own steps (environment, tables, tests and checks, everything before the first ``signoff run``) must fit in 10 minutes on 8 cores, and each block's sign-off is lean in runs, never in rows, corners, samples or faults (``architecture.md``, section "CI time"). ``.ci/run`` prints each part's wall time and ngspice run count as it ends, and at the end the parts again, the project's own time, the whole run count and the wall time.
 
-Measured run times
-------------------
+A part's runs are counted by the command files (``*.cmd``) that its ngspice runs wrote or rewrote under ``build/``, so a run is counted once even where an earlier part left a file of the same name. Each block's worst-step sweep runs in a folder of its own, and sign-off leaves a command file in the folder of each of its runs.
 
-The times below were measured on 2026-12-21 on this machine (ngspice 45, kit models from ``libs.tech/combined``), each run on one thread.
+Loading the kit
+---------------
 
-================================================ ========= =========
-Run                                              Time      Memory
-================================================ ========= =========
-models of one corner, no device                  0.22 s    19 MB
-gain bench, schematic block of 153 devices, tt   0.80 s    78 MB
-gain bench, one mismatch sample at tt_low_cold   0.92 s    78 MB
-device table deck, 12 geometries, own models     0.32 s    15 MB
-================================================ ========= =========
+Every deck of the project's own steps includes the kit's section of a process with its files written out in full (``spice.models``), as sign-off's decks do. Through ``.lib .../combined/sky130.lib.spice SECTION`` ngspice reads the same files several times slower. Each pair below was run alone, one thread each, on 2026-12-23; the ``.lib`` column is the earlier form of each deck.
 
-Loading the models takes a fraction of a run. The plan's figure of 12 to 15 s a run (8 s of it on models) was not seen here, so the plan's condition of 4 cores is dropped and CI is budgeted for 2. The table decks load only the FET models (``doc/tables.rst``); the sign-off benches load what sign-off gives them.
+=============================================================== ============ ============ ===================================================
+Deck                                                            ``.lib``     Includes     Figures
+=============================================================== ============ ============ ===================================================
+operating point of one ``nfet_01v8``, 1/0.15 um, 0.5 V, tt       4.28 s       0.23 s       -3.70736e-08 A in both
+device table ``nfet_tt_27``, 12 geometries, 10800 points         5.35 s       1.69 s       the same raw data; the tables of ``make tables``
+                                                                                           equal array by array
+mismatch fit point ``nfet_0.5_0.15``, 200 instances, ``tt_mm``   4.91 s       1.23 s       the same raw data, sigma(VT) 44.1354 mV in both
+Monte Carlo sample of the fine VGA's schematic, tt_low_cold,     4.58 s,      0.84 s,      the same six steps (1.89055 dB to 2.13316 dB) and
+seed 1001, ``montecarlo.sample``                                 4.73 s       0.87 s       setting-0 gain (-0.164854 dB) in both
+=============================================================== ============ ============ ===================================================
+
+The device tables and the mismatch fit had loaded a cut of the section before (the device's sub-circuit alone), which took about as long as the includes and gave the same figures. The worst-step sweep, the Monte Carlo runner, the tests' decks and ``make op-points`` had loaded the section through ``.lib``; the hand sizing's operating points of ``doc/fine_vga.rst`` come out the same to the last printed digit.
+
+THD bench
+---------
+
+The THD benches of both blocks integrated each harmonic over five periods at a 0.02 ns step, and the ends of the integrals, which fall between time points, leaked the fundamental into the harmonics at about -100 dB. They now run 300 ns at a 0.1 ns step and analyse the last two periods under a Hann window, which scales every harmonic alike and takes the integrands to zero at the ends. Both forms were run once on the extracted netlists of the sign-off run of 2026-12-23 at tt (the times with other runs on the machine):
+
+=================== ========================== ==========================
+Block               Five periods, 0.02 ns      Two windowed periods, 0.1 ns
+=================== ========================== ==========================
+fine VGA            -108.167 dB, 94.9 s        -108.181 dB, 10.5 s
+coarse Gm           -41.5763 dB, 47.2 s        -41.5753 dB, 6.8 s
+=================== ========================== ==========================
+
+On the fine VGA's schematic a 0.1 ns step over two periods read -98.8 dB without the window and -111.69 dB with it, against -111.72 dB of the old bench; with the window even a 0.2 ns step read -111.71 dB.
 
 Runs of CI
 ----------
 
-The counts below are those of ``.ci/run`` on a fresh clone of commit 95c33cb (the coarse Gm sized by the tool), pinned to 2 cores with ``taskset`` and run with an empty HOME (2026-12-22), counted by the command files that each run leaves.
+Both runs below are ``.ci/run`` on a fresh clone of commit d36052a with an empty HOME, on 2026-12-23: once on all 8 cores of this machine with no other work on it, and once pinned to 2 cores with ``taskset -c 0,1`` while other work ran on the six other cores. Both ended with exit 0: 609 tests passed, every worst-step, prediction and optimum check passed, both blocks signed off with SIGNOFF PASS (the fine VGA's four faults and the coarse Gm's three caught), and the extraction check of both passed. On 8 cores the two sign-offs ran side by side; on 2 cores one after the other.
 
-============================================ ============ ==========================================
-Part                                         ngspice runs Notes
-============================================ ============ ==========================================
-tests (``make test``)                        105          benches on the stand-ins, headroom cases,
-                                                          table and fit checks, the Monte Carlo runner
-device tables (``make tables``)              30           5 processes, 3 temperatures, 2 devices
-mismatch fit (``make pelgrom``)              24           one geometry of 200 instances a deck
-design tables                                60           30 tables of each block's search space and
-                                                          design, built once each
-worst-step sweep                             21           21 corners of a schematic; both blocks write
-                                                          the same folder, so the first block's 21
-                                                          are not counted
-fine VGA sign-off                            931          gain and headroom at 21 corners, 400
-                                                          mismatch samples, thd, noise, the faults,
-                                                          and sign-off's 444-run clean copy that the
-                                                          faults are compared with
-coarse Gm sign-off                           910          the same benches and clean copy, and the
-                                                          coarse Gm's faults
-============================================ ============ ==========================================
+================================== ============= ============= ============ ============================================
+Part                               8 cores       2 cores       ngspice runs Notes
+================================== ============= ============= ============ ============================================
+environment                        22 s          25 s          0            a new venv, pytest-xdist with it
+device tables                      10 s          31 s          30
+mismatch fit                       7 s           18 s          24
+design tables, fine VGA            5 s           11 s          30           the design, its copies and neighbours only
+design tables, coarse Gm           41 s          115 s         30           19 of the space's 24 geometries
+tests                              71 s          198 s         204          609 tests side by side, with the small spaces'
+                                                                            tables that they build once
+worst-step check, fine VGA         8 s           18 s          21
+prediction check, fine VGA         2 s           2 s           0
+optimum check, fine VGA            30 s          109 s         0            worker processes, one a core
+worst-step check, coarse Gm        5 s           10 s          21
+prediction check, coarse Gm        2 s           3 s           0
+optimum check, coarse Gm           25 s          65 s          0
+netlist and layout, both blocks    14 s          12 s          0
+project's own steps                242 s         617 s         360          everything before the first sign-off
+sign-off, fine VGA                 424 s         1122 s        931          spec 122 s and faults 301 s on 8 cores
+sign-off, coarse Gm                230 s         589 s         910          spec 74 s and faults 155 s on 8 cores
+whole run                          670 s         2332 s        2201
+================================== ============= ============= ============ ============================================
 
-That run reported 2081 ngspice runs and 2800 s of wall time, and passed: 568 tests, both blocks' worst-step, prediction and optimum checks, SIGNOFF PASS for both blocks, and the extraction check of both. A test run of the whole suite ran on the machine's other cores at the same time. The coarse Gm's optimum check predicts the design and its 24 smaller neighbours from the tables and runs no ngspice. The design tables were built up to three times a block before, because the checks depended on a target that always runs; they are now built once for each design file, and the wall time stayed within that of the earlier runs with the optimum check added. The run of e19a11f reported the same 2081 runs and 2718 s, and that of 2a26b4f 2920 s with no other job on the machine, so the wall time varies by about 10% between runs. The run of commit bcc3574 ended in SIGNOFF FAIL for the fine VGA: its faulty copies, from a project over 3 GB, lacked the tables of the law_patch fault, which e19a11f names in its ``needs``. Earlier runs: commit 012508f 1153 runs and 1760 s, commit 8d2e377 1131 runs and 1661 s, and the fine VGA alone (2026-12-21) 737 runs and 285 s. ``make prediction-mc`` (600 runs for the coarse Gm), ``make size`` (no ngspice in the study, 30 runs for the design tables of its space) and ``make mc500`` (500 runs) are run outside CI, and their records are committed.
+The whole run count is that of every command file written or rewritten under ``build/`` during the run; each part's count is of the files it wrote or rewrote. The runs of both worst-step sweeps are now counted (42, where earlier records gave 21), and the tests count 204 runs where they counted 105 before, because they now build the design tables of the small search spaces and the designs that they check.
 
-Budget of the whole flow
-------------------------
+Budget
+------
 
-CI holds every check of both blocks and ends in 45 to 49 minutes on 2 cores, against the 60 minutes allowed; the two sign-offs take most of it. The later blocks each get their own limits file, and CI has 11 to 15 minutes left for them.
+The budget of ``architecture.md`` (section "CI time") against the run on 8 cores:
+
+================================================ ================== ==============
+Part                                             Budget's figure    This run
+================================================ ================== ==============
+environment, device tables, mismatch fit         about 3 minutes    39 s
+design tables of both blocks                     about 6 minutes    46 s
+``make test``                                    877 s              71 s
+worst-step, prediction and optimum checks        about 6.5 minutes  72 s
+fine VGA sign-off                                about 18.5 minutes 424 s, side by side
+coarse Gm sign-off                               about 10 minutes   230 s, side by side
+project's own steps, rule                        at most 10 minutes 242 s
+whole run, this issue's aim                      at most 35 minutes 670 s
+================================================ ================== ==============
+
+On 8 cores the project's own steps take 4 minutes of the 10 that the rule allows, and the whole run 11 minutes, so about 49 minutes of the hour remain for the TIA, the filter and the chain. On 2 cores the own steps take 10.3 minutes and the whole run 39 minutes, which leaves 21 minutes; there the sign-offs run one after the other and take 28 minutes. The faults still rerun each block's whole spec on a clean copy, and the THD transients, which took over 80 s each on the extracted fine VGA, now take seconds (section THD bench). No row, corner, sample count, fault or check was removed to make room.

@@ -232,14 +232,14 @@ Faults
 
 Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, rebuilds with ``make layout BLOCK=coarse_gm`` and runs on the one row it names. Both were caught in the sign-off run of the sized block above, as was ``law_patch``, the planted law of the prediction check (``doc/predict.rst``).
 
-=================== ===================================================================== ================== ======================================
-Fault               Planted by                                                            Row                Faulty copy
-=================== ===================================================================== ================== ======================================
-``tail_open``       the vias of both tail drain straps of unit 7 (Gm4) to the ``s7`` bus ``spec:step``      4.760 dB at ff_low_cold
+=================== ====================================================================== ================== ======================================
+Fault               Planted by                                                             Row                Faulty copy
+=================== ====================================================================== ================== ======================================
+``tail_open``       the vias of both tail drain straps of unit 7 (Gm4) to the ``s7`` bus   ``spec:step``      4.760 dB at ff_low_cold
                     left out, so Gm4 holds three working units
-``load_drain_open`` the vias of both M3 drain straps of unit 0 to the ``outn`` bus left  ``spec:headroom``  -407.6 mV at ss_low_hot
+``load_drain_open`` the vias of both M3 drain straps of unit 0 to the ``outn`` bus left    ``spec:headroom``  -407.6 mV at ss_low_hot
                     out, a via missed in a strap as a layout slip can miss it
-=================== ===================================================================== ================== ======================================
+=================== ====================================================================== ================== ======================================
 
 A cut source via on M1 of unit 0, tried first as the second fault, left the gain bench's -3 dB measure without a crossing, so every run of the row gave no value, which sign-off does not count as a catch. It was dropped for the open load drain, which breaks a row that binds with a value.
 

@@ -217,7 +217,7 @@ Bench     Stimulus                                                              
 ========= ======================================================================== ==========================================
 ``gain``  AC, half the differential current into each input, settings 0 to 6       ``step_db``, ``bw_mhz``, ``idd_ma``, ``gain0_db``
 ``mc``    AC at 1 MHz, settings 0 to 6, one mismatch sample a run                  ``steps_held``, ``worst_step_err_db``, ``step_db``, ``gain0_db``
-``thd``   20 uA peak differential sine at 10 MHz, setting 0, two periods analysed ``thd_db`` from the first five harmonics
+``thd``   20 uA peak differential sine at 10 MHz, setting 0, two windowed periods  ``thd_db`` from the first five harmonics
 ``noise`` noise analysis at 10 MHz, setting 0                                      ``out_noise_pa``, differential output current
 ========= ======================================================================== ==========================================
 
