@@ -14,6 +14,14 @@ VIA = (68, 44)
 MET2 = (69, 20)
 MET2_PIN = (69, 16)
 MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+POLY_RESISTOR = (66, 13)
+RPM = (86, 20)
+URPM = (79, 20)
+CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -59,3 +67,34 @@ VIA_SPACE = 170  # via.2
 VIA_ENCLOSURE = 55  # via.4a, m2.4
 VIA_END_ENCLOSURE = 85  # via.5a, m2.5
 MET2_SPACE = 140  # m2.2
+
+# via2, met3, via3 and met4
+VIA2_SIZE = 200  # via2.1a
+VIA2_SPACE = 200  # via2.2
+VIA2_ENCLOSURE = 85  # via2.5, m3.4
+VIA3_SIZE = 200  # via3.1
+VIA3_SPACE = 200  # via3.2
+VIA3_ENCLOSURE = 90  # via3.5, m4.3
+MET3_SPACE = 300  # m3.2
+MET3_WIDE_SPACE = 400  # m3.3cd
+
+# precision poly resistors
+RESISTOR_WIDTH = 350  # P+ poly.1a in Magic's rules
+RESISTOR_LENGTH = 510  # P+ poly.1a on the body that Magic sees, 0.16 um shorter
+RESISTOR_SPACE = 480  # poly.9
+RESISTOR_DIFF_SPACE = 480  # poly.9
+RESISTOR_SLOT_WIDTH = 190  # licon.1b
+RESISTOR_SLOT_LENGTH = 2000  # licon.1c
+RESISTOR_SLOT_SPACE = 510  # licon.2c
+RESISTOR_SLOT_ENCLOSURE = 80  # licon.8a, li.5
+RESISTOR_HEAD = 2160  # licon.1c + li.5, xpc extension in Magic's rules
+RPM_ENCLOSURE = 200  # rpm.3
+RESISTOR_PSDM_ENCLOSURE = 110  # rpm.4
+RESISTOR_NPC_ENCLOSURE = 95  # rpm.5
+
+# mim capacitor
+CAPM_WIDTH = 1000  # capm.1
+CAPM_MET3_ENCLOSURE = 140  # capm.3
+CAPM_VIA3_ENCLOSURE = 140  # capm.4
+CAPM_MET3_SPACE = 1340  # capm.2b + capm.3, unrelated metal3 in Magic's rules
+CAPM_VIA2_SPACE = 100  # capm.8
