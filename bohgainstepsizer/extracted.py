@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .netlist import NFET, PFET, joined_lines
+from .netlist import NFET, PFET, PASSIVES, joined_lines
 
 MAX_DEVICES = 400
 TOLERANCE = 1e-3
@@ -29,7 +29,52 @@ class Device:
         return len({self.drain, self.gate, self.source}) == 1
 
 
-def devices(text, where):
+@dataclass(frozen=True)
+class Passive:
+    name: str
+    model: str
+    nodes: tuple
+    w: float
+    l: float
+
+    @property
+    def dummy(self):
+        """A resistor whose two ends are tied together."""
+        return len(set(self.nodes[:2])) == 1
+
+
+def model_of(name):
+    """The kit's scalable model of an extracted name: Magic gives a resistor of one of the kit's fixed widths the
+    fixed-width model's name, such as sky130_fd_pr__res_high_po_1p41."""
+    for model in PASSIVES:
+        if name == model or re.fullmatch(rf"{model}_\d+p\d+", name):
+            return model
+    return None
+
+
+def passives(text, where):
+    """Every kit resistor and capacitor of an extracted netlist, with its W and L in um."""
+    found = []
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        positional = [word for word in words if "=" not in word]
+        model = model_of(positional[-1].lower())
+        if model is None:
+            continue
+        parameters = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()))
+        fixed = re.search(r"_(\d+)p(\d+)$", positional[-1].lower())
+        try:
+            w = float(parameters["w"]) if "w" in parameters else float(f"{fixed[1]}.{fixed[2]}")
+            l = float(parameters["l"])
+        except (KeyError, TypeError, ValueError):
+            raise ExtractedError(f"{where}: {words[0]} has no readable w and l") from None
+        found.append(Passive(words[0], model, tuple(positional[1:-1]), w, l))
+    return found
+
+
+def devices(text, where, passive=False):
     found = []
     subcircuits = 0
     for line in joined_lines(text):
@@ -42,6 +87,10 @@ def devices(text, where):
             continue
         parameters = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()))
         positional = [word for word in words if "=" not in word]
+        if model_of(positional[-1].lower()):
+            if not passive:
+                raise ExtractedError(f"{where}: {words[0]} is a {positional[-1]}, which the block does not hold")
+            continue
         if len(positional) < 6:
             raise ExtractedError(f"{where}: can't read the device line {line.strip()!r}")
         model = positional[5]

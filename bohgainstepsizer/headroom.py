@@ -44,7 +44,7 @@ def deck(block, header, cells, drive, devices):
     lines = [f"* headroom of {block.NAME}", f".include {header}", f".include {cells}", drive, ".control", "op",
              "let level = v(vdd)", 'set high = "$&level"']
     for setting in range(block.SETTINGS):
-        lines += code_lines(block, setting)
+        lines += setting_lines(block, setting)
         lines.append("op")
         for name, device in devices:
             if block.signal(name, setting) is None:
@@ -59,6 +59,12 @@ def code_lines(block, setting):
     after 'set high' holds the supply's level."""
     levels = block.code(setting)
     return [f"alter {source} dc = {'$high' if level else 0}" for source, level in zip(block.CODE_SOURCES, levels, strict=True)]
+
+
+def setting_lines(block, setting):
+    """The control lines that put a bench at a setting: the block's own, else its code sources'."""
+    own = getattr(block, "setting_lines", None)
+    return own(setting) if own else code_lines(block, setting)
 
 
 def drive_lines(block, path):

@@ -6,6 +6,8 @@ from . import files
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+# kit resistors and capacitors, which carry no transistor
+PASSIVES = ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__cap_mim_m3_1")
 
 
 def render(design, source):
@@ -57,7 +59,8 @@ def joined_lines(text):
 
 
 def flatten(text, top, where):
-    """[(path, model, drain, gate, source, body, w, l)] of every kit FET under the subcircuit top.
+    """[(path, model, drain, gate, source, body, w, l)] of every kit FET under the subcircuit top; kit resistors and
+    capacitors are passed over.
     Inner nets are named by their instance path joined with '_', as in the extracted netlist."""
     circuits = {}
     current = None
@@ -98,7 +101,7 @@ def flatten(text, top, where):
                 except (KeyError, ValueError):
                     raise NetlistError(f"{where}: {instance} has no readable w and l") from None
                 found.append((path + [instance], model, *mapped, w, l))
-            else:
+            elif model not in PASSIVES:
                 raise NetlistError(f"{where}: {instance} calls {model}, which is neither a subcircuit here nor a kit FET")
 
     expand(top, {port: port for port in circuits[top][0]}, [], 0)

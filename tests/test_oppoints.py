@@ -9,11 +9,11 @@ from bohgainstepsizer.blocks import fine_vga
 def test_the_hand_sizing_runs_at_each_of_its_corners(root, monkeypatch, tmp_path, capsys):
     monkeypatch.chdir(root)
     found = oppoints.run(fine_vga, tmp_path)
-    assert [corner for corner, _ in found] == list(fine_vga.OP_CORNERS)
+    assert [corner[:3] for corner, _ in found] == list(fine_vga.OP_CORNERS)
     for corner, values in found:
-        assert (tmp_path / "fine_vga" / "{}_{:g}_{:g}".format(*corner) / "run.cmd").is_file()
+        assert (tmp_path / "fine_vga" / "{}_{:g}_{:g}".format(*corner[:3]) / "run.cmd").is_file()
         assert set(values) >= {"vgs_unit", "switch_drop_mv"}
-    cold = dict(found)[("ss", -40, 1.62)]
+    cold = dict(found)[("ss", -40, 1.62, None, None)]
     assert cold["switch_drop_mv"][0] == pytest.approx(5.6, abs=0.05)
     assert cli.main(["op-points", "--block", "fine_vga", "-o", str(tmp_path / "again")]) == 0
     assert "ss -40 C 1.62 V: vgs_unit=" in capsys.readouterr().out

@@ -1,7 +1,7 @@
 * operating points of the coarse gm hand sizing
 
 .param vicm=1.0 vocm=0.9 rload=1000 rsrc=500
-.include ../../../../netlist/coarse_gm.spice
+.include netlist/coarse_gm.spice
 
 xdut inp inn outp outn c1 c2 c3 iref vbp vdd vss coarse_gm
 xbias vbp ib vddb vss coarse_gm_bias
