@@ -2,7 +2,7 @@ PYTHON = .venv/bin/python
 BLOCK ?= fine_vga
 DESIGN ?= designs/$(BLOCK).toml
 TOOL = $(PYTHON) -m bohgainstepsizer.cli
-BLOCKS = fine_vga coarse_gm
+BLOCKS = fine_vga coarse_gm tia
 # the blocks that the sizer's study holds, whose design tables sign-off builds first
 STUDIED = fine_vga coarse_gm
 # the blocks whose prediction check sign-off runs as a fault, which needs their design tables too

@@ -5,8 +5,11 @@ import pytest
 
 from bohgainstepsizer import blocks, design, netlist
 
-INTERFACE = ("NAME", "SETTINGS", "STEPS", "TARGET_DB", "RISING", "BAND_DB", "LEVEL", "LEVEL_SPREAD", "PORTS", "CODE_SOURCES", "LIMITS", "DESIGN",
-             "SCHEMATIC", "BENCHES", "CELLS", "code", "signal", "devices", "render", "parse", "load", "cells")
+INTERFACE = ("NAME", "SETTINGS", "PORTS", "LIMITS", "DESIGN", "SCHEMATIC", "BENCHES", "CELLS", "signal", "devices", "render", "parse",
+             "load", "cells")
+# what the worst-step check, the prediction and the study take of a block whose settings are gain steps
+STEPPED = ("STEPS", "TARGET_DB", "RISING", "BAND_DB", "LEVEL", "LEVEL_SPREAD", "CODE_SOURCES", "code")
+STEPPED_BLOCKS = ("fine_vga", "coarse_gm")
 
 
 @pytest.mark.parametrize("name", blocks.names())
@@ -14,8 +17,16 @@ def test_every_block_offers_the_shared_steps_their_interface(name):
     block = blocks.get(name)
     assert block.NAME == name
     assert [item for item in INTERFACE if not hasattr(block, item)] == []
+    if name not in STEPPED_BLOCKS:
+        return
+    assert [item for item in STEPPED if not hasattr(block, item)] == []
     assert block.STEPS == block.SETTINGS - 1
     assert len(block.code(0)) == len(block.CODE_SOURCES)
+
+
+def test_the_tia_is_a_block_without_gain_steps():
+    assert "tia" in blocks.names()
+    assert [item for item in STEPPED if hasattr(blocks.get("tia"), item)] == []
 
 
 @pytest.mark.parametrize("name", blocks.names())

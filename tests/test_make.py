@@ -29,3 +29,13 @@ def test_the_checks_take_the_neighbour_tables_and_the_study_the_whole_space():
     assert any("--neighbours" in line for line in planned("check-optimum", "BLOCK=coarse_gm"))
     whole = [line for line in planned("design-tables", "BLOCK=coarse_gm") if "design-tables" in line]
     assert whole and not any("--neighbours" in line for line in whole)
+
+
+def test_the_tia_is_signed_off_with_the_others_after_its_netlist_and_layout():
+    lines = planned("signoff-all")
+    assert any(line.startswith("signoff run signoff/tia.toml") or "signoff BLOCK=tia" in line for line in lines)
+    lines = planned("signoff", "BLOCK=tia")
+    run = place(lines, "signoff run signoff/tia.toml")
+    assert place(lines, ".venv/bin/python -m bohgainstepsizer.cli netlist designs/tia.toml") < run
+    assert place(lines, ".venv/bin/python -m bohgainstepsizer.cli layout designs/tia.toml") < run
+    assert not any("design-tables" in line for line in lines)
