@@ -67,6 +67,33 @@ whole run                          670 s         2332 s        2201
 
 The whole run count is that of every command file written or rewritten under ``build/`` during the run; each part's count is of the files it wrote or rewrote. The runs of both worst-step sweeps are now counted (42, where earlier records gave 21), and the tests count 204 runs where they counted 105 before, because they now build the design tables of the small search spaces and the designs that they check.
 
+Run with the TIA
+----------------
+
+``.ci/run`` on a fresh clone of commit d40793a with an empty HOME on all 8 cores, on 2026-12-23, ended with exit 0: 690 tests passed, every check of the two sized blocks passed, the fine VGA and the coarse Gm signed off with SIGNOFF PASS, and the TIA's run ended in SIGNOFF OPEN with every open item on ``signoff/pending`` (the whole block is not laid out). The three sign-offs ran side by side.
+
+================================== ============= ============ ============================================
+Part                               8 cores       ngspice runs Notes
+================================== ============= ============ ============================================
+environment                        30 s          0
+device tables                      15 s          30
+mismatch fit                       10 s          24
+design tables, both sized blocks   56 s          60
+tests                              98 s          234          690 tests, the TIA's benches on stand-ins and
+                                                              its hand calculation among them
+worst-step, prediction and         91 s          42           the fine VGA and the coarse Gm; the TIA is not
+optimum checks                                                sized by the tool yet
+netlist and layout, three blocks   17 s          0
+project's own steps                317 s         390          everything before the first sign-off
+sign-off, fine VGA                 498 s         931
+sign-off, coarse Gm                300 s         910
+sign-off, TIA                      69 s          288          the drawn cells' DRC, LVS and extraction and
+                                                              every row on the schematic at its corners
+whole run                          820 s         2519
+================================== ============= ============ ============================================
+
+The TIA's sign-off takes 69 s beside the others; its decks print both DC currents and both loops of a corner in one run. The two sized blocks' sign-offs took 17% and 30% longer than in the earlier run, sharing the cores with the TIA's.
+
 Budget
 ------
 

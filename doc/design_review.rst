@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below was raised against the plan of the fine-gain VGA and its sizer. The table gives the failing case, its severity, the fix in the design and the test or run that covers it. A cover that belongs to a part not built yet is named as such, and that part stands on ``signoff/pending``.
+Each finding below was raised against the plan of a block or the tool, or found while building it: rows 1 to 16 against the fine-gain VGA and its sizer, the later rows against the coarse Gm stage, the CI time and the TIA. The table gives the failing case, its severity, the fix in the design and the test or run that covers it. A cover that belongs to a part not built yet is named as such, and that part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,57 @@ Each finding below was raised against the plan of the fine-gain VGA and its size
      - Both loaded the process's section alone, so a corner of the limits file with ``res = "high"`` ran its resistors at their typical values, where sign-off runs them high. The coarse Gm holds no kit resistor, so no figure moved; the TIA's transimpedance follows its resistors.
      - A limits file's corner carries its ``res`` and ``cap``, and the runner and the sweep load the section with those files.
      - ``test_the_corner_of_a_limits_file_carries_its_passive_corner`` and ``test_the_extracted_netlists_hold_the_cells_beside_the_block``.
+   * - 45
+     - The TIA's transimpedance is Rf, not twice Rf (TIA plan, finding 17)
+     - serious
+     - With half the differential current into each input, each output moves by Rf times that half, so the differential transimpedance is Rf T/(1+T). Rf = 6 kohm gave 5.50 kohm at tt against the row's 9 to 15 kohm.
+     - Rf of two ``res_high_po`` segments of 2/37.6 um, 12.61 kohm at tt, centred on the row over the resistor's -17% to +20%. The schematic gives 9.674 kohm to 13.941 kohm over the 21 corners and both DC currents.
+     - The ``zt`` row in ``signoff run signoff/tia.toml`` (on the schematic until the block is laid out), and ``test_the_hand_transimpedance_lies_within_5_percent_of_the_gain_bench_at_tt`` with ``test_the_hand_calculation_catches_a_factor_of_two`` in ``tests/test_tia.py``.
+   * - 46
+     - The TIA's offset budget missed the row (TIA plan, finding 18)
+     - serious
+     - Mp pairs of 150/2 um gave an offset sigma of 10.3 to 11.4 mV at 300 uA, so 38 of 40 samples held within 20 mV with a chance of 0.47 to 0.73.
+     - Mp of twelve 30/3 um instances a side (1080 um2). The hand sigma at ss_low_cold is 8.3 mV; the 40 samples of each offset corner spread by 5.6 mV to 7.3 mV and all 200 held within 20 mV.
+     - The ``offset`` row at its five corners in sign-off. The prediction check of the offset sigma comes with the TIA's sizer, which is not built yet (``tia:*`` on ``signoff/pending``).
+   * - 47
+     - The fine VGA's DC output current is counted by no block's supply row (TIA plan, finding 19)
+     - minor
+     - The TIA's supply row subtracts the DC current that it sources into its inputs, and the fine VGA's row feeds its outputs from ``vocm``, so about 0.53 mA a chain stands in neither row.
+     - None in the blocks: the chain's supply row counts it. ``doc/tia.rst`` gives the TIA's whole supply current with the fine VGA attached, 0.88 mA at setting 0 and 0.51 mA at setting 6.
+     - The chain's supply row, which is not built yet (``iq_match:*`` on ``signoff/pending``), and the run of ``doc/hand_sizing/tia_fine_vga.sp`` in ``doc/tia.rst``.
+   * - 48
+     - The TIA's share of CI time was not shown to hold (TIA plan, finding 20)
+     - minor
+     - Loading the kit through ``.lib`` took several seconds a deck, and the TIA needs tens of decks a corner.
+     - The project's decks load the section's files directly (row 39), and each TIA bench prints both DC currents and both loops of a corner in one run.
+     - The TIA's sign-off time and run count in ``doc/ci.rst``.
+   * - 49
+     - The resistor mismatch figure was the kit's earlier one (TIA plan, finding 21)
+     - minor
+     - The combined models give ``res_high_po`` a body mismatch of 2.06% um / sqrt(WL), not 3.5%.
+     - The hand sizing uses 2.06%: 0.12% for the transimpedance from Rf's 75.2 um2 segments, against 0.141% to 0.158% sampled in sign-off.
+     - The ``gain_sigma`` stretch row in sign-off. The resistor mismatch fit against the kit's coefficient comes with the TIA's sizer, which is not built yet (``tia:*`` on ``signoff/pending``).
+   * - 50
+     - ``res_xhigh_po`` drove the TIA's operating point astray in Monte Carlo
+     - serious
+     - With the sense resistors of ``res_xhigh_po``, whose model carries a voltage coefficient, some mismatch samples' DC operating points converged to points with the input nodes near a rail, and the offset row read them as failures.
+     - Every resistor is ``res_high_po``. The benches also sink the DC input current through a soft sink that carries nothing below ground and set each port's starting point with ``.nodeset``.
+     - The ``offset`` row at five corners in sign-off, 200 of 200 samples held.
+   * - 51
+     - A common-mode loop that does not follow its reference read as 0% overshoot
+     - serious
+     - The cmstep bench measured the overshoot as the peak over the settled step; a loop that ignores its reference settles where it stood and reads no overshoot.
+     - The bench fails its run when a loop settles more than 10 mV away from its 50 mV step.
+     - ``test_cmstep_bench_of_loops_that_ignore_their_references_fails`` and ``test_cmstep_bench_of_a_loop_that_settles_away_from_its_step_fails`` in ``tests/test_tia_benches.py``.
+   * - 52
+     - The TIA could stay away from its operating point after the supply ramp
+     - serious
+     - In exploration runs of the startup bench on earlier sizings without a start-up circuit (not committed), the block stayed with Mp off and the input nodes low at some corners.
+     - ``tia_startup`` pulls ``gp`` low and ties ``g5`` to ``nb`` until a replica of Mp conducts and the input common mode has risen; it carries no signal and is left out of the headroom bench.
+     - The ``startup`` row at 21 corners in sign-off (-8.4 mV to +4.9 mV), and ``test_startup_bench`` on a stand-in that stays at a rail.
+   * - 53
+     - The common-mode loops rang without reference resistors
+     - minor
+     - With the sense points ``ocm`` and ``icm`` loaded only by the sense pairs, exploration runs on earlier sizings (not committed) rang in the cmstep bench.
+     - Two resistors of the sense row's size in parallel join each sense point to its reference. With them, double injection gives at least 63.4 degrees of phase margin for the first loop and 73.3 degrees for the second at the seven corners of the hand sizing.
+     - The ``cm_step`` row at 21 corners in sign-off (7.8% at most), and the loop-gain deck ``doc/hand_sizing/tia_loops.sp``, whose copy of the block's instances ``test_the_loop_deck_holds_the_blocks_instances_with_the_loops_broken`` holds to the netlist.
