@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .netlist import NFET, PFET, PASSIVES, joined_lines
+from .netlist import NFET, PFET, PASSIVES, joined_lines, passive
 
 MAX_DEVICES = 400
 TOLERANCE = 1e-3
@@ -46,10 +46,7 @@ class Passive:
 def model_of(name):
     """The kit's scalable model of an extracted name: Magic gives a resistor of one of the kit's fixed widths the
     fixed-width model's name, such as sky130_fd_pr__res_high_po_1p41."""
-    for model in PASSIVES:
-        if name == model or re.fullmatch(rf"{model}_\d+p\d+", name):
-            return model
-    return None
+    return next((model for model in PASSIVES if passive(name) and name.startswith(model)), None)
 
 
 def passives(text, where):

@@ -10,6 +10,12 @@ PFET = "sky130_fd_pr__pfet_01v8"
 PASSIVES = ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__cap_mim_m3_1")
 
 
+def passive(model):
+    """Whether a model is one of the kit's resistors or capacitors, under its own name or, as Magic extracts a
+    resistor of one of the kit's fixed widths, under the fixed-width name (sky130_fd_pr__res_high_po_0p35)."""
+    return any(model == name or re.fullmatch(rf"{name}_\d+p\d+", model) for name in PASSIVES)
+
+
 def render(design, source):
     """The netlist of a loaded design, from its block's template."""
     from . import blocks
@@ -101,7 +107,7 @@ def flatten(text, top, where):
                 except (KeyError, ValueError):
                     raise NetlistError(f"{where}: {instance} has no readable w and l") from None
                 found.append((path + [instance], model, *mapped, w, l))
-            elif model not in PASSIVES:
+            elif not passive(model):
                 raise NetlistError(f"{where}: {instance} calls {model}, which is neither a subcircuit here nor a kit FET")
 
     expand(top, {port: port for port in circuits[top][0]}, [], 0)

@@ -84,6 +84,15 @@ def test_mim_plates_and_pins():
     assert not [box for box in boxes(mim.cell, sky130.VIA2) if box[1] < 4000 and box[3] > 0 and box[0] < 4000 and box[2] > 0]
 
 
+def test_raised_mim_pins_stand_on_met3_with_nothing_below():
+    mim = capacitor.mim("mim", 4, 4, top="top", bottom="bottom", raised=True)
+    assert not boxes(mim.cell, sky130.VIA2) and not boxes(mim.cell, sky130.MET2)
+    pins = boxes(mim.cell, sky130.MET3_PIN)
+    assert sorted(pins) == sorted(mim.pins.values())
+    labels = {label.text for label in mim.cell.labels if (label.layer, label.texttype) == sky130.MET3_LABEL}
+    assert labels == {"top", "bottom"}
+
+
 @pytest.mark.parametrize("call, value", [
     (lambda: resistor.row("row", HIGH, 0.3, 10, NETS), "0.3 um"),
     (lambda: resistor.row("row", HIGH, 1, 0, NETS), "0 um"),

@@ -12,8 +12,8 @@ PAD = 2 * kit.VIA3_SIZE + kit.VIA3_SPACE + 2 * kit.VIA3_ENCLOSURE
 
 @dataclass
 class Capacitor:
-    """A drawn MiM capacitor: the capm plate (0, 0) to (width, length) and the met2 pin of each plate's net,
-    {net: (x0, y0, x1, y1)}, in nm."""
+    """A drawn MiM capacitor: the capm plate (0, 0) to (width, length) and the pin of each plate's net,
+    {net: (x0, y0, x1, y1)}, in nm, on met2 or met3."""
     cell: gdstk.Cell
     width: int
     length: int
@@ -33,9 +33,10 @@ def pad_cuts(cell, layer, size, space, box):
     cuts(cell, layer, size, spread(x0, x1, size, space), spread(y0, y1, size, space))
 
 
-def mim(name, width_um, length_um, top="c0", bottom="c1"):
+def mim(name, width_um, length_um, top="c0", bottom="c1", raised=False):
     """A sky130_fd_pr__cap_mim_m3_1 of width by length um: met3 bottom plate, capm under met4 top plate, and
-    a labelled met2 pin for each, the bottom plate's below the lower left corner and the top plate's right."""
+    a labelled pin for each, the bottom plate's below the lower left corner and the top plate's right. The pins
+    are on met2, or with raised on met3, so that the capacitor can stand over cells wired on met2."""
     width, length = checked(width_um, "width"), checked(length_um, "length")
     cell = gdstk.Cell(name)
     drawing = Drawing(cell)
@@ -48,12 +49,13 @@ def mim(name, width_um, length_um, top="c0", bottom="c1"):
     inset = kit.CAPM_VIA3_ENCLOSURE
     pad_cuts(cell, kit.VIA3, kit.VIA3_SIZE, kit.VIA3_SPACE, (inset, inset, width - inset, length - inset))
 
-    # bottom plate down to met2
-    low = (-grow, -grow - PAD, -grow + PAD, -grow)
+    # bottom plate down to met2; a raised pin stands a pad further out, so that a via3 on it keeps met4 clear of the plate
+    reach = 2 * PAD if raised else PAD
+    low = (-grow, -grow - reach, -grow + PAD, -grow)
     rect(cell, kit.MET3, *low)
-    inner = kit.VIA2_ENCLOSURE
-    pad_cuts(cell, kit.VIA2, kit.VIA2_SIZE, kit.VIA2_SPACE, (low[0] + inner, low[1] + inner, low[2] - inner, low[3] - inner))
-    drawing.pin(bottom, *low)
+    if raised:
+        low = (low[0], low[1], low[2], low[1] + PAD)
+    pin(drawing, bottom, low, raised)
 
     # top plate out on met4 to a met3 island, then down to met2
     left = width + kit.CAPM_MET3_SPACE
@@ -63,7 +65,17 @@ def mim(name, width_um, length_um, top="c0", bottom="c1"):
     inner = kit.VIA3_ENCLOSURE
     pad_cuts(cell, kit.VIA3, kit.VIA3_SIZE, kit.VIA3_SPACE, (strap[0] + inner, strap[1] + inner, strap[2] - inner, strap[3] - inner))
     high = (left, -PAD, left + PAD, 0)
-    inner = kit.VIA2_ENCLOSURE
-    pad_cuts(cell, kit.VIA2, kit.VIA2_SIZE, kit.VIA2_SPACE, (high[0] + inner, high[1] + inner, high[2] - inner, high[3] - inner))
-    drawing.pin(top, *high)
+    pin(drawing, top, high, raised)
     return Capacitor(cell, width, length, top, bottom, {top: high, bottom: low})
+
+
+def pin(drawing, net, pad, raised):
+    """A labelled pin on a met3 pad: the pad itself with raised, else met2 under it through via2 cuts."""
+    if raised:
+        drawing.rect(kit.MET3_PIN, *pad)
+        drawing.cell.add(gdstk.Label(net, ((pad[0] + pad[2]) / 2000, (pad[1] + pad[3]) / 2000), layer=kit.MET3_LABEL[0],
+                                     texttype=kit.MET3_LABEL[1]))
+        return
+    inner = kit.VIA2_ENCLOSURE
+    pad_cuts(drawing.cell, kit.VIA2, kit.VIA2_SIZE, kit.VIA2_SPACE, (pad[0] + inner, pad[1] + inner, pad[2] - inner, pad[3] - inner))
+    drawing.pin(net, *pad)

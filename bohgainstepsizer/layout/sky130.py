@@ -16,6 +16,8 @@ MET2_PIN = (69, 16)
 MET2_LABEL = (69, 5)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+MET3_PIN = (70, 16)
+MET3_LABEL = (70, 5)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 POLY_RESISTOR = (66, 13)
@@ -76,6 +78,12 @@ VIA3_SIZE = 200  # via3.1
 VIA3_SPACE = 200  # via3.2
 VIA3_ENCLOSURE = 90  # via3.5, m4.3
 MET3_SPACE = 300  # m3.2
+MET3_WIDTH = 300  # m3.1
+MET3_AREA = 240000  # m3.6, nm2
+MET4_SPACE = 300  # m4.2
+MET4_WIDTH = 300  # m4.1
+VIA2_MET2_ENCLOSURE = 40  # via2.4
+VIA2_MET2_END_ENCLOSURE = 85  # via2.4a
 MET3_WIDE_SPACE = 400  # m3.3cd
 
 # precision poly resistors

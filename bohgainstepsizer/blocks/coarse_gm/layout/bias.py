@@ -1,10 +1,11 @@
 import gdstk
 
+from bohgainstepsizer.layout import matched
 from bohgainstepsizer.layout import sky130 as kit
 from bohgainstepsizer.layout.device import STRAP, via_stack
 from bohgainstepsizer.layout.drawing import STRAP_END, Drawing
 
-from . import matched
+from .matched import instances
 
 NAME = "coarse_gm_bias"
 P_ORDER = ("iref", "nb", "vbp")
@@ -18,7 +19,7 @@ def build(design):
     vss. nb and vbp leave both arrays on the right and join on met1 jumpers beyond the rings; the pins are
     on the left edge."""
     cell_design = design.bias_cell
-    found = matched.instances(design, NAME)
+    found = instances(design, NAME)
     upper = matched.unit_finger(f"{NAME}_pfet", "p", cell_design.w, cell_design.l)
     lower = matched.unit_finger(f"{NAME}_nfet", "n", cell_design.sink_w, cell_design.sink_l)
     if (design.load.w, design.load.l) == (cell_design.w, cell_design.l):

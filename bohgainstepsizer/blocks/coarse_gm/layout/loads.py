@@ -1,4 +1,5 @@
-from . import matched
+from bohgainstepsizer.layout import matched
+
 from .pairs import quads
 
 NAME = "coarse_gm_loads"

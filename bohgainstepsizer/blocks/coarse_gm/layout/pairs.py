@@ -1,5 +1,7 @@
+from bohgainstepsizer.layout import matched
+
 from ..design import GROUPS
-from . import matched
+from .matched import groups, instances
 
 NAME = "coarse_gm_pairs"
 ORDER = ("inp", "inn", "outn", "outp", *(f"s{k}" for k in range(sum(GROUPS))))
@@ -11,10 +13,10 @@ RIGHT = ("inp", "inn", "outp", "outn")
 def quads(design, cell, sides, count):
     """The quads of a unit's two sides, nearest the centre first: instances 2i of both sides in the lower row,
     2i + 1 in the upper, crossed so that each side of each unit has its centroid on the array's centre."""
-    found = matched.instances(design, cell)
+    found = instances(design, cell)
     taken = {}
     chosen = []
-    for unit in matched.outward(matched.groups(matched.halves(count, f"{cell} instances"))):
+    for unit in matched.outward(groups(matched.halves(count, f"{cell} instances"))):
         index = 2 * taken.setdefault(unit, 0)
         taken[unit] += 1
         first, second = (f"{side}_{unit}" for side in sides)

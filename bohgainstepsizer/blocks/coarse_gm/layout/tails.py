@@ -1,5 +1,7 @@
+from bohgainstepsizer.layout import matched
+
 from ..design import GROUPS
-from . import matched
+from .matched import groups, instances
 
 NAME = "coarse_gm_tails"
 ORDER = ("vbn", "bn2", "bn3", "bn4", *(f"s{k}" for k in range(sum(GROUPS))))
@@ -10,12 +12,12 @@ RIGHT = ("vss",)
 def row(design):
     """The tail row: the diode md in the middle, then pairs of one unit's instances mirrored about it,
     the diode's own pairs nearest."""
-    found = matched.instances(design, NAME)
+    found = instances(design, NAME)
     diodes = [found[f"md_{k}"] for k in range(design.reference.md_instances)]
     middle = [diodes.pop()] if len(diodes) % 2 else []
     pairs = list(zip(diodes[::2], diodes[1::2]))
     taken = {}
-    for unit in matched.outward(matched.groups(matched.halves(design.tail.instances, "tail instances"))):
+    for unit in matched.outward(groups(matched.halves(design.tail.instances, "tail instances"))):
         index = 2 * taken.setdefault(unit, 0)
         taken[unit] += 1
         pairs.append((found[f"m5_{unit}_{index}"], found[f"m5_{unit}_{index + 1}"]))
