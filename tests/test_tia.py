@@ -89,7 +89,7 @@ def test_signal_devices_leave_out_the_startup_circuit(root):
     flat = netlist.flatten((root / tia.SCHEMATIC).read_text(), "tia", "x")
     names = ["/".join(path) for path, *_ in flat]
     signal = [name for name in names if tia.signal(name, 1) is None]
-    assert "xpair/xm1_0" in signal and "xsources/xmpp_11" in signal and "xamp_in/xmnb" in signal
+    assert "xpair/xm1_0" in signal and "xsources/xmpn_5" in signal and "xamp_in/xmnb" in signal
     assert not any(name.startswith("xstartup") for name in signal)
     assert tia.signal("xstartup/xmswitch", 0) == tia.EXCLUDED["startup"]
     with pytest.raises(ValueError, match="no device of the block's template"):
@@ -120,7 +120,7 @@ def test_each_drawn_cell_extracted_as_drawn_passes_and_a_resized_or_merged_part_
     problems, _ = tia_extracted.check(text(lines[1:]), sizing, "tia_feedback", "merged")
     assert any("3 sky130_fd_pr__res_high_po found, 4 in the schematic" in problem for problem in problems)
     with pytest.raises(extracted.ExtractedError, match="not a drawn cell"):
-        tia_extracted.check(text(lines), sizing, "tia_pair", "x")
+        tia_extracted.check(text(lines), sizing, "tia_nocell", "x")
 
 
 def test_a_fixed_width_resistor_name_reads_as_the_scalable_model():
@@ -184,7 +184,7 @@ def test_check_extracted_names_the_cells_of_the_block(root, monkeypatch, capsys,
     monkeypatch.chdir(tmp_path)
     (tmp_path / "designs").mkdir()
     (tmp_path / "designs" / "tia.toml").write_text((root / tia.DESIGN).read_text())
-    assert cli.main(["check-extracted", "designs/tia.toml", "tia_pair", "x.spice"]) == 1
+    assert cli.main(["check-extracted", "designs/tia.toml", "tia_nocell", "x.spice"]) == 1
     assert "not a checked cell of tia" in capsys.readouterr().err
     assert cli.main(["check-extracted", "designs/tia.toml", "tia_cc", "none.spice"]) == 1
     assert "none.spice: cannot read the extracted netlist" in capsys.readouterr().err
@@ -208,3 +208,21 @@ def test_the_loop_deck_holds_the_blocks_instances_with_the_loops_broken(root):
     assert mended[0].split() == netlist[0].split()
     assert sorted(mended[1:]) == sorted(netlist[1:])
     assert broken != mended
+
+
+def test_the_hand_sizing_decks_hold_the_designs_resistors_and_mp_count(root, sizing):
+    count = f"* {sizing.sources.instances}"
+    for name in ("tia_op_points.sp", "tia_poles.sp"):
+        deck = (root / "doc/hand_sizing" / name).read_text()
+        assert f"xrs rs_a 0 0 sky130_fd_pr__res_high_po w={sizing.sense.w:g} l={sizing.sense.l:g}" in deck, name
+        assert f"w={sizing.feedback.w:g} l={sizing.feedback.l:g}" in deck, name
+        scaled = re.findall(r"xmpp_0\.msky130_fd_pr__pfet_01v8\[\w+\] (\* \d+)", deck)
+        assert scaled and set(scaled) == {count}, (name, scaled)
+
+
+def test_flattening_passes_a_fixed_width_resistor_and_refuses_an_unknown_part():
+    text = (".subckt top a b vss\nx1 a b vss sky130_fd_pr__res_high_po_0p35 l=26.3\n"
+            "x2 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends top\n")
+    assert [path for path, *_ in netlist.flatten(text, "top", "x.spice")] == [["x2"]]
+    with pytest.raises(netlist.NetlistError, match="x1 calls sky130_fd_pr__res_high_po_big"):
+        netlist.flatten(text.replace("_0p35", "_big"), "top", "x.spice")

@@ -21,7 +21,7 @@ def sizing(root):
 
 @pytest.fixture(scope="module")
 def drawn(sizing):
-    return cells.library(sizing)
+    return cells.parts(sizing)
 
 
 def schematic(sizing, name):
@@ -52,7 +52,8 @@ def devices(layout, top):
 
 def test_library_holds_both_amplifiers_and_the_passive_cells(drawn):
     assert set(amplifier.NAMES) <= set(drawn)
-    assert set(drawn) - set(amplifier.NAMES) == {"tia_feedback", "tia_sense", "tia_cf", "tia_cc"}
+    assert set(drawn) - set(amplifier.NAMES) == {"tia_feedback", "tia_sense", "tia_cf", "tia_cc", "tia_pair", "tia_tail", "tia_loads",
+                                                 "tia_sources", "tia_bias", "tia_startup"}
 
 
 @pytest.mark.parametrize("name", amplifier.NAMES)

@@ -23,7 +23,7 @@ vrf rf_a 0 0.1
 xrf_0 rf_a rf_m 0 sky130_fd_pr__res_high_po w=2 l=37.6
 xrf_1 rf_m 0 0 sky130_fd_pr__res_high_po w=2 l=37.6
 vrs rs_a 0 0.1
-xrs rs_a 0 0 sky130_fd_pr__res_high_po w=0.7 l=52.6
+xrs rs_a 0 0 sky130_fd_pr__res_high_po w=0.35 l=26.3
 
 .control
 foreach setting 0 1
@@ -44,7 +44,7 @@ foreach setting 0 1
   echo "in_cm = $&in_cm"
   let tail_ua = (@m.xdut.xtail.xm5c_0.msky130_fd_pr__nfet_01v8[id] * 2 + @m.xdut.xtail.xm5f_0.msky130_fd_pr__nfet_01v8[id] * 6) * 1e6
   echo "tail_ua = $&tail_ua"
-  let mp_ua = @m.xdut.xsources.xmpp_0.msky130_fd_pr__pfet_01v8[id] * 12 * 1e6
+  let mp_ua = @m.xdut.xsources.xmpp_0.msky130_fd_pr__pfet_01v8[id] * 6 * 1e6
   echo "mp_ua = $&mp_ua"
   let load_ua = @m.xdut.xloads.xm3_0.msky130_fd_pr__pfet_01v8[id] * 4 * 1e6
   echo "load_ua = $&load_ua"
@@ -54,9 +54,9 @@ foreach setting 0 1
   echo "pair_gds_us = $&pair_gds_us"
   let load_gds_us = @m.xdut.xloads.xm3_0.msky130_fd_pr__pfet_01v8[gds] * 4 * 1e6
   echo "load_gds_us = $&load_gds_us"
-  let mp_gds_us = @m.xdut.xsources.xmpp_0.msky130_fd_pr__pfet_01v8[gds] * 12 * 1e6
+  let mp_gds_us = @m.xdut.xsources.xmpp_0.msky130_fd_pr__pfet_01v8[gds] * 6 * 1e6
   echo "mp_gds_us = $&mp_gds_us"
-  let mp_gm_ms = @m.xdut.xsources.xmpp_0.msky130_fd_pr__pfet_01v8[gm] * 12 * 1e3
+  let mp_gm_ms = @m.xdut.xsources.xmpp_0.msky130_fd_pr__pfet_01v8[gm] * 6 * 1e3
   echo "mp_gm_ms = $&mp_gm_ms"
   let g5 = v(xdut.g5)
   echo "g5 = $&g5"

@@ -29,7 +29,7 @@ vrf rf_a 0 0.1
 xrf_0 rf_a rf_m 0 sky130_fd_pr__res_high_po w=2 l=37.6
 xrf_1 rf_m 0 0 sky130_fd_pr__res_high_po w=2 l=37.6
 vrs rs_a 0 0.1
-xrs rs_a 0 0 sky130_fd_pr__res_high_po w=0.7 l=52.6
+xrs rs_a 0 0 sky130_fd_pr__res_high_po w=0.35 l=26.3
 vcf cf_a 0 0 ac 0
 xcf cf_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
@@ -39,7 +39,7 @@ foreach setting 0 1
   reset
   op
   let gf = -i(vrf) / 0.1
-  let gi = -i(vrs) / 0.1 + @m.xdut.xsources.xmpp_0.msky130_fd_pr__pfet_01v8[gds] * 12
+  let gi = -i(vrs) / 0.1 + @m.xdut.xsources.xmpp_0.msky130_fd_pr__pfet_01v8[gds] * 6
   let gm = @m.xdut.xpair.xm1_0.msky130_fd_pr__nfet_01v8[gm] * 4
   let go = -i(vrs) / 0.1 + (@m.xdut.xpair.xm1_0.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xloads.xm3_0.msky130_fd_pr__pfet_01v8[gds]) * 4
   set gfv = "$&gf"

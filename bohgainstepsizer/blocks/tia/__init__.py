@@ -121,6 +121,12 @@ def passives(design):
     return found
 
 
+def unit_sizes(design):
+    """{kind: [(w, l)]} of the matched units, whose rows the layout check judges."""
+    return {"nmos": [(design.pair.w, design.pair.l), (design.tail.w, design.tail.l)],
+            "pmos": [(design.loads.w, design.loads.l), (design.sources.w, design.sources.l)]}
+
+
 def signal(path, setting):
     """None for a signal device at either DC input current, else the reason it is left out."""
     parts = path.lower().split("/")

@@ -4,7 +4,9 @@ from bohgainstepsizer import netlist
 from bohgainstepsizer.extracted import ExtractedError, devices, near, passives
 
 # the drawn cells, each signed off as a cell of its own
-CELLS = ("tia_feedback", "tia_sense", "tia_cf", "tia_cc", "tia_amp_out", "tia_amp_in")
+CELLS = ("tia_pair", "tia_tail", "tia_loads", "tia_sources", "tia_bias", "tia_startup", "tia_amp_out", "tia_amp_in", "tia_feedback",
+         "tia_sense", "tia_cf", "tia_cc", "tia")
+TOP = "tia"
 # the extracted W and L of each resistor and capacitor must lie within this share of the schematic's
 SHARE = 0.01
 
@@ -14,16 +16,16 @@ def within(value, target):
 
 
 def check(text, design, cell, where):
-    """The problems of an extracted netlist of a drawn cell: every resistor and capacitor of the schematic a device
-    of its own of the schematic's W and L within 1%, dummy resistors left aside, and every transistor a separate
-    device of its schematic size."""
+    """The problems of an extracted netlist of a drawn cell, or of the whole block: every resistor and capacitor of
+    the schematic a device of its own of the schematic's W and L within 1%, dummy resistors left aside, and every
+    transistor a separate device of its schematic size."""
     from . import passives as schematic_passives
     if cell not in CELLS:
         raise ExtractedError(f"{cell} is not a drawn cell of the block")
     problems = []
 
     # resistors and capacitors
-    wanted = [part for part in schematic_passives(design) if part.cell == cell]
+    wanted = [part for part in schematic_passives(design) if part.cell == cell or cell == TOP]
     found = [part for part in passives(text, where) if not part.dummy]
     for part in found:
         if not any(part.model == other.model and within(part.w, other.w) and within(part.l, other.l) for other in wanted):

@@ -19,8 +19,9 @@ HALF = STRAP // 2
 # each row left to right: an instance and the terminal on its finger's left
 NFETS = (("mt", "source"), ("mna", "drain"), ("ma", "source"), ("mb", "source"), ("mnb", "source"))
 PFETS = (("mlc", "drain"), ("mla", "source"), ("mlb", "source"), ("mld", "source"))
-# the nfet under each pfet, and the side of both fingers that carries their shared net
-COLUMNS = {"mna": ("mlc", "left"), "ma": ("mla", "right"), "mb": ("mlb", "right"), "mnb": ("mld", "right")}
+# the pfet over each nfet, and the sides of the nfet's and the pfet's fingers that carry their shared net
+COLUMNS = {"mna": ("mlc", "left", "left"), "ma": ("mla", "right", "right"), "mb": ("mlb", "right", "right"),
+           "mnb": ("mld", "right", "right")}
 
 
 @dataclass
@@ -60,11 +61,12 @@ def pad_middle(unit):
     return snap((unit.gate_pad[1] + unit.gate_pad[3]) // 2)
 
 
-def instances(design, name):
+def instances(design, name, names=NAMES):
+    """The design's transistors of the cell name, which must be one of names: {instance: device}."""
     from .. import devices
     found = {device.instance: device for device in devices(design) if device.cell == name}
-    if not found:
-        raise DesignError(f"no amplifier cell {name!r}; the amplifiers are {', '.join(NAMES)}")
+    if name not in names or not found:
+        raise DesignError(f"no cell {name!r} is drawn here; the cells are {', '.join(names)}")
     return found
 
 
@@ -81,25 +83,43 @@ def fingers(name, found, order, units):
     return row
 
 
-def columns(n_row, p_row):
-    """Left ends of the fingers, each pfet above its nfet so that their shared net rises straight between them."""
+def pack(row, end):
+    """Set the left ends of the fingers of row, a diffusion space apart from end on; gives the right end of the last."""
+    for placed in row:
+        placed.x = end + kit.DIFF_SPACE
+        end = placed.x + placed.unit.length_x
+    return end
+
+
+def columns(n_row, p_row, pairs=COLUMNS):
+    """Left ends of the fingers, each paired pfet above its nfet so that their shared net rises straight between
+    them. A pfet of no pair is packed against its left neighbour, or before the first pair against its right one."""
     partners = {placed.device.instance: placed for placed in p_row}
+    waiting = list(p_row)
     ends = {"n": -kit.DIFF_SPACE, "p": None}
     for placed in n_row:
         x = ends["n"] + kit.DIFF_SPACE
-        if placed.device.instance in COLUMNS:
-            instance, side = COLUMNS[placed.device.instance]
+        if placed.device.instance in pairs:
+            instance, side, partner_side = pairs[placed.device.instance]
             partner = partners[instance]
+            index = waiting.index(partner)
+            between, waiting = waiting[:index], waiting[index + 1:]
             offset = placed.terminal(side) - placed.x
-            partner_offset = partner.terminal(side) - partner.x
+            partner_offset = partner.terminal(partner_side) - partner.x
             anchor = x + offset
             if ends["p"] is not None:
-                anchor = max(anchor, ends["p"] + kit.DIFF_SPACE + partner_offset)
+                anchor = max(anchor, pack(between, ends["p"]) + kit.DIFF_SPACE + partner_offset)
             x = anchor - offset
             partner.x = anchor - partner_offset
+            if ends["p"] is None:
+                right = partner.x
+                for other in reversed(between):
+                    other.x = right - kit.DIFF_SPACE - other.unit.length_x
+                    right = other.x
             ends["p"] = partner.x + partner.unit.length_x
         placed.x = x
         ends["n"] = x + placed.unit.length_x
+    pack(waiting, -kit.DIFF_SPACE if ends["p"] is None else ends["p"])
 
 
 def stand(row, bottom):
@@ -127,6 +147,53 @@ def clear(row, bottom, top):
             max(placed.x + placed.unit.length_x for placed in row) + MARGIN, top + MARGIN)
 
 
+def depths(n_row, count):
+    """Depths of count met2 levels under the top of the nfet row, and the row's height that holds them all above
+    every gate via, since the gate lines leave downward."""
+    base = min(placed.unit.strap[0] for placed in n_row) + STRAP_END
+    found = [base + k * LEVEL_PITCH for k in range(count)]
+    clearance = found[-1] + HALF + kit.MET2_SPACE + STRAP_END
+    return found, max(placed.unit.width + max(0, clearance - pad_middle(placed.unit)) for placed in n_row)
+
+
+@dataclass
+class Frame:
+    """Where the two rows stand, in nm: the clear insides and the tap boxes of the lower P+ ring and of the upper
+    N-well ring, and the top of the nfet row."""
+
+    n_clear: tuple
+    p_clear: tuple
+    lower: tuple
+    upper: tuple
+    n_top: int
+
+
+def frame(drawing, n_row, p_row, height):
+    """Move the rows so that the cell's left edge lies at the origin, stand the nfet row height high at the bottom
+    and the pfet row above it, and draw the fingers, the implants between them and both rings."""
+    outside = rings.WIDTH + MARGIN
+    left = min(min(placed.x for placed in n_row) - outside - kit.IMPLANT_ENCLOSURE,
+               min(placed.x for placed in p_row) - outside - kit.NWELL_NTAP_ENCLOSURE)
+    for placed in n_row + p_row:
+        placed.x -= left
+
+    # rows, bottom to top
+    n_bottom = kit.IMPLANT_ENCLOSURE + rings.WIDTH + RING_CLEAR + below(n_row)
+    n_top = n_bottom + height
+    n_clear = clear(n_row, n_bottom - below(n_row), n_top)
+    p_bottom = n_clear[3] + 2 * rings.WIDTH + WELL_SPACE + kit.NWELL_NTAP_ENCLOSURE + RING_CLEAR + below(p_row)
+    p_clear = clear(p_row, p_bottom - below(p_row), p_bottom + max(placed.unit.width for placed in p_row))
+    stand(n_row, n_bottom)
+    stand(p_row, p_bottom)
+
+    # fingers, implants and rings
+    for placed in n_row + p_row:
+        drawing.place(placed.unit, placed.x, placed.y, flipped=True)
+    implant(drawing, n_row, kit.NSDM)
+    implant(drawing, p_row, kit.PSDM)
+    return Frame(n_clear, p_clear, rings.p_ring(drawing.cell, n_clear), rings.n_ring(drawing.cell, p_clear), n_top)
+
+
 class Straps:
     """The met1 strap of every source and drain, grown to reach each via, bar and rail that it feeds."""
 
@@ -149,6 +216,70 @@ class Straps:
     def draw(self):
         for x, y0, y1 in self.spans.values():
             self.drawing.strap(x, y0, y1)
+
+
+def rails(straps, n_row, p_row, outline):
+    """Grow every strap on a row's body net up into the top side of the row's ring."""
+    for row, ring in ((n_row, outline.n_clear), (p_row, outline.p_clear)):
+        rail = row[0].device.body
+        for placed in row:
+            for side, net in (("left", placed.left), ("right", placed.right)):
+                if net == rail:
+                    straps.reach(placed, side, ring[3] + rings.WIDTH // 2)
+
+
+def bar(drawing, placed, first, last):
+    """A met1 bar from x first to last at the height of placed's gate pad; gives its lower and upper edge."""
+    low, high = placed.pad()
+    drawing.rect(kit.MET1, first - HALF, low, last + HALF, high)
+    return low, high
+
+
+def drop(drawing, straps, pfet, nfet, sides, level, end=None):
+    """A met2 line from a via at the lower end of the pfet's strap down to a via on the nfet's strap at level, and on
+    down to end if given; sides are the nfet's and the pfet's sides that carry the net."""
+    side, partner_side = sides
+    x = nfet.terminal(side)
+    top = pfet.at(pfet.unit.strap[1] - STRAP_END)
+    straps.via(pfet, partner_side, top)
+    straps.via(nfet, side, level)
+    patch(drawing, x, level)
+    line(drawing, x, top + STRAP_END, level if end is None else end)
+
+
+def gate_line(drawing, placed, end=0):
+    """A via on placed's gate pad and a met2 line from it to the height end, by default the cell's bottom edge;
+    gives the line's x."""
+    y = placed.pad_via()
+    via_stack(drawing.cell, placed.gate, y)
+    line(drawing, placed.gate, end, y + STRAP_END if end < y else y - STRAP_END)
+    return placed.gate
+
+
+def gate_up(drawing, placed, level):
+    """A met1 strap from placed's gate pad up over its gate to a via at level."""
+    drawing.strap(placed.gate, placed.pad()[0], level + STRAP_END)
+    via_stack(drawing.cell, placed.gate, level)
+
+
+def bottom_pins(drawing, pins):
+    """A met2 pin at the bottom edge on each line of {net: x}."""
+    for net, x in pins.items():
+        drawing.pin(net, x - HALF, 0, x + HALF, PIN_LENGTH)
+
+
+def rail_pin(drawing, ring, net, side):
+    """A met2 pin along the left, right or top side of a ring's tap box, over a row of vias to its met1."""
+    if side == "top":
+        middle = ring[3] - rings.WIDTH // 2
+        for x in spread(ring[0] + STRAP_END, ring[2] - STRAP_END, kit.VIA_SIZE, 2 * kit.VIA_SPACE):
+            via_stack(drawing.cell, x + kit.VIA_SIZE // 2, middle)
+        drawing.pin(net, ring[0], ring[3] - rings.WIDTH, even(ring[0], ring[2]), ring[3])
+        return
+    x0 = ring[0] if side == "left" else ring[2] - rings.WIDTH
+    for y in spread(ring[1] + STRAP_END, ring[3] - STRAP_END, kit.VIA_SIZE, 2 * kit.VIA_SPACE):
+        via_stack(drawing.cell, x0 + rings.WIDTH // 2, y + kit.VIA_SIZE // 2)
+    drawing.pin(net, x0, ring[1], x0 + rings.WIDTH, even(ring[1], ring[3]))
 
 
 def patch(drawing, x, y):
@@ -191,71 +322,28 @@ def build(design, name):
     p_row = fingers(name, found, PFETS, units)
     columns(n_row, p_row)
     n, p = ({placed.device.instance: placed for placed in row} for row in (n_row, p_row))
-
-    # The gate lines leave downward, so the nfet row is made deep enough to hold its three levels above every gate via.
-    base = min(placed.unit.strap[0] for placed in n_row) + STRAP_END
-    depths = [base + k * LEVEL_PITCH for k in range(3)]
-    clearance = depths[-1] + HALF + kit.MET2_SPACE + STRAP_END
-    height = max(placed.unit.width + max(0, clearance - pad_middle(placed.unit)) for placed in n_row)
-
-    # left edge at the origin
-    outside = rings.WIDTH + MARGIN
-    left = min(min(placed.x for placed in n_row) - outside - kit.IMPLANT_ENCLOSURE,
-               min(placed.x for placed in p_row) - outside - kit.NWELL_NTAP_ENCLOSURE)
-    for placed in n_row + p_row:
-        placed.x -= left
-
-    # rows and rings, bottom to top
-    n_bottom = kit.IMPLANT_ENCLOSURE + rings.WIDTH + RING_CLEAR + below(n_row)
-    n_top = n_bottom + height
-    n_clear = clear(n_row, n_bottom - below(n_row), n_top)
-    p_bottom = n_clear[3] + 2 * rings.WIDTH + WELL_SPACE + kit.NWELL_NTAP_ENCLOSURE + RING_CLEAR + below(p_row)
-    p_clear = clear(p_row, p_bottom - below(p_row), p_bottom + max(placed.unit.width for placed in p_row))
-    stand(n_row, n_bottom)
-    stand(p_row, p_bottom)
-    levels = [n_top - depth for depth in depths]
-
-    # fingers, implants and rings
-    for placed in n_row + p_row:
-        drawing.place(placed.unit, placed.x, placed.y, flipped=True)
-    implant(drawing, n_row, kit.NSDM)
-    implant(drawing, p_row, kit.PSDM)
-    lower = rings.p_ring(cell, n_clear)
-    upper = rings.n_ring(cell, p_clear)
+    found_depths, height = depths(n_row, 3)
+    outline = frame(drawing, n_row, p_row, height)
+    levels = [outline.n_top - depth for depth in found_depths]
     straps = Straps(drawing, (n_row, p_row))
-
-    # rails to the rings
-    for row, ring in ((n_row, n_clear), (p_row, p_clear)):
-        rail = row[0].device.body
-        for placed in row:
-            for side, net in (("left", placed.left), ("right", placed.right)):
-                if net == rail:
-                    straps.reach(placed, side, ring[3] + rings.WIDTH // 2)
+    rails(straps, n_row, p_row, outline)
 
     # diodes at the gate pads
     diodes = ((p["mla"], "right", p["mlc"].gate, p["mla"].terminal("right")),
               (p["mlb"], "right", p["mlb"].gate, p["mld"].gate),
               (n["mna"], "left", n["mna"].terminal("left"), n["mna"].gate))
     for placed, side, first, last in diodes:
-        low, high = placed.pad()
-        drawing.rect(kit.MET1, first - HALF, low, last + HALF, high)
-        straps.reach(placed, side, low, high)
+        straps.reach(placed, side, *bar(drawing, placed, first, last))
 
     # drains rising from the pfets
     landings = {"mna": levels[1], "ma": levels[0], "mb": levels[0], "mnb": levels[0]}
     for instance, level in landings.items():
-        partner, side = COLUMNS[instance]
-        x = n[instance].terminal(side)
-        top = p[partner].at(p[partner].unit.strap[1] - STRAP_END)
-        straps.via(p[partner], side, top)
-        straps.via(n[instance], side, level)
-        patch(drawing, x, level)
-        line(drawing, x, top + STRAP_END, 0 if instance == "mnb" else level)
+        partner, *sides = COLUMNS[instance]
+        drop(drawing, straps, p[partner], n[instance], sides, level, 0 if instance == "mnb" else None)
 
     # dn and t buses
     mnb = n["mnb"]
-    drawing.strap(mnb.gate, mnb.pad()[0], levels[1] + STRAP_END)
-    via_stack(cell, mnb.gate, levels[1])
+    gate_up(drawing, mnb, levels[1])
     bus(drawing, levels[1], [n["mna"].terminal("left"), mnb.gate])
     tail = ((n["mt"], "right"), (n["ma"], "left"), (n["mb"], "left"))
     for placed, side in tail:
@@ -268,21 +356,8 @@ def build(design, name):
     # gates down to pins
     pins = {mnb.right: mnb.terminal("right")}
     for instance in ("ma", "mb", "mt"):
-        placed = n[instance]
-        y = placed.pad_via()
-        via_stack(cell, placed.gate, y)
-        line(drawing, placed.gate, 0, y + STRAP_END)
-        pins[placed.device.gate] = placed.gate
-    for net, x in pins.items():
-        drawing.pin(net, x - HALF, 0, x + HALF, PIN_LENGTH)
-
-    # rail pins
-    middle = lower[0] + rings.WIDTH // 2
-    for y in spread(lower[1] + STRAP_END, lower[3] - STRAP_END, kit.VIA_SIZE, 2 * kit.VIA_SPACE):
-        via_stack(cell, middle, y + kit.VIA_SIZE // 2)
-    drawing.pin(n_row[0].device.body, lower[0], lower[1], lower[0] + rings.WIDTH, even(lower[1], lower[3]))
-    middle = upper[3] - rings.WIDTH // 2
-    for x in spread(upper[0] + STRAP_END, upper[2] - STRAP_END, kit.VIA_SIZE, 2 * kit.VIA_SPACE):
-        via_stack(cell, x + kit.VIA_SIZE // 2, middle)
-    drawing.pin(p_row[0].device.body, upper[0], upper[3] - rings.WIDTH, even(upper[0], upper[2]), upper[3])
+        pins[n[instance].device.gate] = gate_line(drawing, n[instance])
+    bottom_pins(drawing, pins)
+    rail_pin(drawing, outline.lower, n_row[0].device.body, "left")
+    rail_pin(drawing, outline.upper, p_row[0].device.body, "top")
     return cell

@@ -104,7 +104,8 @@ def capacitors(name, parts):
     cell = gdstk.Cell(name)
     x = 0
     for part in parts:
-        drawn = capacitor.mim(f"{name}_{part.instance}", part.w, part.l, top=part.nodes[0], bottom=part.nodes[1])
+        drawn = capacitor.mim(f"{name}_{part.instance}", part.w, part.l, top=part.nodes[0], bottom=part.nodes[1],
+                             raised=True)
         (x0, _), (x1, _) = drawn.cell.bounding_box()
         cell.add(gdstk.Reference(drawn.cell, (x / 1000 - x0, 0)))
         x += round((x1 - x0) * 1000) + CAP_SPACE
