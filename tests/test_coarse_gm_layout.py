@@ -16,6 +16,8 @@ from bohgainstepsizer.layout import gaterow, gates, passgates, sky130, top
 from bohgainstepsizer.layout.drawing import PIN_LENGTH, pins
 from bohgainstepsizer.layout.top import library_of
 
+from conftest import labelled_transistors
+
 CELLS = ("coarse_gm_tails", "coarse_gm_pairs", "coarse_gm_loads", "coarse_gm_reference", "cmos_tgate", "coarse_gm_switch",
          "coarse_gm_bias", "coarse_gm")
 ARRAYS = ("coarse_gm_tails", "coarse_gm_pairs", "coarse_gm_loads")
@@ -78,43 +80,6 @@ def expected_counts(sizing):
     return {**counts, "cmos_tgate": tgate, "coarse_gm_switch": inverter + 4 * tgate, "coarse_gm": arrays + switches}
 
 
-def extracted(path):
-    """(x, y, {terminal: net}) in um of every transistor of a GDS, its nets named by the met2 labels."""
-    layout = db.Layout()
-    layout.read(str(path))
-    layout.top_cell().flatten(-1, True)
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))
-    layers = {name: extractor.make_layer(layout.layer(*number), name) for name, number in (
-        ("tap", sky130.TAP), ("poly", sky130.POLY), ("licon", sky130.LICON), ("li", sky130.LI), ("mcon", sky130.MCON),
-        ("met1", sky130.MET1), ("via", sky130.VIA), ("met2", sky130.MET2))}
-    diff = extractor.make_layer(layout.layer(*sky130.DIFF), "diff")
-    nwell = extractor.make_layer(layout.layer(*sky130.NWELL), "nwell")
-    nsdm = extractor.make_layer(layout.layer(*sky130.NSDM), "nsdm")
-    psdm = extractor.make_layer(layout.layer(*sky130.PSDM), "psdm")
-    labels = extractor.make_text_layer(layout.layer(*sky130.MET2_LABEL), "labels")
-    poly = layers["poly"]
-    actives = {"nmos": (diff & nsdm) - nwell, "pmos": diff & psdm & nwell}
-    for kind, active in actives.items():
-        sd, gate = active - poly, active & poly
-        extractor.register(sd, f"{kind}_sd")
-        extractor.register(gate, f"{kind}_gate")
-        extractor.extract_devices(db.DeviceExtractorMOS3Transistor(kind.upper()), {"SD": sd, "G": gate, "P": poly})
-        extractor.connect(sd)
-        extractor.connect(sd, layers["licon"])
-        extractor.connect(gate, poly)
-    for lower, cut, upper in (("poly", "licon", "li"), ("tap", "licon", "li"), ("li", "mcon", "met1"), ("met1", "via", "met2")):
-        extractor.connect(layers[lower])
-        extractor.connect(layers[lower], layers[cut])
-        extractor.connect(layers[cut], layers[upper])
-    extractor.connect(layers["met2"], labels)
-    extractor.extract_netlist()
-    found = []
-    for circuit in extractor.netlist().each_circuit():
-        for device in circuit.each_device():
-            nets = {terminal.name: device.net_for_terminal(terminal.id()).name
-                    for terminal in device.device_class().terminal_definitions()}
-            found.append((device.trans.disp.x, device.trans.disp.y, nets))
-    return found
 
 
 def group(nets):
@@ -128,7 +93,7 @@ def group(nets):
 
 def centroids(path, key=group):
     places = {}
-    for x, y, nets in extracted(path):
+    for x, y, nets in labelled_transistors(path):
         chosen = key(nets)
         if chosen is not None:
             places.setdefault(chosen, []).append((x, y))

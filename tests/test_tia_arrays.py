@@ -11,6 +11,8 @@ from bohgainstepsizer.layout import matched, sky130
 from bohgainstepsizer.layout.drawing import box, pins
 from bohgainstepsizer.layout.top import library_of
 
+from conftest import labelled_transistors
+
 KINDS = {netlist.NFET: "nmos", netlist.PFET: "pmos"}
 # the layers on met2 and below that an array may draw
 LAYERS = {sky130.NWELL, sky130.DIFF, sky130.TAP, sky130.POLY, sky130.LICON, sky130.LI, sky130.MCON, sky130.MET1, sky130.VIA,
@@ -73,47 +75,10 @@ def drawn_transistors(path, name):
     return units, sum(dummy for *_, dummy in found)
 
 
-def labelled(path):
-    """(x, y, {terminal: net}) in um of every transistor, its nets named by the met2 labels."""
-    layout = db.Layout()
-    layout.read(str(path))
-    layout.top_cell().flatten(-1, True)
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))
-    layers = {name: extractor.make_layer(layout.layer(*number), name) for name, number in (
-        ("tap", sky130.TAP), ("poly", sky130.POLY), ("licon", sky130.LICON), ("li", sky130.LI), ("mcon", sky130.MCON),
-        ("met1", sky130.MET1), ("via", sky130.VIA), ("met2", sky130.MET2))}
-    diff = extractor.make_layer(layout.layer(*sky130.DIFF), "diff")
-    nwell = extractor.make_layer(layout.layer(*sky130.NWELL), "nwell")
-    nsdm = extractor.make_layer(layout.layer(*sky130.NSDM), "nsdm")
-    psdm = extractor.make_layer(layout.layer(*sky130.PSDM), "psdm")
-    labels = extractor.make_text_layer(layout.layer(*sky130.MET2_LABEL), "labels")
-    poly = layers["poly"]
-    for kind, active in (("nmos", (diff & nsdm) - nwell), ("pmos", diff & psdm & nwell)):
-        sd, gate = active - poly, active & poly
-        extractor.register(sd, f"{kind}_sd")
-        extractor.register(gate, f"{kind}_gate")
-        extractor.extract_devices(db.DeviceExtractorMOS3Transistor(kind.upper()), {"SD": sd, "G": gate, "P": poly})
-        extractor.connect(sd)
-        extractor.connect(sd, layers["licon"])
-        extractor.connect(gate, poly)
-    for lower, cut, upper in (("poly", "licon", "li"), ("tap", "licon", "li"), ("li", "mcon", "met1"), ("met1", "via", "met2")):
-        extractor.connect(layers[lower])
-        extractor.connect(layers[lower], layers[cut])
-        extractor.connect(layers[cut], layers[upper])
-    extractor.connect(layers["met2"], labels)
-    extractor.extract_netlist()
-    found = []
-    for circuit in extractor.netlist().each_circuit():
-        for device in circuit.each_device():
-            nets = {terminal.name: device.net_for_terminal(terminal.id()).name for terminal in device.device_class().terminal_definitions()}
-            found.append((device.trans.disp.x, device.trans.disp.y, nets))
-    return found
-
-
 def centroids(path, sides):
     """{side: (x, y)} in um of each side's transistors, told apart by their drain nets."""
     places = {}
-    for x, y, nets in labelled(path):
+    for x, y, nets in labelled_transistors(path):
         side = sides.get(nets["D"]) or sides.get(nets["S"])
         if side:
             places.setdefault(side, []).append((x, y))
@@ -178,7 +143,7 @@ def test_a_swapped_pair_misses_the_centroid(sizing, tmp_path):
 def test_sources_build_with_three_positive_instances_removed(sizing, tmp_path, monkeypatch, matched_cells):
     monkeypatch.setattr(tia, "devices", without(*DROPPED))
     path = write(arrays.build(sizing, "tia_sources"), tmp_path / "tia_sources.gds")
-    sides = Counter(SIDES["tia_sources"].get(nets["D"]) or SIDES["tia_sources"].get(nets["S"]) for *_, nets in labelled(path))
+    sides = Counter(SIDES["tia_sources"].get(nets["D"]) or SIDES["tia_sources"].get(nets["S"]) for *_, nets in labelled_transistors(path))
     assert sides == {"mpp": 3, "mpn": 6, None: 2}
     assert layoutcheck.check(path, sizing, "tia_sources")[0] == []
     assert distance(centroids(path, SIDES["tia_sources"])) <= CENTROID

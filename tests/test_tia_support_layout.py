@@ -1,10 +1,9 @@
 import tomllib
-from collections import Counter
 
 import klayout.db as db
 import pytest
 
-from bohgainstepsizer import design, layoutcheck, netlist
+from bohgainstepsizer import design, layoutcheck
 from bohgainstepsizer.blocks import tia
 from bohgainstepsizer.blocks.tia.layout import amplifier, support
 from bohgainstepsizer.design import DesignError
@@ -12,7 +11,8 @@ from bohgainstepsizer.layout import sky130
 from bohgainstepsizer.layout.drawing import box, names, pins
 from bohgainstepsizer.layout.top import bounding_box, library_of
 
-KINDS = {"sky130_fd_pr__nfet_01v8": "nmos", "sky130_fd_pr__pfet_01v8": "pmos"}
+from conftest import cell_schematic, cell_transistors, on_grid, region, written_cell
+
 PORTS = dict(tia.CELLS)
 COUNTS = {"tia_bias": 3, "tia_startup": 7}
 # met3 and above, and the vias and the MiM capacitor between them
@@ -34,40 +34,15 @@ def drawn_library(sizing, name):
     return library_of(cell, *cell.dependencies(True))
 
 
-def schematic(sizing, name):
-    """(kind, w, l) of every transistor of the cell's subcircuit, as the design renders it."""
-    _, lines = netlist.subcircuits(tia.render(sizing, sizing.path))[name]
-    found = []
-    for line in lines:
-        parameters = netlist.instance_parameters(line)
-        found.append((KINDS[line.split()[5]], float(parameters["w"]), float(parameters["l"])))
-    return Counter(found)
-
-
-def extracted(library, name, folder):
-    path = folder / f"{name}.gds"
-    library.write_gds(str(path))
-    return layoutcheck.read(path, name)
-
-
-def region(layout, top, layer):
-    return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
-
-
-def devices(layout, top):
-    shapes = {"nsdm": region(layout, top, sky130.NSDM), "psdm": region(layout, top, sky130.PSDM)}
-    return Counter((kind, round(w, 3), round(l, 3)) for kind, w, l, *_ in layoutcheck.transistors(layout, top, shapes))
-
-
 def flat(library, name):
     return library[name].copy(f"{name}_flat").flatten()
 
 
 @pytest.mark.parametrize("name", support.NAMES)
 def test_cell_holds_the_schematic_transistors(sizing, drawn, name, tmp_path):
-    found = devices(*extracted(drawn[name], name, tmp_path))
+    found = cell_transistors(*written_cell(drawn[name], name, tmp_path))
     assert sum(found.values()) == COUNTS[name]
-    assert found == schematic(sizing, name)
+    assert found == cell_schematic(sizing, name)
 
 
 @pytest.mark.parametrize("name", support.NAMES)
@@ -83,16 +58,12 @@ def test_every_port_is_a_met2_pin_on_an_edge(drawn, name):
 
 @pytest.mark.parametrize("name", support.NAMES)
 def test_cell_lies_on_the_grid(drawn, name):
-    cell = drawn[name][name]
-    points = [point for polygon in cell.get_polygons() for point in polygon.points]
-    points += [label.origin for label in cell.get_labels()]
-    assert all(round(value * 1000) % sky130.GRID == 0 and abs(value * 1000 - round(value * 1000)) < 1e-6
-               for point in points for value in point)
+    assert on_grid(drawn[name][name])
 
 
 @pytest.mark.parametrize("name", support.NAMES)
 def test_rings_are_closed(drawn, name, tmp_path):
-    layout, top = extracted(drawn[name], name, tmp_path)
+    layout, top = written_cell(drawn[name], name, tmp_path)
     diff, tap, nwell = (region(layout, top, layer) for layer in (sky130.DIFF, sky130.TAP, sky130.NWELL))
     nsdm, psdm = region(layout, top, sky130.NSDM), region(layout, top, sky130.PSDM)
     assert not (diff & nsdm).is_empty() and not (diff & psdm).is_empty()
@@ -102,7 +73,7 @@ def test_rings_are_closed(drawn, name, tmp_path):
 
 def test_a_broken_ring_is_seen(drawn, tmp_path):
     name = "tia_startup"
-    layout, top = extracted(drawn[name], name, tmp_path)
+    layout, top = written_cell(drawn[name], name, tmp_path)
     diff, tap, nwell = (region(layout, top, layer) for layer in (sky130.DIFF, sky130.TAP, sky130.NWELL))
     nsdm, psdm = region(layout, top, sky130.NSDM), region(layout, top, sky130.PSDM)
     ring = (tap & psdm) - nwell
@@ -156,7 +127,7 @@ def test_changed_size_moves_the_layout(root, drawn, name, table, values, tmp_pat
     changed = changed_design(root, table, values)
     moved = drawn_library(changed, name)
     assert bounding_box(moved[name]) != bounding_box(drawn[name][name])
-    assert devices(*extracted(moved, name, tmp_path)) == schematic(changed, name)
+    assert cell_transistors(*written_cell(moved, name, tmp_path)) == cell_schematic(changed, name)
 
 
 def test_size_off_the_grid_is_refused(root):
