@@ -94,6 +94,33 @@ whole run                          820 s         2519
 
 The TIA's sign-off takes 69 s beside the others; its decks print both DC currents and both loops of a corner in one run. The two sized blocks' sign-offs took 17% and 30% longer than in the earlier run, sharing the cores with the TIA's.
 
+Run with the TIA laid out
+-------------------------
+
+``.ci/run`` on a fresh clone of commit 62cc325 with an empty HOME on all 8 cores, on 2026-12-23, ended with exit 0: 758 tests passed, every check of the two sized blocks passed, the fine VGA and the coarse Gm signed off with SIGNOFF PASS, and the TIA, now laid out whole, ended in SIGNOFF OPEN with its bandwidth and peaking rows on ``signoff/pending`` and its three faults caught. The extraction check of all three blocks passed.
+
+================================== ============= ============ ============================================
+Part                               8 cores       ngspice runs Notes
+================================== ============= ============ ============================================
+environment                        27 s          0
+device tables                      15 s          30
+mismatch fit                       9 s           24
+design tables, both sized blocks   57 s          60
+tests                              84 s          246          758 tests, the TIA's block built once among
+                                                              them (about 40 s on one worker)
+worst-step, prediction and         70 s          42           the fine VGA and the coarse Gm
+optimum checks
+netlist and layout, three blocks   46 s          0            the TIA's 36 s, most of it its wiring
+project's own steps                308 s         390          everything before the first sign-off
+sign-off, fine VGA                 476 s         931          faults 307 s
+sign-off, coarse Gm                298 s         910          faults 197 s
+sign-off, TIA                      266 s         818          faults 196 s, each rebuilding the block's
+                                                              layout
+whole run                          789 s         3061
+================================== ============= ============ ============================================
+
+The TIA's sign-off grew from 69 s to 266 s with its layout: DRC, LVS and extraction of the block, its spec on the extracted netlist and three faults, each of which rebuilds and extracts a copy. It runs beside the other two, so the whole run is 789 s, about 13 minutes of the hour, with the project's own steps at 5.1 minutes of their 10.
+
 Budget
 ------
 

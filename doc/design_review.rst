@@ -331,3 +331,45 @@ Each finding below was raised against the plan of a block or the tool, or found 
      - With the sense points ``ocm`` and ``icm`` loaded only by the sense pairs, exploration runs on earlier sizings (not committed) rang in the cmstep bench.
      - Two resistors of the sense row's size in parallel join each sense point to its reference. With them, double injection gives at least 63.4 degrees of phase margin for the first loop and 73.3 degrees for the second at the seven corners of the hand sizing.
      - The ``cm_step`` row at 21 corners in sign-off (7.8% at most), and the loop-gain deck ``doc/hand_sizing/tia_loops.sp``, whose copy of the block's instances ``test_the_loop_deck_holds_the_blocks_instances_with_the_loops_broken`` holds to the netlist.
+   * - 54
+     - The TIA's schematic carried no drain areas
+     - serious
+     - The hand sizing met bandwidth (172.1 MHz at ss_low_hot) and peaking (0.65 dB) on a netlist without drain areas, which holds no drain junction capacitance. After extraction the input node holds about 0.49 pF against 0.28 pF and the output 0.68 pF against 0.53 pF at tt, and the rows read 133.7 MHz and 1.47 dB.
+     - None in this hand sizing: more pair current or less drain area is left to the tool's sizing of the block, whose equations must carry the drain capacitance. Both rows stand on ``signoff/pending`` with their figures.
+     - The bandwidth and peaking rows of ``signoff run signoff/tia.toml`` after extraction, and the poles deck on the schematic and on the extracted netlist in ``doc/tia.rst``.
+   * - 55
+     - The TIA's first hand sizing left no room for the area row
+     - serious
+     - Twelve Mp instances of 30/3 um a side drew an array of about 3600 um2, so the cells alone came near the 6000 um2 row before any wiring.
+     - Mp of six 40/3.5 um instances a side keeps the offset sigma (its current mismatch follows 1/L) and the headroom of ``gp`` (W/L = 68.6), and the sense resistors of 0.35/26.3 um keep their value in a quarter of the area. Nine other variants were run on the schematic between the two.
+     - The area row after extraction (5814.4 um2), and the table of variants in ``doc/tia.rst``.
+   * - 56
+     - The headroom command refused an extracted netlist with a fixed-width resistor
+     - minor
+     - Magic names a ``res_high_po`` of one of the kit's fixed widths after that width (``sky130_fd_pr__res_high_po_0p35``), and the netlist flattening of the headroom command refused it, so no headroom row of the TIA got a value after extraction.
+     - The flattening takes the kit's fixed-width names of its resistors as the resistors they are.
+     - ``test_flattening_passes_a_fixed_width_resistor_and_refuses_an_unknown_part`` in ``tests/test_tia.py``, and the headroom rows of the TIA after extraction.
+   * - 57
+     - A via2 can't land on the arrays' buses at a met2 space apart
+     - minor
+     - A via2 needs 40 nm of met2 on each side, so a landing on a 0.26 um bus widens it, and the coarse Gm's buses stand 0.40 um apart, leaving a 0.13 um space.
+     - The TIA's arrays set their buses 0.42 um apart, and a landing widens a bus on one side only, toward the bus with room, so the block can be wired over them.
+     - DRC of the block in the sign-off run, and ``tests/test_tia_arrays.py``.
+   * - 58
+     - A vdd sheet over Mp's drain strips loaded each TIA input
+     - minor
+     - The shared array generator laid the rail's met2 plate over the whole row, which in the input sources' array put 48 fF to 74 fF of each input node's wiring on vdd (extracted).
+     - The generator takes a band height for the plate, and the input sources' plate is a 3 um band at the bottom of the row. The extracted input node fell from 158 fF to 130 fF of wiring.
+     - The extracted netlists of the sign-off runs of 2026-12-23, recorded in ``doc/tia.rst``.
+   * - 59
+     - Metal3 beside a MiM capacitor must keep 1.34 um from the capm, even on the plate's own net
+     - minor
+     - A met3 jog from the bottom plate's pin ran 0.33 um from the capm, which Magic's capm.11 rule flags, and a drop straight up from the pin kept its met4 only 0.36 um from the top plate, under the wide-metal space of 0.4 um.
+     - Capacitors that stand over other cells take their pins on met3 with nothing under them, the bottom plate's pin a pad further out, and the wiring takes every capacitor pin straight up on met4.
+     - DRC of the block in the sign-off run, and ``test_raised_mim_pins_stand_on_met3_with_nothing_below`` in ``tests/test_passives.py``.
+   * - 60
+     - One fixed order of the TIA's nets could not wire them all
+     - minor
+     - Each net takes a trunk across the block, so the nets wired first could close every height that a later net needs, and some orders of the fifteen nets left one unwired.
+     - A net with no height is wired in two parts, its upper taps dropping onto its lower trunk, and if a net still finds none the nets are wired again with it first, once for each net at most. The committed design is wired in the first order, one of its nets in two parts.
+     - ``test_two_nets_with_pins_side_by_side_are_wired_apart``, ``test_a_net_with_no_room_finds_no_trunk`` and the block's build in ``tests/test_tia_block.py``.
