@@ -12,6 +12,16 @@ class DesignError(Exception):
     pass
 
 
+def check_sizes(path, nfets, pfets):
+    """Raises naming the file where a transistor of [(name, w, l)] lies below the kit's least width or length."""
+    for found, least in ((nfets, MIN_NFET_W), (pfets, MIN_PFET_W)):
+        for name, w, l in found:
+            if w < least:
+                raise DesignError(f"{path}: {name} w = {w:g} um is below the kit's {least:g} um")
+            if l < MIN_L:
+                raise DesignError(f"{path}: {name} l = {l:g} um is below the kit's {MIN_L:g} um")
+
+
 def read(path):
     """The tables of a TOML design file; a missing or garbled file raises naming it."""
     path = Path(path)

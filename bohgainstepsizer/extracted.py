@@ -2,7 +2,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .netlist import NFET, PFET, PASSIVES, joined_lines, passive
+from . import netlist
+from .netlist import NFET, PFET, joined_lines
 
 MAX_DEVICES = 400
 TOLERANCE = 1e-3
@@ -43,12 +44,6 @@ class Passive:
         return len(set(self.nodes[:2])) == 1
 
 
-def model_of(name):
-    """The kit's scalable model of an extracted name: Magic gives a resistor of one of the kit's fixed widths the
-    fixed-width model's name, such as sky130_fd_pr__res_high_po_1p41."""
-    return next((model for model in PASSIVES if passive(name) and name.startswith(model)), None)
-
-
 def passives(text, where):
     """Every kit resistor and capacitor of an extracted netlist, with its W and L in um."""
     found = []
@@ -57,7 +52,7 @@ def passives(text, where):
         if not words or words[0][0].lower() != "x":
             continue
         positional = [word for word in words if "=" not in word]
-        model = model_of(positional[-1].lower())
+        model = netlist.passive(positional[-1].lower())
         if model is None:
             continue
         parameters = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()))
@@ -84,7 +79,7 @@ def devices(text, where, passive=False):
             continue
         parameters = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()))
         positional = [word for word in words if "=" not in word]
-        if model_of(positional[-1].lower()):
+        if netlist.passive(positional[-1].lower()):
             if not passive:
                 raise ExtractedError(f"{where}: {words[0]} is a {positional[-1]}, which the block does not hold")
             continue

@@ -11,9 +11,9 @@ PASSIVES = ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po", "sky130_f
 
 
 def passive(model):
-    """Whether a model is one of the kit's resistors or capacitors, under its own name or, as Magic extracts a
-    resistor of one of the kit's fixed widths, under the fixed-width name (sky130_fd_pr__res_high_po_0p35)."""
-    return any(model == name or re.fullmatch(rf"{name}_\d+p\d+", model) for name in PASSIVES)
+    """The kit's resistor or capacitor that a model names, under its own name or, as Magic extracts a resistor of
+    one of the kit's fixed widths, under the fixed-width name (sky130_fd_pr__res_high_po_0p35); else None."""
+    return next((name for name in PASSIVES if model == name or re.fullmatch(rf"{name}_\d+p\d+", model)), None)
 
 
 def render(design, source):

@@ -11,8 +11,8 @@ import pytest
 
 from bohgainstepsizer import design, layoutcheck, netlist
 from bohgainstepsizer.blocks import coarse_gm
-from bohgainstepsizer.blocks.coarse_gm.layout import block, cells, matched, pairs, switch, tails
-from bohgainstepsizer.layout import gaterow, gates, passgates, sky130, top
+from bohgainstepsizer.blocks.coarse_gm.layout import block, cells, pairs, switch, tails
+from bohgainstepsizer.layout import gaterow, gates, matched, passgates, sky130, top
 from bohgainstepsizer.layout.drawing import PIN_LENGTH, pins
 from bohgainstepsizer.layout.top import library_of
 

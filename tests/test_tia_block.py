@@ -28,9 +28,9 @@ def test_a_pin_a_line_and_a_plate_slide_as_their_metal_allows():
 
 @pytest.mark.parametrize("first, second", [((0, 0, 4000, 4000), (0, 0, 300, 300)), ((0, 0, 300, 300), (0, 0, 4000, 4000))])
 def test_wide_metal_keeps_the_wide_space_in_either_order(first, second):
-    assert block.spacing(kit.MET3_SPACE, first, second) == block.WIDE_SPACE
-    assert block.spacing(kit.MET2_SPACE, first, second) == 280
-    assert block.spacing(kit.MET3_SPACE, (0, 0, 300, 300), (0, 0, 300, 300)) == kit.MET3_SPACE
+    assert block.spacing("met3", first, second) == block.WIDE_SPACE
+    assert block.spacing("met2", first, second) == 280
+    assert block.spacing("met3", (0, 0, 300, 300), (0, 0, 300, 300)) == kit.MET3_SPACE
 
 
 def test_shapes_of_one_net_touch_or_keep_their_space():

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from bohgainstepsizer.design import MIN_L, MIN_NFET_W, MIN_PFET_W, DesignError, read, sections
+from bohgainstepsizer.design import DesignError, check_sizes, read, sections
 
 # units in Gm1 to Gm4
 GROUPS = (1, 1, 2, 4)
@@ -98,12 +98,7 @@ def check(design, path):
     nfets = [("tail", design.tail.w, design.tail.l), ("input", design.input.w, design.input.l),
              ("bias_cell sink", cell.sink_w, cell.sink_l)]
     pfets = [("load", design.load.w, design.load.l), ("reference", reference.w, reference.l), ("bias_cell", cell.w, cell.l)]
-    for found, least in ((nfets, MIN_NFET_W), (pfets, MIN_PFET_W)):
-        for name, w, l in found:
-            if w < least:
-                raise DesignError(f"{path}: {name} w = {w:g} um is below the kit's {least:g} um")
-            if l < MIN_L:
-                raise DesignError(f"{path}: {name} l = {l:g} um is below the kit's {MIN_L:g} um")
+    check_sizes(path, nfets, pfets)
     for name, unit in (("tail", design.tail), ("input", design.input)):
         if unit.instances < 2:
             raise DesignError(f"{path}: each unit's tail and input device needs at least 2 instances, so that the groups share "

@@ -1,7 +1,7 @@
 from collections import namedtuple
 from dataclasses import dataclass
 
-from bohgainstepsizer.design import MIN_L, MIN_NFET_W, MIN_PFET_W, DesignError, read, sections
+from bohgainstepsizer.design import DesignError, check_sizes, read, sections
 
 UNIT = ("w", "l", "instances")
 RESISTOR_W = 0.35
@@ -62,12 +62,7 @@ def check(design, path):
     pfets.append(("amplifier load", *size(design.amplifier, "load")))
     nfets += [(f"startup {name}", *size(design.startup, name)) for name in ("detect", "sink", "switch", "preset")]
     pfets += [(f"startup {name}", *size(design.startup, name)) for name in ("pull", "replica")]
-    for found, least in ((nfets, MIN_NFET_W), (pfets, MIN_PFET_W)):
-        for name, w, l in found:
-            if w < least:
-                raise DesignError(f"{path}: {name} w = {w:g} um is below the kit's {least:g} um")
-            if l < MIN_L:
-                raise DesignError(f"{path}: {name} l = {l:g} um is below the kit's {MIN_L:g} um")
+    check_sizes(path, nfets, pfets)
     for name, table in (("feedback", design.feedback), ("sense", design.sense)):
         if table.w < RESISTOR_W:
             raise DesignError(f"{path}: {name} resistor w = {table.w:g} um is below the kit's {RESISTOR_W:g} um")

@@ -1,5 +1,3 @@
-from bohgainstepsizer.layout.matched import outward  # noqa: F401  the layout tests read outward here
-
 from ..design import GROUPS
 
 

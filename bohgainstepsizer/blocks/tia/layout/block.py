@@ -5,6 +5,7 @@ import gdstk
 
 from bohgainstepsizer.design import DesignError
 from bohgainstepsizer.layout import sky130 as kit
+from bohgainstepsizer.layout.device import snap
 from bohgainstepsizer.layout.drawing import box
 
 NAME = "tia"
@@ -30,9 +31,8 @@ OVER_RIGHT = 4000
 
 @dataclass
 class Placed:
-    """A cell placed in the block: its reference, its box in the block and the nets of its pins, all in nm."""
+    """A cell placed in the block: its reference and its box in the block in nm."""
 
-    cell: gdstk.Cell
     reference: gdstk.Reference
     edge: tuple
 
@@ -74,7 +74,7 @@ def place(cell, turned, x, y, flipped=False):
     reference = gdstk.Reference(cell, (origin[0] / 1000, origin[1] / 1000), rotation=math.pi / 2 if turned else 0,
                                 x_reflection=flipped)
     width, height = size(cell, turned)
-    return Placed(cell, reference, (x, y, x + width, y + height))
+    return Placed(reference, (x, y, x + width, y + height))
 
 
 def floorplan(library):
@@ -131,17 +131,13 @@ def pins_of(placed, pin_layer=kit.MET2_PIN, label_layer=kit.MET2_LABEL, metal=ki
         under = [polygon for polygon in shapes if polygon.contain(point)]
         if not pin:
             continue
-        found.append((label.text, nanometre_box(pin[0]), nanometre_box(max(under, key=polygon_area)) if under else None))
+        found.append((label.text, nanometre_box(pin[0]), nanometre_box(max(under, key=lambda shape: shape.area())) if under else None))
     return found
 
 
 def nanometre_box(polygon):
     (x0, y0), (x1, y1) = polygon.bounding_box()
     return tuple(round(value * 1000) for value in (x0, y0, x1, y1))
-
-
-def polygon_area(polygon):
-    return polygon.area()
 
 
 # wiring over the cells: met4 spines up and down, met3 jogs across, via2 onto the cells' met2
@@ -162,8 +158,8 @@ BUCKET = 5000
 # metal wider than this both ways keeps the wide space (m3.3cd, m4.5ab)
 WIDE = 3000
 WIDE_SPACE = 400
-# each layer's space, by its plain space: met2 (m2.3ab), met3 and met4
-WIDE_SPACES = {kit.MET2_SPACE: 280, kit.MET3_SPACE: WIDE_SPACE, kit.MET4_SPACE: WIDE_SPACE}
+# each metal's space beside wide metal: met2 (m2.3ab), met3 and met4
+WIDE_SPACES = {"met2": 280, "met3": WIDE_SPACE, "met4": WIDE_SPACE}
 # a drop shorter than this would leave its met4 under its least area and its two via3 too close
 DROP_LEAST = 600
 # how far a tap's via may slide along a line and run sideways to its drop
@@ -193,6 +189,12 @@ class Tap:
     cell: str = ""
 
 
+def lengthwise(tap):
+    """Whether a tap's metal runs along x."""
+    own = tap.own
+    return tap.along == "x" or (tap.along != "y" and own[2] - own[0] > own[3] - own[1])
+
+
 def direction(pin, under):
     """How far a landing may slide along a pin's metal: a long line along it, a plate both ways."""
     shape = under or pin
@@ -206,15 +208,15 @@ def direction(pin, under):
     return ""
 
 
-def spacing(space, first, second):
-    """The space two metal shapes keep: the wide-metal space of their layer where either is wider than WIDE
-    both ways."""
-    wide = any(min(shape[2] - shape[0], shape[3] - shape[1]) > WIDE for shape in (first, second))
-    return WIDE_SPACES.get(space, space) if wide else space
-
-
 SPACES = {"met2": kit.MET2_SPACE, "met3": kit.MET3_SPACE, "met4": kit.MET4_SPACE, "via2": kit.VIA2_SPACE,
           "via3": kit.VIA3_SPACE}
+
+
+def spacing(layer, first, second):
+    """The space two shapes of a layer keep: the layer's wide-metal space where either is wider than WIDE both
+    ways."""
+    wide = any(min(shape[2] - shape[0], shape[3] - shape[1]) > WIDE for shape in (first, second))
+    return WIDE_SPACES.get(layer, SPACES[layer]) if wide else SPACES[layer]
 
 
 def consistent(shapes, earlier=()):
@@ -224,7 +226,7 @@ def consistent(shapes, earlier=()):
     for layer, shape in shapes:
         touching = [other for other_layer, other in every if other_layer == layer and overlaps(grown(shape, 1), other)]
         for other_layer, other in every:
-            if other_layer != layer or other == shape or not overlaps(grown(shape, spacing(SPACES[layer], shape, other)), other):
+            if other_layer != layer or other == shape or not overlaps(grown(shape, spacing(layer, shape, other)), other):
                 continue
             if layer.startswith("via") or not any(overlaps(grown(joined, 1), other) for joined in touching):
                 return False
@@ -243,10 +245,6 @@ def centred(x, y, width, height):
     return (x - width // 2, y - height // 2, x + width // 2, y + height // 2)
 
 
-def snapped(value):
-    return value - value % kit.GRID
-
-
 class Index:
     """Boxes in buckets of a grid, so that a query looks only at the boxes near it."""
 
@@ -260,8 +258,13 @@ class Index:
                 for j in range(shape[1] // BUCKET, shape[3] // BUCKET + 1)]
 
     def add(self, item):
-        for key in self.keys(item[-1] if isinstance(item[-1], tuple) else item):
+        """Adds an (owner, box) item."""
+        for key in self.keys(item[1]):
             self.buckets.setdefault(key, []).append(item)
+
+    def discard(self, item):
+        for key in self.keys(item[1]):
+            self.buckets[key].remove(item)
 
     def near(self, shape):
         found = {}
@@ -278,7 +281,7 @@ class Wiring:
     the capacitors' plates."""
 
     def __init__(self, obstacles, keepouts, width, height):
-        self.obstacles = Index(obstacles)
+        self.obstacles = Index((None, shape) for shape in obstacles)
         self.keepouts = {layer: Index([(owner, shape) for keepout_layer, shape, owner in keepouts if keepout_layer == layer])
                          for layer in ("met3", "met4")}
         self.width = width
@@ -293,7 +296,7 @@ class Wiring:
         """Keeps the met3 over each tap that its via can't slide away from free for its own net's pad."""
         for tap in taps:
             x0, y0, x1, y1 = tap.shape
-            xc, yc = snapped((x0 + x1) // 2), snapped((y0 + y1) // 2)
+            xc, yc = snap((x0 + x1) // 2), snap((y0 + y1) // 2)
             if not tap.along:
                 self.reserved.add((tap.net, centred(xc, yc, PAD, PAD)))
             elif tap.along == "y" and y1 - y0 <= RESERVE_LENGTH:
@@ -302,17 +305,16 @@ class Wiring:
     def clear(self, layer, shape, net):
         """Whether a shape keeps its space from the wiring so far: from other nets' metal, and from its own net's
         unless it touches it."""
-        space = {"met2": kit.MET2_SPACE, "met3": kit.MET3_SPACE, "met4": kit.MET4_SPACE}[layer]
         near = grown(shape, WIDE_SPACE)
         found = [(other, box) for other, box in self.placed[layer].near(near)
-                 if overlaps(grown(shape, spacing(space, shape, box)), box)]
+                 if overlaps(grown(shape, spacing(layer, shape, box)), box)]
         touching = [box for other, box in found if other == net and overlaps(grown(shape, 1), box)]
         for other, box in found:
             if other != net:
                 return False
             if box not in touching and not any(overlaps(grown(joined, 1), box) for joined in touching):
                 return False
-        near = grown(shape, space)
+        near = grown(shape, SPACES[layer])
         if layer == "met3" and any(other != net and overlaps(near, box) for other, box in self.reserved.near(near)):
             return False
         return layer not in self.keepouts or not any(owner != net and overlaps(shape, box)
@@ -321,14 +323,13 @@ class Wiring:
     def landing_clear(self, landing, own, net):
         near = grown(landing, WIDE_SPACE)
         touching = grown(own, kit.GRID)
-        return (not any(overlaps(grown(landing, spacing(kit.MET2_SPACE, landing, box)), box) and not overlaps(box, touching)
-                        for box in self.obstacles.near(near))
+        return (not any(overlaps(grown(landing, spacing("met2", landing, box)), box) and not overlaps(box, touching)
+                        for _, box in self.obstacles.near(near))
                 and self.clear("met2", landing, net))
 
     def landing(self, tap, x, y):
         """The met2 box that a via2 at (x, y) takes on a tap: long along the tap's metal, a grid step past its sides."""
-        own = tap.own
-        if tap.along == "x" or (tap.along != "y" and own[2] - own[0] > own[3] - own[1]):
+        if lengthwise(tap):
             return centred(x, y, LANDING_ALONG, LANDING_ACROSS)
         return centred(x, y, LANDING_ACROSS, LANDING_ALONG)
 
@@ -337,7 +338,7 @@ class Wiring:
         a grid step off the line's middle, so that the landing widens the line on one side only."""
         if tap.layer != "met2":
             return [("met3", centred(x, y, PAD, PAD))]
-        across = (0, 1) if tap.along == "x" or (tap.along != "y" and tap.own[2] - tap.own[0] > tap.own[3] - tap.own[1]) else (1, 0)
+        across = (0, 1) if lengthwise(tap) else (1, 0)
         for nudge in (0, kit.GRID, -kit.GRID, 2 * kit.GRID, -2 * kit.GRID):
             vx, vy = x + nudge * across[0], y + nudge * across[1]
             landing = self.landing(tap, vx, vy)
@@ -370,7 +371,7 @@ class Wiring:
         else along the tap nearest the trunk."""
         x0, y0, x1, y1 = tap.shape
         half = LANDING_ALONG // 2 + kit.GRID
-        xc, yc = snapped((x0 + x1) // 2), snapped((y0 + y1) // 2)
+        xc, yc = snap((x0 + x1) // 2), snap((y0 + y1) // 2)
         if "y" in tap.along and y0 + half <= trunk <= y1 - half:
             ys = [trunk]
         elif "y" in tap.along:
@@ -380,7 +381,7 @@ class Wiring:
         else:
             ys = [yc]
         if "x" in tap.along:
-            xs = sorted(range(snapped(x0 + half), x1 - half + 1, SLIDE), key=lambda x: abs(x - xc))
+            xs = sorted(range(snap(x0 + half), x1 - half + 1, SLIDE), key=lambda x: abs(x - xc))
         else:
             xs = [xc]
         return [(x, y) for y in ys for x in xs]
@@ -430,8 +431,8 @@ class Wiring:
         return None
 
     def route(self, net, taps, port):
-        """The trunk height for a net whose joins all clear the wiring so far and cost the least, committed, or
-        None where no height serves."""
+        """The wiring of a net at the trunk height whose joins all clear the wiring so far and cost the least,
+        committed; gives the trunk's box, or None where no height serves."""
         wire = SUPPLY_WIRE if net in SUPPLIES else WIRE
         best = None
         for trunk in range(PAD, self.height - PAD + 1, TRUNK_STEP):
@@ -462,17 +463,17 @@ class Wiring:
                 continue
             cost += line[1][2] - line[1][0]
             if best is None or cost < best[0]:
-                best = (cost, trunk, found + [line], pin)
+                best = (cost, found + [line], pin, line[1])
         if best is None:
             return None
-        for layer, shape in best[2]:
+        _, shapes, pin, line = best
+        for layer, shape in shapes:
             (self.shapes if layer.startswith("met") else self.cuts)[layer].append((net, shape))
             if layer.startswith("met"):
                 self.placed[layer].add((net, shape))
-        if best[3]:
-            self.pins.append((net, best[3]))
-        return [line for layer, line in best[2] if layer == "met3" and line[1] == best[1] - wire // 2
-                and line[3] == best[1] + wire // 2][-1]
+        if pin:
+            self.pins.append((net, pin))
+        return line
 
     def remove(self, net, since):
         """Takes back a net's wiring added after the counts in since."""
@@ -481,8 +482,7 @@ class Wiring:
                 kept = shapes[:since[layer]]
                 for item in shapes[since[layer]:]:
                     if layer in self.placed:
-                        for bucket in self.placed[layer].keys(item[1]):
-                            self.placed[layer].buckets[bucket].remove(item)
+                        self.placed[layer].discard(item)
                 group[layer] = kept
         del self.pins[since["pins"]:]
 
@@ -516,8 +516,8 @@ def capacitors(library, placed):
     x0, _, x1, _ = box(compensation)
     _, y0, _, y1 = box(feedback)
     top = min(box[1] for net, _, box in pins_of(placed[BASE]) if net != "vdd") - OVER_BELOW
-    return {"tia_cc": place(compensation, False, snapped(base[2] - OVER_RIGHT - (x1 - x0)), base[1] + OVER_LIFT, True),
-            "tia_cf": place(feedback, False, base[0] + OVER_MARGIN, snapped(top - (y1 - y0)), True)}
+    return {"tia_cc": place(compensation, False, snap(base[2] - OVER_RIGHT - (x1 - x0)), base[1] + OVER_LIFT, True),
+            "tia_cf": place(feedback, False, base[0] + OVER_MARGIN, snap(top - (y1 - y0)), True)}
 
 
 def block_nets():
@@ -607,9 +607,10 @@ def wired(placed, everything, taps, edge):
     """The wiring of every net. Where a net finds no trunk, the nets are wired again with it first, once for
     each net at most."""
     order = list(NETS)
+    keepouts, own = keepouts_of(everything)
+    obstacles = metal(placed, kit.MET2)
     for _ in NETS:
-        keepouts, own = keepouts_of(everything)
-        wiring = Wiring(metal(placed, kit.MET2), keepouts, edge[2], edge[3])
+        wiring = Wiring(obstacles, keepouts, edge[2], edge[3])
         for layer, net, shape in own:
             wiring.placed[layer].add((net, shape))
         for net in order:
