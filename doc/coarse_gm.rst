@@ -39,7 +39,7 @@ Subcircuit              Contents                                               P
 ``coarse_gm_bias``      the benches' bias cell for ``vbp``                     ``vbp iref vdd vss``
 ======================= ====================================================== ============================================
 
-The switch of group g passes ``vbn`` to ``bng`` and ``vbp`` to ``bpg`` while its line is high, and ``vss`` and ``vdd`` while it is low. Its devices switch rail to rail and carry no signal, so the headroom bench leaves them out, as it leaves out the devices of a unit that is off.
+The switch of group g passes ``vbn`` to ``bng`` and ``vbp`` to ``bpg`` while its line is high, and ``vss`` and ``vdd`` while it is low. At 1.62 V and -40 C with slow NMOS both devices of the gate that passes vbn are near cut-off, so a newly enabled group's tail gates charge for microseconds there, against nanoseconds at the other corners, before the new transconductance holds. The switch's devices switch rail to rail and carry no signal, so the headroom bench leaves them out, as it leaves out the devices of a unit that is off.
 
 Hand sizing
 -----------

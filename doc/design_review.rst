@@ -373,3 +373,9 @@ Each finding below was raised against the plan of a block or the tool, or found 
      - Each net takes a trunk across the block, so the nets wired first could close every height that a later net needs, and some orders of the fifteen nets left one unwired.
      - A net with no height is wired in two parts, its upper taps dropping onto its lower trunk, and if a net still finds none the nets are wired again with it first, once for each net at most. The committed design is wired in the first order, one of its nets in two parts.
      - ``test_two_nets_with_pins_side_by_side_are_wired_apart``, ``test_a_net_with_no_room_finds_no_trunk`` and the block's build in ``tests/test_tia_block.py``.
+   * - 61
+     - Gain changes settle for microseconds, undocumented
+     - minor
+     - A fine VGA code change moves the TIA's common modes until its second loop responds, and a cold slow-NMOS coarse Gm group enables slowly.
+     - Documented. The circuits stay.
+     - ``doc/tia.rst`` and ``doc/coarse_gm.rst``.

@@ -282,6 +282,8 @@ ff, 125 C, 1.62    257.5, 67.5  -3.2, 0.8        11.608       11.575       -0.03
 
 The fine VGA's own step is the ratio of its output currents into the TIA, and the step through the TIA that of the TIA's output voltages. The input common mode stays within 9.7 mV of ``vicm`` at both settings. The TIA's input impedance of 0.5 kohm to 0.8 kohm divides the fine VGA's output current against its output resistance, which differs between settings, so the whole 0-to-6 span through the TIA is 0.012 dB to 0.034 dB less than the fine VGA's own, about 0.006 dB a step against the step row's band of 0.3 dB. The TIA draws 0.88 mA from its supply at setting 0 and 0.51 mA at setting 6, the DC current that no block's supply row counts (the plan's section on the TIA).
 
+A change of the fine VGA's code steps its DC output current at once. The input and output common modes then leave vicm and vocm until the second loop has taken up the new current, for microseconds, so the gain is changed between bursts.
+
 Still to come
 -------------
 
